@@ -1,0 +1,201 @@
+"""LEF abstracts written from the cells' GDS."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+
+from bide import schematic
+from bide.tech import LAYERS
+from bide.template import ROW
+
+SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
+METALS = ("Metal1", "Metal2")
+
+
+class LefError(ValueError):
+    pass
+
+
+def directions(verilog_path):
+    """Port directions from a Verilog model."""
+    path = Path(verilog_path)
+    if not path.exists():
+        raise LefError(f"{path}: no Verilog model")
+    found = {}
+    for kind, names in re.findall(r"^\s*(input|output|inout)\s+([^;]+);", path.read_text(), re.M):
+        for name in names.split(","):
+            found[name.strip().split()[-1]] = kind.upper()
+    return found
+
+
+def _layer(name):
+    return LAYERS[name]
+
+
+def read_cell(gds_path):
+    """The one top cell of a GDS file, with its layers by name."""
+    path = Path(gds_path)
+    if not path.exists():
+        raise LefError(f"{path}: no GDS file")
+    try:
+        library = gdstk.read_gds(str(path))
+    except Exception as error:
+        raise LefError(f"{path}: not a readable GDS file ({error})") from error
+    tops = library.top_level()
+    if len(tops) != 1:
+        raise LefError(f"{path}: expected one top cell, found {len(tops)}")
+    return tops[0]
+
+
+def _shapes(cell, layer_name):
+    number, datatype = _layer(layer_name)
+    return [p for p in cell.get_polygons(layer=number, datatype=datatype)]
+
+
+def _box(polygon):
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    if len(polygon.points) != 4 or abs(polygon.area() - (x1 - x0) * (y1 - y0)) > 1e-9:
+        raise LefError("only rectangles are written to LEF")
+    return (x0, y0, x1, y1)
+
+
+def abstract(gds_path, verilog_path, schematic_path, site=ROW):
+    cell = read_cell(gds_path)
+    boundary = _shapes(cell, "prBoundary.boundary")
+    if len(boundary) != 1:
+        raise LefError(f"{gds_path}: expected one prBoundary, found {len(boundary)}")
+    x0, y0, x1, y1 = _box(boundary[0])
+    if abs(x0) > 1e-9 or abs(y0) > 1e-9:
+        raise LefError(f"{gds_path}: the boundary does not start at the origin")
+    width, height = x1, y1
+
+    ports = directions(verilog_path)
+    sub = schematic.load(cell.name, Path(schematic_path).parent)
+
+    pins, obstructions = {}, []
+    for metal in METALS:
+        rects = [_box(p) for p in _shapes(cell, f"{metal}.drawing")]
+        merged = gdstk.boolean([gdstk.rectangle(r[:2], r[2:]) for r in rects], [], "or") if rects else []
+        text_number, text_type = _layer(f"{metal}.text")
+        owners = {}
+        for label in cell.labels:
+            if (label.layer, label.texttype) != (text_number, text_type):
+                continue
+            hits = [i for i, poly in enumerate(merged) if poly.contain(label.origin)]
+            if not hits:
+                raise LefError(f"{gds_path}: label {label.text} is on no {metal} shape")
+            owners.setdefault(hits[0], label.text)
+        for rect in rects:
+            centre = ((rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2)
+            owner = next((owners[i] for i, poly in enumerate(merged) if i in owners and poly.contain(centre)), None)
+            if owner is None:
+                obstructions.append((metal, rect))
+            else:
+                pins.setdefault(owner, []).append((metal, rect))
+
+    missing = [p for p in sub.ports if p not in pins]
+    if missing:
+        raise LefError(f"{gds_path}: ports {', '.join(missing)} have no labelled metal")
+    extra = [p for p in pins if p not in sub.ports]
+    if extra:
+        raise LefError(f"{gds_path}: labels {', '.join(extra)} are not ports of the schematic")
+
+    gate_area = {}
+    for dev in sub.devices:
+        gate_area[dev.gate] = gate_area.get(dev.gate, 0.0) + dev.w * dev.l * 1e-6
+    return cell.name, width, height, sub.ports, ports, pins, obstructions, gate_area
+
+
+def _rect_line(rect):
+    return "        RECT {:.3f} {:.3f} {:.3f} {:.3f} ;".format(*rect)
+
+
+def write(gds_path, verilog_path, schematic_path, tap=False, command=""):
+    name, width, height, order, ports, pins, obstructions, gate_area = abstract(gds_path, verilog_path, schematic_path)
+    lines = [
+        f"# {name}: written from its GDS by {command or 'bide.lef'}",
+        "VERSION 5.8 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {name}",
+        "  CLASS CORE WELLTAP ;" if tap else "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {name} 0 0 ;",
+        f"  SIZE {width:.3f} BY {height:.3f} ;",
+        "  SYMMETRY X Y ;",
+        "  SITE bf33_site ;",
+    ]
+    for pin in order:
+        lines.append(f"  PIN {pin}")
+        if pin in SUPPLIES:
+            lines += ["    DIRECTION INOUT ;", f"    USE {SUPPLIES[pin]} ;", "    SHAPE ABUTMENT ;"]
+        else:
+            if pin not in ports:
+                raise LefError(f"{name}: port {pin} has no direction in the Verilog model")
+            lines += [f"    DIRECTION {ports[pin]} ;", "    USE SIGNAL ;"]
+            if ports[pin] == "INPUT" and gate_area.get(pin):
+                lines.append(f"    ANTENNAGATEAREA {gate_area[pin]:.4f} LAYER Metal1 ;")
+        lines.append("    PORT")
+        for metal in METALS:
+            rects = [r for m, r in pins[pin] if m == metal]
+            if rects:
+                lines.append(f"      LAYER {metal} ;")
+                lines += ["  " + _rect_line(r) for r in rects]
+        lines += ["    END", f"  END {pin}"]
+    if obstructions:
+        lines.append("  OBS")
+        for metal in METALS:
+            rects = [r for m, r in obstructions if m == metal]
+            if rects:
+                lines.append(f"    LAYER {metal} ;")
+                lines += [_rect_line(r) for r in rects]
+        lines.append("  END")
+    lines += [f"END {name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def site_lef(template=ROW, command=""):
+    return "\n".join([
+        f"# bf33_site: written by {command or 'bide.lef'}",
+        "VERSION 5.8 ;",
+        "",
+        "SITE bf33_site",
+        "  CLASS CORE ;",
+        "  SYMMETRY Y ;",
+        f"  SIZE {template.site_width / 1000:.3f} BY {template.height / 1000:.3f} ;",
+        "END bf33_site",
+        "",
+        "END LIBRARY",
+        "",
+    ])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m bide.lef")
+    parser.add_argument("--gds", default="build/gds")
+    parser.add_argument("--out", default="lef")
+    parser.add_argument("--tap", default="bf33_tap_1")
+    parser.add_argument("cells", nargs="+")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    command = "make lef"
+    (out / "bf33_site.lef").write_text(site_lef(command=command))
+    for name in args.cells:
+        try:
+            text = write(Path(args.gds) / f"{name}.gds", f"cells/{name}.v", f"cells/{name}.spice",
+                         tap=name == args.tap, command=command)
+        except (LefError, schematic.SchematicError) as error:
+            print(f"lef: {error}", file=sys.stderr)
+            return 1
+        (out / f"{name}.lef").write_text(text)
+        print(f"lef: {out / name}.lef")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
