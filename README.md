@@ -1,0 +1,72 @@
+# bide-freeze
+
+bf33 is a 3.3 V standard-cell library for IHP SG13G2. Every transistor is an sg13_hv_nmos or sg13_hv_pmos under ThickGateOx. Its centre is the F-Gate of "Glitch Power Minimization by Selective Gate Freezing" (section III-A): a static gate with one more n-type transistor, driven by the control input C, in series with its pull-down. While C is low the output cannot fall. The cells are drawn by a Python generator (bide/) with gdstk, and the same package will place the tiled macros of freezable gates.
+
+## Getting started
+
+On a fresh machine with the IHP SG13G2 PDK under `$PDK_ROOT`, two commands do all the set-up:
+
+| command | what it does |
+|---|---|
+| `make` | makes the project venv (.venv, from requirements.txt), builds every view from source into build/ and runs `signoff run signoff/bf33.toml` |
+| `make test` | runs the project's own tests (pytest) |
+
+The project needs the sign-off command `signoff` on the PATH, with KLayout, Magic, Netgen and ngspice, which it drives. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every figure not yet met and every part of the plan not yet built. CI (`.ci/run`) runs both commands and prints that list.
+
+Other targets: `make gds` and `make lef` build those views alone, and `make views` copies the built LEF over the committed files in lef/.
+
+## Cells
+
+| cell | function | size (um) | area (um2) | kit's nearest cell, area at 1.2 V |
+|---|---|---|---|---|
+| bf33_inv_1 | Y = !A | 1.44 x 6.30 | 9.072 | sg13g2_inv_1, 5.44 |
+| bf33_tap_1 | well and substrate ties | 1.92 x 6.30 | 12.096 | none (the kit's cells carry their own ties) |
+
+The areas are the figures `bf33_inv_1.area_um2` and `bf33_tap_1.area_um2` of `signoff run signoff/bf33.toml` on 2026-12-19. bf33_inv_1 has the width of sg13g2_inv_1 and a row 1.67 times as tall, which is the price of the thick-oxide devices and their well rules at 3.3 V.
+
+| device | W (um) | L (um) |
+|---|---|---|
+| bf33_inv_1 NMOS | 1.00 | 0.45 |
+| bf33_inv_1 PMOS | 2.00 | 0.45 |
+
+The other cells of the first release (buffers, NAND2, tie, fills, the three F-Gates, the C-elements, MUTEX2 and the delay element) are not drawn yet. Each stands in signoff/pending under `brief:cell:`.
+
+## Row template
+
+Cells sit on the site bf33_site, 0.48 by 6.30 um, which is one Metal2 pitch wide and 15 Metal1 tracks tall. The numbers below are in bide/template.py, and every rule that sets one is in bide/tech.py under its name from "SG13G2 Layout Rules", section 5.
+
+| item | value (um) | rule |
+|---|---|---|
+| VSS and VDD rails | Metal1, 0.44 wide, centred on y = 0 and y = 6.30 | M1.b |
+| ThickGateOx | the whole cell box | TGO.a, TGO.c, TGO.e |
+| n Activ | 0.40 to 1.90, so Wn is at most 1.50 | TGO.a, NW.d1 |
+| NWell and pSD lower edge | 2.52 | NW.d1, NW.c1, pSD.j1 |
+| p Activ | 3.14 to 5.68, so Wp is at most 2.54 | NW.c1 |
+| gate length | 0.45 on a shared poly line | Gat.a3, Gat.a4 |
+| signal pins | Metal1 between 1.90 and 3.14, each holding a Via1 on a Metal2 track at x = 0.24 + 0.48 k | V1.c, V1.c1 |
+| Activ to a side edge | at least 0.155 | Act.b |
+
+Signal cells carry no ties. bf33_tap_1 is four sites wide and ties the substrate to VSS and the NWell to VDD. Its ties keep 0.62 um from its side edges (NW.e1) and 0.27 um from the cell box (TGO.a), and pSD runs down both side edges over the p band, so that a neighbour's p Activ keeps its 0.18 um pSD enclosure (pSD.c). Every row must start and end with bf33_tap_1, and taps must be placed at most 30 um apart (LU.a, LU.b).
+
+## Views
+
+| view | source | made by | committed |
+|---|---|---|---|
+| schematic | cells/NAME.spice, written by hand with the kit's device names | | yes |
+| Verilog model | cells/NAME.v | | yes |
+| GDS | the cell description in bide/cells.py, sized from the schematic | `make gds` | no, build/gds |
+| LEF | the GDS | `make lef`, then `make views` | yes, lef/ |
+| extracted netlist | the GDS | `signoff extract signoff/bf33.toml` | no, build/extracted |
+
+The generator reads each device's width and length from the schematic, so layout and schematic cannot disagree on a size. The LEF writer takes the pins from the labelled Metal1 in the GDS and puts every other piece of metal under OBS.
+
+## Repository
+
+| path | holds |
+|---|---|
+| bide/ | technology data, row template, primitives, cell descriptions, LEF writer |
+| cells/ | schematics and Verilog models |
+| lef/ | committed LEF, written by `make lef` |
+| signoff/ | bf33.toml, the locked specification bf33.limits.toml, and pending |
+| tests/ | pytest; tests/cases/ holds the project's own inputs |
+| doc/ | design review, the macro's description |
