@@ -144,7 +144,7 @@ def write(gds_path, verilog_path, schematic_path, tap=False, command=""):
             rects = [r for m, r in pins[pin] if m == metal]
             if rects:
                 lines.append(f"      LAYER {metal} ;")
-                lines += ["  " + _rect_line(r) for r in rects]
+                lines += [_rect_line(r) for r in rects]
         lines += ["    END", f"  END {pin}"]
     if obstructions:
         lines.append("  OBS")

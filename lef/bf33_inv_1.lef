@@ -16,7 +16,7 @@ MACRO bf33_inv_1
     ANTENNAGATEAREA 1.3500 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-          RECT 0.570 2.050 0.870 2.980 ;
+        RECT 0.570 2.050 0.870 2.980 ;
     END
   END A
   PIN Y
@@ -24,8 +24,8 @@ MACRO bf33_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-          RECT 1.055 0.930 1.215 5.120 ;
-          RECT 1.055 2.050 1.305 2.980 ;
+        RECT 1.055 0.930 1.215 5.120 ;
+        RECT 1.055 2.050 1.305 2.980 ;
     END
   END Y
   PIN VDD
@@ -34,8 +34,8 @@ MACRO bf33_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-          RECT 0.000 6.080 1.440 6.520 ;
-          RECT 0.225 3.160 0.385 6.300 ;
+        RECT 0.000 6.080 1.440 6.520 ;
+        RECT 0.225 3.160 0.385 6.300 ;
     END
   END VDD
   PIN VSS
@@ -44,8 +44,8 @@ MACRO bf33_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-          RECT 0.000 -0.220 1.440 0.220 ;
-          RECT 0.225 0.000 0.385 1.870 ;
+        RECT 0.000 -0.220 1.440 0.220 ;
+        RECT 0.225 0.000 0.385 1.870 ;
     END
   END VSS
 END bf33_inv_1

@@ -16,8 +16,8 @@ MACRO bf33_tap_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-          RECT 0.000 6.080 1.920 6.520 ;
-          RECT 0.620 5.200 1.300 6.300 ;
+        RECT 0.000 6.080 1.920 6.520 ;
+        RECT 0.620 5.200 1.300 6.300 ;
     END
   END VDD
   PIN VSS
@@ -26,8 +26,8 @@ MACRO bf33_tap_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-          RECT 0.000 -0.220 1.920 0.220 ;
-          RECT 0.270 0.000 1.650 0.620 ;
+        RECT 0.000 -0.220 1.920 0.220 ;
+        RECT 0.270 0.000 1.650 0.620 ;
     END
   END VSS
 END bf33_tap_1

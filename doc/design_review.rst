@@ -1,0 +1,130 @@
+Design review
+=============
+
+The tables below hold every finding raised against the plan of the bf33 library and its macro bf33_frz16: the case that fails, its severity, the fix or the reason for none, and the test or run that will check it. Only bf33_inv_1 and bf33_tap_1 are built so far, and they pass the signoff drc, abutment, lvs, pex, lef, original and rebuilt checks. No bench has been run. Where a test does not exist yet, the table gives the key under which signoff/pending lists it. The figures of the first review come from its schematic-level ngspice runs of sg13_hv devices without extraction. The cases of the second review were worked out from the controller equations and by arithmetic. Only case 1 was simulated, on a behavioural Icarus Verilog model of the controller equations that is not kept in the repository, because the cells it needs are not drawn yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 24 7 25 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - The F-Gate Liberty had no three-state arcs from the data pins.
+     - While C is low on bf33_fnand2_1, A and B move Y into and out of Z, and the signoff liberty check reports those arcs as missing.
+     - high
+     - Every input that appears in ``three_state`` gets a ``three_state_enable`` and a ``three_state_disable`` arc. The arcs are characterised and carried into the Verilog specify block.
+     - signoff liberty and arcs on every F-Gate. Not built yet, listed in signoff/pending as brief:cell:bf33_fnand2_1, brief:cell:bf33_fnor2_1, brief:cell:bf33_faoi21_1 and brief:characteriser.
+   * - 2
+     - The routed block needed every cell, but CI runs it second.
+     - A block made from the bf33_frz16 netlist cannot exist before bf33_fnor2_1, bf33_faoi21_1, bf33_mutex2_1, bf33_dly_1 and the macro are built.
+     - high
+     - The block's netlist is generated from the cell list and grows with it. Once bf33_frz16 exists, the block is the macro plus one instance of each row cell that the macro does not use.
+     - signoff routed on every landing. Not built yet, listed in signoff/pending as brief:block.
+   * - 3
+     - restored_level could not pass on a floating-low output.
+     - On a frozen bf33_fnand2_1 whose output floats low, any input move turns on a pull-up. A 50 ps input pulse at tt left the output at 2.3 V and fully switched the inverter it drives.
+     - high
+     - frozen_bump and restored_level bound the floating-high state only. The datasheet states that a floating-low output passes a rising glitch ("Glitch Power Minimization by Selective Gate Freezing", section III-A).
+     - frozen_bump bench and the datasheet. Not built yet, listed in signoff/pending as brief:bench:frozen_bump, brief:cell:bf33_fnand2_1 and brief:datasheet.
+   * - 4
+     - A hold_time of 100 us failed at slow_3p0V_125C with the footer in either place.
+     - A floating-low output reached 10% of vdd after 52 to 63 us with the footer next to the output. With the footer at VSS it took 95 to 136 us, but a floating-high output then dropped by 31% when the inputs rose.
+     - high
+     - The footer is placed next to the output. The self-timed release and rst bound a freeze to nanoseconds, so hold_time asks for 10 us on the floating-low state.
+     - frozen_hold bench and its leakage cross-check. Not built yet, listed in signoff/pending as brief:bench:frozen_hold.
+   * - 5
+     - rst froze the cluster instead of clearing it.
+     - With frz high during reset, done = 0 gave C = !G1 = 0 for the whole reset, and fack told the sender to launch.
+     - high
+     - bf33_c2r_1 holds done_n and rst clears it. C = !(G1 & done_n) is then high during reset whatever the mutex grants.
+     - Reset case of frz16_timing (rst raised while frz is high, C high and fack low required). Not built yet, listed in signoff/pending as brief:bench:frz16_timing, brief:cell:bf33_c2r_1 and brief:macro:bf33_frz16.
+   * - 6
+     - The channel router could not reach both rows of a flipped pair.
+     - Two rows that share a VDD rail face different channels, so a net between them has no route.
+     - high
+     - A channel lies between every two rows. Cells keep Metal2 free, and a global step assigns each net to channels and to Metal2 feedthrough tracks over the cells.
+     - Router tests on cases of several rows, signoff drc and lvs on the macro. Not built yet, listed in signoff/pending as brief:macro:bf33_frz16.
+   * - 7
+     - Layout-only faults were refused or made harmless.
+     - The generator takes its sizes from the schematic, so a patch to the layout description alone is refused or redrawn, and the fault never reaches the layout that signoff checks.
+     - medium
+     - A build step damages the built GDS instead. It deletes the footer's GatPoly, or it exchanges the A and C labels, and either fault must fail lvs:bf33_fnand2_1. Each fault names its item, so only that item is run again.
+     - signoff faults. Not built yet. No fault has been planted or run. Listed in signoff/pending as brief:fault:footer_removed_layout, brief:fault:footer_removed_schematic, brief:fault:c_swapped_layout and brief:fault:c_swapped_schematic.
+   * - 8
+     - Bench figures had no second check, and one bench could not fail.
+     - A floating-high output never decays, so a hold bench on that state passes whatever the cell does.
+     - medium
+     - frozen_hold measures the floating-low state. Each bench figure is compared once with an independent estimate: hold_us with a leakage calculation from a DC run, the bump with charge sharing between the output and the stack, the margins with the same bench on the schematic, and the glitch counts with Icarus on the same vectors.
+     - Cross-check tests. Not built yet, listed in signoff/pending as brief:bench:frozen_hold, brief:bench:frozen_bump, brief:bench:frz16_timing and brief:bench:frz16_current.
+   * - 9
+     - A narrow channel broke TGO.e.
+     - A channel of one or two trunks leaves 0.42 or 0.84 um between the ThickGateOx of its two rows, less than the 0.86 um that TGO.e asks for.
+     - low
+     - ThickGateOx covers the whole macro, channels included.
+     - signoff drc on the macro. Not built yet, listed in signoff/pending as brief:macro:bf33_frz16.
+   * - 10
+     - CI could not end within 60 minutes on 2 cores.
+     - Plain 40 ns transients at 49 grid points for 28 arcs at 2 corners cost about 80 core-minutes, and every fault ran whole checks again.
+     - high
+     - Characterisation gets a budget of 20 core-minutes, with each transient sized from its own arc. Faults run only the item they name, the macro benches run a fixed number of cycles, and the budget has a column for 2 cores.
+     - Step times in the CI log. Not built yet. The steps that the budget bounds are listed in signoff/pending as brief:characteriser, brief:macro:bf33_frz16 and brief:block. The budget counts two corners and must be worked out again when brief:corner:fast is added. The frozen run of frz16_timing grows from 64 to 240 cycles (second review, case 2), and the macro step must still fit.
+   * - 11
+     - freeze_margin and release_margin measured the sender, not the macro.
+     - With the delay started from fack, a sender that launched 1.2 ns late saw C released in the middle of a glitch, and one that launched at once had only 28 to 44 ps of freeze margin.
+     - medium
+     - bf33_dly_1 starts from req, so the data are bundled with req. freeze_margin is taken with the sender launching as fack crosses 50%. The levels and the set of transitions were changed again by cases 2 and 3 of the second review.
+     - frz16_timing bench. Not built yet, listed in signoff/pending as brief:bench:frz16_timing and brief:cell:bf33_dly_1.
+   * - 12
+     - glitches_removed had no support in the design.
+     - A frozen gate removes only the hazards that pull its output low and back. A 0-1-0 hazard passes through, only delayed.
+     - medium
+     - The polarity of each last-level gate is chosen from a unit-delay hazard analysis of the network. frz16_current runs 64 transitions drawn once with a fixed seed.
+     - Hazard analysis test and frz16_current bench. Not built yet, listed in signoff/pending as brief:macro:bf33_frz16 and brief:bench:frz16_current.
+   * - 13
+     - Smaller points.
+     - Five outputs had four restoring inverters, the load of the delay element was not named, and done rose before C was released.
+     - low
+     - Five bf33_inv_1 restore the outputs, and every ratio is taken at one bf33_inv_1 input. done_n stays internal, and the sender samples only after fack falls. Its buffered copy rdy is now a port that starts the next cycle (second review, case 1).
+     - signoff logic on bf33_frz16 and the dly_ratio bench. Not built yet, listed in signoff/pending as brief:macro:bf33_frz16 and brief:bench:dly_ratio.
+
+One point of the first review is left as it is. peak_current_ratio may sit near 100%, because the launch spike of the front gates is the same in the frozen and the held run. It stays a stretch row, and the figure is reported as measured.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 24 7 25 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - Raising frz again too soon deadlocks the controller, and no port shows when the controller is ready.
+     - After a release, G1 = 1, req_d = 1 and done_n = 0. If the sender lowers frz and req and raises frz again before the fall of req has passed through bf33_dly_1, the inverter and the C-element, the C-element sees !G1 = 0 and !req_d = 1 and holds done_n = 0. C stays high, fack never rises, and the sender waits for ever. A slightly later frz can catch done_n mid-switch and put a runt on C. fack has been low since the release, so it cannot show that the return is complete. A behavioural Icarus Verilog model of the controller equations (ideal mutex, 1 ns rising and 0.3 ns falling delay in bf33_dly_1, 50 to 60 ps gate delays) was run once with frz raised again 30 ps after the release returned. done_n stayed low, C high and fack low to the end of the run. The model is not kept, because it tests no built part.
+     - high
+     - A new output rdy, buffered from done_n, is high once the controller is ready for the next freeze. The sender raises frz only while rdy is high.
+     - frz16_timing raises frz as soon as rdy rises. Not built yet, listed in signoff/pending as brief:review2:1, brief:bench:frz16_timing and brief:cell:bf33_buf_1.
+   * - 2
+     - release_margin was taken on 64 of the 256 transitions, so the slowest arrival can be missed.
+     - If four transitions excite the slowest path, a draw of 64 from 256 misses all four with a probability of (192 x 191 x 190 x 189) / (256 x 255 x 254 x 253), about 31%. The fixed seed repeats the omission on every run.
+     - medium
+     - The frozen run of frz16_timing takes all 240 transitions that change an input, and freeze_margin, release_margin and the output valid time are taken from them. frz16_current keeps the 64 drawn transitions.
+     - frz16_timing bench. Not built yet, listed in signoff/pending as brief:review2:2 and brief:bench:frz16_timing.
+   * - 3
+     - Both timing margins had no voltage levels, so they can pass while the footer conducts.
+     - At slow_3p0V_125C, a C edge falling at 12 mV/ps is still at 0.9 V 50 ps after it crosses 1.5 V (50% of vdd), and the footer can still conduct at that gate voltage. A margin timed at 50% would then pass while a frozen output can still be pulled down.
+     - medium
+     - C is timed at 10% of vdd on both edges. For freeze_margin an input is timed when it first leaves its old rail by 10% of vdd, and for release_margin when it last comes within 10% of vdd of its final rail.
+     - frz16_timing bench. Not built yet, listed in signoff/pending as brief:review2:3 and brief:bench:frz16_timing.

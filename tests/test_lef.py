@@ -1,0 +1,143 @@
+"""LEF abstracts from the GDS."""
+
+import re
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from bide import build, lef, schematic
+from bide.lef import LefError
+from bide.tech import LAYERS
+from geometry import groups, holds
+
+CELLS = ["bf33_inv_1", "bf33_tap_1"]
+TAP = "bf33_tap_1"
+CASES = Path(__file__).parent / "cases"
+
+
+def nm(value):
+    return round(float(value) * 1000)
+
+
+def read_lef(text):
+    """SIZE, pins (net to USE and layer rects) and OBS rects of one macro."""
+    size, pins, obstructions = None, {}, []
+    block, layer = None, None
+    for line in text.splitlines():
+        words = line.replace(";", "").split()
+        if not words:
+            continue
+        if words[0] == "SIZE":
+            size = (nm(words[1]), nm(words[3]))
+        elif words[0] == "PIN":
+            block = pins.setdefault(words[1], {"use": None, "rects": []})
+        elif words[0] == "OBS":
+            block = {"rects": obstructions}
+        elif words[0] == "USE" and block is not None:
+            block["use"] = words[1]
+        elif words[0] == "LAYER":
+            layer = words[1]
+        elif words[0] == "RECT":
+            block["rects"].append((layer, tuple(nm(w) for w in words[1:5])))
+        elif words[0] == "END" and (len(words) == 1 or words[1] in pins):
+            block = None
+    return size, pins, obstructions
+
+
+def gds_boxes(cell, layer):
+    number, datatype = LAYERS[layer]
+    found = []
+    for polygon in cell.get_polygons(layer=number, datatype=datatype):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        found.append((nm(x0), nm(y0), nm(x1), nm(y1)))
+    return sorted(found)
+
+
+def labelled_metal1(cell):
+    """Metal1 shapes grouped by the net of the label they touch."""
+    nets = groups(gds_boxes(cell, "Metal1.drawing"))
+    found = {}
+    for label in cell.labels:
+        if (label.layer, label.texttype) == LAYERS["Metal1.text"]:
+            x, y = nm(label.origin[0]), nm(label.origin[1])
+            found[label.text] = next(net for net in nets if any(holds(box, x, y) for box in net))
+    return found
+
+
+@pytest.fixture(scope="module")
+def gds_folder(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    assert build.main(["--out", str(folder), *CELLS]) == 0
+    return folder
+
+
+@pytest.fixture(scope="module", params=CELLS)
+def macro(request, gds_folder):
+    name = request.param
+    path = gds_folder / f"{name}.gds"
+    text = lef.write(path, f"cells/{name}.v", f"cells/{name}.spice", tap=name == TAP)
+    cell = gdstk.read_gds(str(path)).top_level()[0]
+    return name, cell, read_lef(text)
+
+
+def test_size_is_boundary(macro):
+    name, cell, (size, pins, obstructions) = macro
+    (boundary,) = gds_boxes(cell, "prBoundary.boundary")
+    assert boundary[:2] == (0, 0)
+    assert size == boundary[2:]
+
+
+def test_every_port_is_a_pin(macro):
+    name, cell, (size, pins, obstructions) = macro
+    assert sorted(pins) == sorted(schematic.load(name).ports)
+
+
+def test_pin_rects_are_labelled_metal1(macro):
+    name, cell, (size, pins, obstructions) = macro
+    expected = labelled_metal1(cell)
+    assert sorted(expected) == sorted(pins)
+    for net, pin in pins.items():
+        assert sorted(box for layer, box in pin["rects"] if layer == "Metal1") == expected[net], net
+
+
+def test_supply_use(macro):
+    name, cell, (size, pins, obstructions) = macro
+    assert pins["VDD"]["use"] == "POWER"
+    assert pins["VSS"]["use"] == "GROUND"
+
+
+def test_no_metal1_left_out(macro):
+    name, cell, (size, pins, obstructions) = macro
+    written = [box for pin in pins.values() for layer, box in pin["rects"] if layer == "Metal1"]
+    written += [box for layer, box in obstructions if layer == "Metal1"]
+    assert sorted(written) == gds_boxes(cell, "Metal1.drawing")
+
+
+# refused inputs
+
+def test_missing_gds_is_refused(tmp_path):
+    path = tmp_path / "bf33_inv_1.gds"
+    with pytest.raises(LefError, match=re.escape(str(path))):
+        lef.write(path, "cells/bf33_inv_1.v", "cells/bf33_inv_1.spice")
+
+
+def test_garbled_gds_is_refused():
+    path = CASES / "garbled.gds"
+    with pytest.raises(LefError, match=re.escape(str(path))):
+        lef.write(path, "cells/bf33_inv_1.v", "cells/bf33_inv_1.spice")
+
+
+def test_label_off_metal_is_refused(tmp_path):
+    # draw a rail and put the A label in the empty middle of the cell
+    library = gdstk.Library("bf33", unit=1e-6, precision=1e-9)
+    cell = library.new_cell("bf33_inv_1")
+    boundary, metal, text = (LAYERS[name] for name in ("prBoundary.boundary", "Metal1.drawing", "Metal1.text"))
+    cell.add(gdstk.rectangle((0, 0), (1.44, 6.3), layer=boundary[0], datatype=boundary[1]))
+    cell.add(gdstk.rectangle((0, -0.22), (1.44, 0.22), layer=metal[0], datatype=metal[1]))
+    cell.add(gdstk.Label("A", (0.72, 3.0), layer=text[0], texttype=text[1]))
+    path = tmp_path / "bf33_inv_1.gds"
+    library.write_gds(str(path))
+
+    with pytest.raises(LefError, match=re.escape(str(path)) + ".*label A"):
+        lef.write(path, "cells/bf33_inv_1.v", "cells/bf33_inv_1.spice")

@@ -1,0 +1,49 @@
+"""SPICE schematic reader."""
+
+import pytest
+
+from bide.schematic import Device, SchematicError, load, parse
+
+INVERTER = """\
+.subckt bf33_inv_1 A Y VDD VSS
+XMN Y A VSS VSS sg13_hv_nmos w=1.0u l=0.45u
+{line}
+.ends bf33_inv_1
+"""
+
+
+def test_inverter():
+    inverter = load("bf33_inv_1")
+    assert inverter.ports == ("A", "Y", "VDD", "VSS")
+    assert inverter.devices == (
+        Device("XMN", "Y", "A", "VSS", "VSS", "sg13_hv_nmos", 1000, 450),
+        Device("XMP", "Y", "A", "VDD", "VDD", "sg13_hv_pmos", 2000, 450),
+    )
+
+
+def test_tap():
+    tap = load("bf33_tap_1")
+    assert tap.ports == ("VDD", "VSS")
+    assert tap.devices == ()
+
+
+def test_good_text_is_read():
+    subckts = parse(INVERTER.format(line="XMP Y A VDD VDD sg13_hv_pmos w=2u l=450n"))
+    assert subckts["bf33_inv_1"].device("XMP").w == 2000
+    assert subckts["bf33_inv_1"].device("XMP").l == 450
+
+
+@pytest.mark.parametrize("line, message", [
+    ("XMP Y A VDD ? sg13_hv_pmos w=2u l=0.45u garbage", "four-terminal"),
+    ("this line means nothing", "cannot read line"),
+    ("XMP Y A VDD VDD sg13_hv_pmos l=0.45u", "w and l"),
+])
+def test_bad_line_is_refused(line, message):
+    with pytest.raises(SchematicError, match=message):
+        parse(INVERTER.format(line=line), "inverter.spice")
+
+
+def test_missing_ends_is_refused():
+    text = ".subckt bf33_inv_1 A Y VDD VSS\nXMN Y A VSS VSS sg13_hv_nmos w=1u l=0.45u\n"
+    with pytest.raises(SchematicError, match="no .ends"):
+        parse(text)
