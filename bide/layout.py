@@ -105,34 +105,34 @@ def contact_count(length):
     return (room + RULES["Cnt.b"]) // (RULES["Cnt.a"] + RULES["Cnt.b"])
 
 
+def contact_span(low, high):
+    """Where a centred line of contacts between low and high starts and ends."""
+    count = contact_count(high - low)
+    if count == 0:
+        raise LayoutError(f"no contact fits between {low} and {high}")
+    span = count * RULES["Cnt.a"] + (count - 1) * RULES["Cnt.b"]
+    start = snap_down(low + (high - low - span) // 2)
+    return start, start + span
+
+
 def contact_column(cell, x_center, y0, y1):
     """Cont down a diffusion strip from y0 to y1, centred; returns the span they cover."""
-    count = contact_count(y1 - y0)
-    if count == 0:
-        raise LayoutError(f"{cell.name}: no contact fits between y {y0} and {y1}")
-    size, space = RULES["Cnt.a"], RULES["Cnt.b"]
-    span = count * size + (count - 1) * space
-    bottom = snap_down(y0 + (y1 - y0 - span) // 2)
+    bottom, top = contact_span(y0, y1)
+    size = RULES["Cnt.a"]
     x0 = x_center - size // 2
-    for index in range(count):
-        y = bottom + index * (size + space)
+    for y in range(bottom, top, size + RULES["Cnt.b"]):
         cell.add("Cont.drawing", x0, y, x0 + size, y + size)
-    return bottom, bottom + span
+    return bottom, top
 
 
 def contact_row(cell, x0, x1, y_center):
     """Cont along a horizontal strip from x0 to x1, centred; returns the span they cover."""
-    count = contact_count(x1 - x0)
-    if count == 0:
-        raise LayoutError(f"{cell.name}: no contact fits between x {x0} and {x1}")
-    size, space = RULES["Cnt.a"], RULES["Cnt.b"]
-    span = count * size + (count - 1) * space
-    left = snap_down(x0 + (x1 - x0 - span) // 2)
+    left, right = contact_span(x0, x1)
+    size = RULES["Cnt.a"]
     y0 = y_center - size // 2
-    for index in range(count):
-        x = left + index * (size + space)
+    for x in range(left, right, size + RULES["Cnt.b"]):
         cell.add("Cont.drawing", x, y0, x + size, y0 + size)
-    return left, left + span
+    return left, right
 
 
 @dataclass
@@ -211,6 +211,6 @@ def tie(cell, x0, y0, x1, y1, p_type):
     cell.add("Activ.drawing", x0, y0, x1, y1)
     left, right = contact_row(cell, x0, x1, (y0 + y1) // 2)
     if p_type:
-        enclosure = max(RULES["pSD.c1"], 0)
+        enclosure = RULES["pSD.c1"]
         cell.add("pSD.drawing", x0 - enclosure, y0 - enclosure, x1 + enclosure, y1 + enclosure)
     return left, right

@@ -76,6 +76,7 @@ def abstract(gds_path, verilog_path, schematic_path, site=ROW):
     sub = schematic.load(cell.name, Path(schematic_path).parent)
 
     pins, obstructions = {}, []
+    nets_of_metal1 = []
     for metal in METALS:
         rects = [_box(p) for p in _shapes(cell, f"{metal}.drawing")]
         merged = gdstk.boolean([gdstk.rectangle(r[:2], r[2:]) for r in rects], [], "or") if rects else []
@@ -88,6 +89,8 @@ def abstract(gds_path, verilog_path, schematic_path, site=ROW):
             if not hits:
                 raise LefError(f"{gds_path}: label {label.text} is on no {metal} shape")
             owners.setdefault(hits[0], label.text)
+        if metal == "Metal1":
+            nets_of_metal1 = [(poly, owners[i]) for i, poly in enumerate(merged) if i in owners]
         for rect in rects:
             centre = ((rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2)
             owner = next((owners[i] for i, poly in enumerate(merged) if i in owners and poly.contain(centre)), None)
@@ -106,7 +109,22 @@ def abstract(gds_path, verilog_path, schematic_path, site=ROW):
     gate_area = {}
     for dev in sub.devices:
         gate_area[dev.gate] = gate_area.get(dev.gate, 0.0) + dev.w * dev.l * 1e-6
-    return cell.name, width, height, sub.ports, ports, pins, obstructions, gate_area
+    return cell.name, width, height, sub.ports, ports, pins, obstructions, gate_area, diffusion_area(cell, nets_of_metal1)
+
+
+def diffusion_area(cell, nets_of_metal1):
+    """Source and drain area that each labelled Metal1 net reaches through its contacts, in um2."""
+    activ = _shapes(cell, "Activ.drawing")
+    poly = _shapes(cell, "GatPoly.drawing")
+    pieces = gdstk.boolean(activ, poly, "not") if activ else []
+    centres = [tuple(c.points.mean(axis=0)) for c in _shapes(cell, "Cont.drawing")]
+    area = {}
+    for piece in pieces:
+        nets = {net for centre in centres if piece.contain(centre)
+                for metal, net in nets_of_metal1 if metal.contain(centre)}
+        for net in nets:
+            area[net] = area.get(net, 0.0) + piece.area()
+    return area
 
 
 def _rect_line(rect):
@@ -114,7 +132,8 @@ def _rect_line(rect):
 
 
 def write(gds_path, verilog_path, schematic_path, tap=False, command=""):
-    name, width, height, order, ports, pins, obstructions, gate_area = abstract(gds_path, verilog_path, schematic_path)
+    name, width, height, order, ports, pins, obstructions, gate_area, diff_area = abstract(
+        gds_path, verilog_path, schematic_path)
     lines = [
         f"# {name}: written from its GDS by {command or 'bide.lef'}",
         "VERSION 5.8 ;",
@@ -139,6 +158,8 @@ def write(gds_path, verilog_path, schematic_path, tap=False, command=""):
             lines += [f"    DIRECTION {ports[pin]} ;", "    USE SIGNAL ;"]
             if ports[pin] == "INPUT" and gate_area.get(pin):
                 lines.append(f"    ANTENNAGATEAREA {gate_area[pin]:.4f} LAYER Metal1 ;")
+            if ports[pin] != "INPUT" and diff_area.get(pin):
+                lines.append(f"    ANTENNADIFFAREA {diff_area[pin]:.4f} LAYER Metal1 ;")
         lines.append("    PORT")
         for metal in METALS:
             rects = [r for m, r in pins[pin] if m == metal]

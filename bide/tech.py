@@ -82,6 +82,9 @@ RULES = {
     "LU.b": 20000,   # N+Activ in PWell to a substrate tie
 }
 
+# M1.e applies beside Metal1 wider than this
+WIDE_METAL1 = 300
+
 # Least areas in um2
 AREAS = {
     "Act.d": 0.122,

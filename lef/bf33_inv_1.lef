@@ -22,6 +22,7 @@ MACRO bf33_inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.0200 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.055 0.930 1.215 5.120 ;

@@ -114,6 +114,22 @@ def test_no_metal1_left_out(macro):
     assert sorted(written) == gds_boxes(cell, "Metal1.drawing")
 
 
+def antenna(text, pin, kind):
+    block = text.split(f"PIN {pin}\n", 1)[1].split(f"END {pin}", 1)[0]
+    found = re.findall(rf"ANTENNA{kind}AREA ([0-9.]+) LAYER Metal1", block)
+    return float(found[0]) if found else None
+
+
+def test_inverter_antenna_areas_by_hand(gds_folder):
+    # gate: W x L of both devices; drain: W x (Cnt.c + Cnt.a + Cnt.f) = W x 0.34 um
+    text = lef.write(gds_folder / "bf33_inv_1.gds", "cells/bf33_inv_1.v", "cells/bf33_inv_1.spice")
+    print(f"A gate {antenna(text, 'A', 'GATE')}, Y drain {antenna(text, 'Y', 'DIFF')}")
+    assert antenna(text, "A", "GATE") == pytest.approx((1.0 + 2.0) * 0.45, abs=1e-4)
+    assert antenna(text, "Y", "DIFF") == pytest.approx((1.0 + 2.0) * 0.34, abs=1e-4)
+    assert antenna(text, "A", "DIFF") is None
+    assert antenna(text, "Y", "GATE") is None
+
+
 # refused inputs
 
 def test_missing_gds_is_refused(tmp_path):
