@@ -3,6 +3,7 @@
 import argparse
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk
@@ -19,6 +20,19 @@ class LefError(ValueError):
     pass
 
 
+@dataclass
+class Abstract:
+    name: str
+    width: float
+    height: float
+    ports: tuple
+    directions: dict
+    pins: dict
+    obstructions: list
+    gate_area: dict
+    diffusion_area: dict
+
+
 def directions(verilog_path):
     """Port directions from a Verilog model."""
     path = Path(verilog_path)
@@ -29,10 +43,6 @@ def directions(verilog_path):
         for name in names.split(","):
             found[name.strip().split()[-1]] = kind.upper()
     return found
-
-
-def _layer(name):
-    return LAYERS[name]
 
 
 def read_cell(gds_path):
@@ -51,7 +61,7 @@ def read_cell(gds_path):
 
 
 def _shapes(cell, layer_name):
-    number, datatype = _layer(layer_name)
+    number, datatype = LAYERS[layer_name]
     return [p for p in cell.get_polygons(layer=number, datatype=datatype)]
 
 
@@ -62,7 +72,7 @@ def _box(polygon):
     return (x0, y0, x1, y1)
 
 
-def abstract(gds_path, verilog_path, schematic_path, site=ROW):
+def abstract(gds_path, verilog_path, schematic_path):
     cell = read_cell(gds_path)
     boundary = _shapes(cell, "prBoundary.boundary")
     if len(boundary) != 1:
@@ -80,7 +90,7 @@ def abstract(gds_path, verilog_path, schematic_path, site=ROW):
     for metal in METALS:
         rects = [_box(p) for p in _shapes(cell, f"{metal}.drawing")]
         merged = gdstk.boolean([gdstk.rectangle(r[:2], r[2:]) for r in rects], [], "or") if rects else []
-        text_number, text_type = _layer(f"{metal}.text")
+        text_number, text_type = LAYERS[f"{metal}.text"]
         owners = {}
         for label in cell.labels:
             if (label.layer, label.texttype) != (text_number, text_type):
@@ -109,7 +119,8 @@ def abstract(gds_path, verilog_path, schematic_path, site=ROW):
     gate_area = {}
     for dev in sub.devices:
         gate_area[dev.gate] = gate_area.get(dev.gate, 0.0) + dev.w * dev.l * 1e-6
-    return cell.name, width, height, sub.ports, ports, pins, obstructions, gate_area, diffusion_area(cell, nets_of_metal1)
+    return Abstract(cell.name, width, height, sub.ports, ports, pins, obstructions, gate_area,
+                    diffusion_area(cell, nets_of_metal1))
 
 
 def diffusion_area(cell, nets_of_metal1):
@@ -132,8 +143,8 @@ def _rect_line(rect):
 
 
 def write(gds_path, verilog_path, schematic_path, tap=False, command=""):
-    name, width, height, order, ports, pins, obstructions, gate_area, diff_area = abstract(
-        gds_path, verilog_path, schematic_path)
+    a = abstract(gds_path, verilog_path, schematic_path)
+    name, width, height, ports, pins, obstructions = a.name, a.width, a.height, a.directions, a.pins, a.obstructions
     lines = [
         f"# {name}: written from its GDS by {command or 'bide.lef'}",
         "VERSION 5.8 ;",
@@ -148,7 +159,7 @@ def write(gds_path, verilog_path, schematic_path, tap=False, command=""):
         "  SYMMETRY X Y ;",
         "  SITE bf33_site ;",
     ]
-    for pin in order:
+    for pin in a.ports:
         lines.append(f"  PIN {pin}")
         if pin in SUPPLIES:
             lines += ["    DIRECTION INOUT ;", f"    USE {SUPPLIES[pin]} ;", "    SHAPE ABUTMENT ;"]
@@ -156,10 +167,10 @@ def write(gds_path, verilog_path, schematic_path, tap=False, command=""):
             if pin not in ports:
                 raise LefError(f"{name}: port {pin} has no direction in the Verilog model")
             lines += [f"    DIRECTION {ports[pin]} ;", "    USE SIGNAL ;"]
-            if ports[pin] == "INPUT" and gate_area.get(pin):
-                lines.append(f"    ANTENNAGATEAREA {gate_area[pin]:.4f} LAYER Metal1 ;")
-            if ports[pin] != "INPUT" and diff_area.get(pin):
-                lines.append(f"    ANTENNADIFFAREA {diff_area[pin]:.4f} LAYER Metal1 ;")
+            if ports[pin] == "INPUT" and a.gate_area.get(pin):
+                lines.append(f"    ANTENNAGATEAREA {a.gate_area[pin]:.4f} LAYER Metal1 ;")
+            if ports[pin] != "INPUT" and a.diffusion_area.get(pin):
+                lines.append(f"    ANTENNADIFFAREA {a.diffusion_area[pin]:.4f} LAYER Metal1 ;")
         lines.append("    PORT")
         for metal in METALS:
             rects = [r for m, r in pins[pin] if m == metal]

@@ -52,7 +52,7 @@ Signal cells carry no ties. bf33_tap_1 is four sites wide and ties the substrate
 
 | view | source | made by | committed |
 |---|---|---|---|
-| schematic | cells/NAME.spice, written by hand with the kit's device names | | yes |
+| schematic | cells/NAME.spice, written directly with the kit's device names, never derived from the layout | | yes |
 | Verilog model | cells/NAME.v | | yes |
 | GDS | the cell description in bide/cells.py, sized from the schematic | `make gds` | no, build/gds |
 | LEF | the GDS | `make lef`, then `make views` | yes, lef/ |
