@@ -115,24 +115,17 @@ def contact_span(low, high):
     return start, start + span
 
 
-def contact_column(cell, x_center, y0, y1):
-    """Cont down a diffusion strip from y0 to y1, centred; returns the span they cover."""
-    bottom, top = contact_span(y0, y1)
+def contact_line(cell, centre, low, high, vertical):
+    """A centred line of Cont from low to high, down a column or along a row; returns its span."""
+    start, end = contact_span(low, high)
     size = RULES["Cnt.a"]
-    x0 = x_center - size // 2
-    for y in range(bottom, top, size + RULES["Cnt.b"]):
-        cell.add("Cont.drawing", x0, y, x0 + size, y + size)
-    return bottom, top
-
-
-def contact_row(cell, x0, x1, y_center):
-    """Cont along a horizontal strip from x0 to x1, centred; returns the span they cover."""
-    left, right = contact_span(x0, x1)
-    size = RULES["Cnt.a"]
-    y0 = y_center - size // 2
-    for x in range(left, right, size + RULES["Cnt.b"]):
-        cell.add("Cont.drawing", x, y0, x + size, y0 + size)
-    return left, right
+    across = centre - size // 2
+    for along in range(start, end, size + RULES["Cnt.b"]):
+        if vertical:
+            cell.add("Cont.drawing", across, along, across + size, along + size)
+        else:
+            cell.add("Cont.drawing", along, across, along + size, across + size)
+    return start, end
 
 
 @dataclass
@@ -180,7 +173,7 @@ def diffusion_strip(cell, x0, y0, width, items, length):
     cell.add("Activ.drawing", x0, y0, x, y0 + width)
     for net, left, right, contact_x in terminals:
         if net is not None:
-            contact_column(cell, contact_x, y0, y0 + width)
+            contact_line(cell, contact_x, y0, y0 + width, vertical=True)
     return Strip(x0, y0, y0 + width, terminals, gates)
 
 
@@ -209,7 +202,7 @@ def via1(cell, x_center, y_center):
 def tie(cell, x0, y0, x1, y1, p_type):
     """A well or substrate tie: Activ with a row of contacts and its Metal1; pSD over a p tie."""
     cell.add("Activ.drawing", x0, y0, x1, y1)
-    left, right = contact_row(cell, x0, x1, (y0 + y1) // 2)
+    left, right = contact_line(cell, (y0 + y1) // 2, x0, x1, vertical=False)
     if p_type:
         enclosure = RULES["pSD.c1"]
         cell.add("pSD.drawing", x0 - enclosure, y0 - enclosure, x1 + enclosure, y1 + enclosure)
