@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' signoff/bf33.toml | tr -d '",')
+CELLS := $(shell $(PYTHON) -c 'from bide.library import configured_cells; print(*configured_cells())')
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard bide/*.py) $(wildcard cells/*.spice) $(wildcard cells/*.v)
 

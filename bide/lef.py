@@ -144,7 +144,7 @@ def _rect_line(rect):
 
 def write(gds_path, verilog_path, schematic_path, tap=False, command=""):
     a = abstract(gds_path, verilog_path, schematic_path)
-    name, width, height, ports, pins, obstructions = a.name, a.width, a.height, a.directions, a.pins, a.obstructions
+    name, ports, pins = a.name, a.directions, a.pins
     lines = [
         f"# {name}: written from its GDS by {command or 'bide.lef'}",
         "VERSION 5.8 ;",
@@ -155,7 +155,7 @@ def write(gds_path, verilog_path, schematic_path, tap=False, command=""):
         "  CLASS CORE WELLTAP ;" if tap else "  CLASS CORE ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {name} 0 0 ;",
-        f"  SIZE {width:.3f} BY {height:.3f} ;",
+        f"  SIZE {a.width:.3f} BY {a.height:.3f} ;",
         "  SYMMETRY X Y ;",
         "  SITE bf33_site ;",
     ]
@@ -178,10 +178,10 @@ def write(gds_path, verilog_path, schematic_path, tap=False, command=""):
                 lines.append(f"      LAYER {metal} ;")
                 lines += [_rect_line(r) for r in rects]
         lines += ["    END", f"  END {pin}"]
-    if obstructions:
+    if a.obstructions:
         lines.append("  OBS")
         for metal in METALS:
-            rects = [r for m, r in obstructions if m == metal]
+            rects = [r for m, r in a.obstructions if m == metal]
             if rects:
                 lines.append(f"    LAYER {metal} ;")
                 lines += [_rect_line(r) for r in rects]
