@@ -42,6 +42,16 @@ WINDOW_GRAIN_S = 1e-12
 # Doublings of a window whose output has not settled, before the point fails
 RETRIES = 3
 
+# Disable edges: the output is held this share of vdd off its rail, and the driver
+# counts as off once its current has fallen to this share of its value before the edge
+FORCE_OFFSET = 0.1
+DISABLE_LEVEL = 0.1
+DISABLE_MIN_WINDOW_S = 200e-12
+
+# Three-state output capacitance: a ramp of the 0.174 ns grid slew, then this long to settle
+CAPACITANCE_POINT = 2
+CAPACITANCE_SETTLE_S = 1e-9
+
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 SUPPLIES = ("VDD", "VSS")
@@ -178,32 +188,117 @@ def output_drive(cell, output, process):
     return resistance, self_load(cell, output)
 
 
-def time_constant(arc, point, process):
-    resistance, own_load = output_drive(arc.cell, arc.output, process)
+def time_constant(cell, output, point, process):
+    resistance, own_load = output_drive(cell, output, process)
     return resistance * (point.load_f + own_load)
 
 
-def first_window(arc, point, process):
-    window = point.ramp + SETTLE_TIME_CONSTANTS * time_constant(arc, point, process) + EDGE_MARGIN_S
+def first_window(cell, output, point, process):
+    window = point.ramp + SETTLE_TIME_CONSTANTS * time_constant(cell, output, point, process) + EDGE_MARGIN_S
     return math.ceil(window / WINDOW_GRAIN_S) * WINDOW_GRAIN_S
-
-
-def edges(arc, point, window):
-    """The two edges of a point: the related input rises from 0, then falls back."""
-    side = dict(arc.side)
-    function = logic.cell_logic(arc.cell).function(arc.output)
-    output_rising = bool(function({**side, arc.related: 1}))
-    first = waveform.Edge(EDGE_MARGIN_S, point.ramp, _femto(EDGE_MARGIN_S + window), True, output_rising)
-    second = waveform.Edge(first.stop, point.ramp, _femto(first.stop + window), False, not output_rising)
-    return first, second
 
 
 def _femto(seconds):
     return round(seconds * 1e15) / 1e15
 
 
-def max_step(arc, point, process):
-    return min(point.ramp, time_constant(arc, point, process)) / STEPS_PER_RAMP
+def max_step(cell, output, point, process):
+    return min(point.ramp, time_constant(cell, output, point, process)) / STEPS_PER_RAMP
+
+
+# runs: input sequences from power-up that end in measured edges
+
+@dataclass(frozen=True)
+class Step:
+    """One input edge of a run, measured when it carries its toggle."""
+    pin: str
+    rising: bool
+    after: logic.CellState
+    toggle: logic.Toggle = None
+
+
+@dataclass(frozen=True)
+class Run:
+    """Steps from a start state; held gives the level that a floating output starts at."""
+    cell: str
+    name: str
+    output: str
+    steps: tuple
+    start: tuple = ()
+    held: tuple = ()
+
+    @property
+    def measured(self):
+        return [step.toggle for step in self.steps if step.toggle]
+
+    @property
+    def pins(self):
+        """Pins whose edges are measured, in order of first use."""
+        return list(dict.fromkeys(step.pin for step in self.steps if step.toggle))
+
+
+def toggle_key(edge):
+    return (edge.related, edge.rising, edge.output, edge.kind, edge.side)
+
+
+def plan_runs(cell):
+    """Transient runs for every enable and combinational edge, and the disable edges apart.
+
+    A run walks from power-up to the edge's start state, takes the edge, and takes the
+    same pin back where that moves the output too, so an inverter needs one run.
+    """
+    runs, disables, covered = [], [], set()
+    for edge in logic.toggles(cell):
+        if toggle_key(edge) in covered:
+            continue
+        covered.add(toggle_key(edge))
+        if edge.kind == "three_state_disable":
+            disables.append(edge)
+            continue
+        # An enable edge starts from its inputs' levels with the floating output set to the other
+        # rail. Reached by its input sequence, the output would start coupled past that rail.
+        steps, held = [], ()
+        state = logic.power_up(cell)
+        if edge.kind == "three_state_enable":
+            state = edge.start
+            held = ((edge.output, edge.start.output(edge.output)),)
+        for pin in logic.setup_path(cell, edge.start) if not held else ():
+            after = logic.toggle(cell, state, pin)
+            steps.append(Step(pin, not dict(state.inputs)[pin], after))
+            state = after
+        end = edge.end()
+        steps.append(Step(edge.related, edge.rising, end, edge))
+        back = logic.toggle(cell, end, edge.related)
+        moved = logic.classify(end, back, edge.output)
+        if moved and moved[0] != "three_state_disable":
+            reverse = logic.Toggle(cell, edge.related, not edge.rising, edge.output, moved[0], moved[1], end)
+            if toggle_key(reverse) not in covered:
+                covered.add(toggle_key(reverse))
+                steps.append(Step(edge.related, not edge.rising, back, reverse))
+        start = logic.power_up(cell).inputs if not held else edge.start.inputs
+        runs.append(Run(cell, edge.name, edge.output, tuple(steps), start, held))
+    return runs, disables
+
+
+def edges(run, point, scale, process):
+    """Each step of a run at a point, as a waveform edge with its window.
+
+    Measured steps take the point's ramp; setup steps take the fastest ramp of
+    the grid. Every window is scaled by the retry's doubling.
+    """
+    setup_point = Point(0, point.load)
+    windows = {True: first_window(run.cell, run.output, point, process) * scale,
+               False: first_window(run.cell, run.output, setup_point, process) * scale}
+    found = []
+    start = EDGE_MARGIN_S
+    for step in run.steps:
+        measured = step.toggle is not None
+        ramp = point.ramp if measured else setup_point.ramp
+        stop = _femto(start + windows[measured])
+        output_rising = step.toggle.output_rising if measured else bool(step.after.output(run.output))
+        found.append((step, waveform.Edge(start, ramp, stop, step.rising, output_rising)))
+        start = stop
+    return found
 
 
 # decks
@@ -228,53 +323,149 @@ def instance(cell, ports):
     return "xdut " + " ".join(p.lower() for p in ports) + " " + cell
 
 
-def ramp_pwl(edge_list, vdd):
-    values = [0.0, 0.0]
-    level = 0.0
-    for edge in edge_list:
-        target = vdd if edge.input_rising else 0.0
+def pin_pwl(pin, timed, start_level, vdd):
+    """A pin's PWL through the edges of a run that move it."""
+    level = vdd if start_level else 0.0
+    values = [0.0, level]
+    for step, edge in timed:
+        if step.pin != pin:
+            continue
+        target = vdd if step.rising else 0.0
         values += [edge.start, level, edge.start + edge.ramp, target]
         level = target
     return "[ " + " ".join(_number(v) for v in values) + " ]"
 
 
-def arc_deck(arc, corner, netlist, ports, plan):
-    """One deck for an arc at a corner: a transient for each point of the plan."""
-    related = arc.related.lower()
-    output = arc.output.lower()
-    lines = header(f"{arc.cell} {arc.name} at {corner.name}", corner, netlist)
-    lines.append(instance(arc.cell, ports))
-    side = dict(arc.side)
-    for pin in logic.cell_logic(arc.cell).inputs:
-        if pin != arc.related:
-            lines.append(f"vpin_{pin.lower()} {pin.lower()} 0 {_number(corner.vdd if side[pin] else 0.0)}")
-    lines.append(f"vpin_{related} {related} 0 pwl(0 0 1 0)")
+def probes(run):
+    measured = run.pins
+    return [f"v({run.output.lower()})", "i(vvdd)"] + [f"v({p.lower()})" for p in measured] + \
+        [f"i(vpin_{p.lower()})" for p in measured]
+
+
+def sequence_deck(run, corner, netlist, ports, plan):
+    """One deck for a run at a corner: a transient for each point of the plan."""
+    cell_logic = logic.cell_logic(run.cell)
+    start = dict(run.start)
+    output = run.output.lower()
+    lines = header(f"{run.cell} {run.name} at {corner.name}", corner, netlist)
+    lines.append(instance(run.cell, ports))
+    moved = {step.pin for step in run.steps}
+    for pin in cell_logic.inputs:
+        level = _number(corner.vdd if start[pin] else 0.0)
+        lines.append(f"vpin_{pin.lower()} {pin.lower()} 0 " + (f"pwl(0 {level} 1 {level})" if pin in moved else level))
     lines.append(f"cload {output} 0 1f")
+    for pin, level in run.held:
+        lines.append(f".ic v({pin.lower()})={_number(corner.vdd if level else 0.0)}")
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    probes = f"v({related}) v({output}) i(vpin_{related}) i(vvdd)"
-    for index, (point, window) in enumerate(plan):
-        first, second = edges(arc, point, window)
-        step = max_step(arc, point, corner.process)
+    for index, (point, scale) in enumerate(plan):
+        timed = edges(run, point, scale, corner.process)
+        for pin in cell_logic.inputs:
+            if pin in moved:
+                lines.append(f"alter @vpin_{pin.lower()}[pwl] = {pin_pwl(pin, timed, start[pin], corner.vdd)}")
+        step = max_step(run.cell, run.output, point, corner.process)
         lines += [
-            f"alter @vpin_{related}[pwl] = {ramp_pwl((first, second), corner.vdd)}",
             f"alter cload = {_number(point.load_f)}",
-            f"tran {_number(step)} {_number(second.stop)} 0 {_number(step)}",
-            f"wrdata point{index}.txt {probes}",
+            f"tran {_number(step)} {_number(timed[-1][1].stop)} 0 {_number(step)}",
+            f"wrdata point{index}.txt {' '.join(probes(run))}",
             "destroy all",
         ]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def leakage_deck(cell, corner, netlist, ports):
-    """Static power from every source in each input state."""
+def _input_sources(cell, levels, corner, ramped=None):
+    lines = []
+    for pin in logic.cell_logic(cell).inputs:
+        level = _number(corner.vdd if levels[pin] else 0.0)
+        if pin == ramped:
+            lines.append(f"vpin_{pin.lower()} {pin.lower()} 0 pwl(0 {level} 1 {level})")
+        else:
+            lines.append(f"vpin_{pin.lower()} {pin.lower()} 0 {level}")
+    return lines
+
+
+def disable_window(point, scale):
+    window = point.ramp + max(point.ramp, DISABLE_MIN_WINDOW_S) + EDGE_MARGIN_S
+    return math.ceil(window * scale / WINDOW_GRAIN_S) * WINDOW_GRAIN_S
+
+
+def disable_edge(edge, point, scale):
+    start = EDGE_MARGIN_S
+    return waveform.Edge(start, point.ramp, _femto(start + disable_window(point, scale)), edge.rising,
+                         edge.output_rising)
+
+
+def force_level(edge, vdd):
+    """Where the output is held while its driver turns off: a tenth of vdd off the rail it was driven to."""
+    held = edge.start.output(edge.output)
+    return vdd * (1 - FORCE_OFFSET) if held else vdd * FORCE_OFFSET
+
+
+def disable_deck(edge, corner, netlist, ports, plan):
+    """The output held by a source near its rail while the related pin turns the driver off."""
+    related = edge.related.lower()
+    lines = header(f"{edge.cell} {edge.name} at {corner.name}", corner, netlist)
+    lines.append(instance(edge.cell, ports))
+    lines += _input_sources(edge.cell, dict(edge.start.inputs), corner, ramped=edge.related)
+    lines.append(f"vforce {edge.output.lower()} 0 {_number(force_level(edge, corner.vdd))}")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    for index, (point, scale) in enumerate(plan):
+        timed = disable_edge(edge, point, scale)
+        step = timed.ramp / STEPS_PER_RAMP
+        lines += [
+            f"alter @vpin_{related}[pwl] = {pin_pwl(edge.related, [(Step(edge.related, edge.rising, None), timed)], not edge.rising, corner.vdd)}",
+            f"tran {_number(step)} {_number(timed.stop)} 0 {_number(step)}",
+            f"wrdata point{index}.txt v({related}) i(vforce) i(vpin_{related}) i(vvdd)",
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def floating_state(cell, output):
+    for state in logic.reachable(cell):
+        if output in state.floating:
+            return state
+    raise CharacteriseError(f"{cell}: {output} never floats")
+
+
+def capacitance_deck(cell, output, corner, netlist, ports):
+    """The output driven by a ramp source while every driver of it is off."""
+    state = floating_state(cell, output)
+    point = Point(CAPACITANCE_POINT, 0)
+    lines = header(f"{cell} {output} capacitance at {corner.name}", corner, netlist)
+    lines.append(instance(cell, ports))
+    lines += _input_sources(cell, dict(state.inputs), corner)
+    rise = EDGE_MARGIN_S
+    fall = rise + point.ramp + CAPACITANCE_SETTLE_S
+    stop = fall + point.ramp + CAPACITANCE_SETTLE_S
+    values = [0, 0, rise, 0, rise + point.ramp, corner.vdd, fall, corner.vdd, fall + point.ramp, 0]
+    lines.append(f"vforce {output.lower()} 0 pwl(" + " ".join(_number(v) for v in values) + ")")
+    step = point.ramp / STEPS_PER_RAMP
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {_number(step)} {_number(stop)} 0 {_number(step)}",
+              f"wrdata capacitance.txt v({output.lower()}) i(vforce)",
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines), (rise, fall, stop)
+
+
+def leakage_deck(cell, corner, netlist, ports, held=None):
+    """Static power from every source in each input state.
+
+    held gives the output levels of a state-holding cell in one state, which
+    .nodeset steers the operating point to; such a deck holds that state alone.
+    """
     cell_logic = logic.cell_logic(cell)
     lines = header(f"{cell} leakage at {corner.name}", corner, netlist)
     lines.append(instance(cell, ports))
+    chosen = [dict(held[0])] if held else list(logic.states(cell_logic.inputs))
     for pin in cell_logic.inputs:
         lines.append(f"vpin_{pin.lower()} {pin.lower()} 0 0")
+    if held:
+        for pin, level in held[1]:
+            lines.append(f".nodeset v({pin.lower()})={_number(corner.vdd if level else 0.0)}")
     lines += [".control"]
-    for index, state in enumerate(logic.states(cell_logic.inputs)):
+    for index, state in enumerate(chosen):
         power = [f"{_number(corner.vdd)} * i(vvdd)"]
         for pin, level in state.items():
             lines.append(f"alter vpin_{pin.lower()} = {_number(corner.vdd if level else 0.0)}")
@@ -361,10 +552,11 @@ def read_printed(log_text, names, source):
 class PointResult:
     point: Point
     edges: tuple
+    setup_settled: bool = True
 
     @property
     def settled(self):
-        return all(figures.settled for edge, figures in self.edges)
+        return self.setup_settled and all(figures.settled for edge, figures in self.edges)
 
     def output(self, rising):
         """Figures of the edge whose output moves in the given direction."""
@@ -380,8 +572,8 @@ class PointResult:
 def settle_points(plan, simulate, retries=RETRIES, source="deck"):
     """Simulate points until every edge has settled, doubling the window of the others.
 
-    simulate takes a list of (point, window) and the attempt number, and returns a
-    PointResult for each. A point still unsettled after the last retry fails.
+    simulate takes a list of (point, window scale) and the attempt number, and returns
+    a PointResult for each. A point still unsettled after the last retry fails.
     """
     done = {}
     todo = list(plan)
@@ -403,58 +595,140 @@ def settle_points(plan, simulate, retries=RETRIES, source="deck"):
 
 
 @dataclass
-class ArcResult:
-    arc: logic.Arc
+class RunResult:
+    """Figures of the measured edges of one run, or of one disable edge, at every point."""
+    name: str
+    toggles: tuple
     points: dict = field(default_factory=dict)
     cpu_seconds: float = 0.0
     decks: int = 0
 
+    def edge_results(self, toggle):
+        """{point: figures} of one of the run's toggles."""
+        position = self.toggles.index(toggle)
+        return {point: result.edges[position][1] for point, result in self.points.items()}
 
-def characterise_arc(arc, corner, netlist, ports, folder, leakage):
-    """Every grid point of one arc at one corner.
 
-    leakage maps a tuple of input levels, in the cell's input order, to the
-    static supply power in W.
+def _leakage_after(toggle, leakage):
+    state = toggle.end()
+    key = logic.when(state.inputs)
+    if key not in leakage:
+        raise CharacteriseError(f"{toggle.cell}: no leakage of the state {key}")
+    return leakage[key]
+
+
+def characterise_run(run, corner, netlist, ports, folder, leakage):
+    """Every grid point of one run at one corner.
+
+    leakage maps the Liberty condition of an input state to the static
+    supply power in W, the mean over its held states.
     """
-    outcome = ArcResult(arc)
-    inputs = logic.cell_logic(arc.cell).inputs
-    plan = [(point, first_window(arc, point, corner.process)) for point in grid()]
+    outcome = RunResult(run.name, tuple(run.measured))
+    plan = [(point, 1) for point in grid()]
+    columns = 1 + len(probes(run))
+    pins = run.pins
 
     def simulate(todo, attempt):
-        name = arc.name if attempt == 0 else f"{arc.name}_retry{attempt}"
-        deck = arc_deck(arc, corner, netlist, ports, todo)
-        _, cpu = run_deck(deck, folder, name)
+        name = run.name if attempt == 0 else f"{run.name}_retry{attempt}"
+        _, cpu = run_deck(sequence_deck(run, corner, netlist, ports, todo), folder, name)
         outcome.cpu_seconds += cpu
         outcome.decks += 1
         results = []
-        for index, (point, window) in enumerate(todo):
-            columns = read_points(Path(folder) / f"point{index}.txt", 4)
-            measured = []
-            for edge in edges(arc, point, window):
-                after = {**dict(arc.side), arc.related: int(edge.input_rising)}
+        for index, (point, scale) in enumerate(todo):
+            data = read_points(Path(folder) / f"point{index}.txt", columns - 1)
+            time, output, supply = data[0], data[1], data[2]
+            measured, setup_ok = [], True
+            for step, edge in edges(run, point, scale, corner.process):
+                if step.toggle is None:
+                    if step.after.output(run.output) is not None and run.output not in step.after.floating:
+                        final = waveform.value_at(time, output, edge.stop)
+                        setup_ok &= waveform.settled(final, edge.output_rising, corner.vdd)
+                    continue
+                column = pins.index(step.pin)
+                voltage, current = data[3 + column], data[3 + len(pins) + column]
                 try:
-                    figures = waveform.measure(*columns, edge, corner.vdd, point.load_f,
-                                               leakage[tuple(after[pin] for pin in inputs)])
+                    figures = waveform.measure(time, voltage, output, current, supply, edge, corner.vdd,
+                                               point.load_f, _leakage_after(step.toggle, leakage))
                 except waveform.WaveformError as error:
                     raise CharacteriseError(f"{Path(folder) / name}.sp point {index}: {error}") from error
                 measured.append((edge, figures))
-            results.append(PointResult(point, tuple(measured)))
+            results.append(PointResult(point, tuple(measured), setup_ok))
         return results
 
-    outcome.points = settle_points(plan, simulate, source=str(Path(folder) / f"{arc.name}.sp"))
+    outcome.points = settle_points(plan, simulate, source=str(Path(folder) / f"{run.name}.sp"))
     return outcome
 
 
+def characterise_disable(edge, corner, netlist, ports, folder):
+    """Turn-off delay of a disable edge at every input slew; the held output makes it load-free."""
+    outcome = RunResult(edge.name, (edge,))
+    plan = [(Point(slew, 0), 1) for slew in range(len(SLEWS_NS))]
+
+    def simulate(todo, attempt):
+        name = edge.name if attempt == 0 else f"{edge.name}_retry{attempt}"
+        _, cpu = run_deck(disable_deck(edge, corner, netlist, ports, todo), folder, name)
+        outcome.cpu_seconds += cpu
+        outcome.decks += 1
+        results = []
+        for index, (point, scale) in enumerate(todo):
+            time, voltage, forced, current, supply = read_points(Path(folder) / f"point{index}.txt", 4)
+            timed = disable_edge(edge, point, scale)
+            try:
+                figures = waveform.turn_off(time, voltage, forced, current, supply, timed, corner.vdd, DISABLE_LEVEL)
+            except waveform.WaveformError as error:
+                raise CharacteriseError(f"{Path(folder) / name}.sp point {index}: {error}") from error
+            results.append(PointResult(point, ((timed, figures),)))
+        return results
+
+    outcome.points = settle_points(plan, simulate, source=str(Path(folder) / f"{edge.name}.sp"))
+    return outcome
+
+
+def characterise_capacitance(cell, output, corner, netlist, ports, folder):
+    """Charge over swing of a three-state output with its drivers off, rising and falling."""
+    text, (rise, fall, stop) = capacitance_deck(cell, output, corner, netlist, ports)
+    _, cpu = run_deck(text, folder, f"{output}_capacitance")
+    time, _, current = read_points(Path(folder) / "capacitance.txt", 2)
+    try:
+        charge_in = -waveform.integral(time, current, rise, fall)
+        charge_out = waveform.integral(time, current, fall, stop)
+    except waveform.WaveformError as error:
+        raise CharacteriseError(f"{folder}: {error}") from error
+    return {"rise_capacitance": charge_in / corner.vdd * 1e12, "fall_capacitance": charge_out / corner.vdd * 1e12}, cpu
+
+
+def held_states(cell):
+    """Input states with the output levels that a state-holding cell can keep in each."""
+    found = {}
+    for state in logic.reachable(cell):
+        found.setdefault((state.inputs, state.outputs), state)
+    return sorted(found, key=lambda key: (tuple(l for _, l in key[0]), tuple(l for _, l in key[1])))
+
+
 def characterise_leakage(cell, corner, netlist, ports, folder):
-    """Static power of each input state, from VDD alone and from every source."""
+    """Static power of each input state, from VDD alone and from every source.
+
+    A state-holding cell gets one operating point for each level that it can hold.
+    """
     cell_logic = logic.cell_logic(cell)
-    log_text, cpu = run_deck(leakage_deck(cell, corner, netlist, ports), folder, "leakage")
-    count = 2 ** len(cell_logic.inputs)
-    names = [f"supply{k}" for k in range(count)] + [f"total{k}" for k in range(count)]
-    printed = read_printed(log_text, names, Path(folder) / "leakage.sp")
-    found = []
-    for index, state in enumerate(logic.states(cell_logic.inputs)):
-        found.append({"state": state, "supply_w": printed[f"supply{index}"], "total_w": printed[f"total{index}"]})
+    if not cell_logic.sequential:
+        log_text, cpu = run_deck(leakage_deck(cell, corner, netlist, ports), folder, "leakage")
+        count = 2 ** len(cell_logic.inputs)
+        names = [f"supply{k}" for k in range(count)] + [f"total{k}" for k in range(count)]
+        printed = read_printed(log_text, names, Path(folder) / "leakage.sp")
+        found = []
+        for index, state in enumerate(logic.states(cell_logic.inputs)):
+            found.append({"state": state, "held": {}, "supply_w": printed[f"supply{index}"],
+                          "total_w": printed[f"total{index}"]})
+        return found, cpu
+    found, cpu = [], 0.0
+    for index, (inputs, outputs) in enumerate(held_states(cell)):
+        name = f"leakage{index}"
+        log_text, seconds = run_deck(leakage_deck(cell, corner, netlist, ports, (inputs, outputs)), folder, name)
+        cpu += seconds
+        printed = read_printed(log_text, ["supply0", "total0"], Path(folder) / f"{name}.sp")
+        found.append({"state": dict(inputs), "held": dict(outputs), "supply_w": printed["supply0"],
+                      "total_w": printed["total0"]})
     return found, cpu
 
 
@@ -486,65 +760,123 @@ def table(picked, attribute, scale):
     return values.tolist()
 
 
-def cell_figures(cell, arc_results, leakage_states, vdd):
+def load_free_table(picked, attribute, scale):
+    """A table whose value at each slew holds for every load."""
+    values = np.full((len(SLEWS_NS), len(LOADS_PF)), np.nan)
+    for point, figures in picked.items():
+        values[point.slew, :] = getattr(figures, attribute) * scale
+    if np.isnan(values).any():
+        raise CharacteriseError(f"the {attribute} table misses slews")
+    return values.tolist()
+
+
+def _edge_map(run_results):
+    """{toggle: {point: figures}} over every run."""
+    found = {}
+    for result in run_results:
+        for edge in result.toggles:
+            found[edge] = result.edge_results(edge)
+    return found
+
+
+def _slowest_edges(options):
+    """Point by point, the figures with the largest delay among several edges."""
+    points = [set(o) for o in options]
+    if any(p != points[0] for p in points):
+        raise CharacteriseError("side states cover different points")
+    return {point: max((o[point] for o in options), key=lambda f: f.delay) for point in points[0]}
+
+
+def timing_groups(edge_figures):
+    """Timing groups by related pin, output and kind, each with its rise and fall edges."""
+    groups = {}
+    for edge in edge_figures:
+        groups.setdefault((edge.related, edge.output, edge.kind), []).append(edge)
+    return groups
+
+
+def cell_figures(cell, run_results, leakage_states, vdd, disable_results=(), capacitances=None):
     """Liberty figures of one cell at one corner, in ns, pF, pW and pJ."""
     cell_logic = logic.cell_logic(cell)
     figures = {"leakage": [], "pins": {}, "timing": [], "power": []}
     for entry in leakage_states:
-        figures["leakage"].append({"when": logic.when(entry["state"].items()), "value": entry["total_w"] * 1e12})
+        levels = list(entry["state"].items()) + list(entry.get("held", {}).items())
+        figures["leakage"].append({"when": logic.when(levels), "value": entry["total_w"] * 1e12})
+    transient = _edge_map(run_results)
+    disabled = _edge_map(disable_results)
 
     # capacitance: charge over swing, averaged over every edge of the pin
     for pin in cell_logic.inputs:
         charges = {True: [], False: []}
-        for result in arc_results:
-            if result.arc.related != pin:
-                continue
-            for point_result in result.points.values():
-                for rising in (True, False):
-                    charges[rising] += [f.input_charge for f in point_result.input(rising)]
+        for edge, by_point in list(transient.items()) + list(disabled.items()):
+            if edge.related == pin:
+                charges[edge.rising] += [f.input_charge for f in by_point.values()]
         if not charges[True] or not charges[False]:
             raise CharacteriseError(f"{cell}: pin {pin} has no edge to take its capacitance from")
         figures["pins"][pin] = {
             "rise_capacitance": float(np.mean(charges[True])) / vdd * 1e12,
             "fall_capacitance": float(np.mean(charges[False])) / vdd * 1e12,
         }
+    for output in cell_logic.three_state:
+        if not capacitances or output not in capacitances:
+            raise CharacteriseError(f"{cell}: three-state output {output} has no capacitance")
+        figures["pins"][output] = capacitances[output]
 
-    # delay and slew at the slowest side state, energy for each side state
-    pairs = {}
-    for result in arc_results:
-        pairs.setdefault((result.arc.related, result.arc.output), []).append(result)
-    for (related, output), results in pairs.items():
-        candidates = {result.arc.side: result.points for result in results}
-        rise, fall = slowest(candidates, True), slowest(candidates, False)
-        figures["timing"].append({
-            "related": related,
-            "output": output,
-            "sense": logic.timing_sense([r.arc for r in results]),
-            "cell_rise": table(rise, "delay", 1e9),
-            "rise_transition": table(rise, "slew", 1e9),
-            "cell_fall": table(fall, "delay", 1e9),
-            "fall_transition": table(fall, "slew", 1e9),
-        })
-        for result in results:
-            rise = {p: r.output(True) for p, r in result.points.items()}
-            fall = {p: r.output(False) for p, r in result.points.items()}
+    # delay and slew at the slowest side state
+    for (related, output, kind), group in timing_groups({**transient, **disabled}).items():
+        entry = {"related": related, "output": output, "kind": kind, "sense": logic.timing_sense(group)}
+        for rising, delay, slew in ((True, "cell_rise", "rise_transition"), (False, "cell_fall", "fall_transition")):
+            options = [({**transient, **disabled})[edge] for edge in group if edge.output_rising == rising]
+            if not options:
+                continue
+            picked = _slowest_edges(options)
+            if kind == "three_state_disable":
+                entry[delay] = load_free_table(picked, "delay", 1e9)
+                entry[slew] = entry[delay]
+            else:
+                entry[delay] = table(picked, "delay", 1e9)
+                entry[slew] = table(picked, "slew", 1e9)
+        figures["timing"].append(entry)
+
+    # energy: a rise and a fall of the output for each related pin and side state
+    by_pin = {}
+    for edge, by_point in transient.items():
+        by_pin.setdefault((edge.related, edge.output), {}).setdefault(edge.side, []).append((edge, by_point))
+    for (related, output), sides in by_pin.items():
+        whole = {side: found for side, found in sides.items() if {e.output_rising for e, _ in found} == {True, False}}
+        groups = [(side, found) for side, found in whole.items()]
+        rest = [item for side, found in sides.items() if side not in whole for item in found]
+        if rest and {e.output_rising for e, _ in rest} == {True, False}:
+            groups.append((None, rest))
+        for side, found in groups:
+            rise = [by_point for edge, by_point in found if edge.output_rising]
+            fall = [by_point for edge, by_point in found if not edge.output_rising]
             figures["power"].append({
                 "related": related,
                 "output": output,
-                "when": result.arc.when() if len(results) > 1 else "",
-                "rise_power": table(rise, "energy", 1e12),
-                "fall_power": table(fall, "energy", 1e12),
+                "when": logic.when(side) if side is not None and len(groups) > 1 else "",
+                "rise_power": table(_slowest_edges(rise), "energy", 1e12),
+                "fall_power": table(_slowest_edges(fall), "energy", 1e12),
             })
     return figures
 
 
 # whole run
 
+def leakage_by_inputs(states):
+    """Supply leakage of each input state, the mean over the levels held in it."""
+    found = {}
+    for entry in states:
+        found.setdefault(logic.when(entry["state"].items()), []).append(entry["supply_w"])
+    return {key: float(np.mean(values)) for key, values in found.items()}
+
+
 def characterise(cells, corner_list, netlists, out, workers):
     """Characterise the cells at every corner and write one result file for each corner."""
     out = Path(out)
     started = time.monotonic()
     netlist_of = {cell: read_netlist(cell, netlists) for cell in cells}
+    plans = {cell: plan_runs(cell) for cell in cells}
     jobs = [(corner, cell) for corner in corner_list for cell in cells]
 
     def folder(corner, cell, name):
@@ -556,39 +888,49 @@ def characterise(cells, corner_list, netlists, out, workers):
                                          folder(*job, "leakage")) for job in jobs}
         leakage = {job: run.result() for job, run in leakage_runs.items()}
 
-        arc_runs = {}
+        runs, others = {}, {}
         for corner, cell in jobs:
-            states, _ = leakage[(corner, cell)]
-            by_levels = {tuple(s["state"].values()): s["supply_w"] for s in states}
-            for arc in logic.arcs(cell):
-                arc_runs[(corner, cell, arc)] = pool.submit(
-                    characterise_arc, arc, corner, *netlist_of[cell], folder(corner, cell, arc.name), by_levels)
-        arc_results = {key: run.result() for key, run in arc_runs.items()}
+            by_inputs = leakage_by_inputs(leakage[(corner, cell)][0])
+            sequences, disables = plans[cell]
+            for run in sequences:
+                runs[(corner, cell, run.name)] = pool.submit(
+                    characterise_run, run, corner, *netlist_of[cell], folder(corner, cell, run.name), by_inputs)
+            for edge in disables:
+                runs[(corner, cell, edge.name)] = pool.submit(
+                    characterise_disable, edge, corner, *netlist_of[cell], folder(corner, cell, edge.name))
+            for output in logic.cell_logic(cell).three_state:
+                others[(corner, cell, output)] = pool.submit(
+                    characterise_capacitance, cell, output, corner, *netlist_of[cell],
+                    folder(corner, cell, f"{output}_capacitance"))
+        run_results = {key: run.result() for key, run in runs.items()}
+        capacitance = {key: run.result() for key, run in others.items()}
 
     total_cpu = 0.0
     for corner in corner_list:
         report = {"corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
                   "slews_ns": SLEWS_NS, "loads_pf": LOADS_PF, "cells": {}}
         for cell in cells:
-            results = [r for (c, name, _), r in arc_results.items() if c == corner and name == cell]
+            sequences, disables = plans[cell]
+            results = [run_results[(corner, cell, run.name)] for run in sequences]
+            disabled = [run_results[(corner, cell, edge.name)] for edge in disables]
+            outputs = {output: capacitance[(corner, cell, output)] for output in logic.cell_logic(cell).three_state}
             states, leakage_cpu = leakage[(corner, cell)]
-            cpu = leakage_cpu + sum(r.cpu_seconds for r in results)
+            cpu = leakage_cpu + sum(r.cpu_seconds for r in results + disabled) + sum(c for _, c in outputs.values())
             total_cpu += cpu
-            entry = cell_figures(cell, results, states, corner.vdd)
+            entry = cell_figures(cell, results, states, corner.vdd, disabled,
+                                 {output: figures for output, (figures, _) in outputs.items()})
             entry["cpu_seconds"] = cpu
-            entry["decks"] = 1 + sum(r.decks for r in results)
+            entry["decks"] = (len(states) if logic.cell_logic(cell).sequential else 1) + len(outputs) + \
+                sum(r.decks for r in results + disabled)
             report["cells"][cell] = entry
-            print(f"characterise: {corner.name} {cell}: {len(results)} arcs, {entry['decks']} decks, "
-                  f"{cpu / 60:.2f} core-minutes")
+            print(f"characterise: {corner.name} {cell}: {len(results)} runs, {len(disabled)} disable edges, "
+                  f"{entry['decks']} decks, {cpu / 60:.2f} core-minutes")
         out.mkdir(parents=True, exist_ok=True)
         (out / f"{corner.name}.json").write_text(json.dumps(report, indent=1) + "\n")
 
-    arcs_done = len(arc_results)
-    print(f"characterise: {arcs_done} arc runs, {total_cpu / 60:.2f} core-minutes, "
+    measured = sum(len(result.toggles) for result in run_results.values())
+    print(f"characterise: {len(run_results)} runs of {measured} edges, {total_cpu / 60:.2f} core-minutes, "
           f"{time.monotonic() - started:.0f} s on {workers} workers")
-    if arcs_done:
-        print(f"characterise: about 28 arcs at {len(corner_list)} corners would take "
-              f"{total_cpu / arcs_done * 28 * len(corner_list) / 60:.1f} core-minutes at this rate")
     return total_cpu
 
 

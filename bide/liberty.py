@@ -387,6 +387,10 @@ def template(library, name, where, label):
     return found[0]
 
 
+def has_table(group, kind):
+    return bool(group.children(kind))
+
+
 def table(group, kind):
     """A table of a timing or power group as numpy arrays."""
     table_group = one(group.children(kind), kind, group)

@@ -13,6 +13,7 @@ from bide import characterise, lef, logic
 COMMAND = "make lib"
 MAX_TRANSITION = characterise.SLEWS_NS[-1]
 MAX_CAPACITANCE = characterise.LOADS_PF[-1]
+KINDS = ("combinational", "three_state_enable", "three_state_disable")
 
 
 class WriterError(ValueError):
@@ -150,19 +151,40 @@ def cell_lines(cell, figures, area, directions):
             "    }",
         ]
 
+    # internal nodes
+    for node in cell_logic.state:
+        rows = logic.statetable(cell, node)
+        table = [f"{inputs} : - : {after}" for inputs, after in rows]
+        lines += [f'    statetable ("{" ".join(cell_logic.inputs)}", "{node}") {{',
+                  '      table : "' + ", \\\n               ".join(table) + '";',
+                  "    }",
+                  f"    pin ({node}) {{", "      direction : internal;", f'      internal_node : "{node}";', "    }"]
+
     # outputs
     for output, function in cell_logic.outputs.items():
         if directions.get(output) != "OUTPUT":
             raise WriterError(f"{cell}: pin {output} is not an output of the Verilog model")
-        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{function}";',
-                  f"      max_capacitance : {_number(MAX_CAPACITANCE)};"]
+        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{function}";']
+        if output in cell_logic.three_state:
+            capacitance = figures["pins"][output]
+            rise, fall = capacitance["rise_capacitance"], capacitance["fall_capacitance"]
+            lines += [f'      three_state : "{cell_logic.three_state[output]}";',
+                      f"      capacitance : {_number((rise + fall) / 2)};",
+                      f"      rise_capacitance : {_number(rise)};",
+                      f"      fall_capacitance : {_number(fall)};"]
+        lines.append(f"      max_capacitance : {_number(MAX_CAPACITANCE)};")
         timing = [t for t in figures["timing"] if t["output"] == output]
         if not timing:
             raise WriterError(f"{cell}: output {output} has no timing")
-        for entry in timing:
+        for entry in sorted(timing, key=lambda t: (KINDS.index(t["kind"]), t["related"])):
+            tables = [kind for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition") if kind in entry]
+            if entry["kind"] == "combinational" and len(tables) != 4:
+                raise WriterError(f"{cell}: combinational arc {entry['related']} to {output} lacks an edge")
+            if not tables:
+                raise WriterError(f"{cell}: {entry['kind']} arc {entry['related']} to {output} has no tables")
             lines += ["      timing () {", f'        related_pin : "{entry["related"]}";',
-                      f"        timing_sense : {entry['sense']};", "        timing_type : combinational;"]
-            for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                      f"        timing_sense : {entry['sense']};", f"        timing_type : {entry['kind']};"]
+            for kind in tables:
                 lines += _table(kind, "delay_7x7", entry[kind], 8)
             lines.append("      }")
         for entry in (p for p in figures["power"] if p["output"] == output):

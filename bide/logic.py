@@ -2,7 +2,8 @@
 
 import itertools
 import re
-from dataclasses import dataclass
+from collections import deque
+from dataclasses import dataclass, field
 
 
 class LogicError(ValueError):
@@ -101,40 +102,26 @@ def _parse_not(tokens, levels):
 
 @dataclass(frozen=True)
 class CellLogic:
+    """Inputs, output functions, three-state conditions and internal nodes with their next state."""
     inputs: tuple
     outputs: dict
+    three_state: dict = field(default_factory=dict)
+    state: dict = field(default_factory=dict)
     tap: bool = False
 
     def function(self, output):
         return Expression(self.outputs[output])
 
-
-@dataclass(frozen=True)
-class Arc:
-    """One input moving one output, with the other inputs held."""
-    cell: str
-    related: str
-    output: str
-    side: tuple
-    sense: str
-
     @property
-    def name(self):
-        held = "".join(f"_{pin}{level}" for pin, level in self.side)
-        return f"{self.related}_{self.output}{held}"
-
-    def when(self):
-        return when(self.side)
-
-
-def when(levels):
-    """A Liberty condition from (pin, level) pairs, empty for none."""
-    return "&".join(pin if level else f"!{pin}" for pin, level in levels)
+    def sequential(self):
+        return bool(self.state)
 
 
 # Logic of the built cells, with functions in Liberty syntax
 CELLS = {
     "bf33_inv_1": CellLogic(inputs=("A",), outputs={"Y": "!A"}),
+    "bf33_fnand2_1": CellLogic(inputs=("A", "B", "C"), outputs={"Y": "!(A&B)"}, three_state={"Y": "A&B&!C"}),
+    "bf33_c2_1": CellLogic(inputs=("A", "B"), outputs={"Y": "IQ"}, state={"IQ": "A&B | (A|B)&IQ"}),
     "bf33_tap_1": CellLogic(inputs=(), outputs={}, tap=True),
 }
 
@@ -151,30 +138,178 @@ def states(pins):
         yield dict(zip(pins, levels))
 
 
-def arcs(cell):
-    """Arcs of a combinational cell, one for each input, output and side state that lets the input through."""
-    logic = cell_logic(cell)
-    found = []
-    for output in logic.outputs:
-        function = logic.function(output)
-        unknown = [pin for pin in function.pins() if pin not in logic.inputs]
+# states of a cell with internal nodes and three-state outputs
+
+@dataclass(frozen=True)
+class CellState:
+    """Input levels, internal node levels, and output levels, held where the output floats."""
+    inputs: tuple
+    nodes: tuple = ()
+    outputs: tuple = ()
+    floating: frozenset = frozenset()
+
+    @property
+    def levels(self):
+        return {**dict(self.inputs), **dict(self.nodes)}
+
+    def output(self, pin):
+        return dict(self.outputs)[pin]
+
+
+def _check_names(cell, logic_of):
+    known = set(logic_of.inputs) | set(logic_of.state)
+    texts = list(logic_of.outputs.items()) + list(logic_of.three_state.items()) + list(logic_of.state.items())
+    for name, text in texts:
+        unknown = [pin for pin in Expression(text).pins() if pin not in known]
         if unknown:
-            raise LogicError(f"{cell}: function of {output} names {', '.join(unknown)}, which are not inputs")
-        for related in logic.inputs:
-            others = [pin for pin in logic.inputs if pin != related]
-            for side in states(others):
-                low = function({**side, related: 0})
-                high = function({**side, related: 1})
-                if low == high:
+            raise LogicError(f"{cell}: function of {name} names {', '.join(unknown)}, which are not inputs")
+    extra = [pin for pin in logic_of.three_state if pin not in logic_of.outputs]
+    if extra:
+        raise LogicError(f"{cell}: three_state of {', '.join(extra)}, which are not outputs")
+
+
+def settle(cell, inputs, previous=None):
+    """The cell's state once its inputs have taken these levels, from the previous state."""
+    logic_of = cell_logic(cell)
+    _check_names(cell, logic_of)
+    nodes = dict(previous.nodes) if previous else {node: 0 for node in logic_of.state}
+    for _ in range(len(nodes) + 2):
+        after = {node: Expression(text)({**inputs, **nodes}) for node, text in logic_of.state.items()}
+        if after == nodes:
+            break
+        nodes = after
+    else:
+        raise LogicError(f"{cell}: internal nodes do not settle at {inputs}")
+    levels = {**inputs, **nodes}
+    outputs, floating = {}, set()
+    for pin, text in logic_of.outputs.items():
+        condition = logic_of.three_state.get(pin)
+        if condition and Expression(condition)(levels):
+            floating.add(pin)
+            outputs[pin] = previous.output(pin) if previous else 0
+        else:
+            outputs[pin] = Expression(text)(levels)
+    ordered = tuple((pin, inputs[pin]) for pin in logic_of.inputs)
+    return CellState(ordered, tuple(sorted(nodes.items())), tuple(sorted(outputs.items())), frozenset(floating))
+
+
+def power_up(cell):
+    """Every input low and every internal node at 0, as Liberty takes a state at power-up."""
+    return settle(cell, {pin: 0 for pin in cell_logic(cell).inputs})
+
+
+def toggle(cell, state, pin):
+    inputs = dict(state.inputs)
+    inputs[pin] = 1 - inputs[pin]
+    return settle(cell, inputs, state)
+
+
+@dataclass(frozen=True)
+class Toggle:
+    """One input edge that moves an output, into a level or out of Z (enable) or into Z (disable)."""
+    cell: str
+    related: str
+    rising: bool
+    output: str
+    kind: str
+    output_rising: bool
+    start: CellState
+
+    @property
+    def side(self):
+        return tuple(sorted((pin, level) for pin, level in self.start.inputs if pin != self.related))
+
+    @property
+    def sense(self):
+        if self.kind == "combinational":
+            return "positive_unate" if self.rising == self.output_rising else "negative_unate"
+        return "positive_unate" if self.rising else "negative_unate"
+
+    @property
+    def name(self):
+        kinds = {"combinational": "", "three_state_enable": "_enable", "three_state_disable": "_disable"}
+        held = "".join(f"_{pin}{level}" for pin, level in self.side)
+        return f"{self.related}{'r' if self.rising else 'f'}_{self.output}{kinds[self.kind]}{held}"
+
+    def when(self):
+        return when(self.side)
+
+    def end(self):
+        return toggle(self.cell, self.start, self.related)
+
+
+def classify(before, after, output):
+    """Kind of an output's move and whether it counts as rising, or None where it does not move."""
+    old, new = before.output(output), after.output(output)
+    if output in after.floating:
+        if output in before.floating:
+            return None
+        # 0 to Z takes the rise tables of a disable arc, 1 to Z the fall tables
+        return "three_state_disable", old == 0
+    if output in before.floating:
+        return ("three_state_enable", new == 1) if new != old else None
+    return ("combinational", new == 1) if new != old else None
+
+
+def reachable(cell):
+    """Every state reachable from power-up, with the shortest input sequence to each."""
+    first = power_up(cell)
+    paths = {first: ()}
+    queue = deque([first])
+    while queue:
+        state = queue.popleft()
+        for pin in cell_logic(cell).inputs:
+            after = toggle(cell, state, pin)
+            if after not in paths:
+                paths[after] = paths[state] + (pin,)
+                queue.append(after)
+    return paths
+
+
+def toggles(cell):
+    """Every distinct input edge that moves an output, each from the first state that shows it."""
+    logic_of = cell_logic(cell)
+    found = {}
+    for state in reachable(cell):
+        for pin in logic_of.inputs:
+            after = toggle(cell, state, pin)
+            for output in logic_of.outputs:
+                moved = classify(state, after, output)
+                if moved is None:
                     continue
-                sense = "positive_unate" if high else "negative_unate"
-                found.append(Arc(cell, related, output, tuple(sorted(side.items())), sense))
-    return found
+                edge = Toggle(cell, pin, not dict(state.inputs)[pin], output, moved[0], moved[1], state)
+                found.setdefault((edge.related, edge.rising, edge.output, edge.kind, edge.side), edge)
+    return list(found.values())
 
 
-def timing_sense(arc_list):
-    """One sense for the arcs of an input and output pair, non_unate where they disagree."""
-    senses = {arc.sense for arc in arc_list}
+def setup_path(cell, state):
+    """Pins to toggle, in order, from power-up to the state."""
+    paths = reachable(cell)
+    if state not in paths:
+        raise LogicError(f"{cell}: state {state} cannot be reached")
+    return paths[state]
+
+
+def timing_sense(edges):
+    """One sense for the edges of a timing group, non_unate where they disagree."""
+    senses = {edge.sense for edge in edges}
     if not senses:
         raise LogicError("no arcs")
     return senses.pop() if len(senses) == 1 else "non_unate"
+
+
+def when(levels):
+    """A Liberty condition from (pin, level) pairs, empty for none."""
+    return "&".join(pin if level else f"!{pin}" for pin, level in levels)
+
+
+def statetable(cell, node):
+    """Liberty statetable rows of an internal node: input levels and the next state."""
+    logic_of = cell_logic(cell)
+    rows = []
+    for levels in states(logic_of.inputs):
+        low = Expression(logic_of.state[node])({**levels, node: 0})
+        high = Expression(logic_of.state[node])({**levels, node: 1})
+        inputs = " ".join("H" if levels[pin] else "L" for pin in logic_of.inputs)
+        rows.append((inputs, {(0, 0): "L", (1, 1): "H", (0, 1): "N", (1, 0): "IN"}[(low, high)]))
+    return rows

@@ -25,8 +25,22 @@ def refuse(group, message):
     raise SpecifyError(f"{group.where()}: {group.label()} {message}")
 
 
+KINDS = ("combinational", "three_state_enable", "three_state_disable")
+
+# Verilog's six transitions, each with the Liberty delays that may stand for it, best first.
+# A transition that the pin cannot cause takes the nearest delay that it has.
+SIX = (
+    ("01", (("combinational", "cell_rise"), ("three_state_enable", "cell_rise"))),
+    ("10", (("combinational", "cell_fall"), ("three_state_enable", "cell_fall"))),
+    ("0z", (("three_state_disable", "cell_rise"), ("three_state_disable", "cell_fall"))),
+    ("z1", (("three_state_enable", "cell_rise"), ("combinational", "cell_rise"))),
+    ("1z", (("three_state_disable", "cell_fall"), ("three_state_disable", "cell_rise"))),
+    ("z0", (("three_state_enable", "cell_fall"), ("combinational", "cell_fall"))),
+)
+
+
 def arcs(library, name):
-    """(related pin, output pin, rise delay, fall delay) of every timing group, in ns."""
+    """(related pin, output pin, delays in ns) of every path: rise and fall, or Verilog's six for a three-state output."""
     cell = liberty.cell(library, name)
     found = []
     for pin in liberty.pins(cell):
@@ -34,23 +48,37 @@ def arcs(library, name):
             for group in liberty.timing(pin):
                 refuse(group, "is on an input pin, and its specify check is not written yet")
             continue
+        delays = {}
         for group in liberty.timing(pin):
             kind = liberty.timing_type(group)
-            if kind != "combinational":
+            if kind not in KINDS:
                 refuse(group, f"is {kind}, and its specify path is not written yet")
             if "when" in group.attributes:
                 refuse(group, "has a when condition, and its specify path is not written yet")
             related = liberty.related_pins(group)
             if not related:
                 refuse(group, "has no related_pin")
-            rise = liberty.value_at(liberty.table(group, "cell_rise"), *TABLE_POINT)
-            fall = liberty.value_at(liberty.table(group, "cell_fall"), *TABLE_POINT)
+            tables = {}
+            for edge in ("cell_rise", "cell_fall"):
+                if kind == "combinational" or liberty.has_table(group, edge):
+                    tables[(kind, edge)] = liberty.value_at(liberty.table(group, edge), *TABLE_POINT)
+            if not tables:
+                refuse(group, "has neither cell_rise nor cell_fall")
             for source in related:
-                if any(arc[:2] == (source, pin.name) for arc in found):
-                    raise SpecifyError(
-                        f"{group.where()}: {cell.name} has two combinational arcs from {source} to {pin.name}"
-                    )
-                found.append((source, pin.name, rise, fall))
+                held = delays.setdefault(source, {})
+                if any(key in held for key in tables):
+                    raise SpecifyError(f"{group.where()}: {cell.name} has two {kind} arcs from {source} to {pin.name}")
+                held.update(tables)
+        for source, held in delays.items():
+            if all(kind == "combinational" for kind, _ in held):
+                found.append((source, pin.name, (held[("combinational", "cell_rise")],
+                                                 held[("combinational", "cell_fall")])))
+                continue
+            six = []
+            for _, choices in SIX:
+                value = next((held[key] for key in choices if key in held), None)
+                six.append(value if value is not None else max(held.values()))
+            found.append((source, pin.name, tuple(six)))
     return found
 
 
@@ -62,7 +90,8 @@ def note(lib_name, cell, found):
 
 def block(found):
     lines = ["  specify"]
-    lines += [f"    ({source} => {output}) = ({rise:.3f}, {fall:.3f});" for source, output, rise, fall in found]
+    for source, output, delays in found:
+        lines.append(f"    ({source} => {output}) = ({', '.join(f'{value:.3f}' for value in delays)});")
     lines.append("  endspecify")
     return [line + "\n" for line in lines]
 
@@ -80,7 +109,7 @@ def fill(text, cell, found, lib_name, model_name="model"):
     if module.group(1) != cell:
         raise SpecifyError(f"{model_name}: the module is {module.group(1)}, not {cell}")
     ports = {port.strip() for port in module.group(2).split(",") if port.strip()}
-    for source, output, _, _ in found:
+    for source, output, _ in found:
         for port in (source, output):
             if port not in ports:
                 raise SpecifyError(f"{model_name}: {cell} has no port {port}, which the Liberty names in an arc")

@@ -130,3 +130,26 @@ def measure(time, input_trace, output_trace, input_current, supply_current, edge
     if not edge.input_rising:
         charge = -charge
     return EdgeFigures(output_middle - edge.input_middle, slew, energy, charge, True, final)
+
+
+def turn_off(time, input_trace, output_current, input_current, supply_current, edge, vdd, level):
+    """Figures of a disable edge: the output is held by a source while its driver turns off.
+
+    The delay runs from the input's middle to the last time the output current
+    falls through level times its value at the edge's start. The edge has settled
+    once the current at the end of the window lies below that share.
+    """
+    time, (input_trace, output_current, input_current, supply_current) = _check(
+        time, input_trace, output_current, input_current, supply_current)
+    before = abs(value_at(time, output_current, edge.start))
+    if before == 0:
+        raise WaveformError("the output draws no current before the edge, so no driver was on")
+    final = abs(value_at(time, output_current, edge.stop))
+    if final > level * before:
+        return EdgeFigures(float("nan"), float("nan"), float("nan"), float("nan"), False, final)
+    off = last_crossing(time, np.abs(output_current), level * before, False, edge.start, edge.stop)
+    delay = off - edge.input_middle
+    charge = -integral(time, input_current, edge.start, edge.stop)
+    if not edge.input_rising:
+        charge = -charge
+    return EdgeFigures(delay, delay, float("nan"), charge, True, final)

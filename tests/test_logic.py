@@ -36,20 +36,26 @@ def test_function_with_unknown_pin_fails():
         Expression("A & C")({"A": 1})
 
 
-def test_inverter_has_one_negative_arc():
-    (arc,) = logic.arcs("bf33_inv_1")
-    print(f"arc {arc.name}: {arc.sense}")
-    assert (arc.related, arc.output, arc.side, arc.sense) == ("A", "Y", (), "negative_unate")
-    assert arc.when() == ""
+def edge_set(cell):
+    return {(e.related, e.rising, e.kind, e.output_rising, e.side) for e in logic.toggles(cell)}
 
 
-def test_tap_has_no_arcs():
-    assert logic.arcs("bf33_tap_1") == []
+def test_inverter_has_two_negative_edges():
+    found = logic.toggles("bf33_inv_1")
+    print([edge.name for edge in found])
+    assert edge_set("bf33_inv_1") == {("A", True, "combinational", False, ()),
+                                      ("A", False, "combinational", True, ())}
+    assert {edge.sense for edge in found} == {"negative_unate"}
+    assert {edge.when() for edge in found} == {""}
+
+
+def test_tap_has_no_edges():
+    assert logic.toggles("bf33_tap_1") == []
 
 
 def test_unknown_cell_fails():
     with pytest.raises(LogicError, match="nokit_inv"):
-        logic.arcs("nokit_inv")
+        logic.toggles("nokit_inv")
 
 
 @pytest.fixture
@@ -58,35 +64,124 @@ def extra_cells(monkeypatch):
     cells["test_nand2"] = CellLogic(inputs=("A", "B"), outputs={"Y": "!(A & B)"})
     cells["test_xor2"] = CellLogic(inputs=("A", "B"), outputs={"Y": "A ^ B"})
     cells["test_and_c"] = CellLogic(inputs=("A",), outputs={"Y": "A & C"})
+    cells["test_three_state_c"] = CellLogic(inputs=("A",), outputs={"Y": "!A"}, three_state={"Y": "C"})
+    cells["test_three_state_q"] = CellLogic(inputs=("A",), outputs={"Y": "!A"}, three_state={"Q": "A"})
+    cells["test_state_c"] = CellLogic(inputs=("A",), outputs={"Y": "IQ"}, state={"IQ": "A | C"})
+    cells["test_ring"] = CellLogic(inputs=("A",), outputs={"Y": "IQ"}, state={"IQ": "A & !IQ"})
     monkeypatch.setattr(logic, "CELLS", cells)
 
 
-def test_nand_arcs_hold_the_other_input_high(extra_cells):
-    found = {(a.related, a.side, a.sense) for a in logic.arcs("test_nand2")}
+def test_nand_edges_hold_the_other_input_high(extra_cells):
+    found = {(e.related, e.side, e.sense) for e in logic.toggles("test_nand2")}
     assert found == {("A", (("B", 1),), "negative_unate"), ("B", (("A", 1),), "negative_unate")}
 
 
 def test_xor_has_both_senses(extra_cells):
-    arcs = [a for a in logic.arcs("test_xor2") if a.related == "A"]
-    assert sorted(a.sense for a in arcs) == ["negative_unate", "positive_unate"]
-    assert logic.timing_sense(arcs) == "non_unate"
-    assert logic.timing_sense(list(reversed(arcs))) == "non_unate"
-    assert {a.when() for a in arcs} == {"!B", "B"}
+    edges = [e for e in logic.toggles("test_xor2") if e.related == "A"]
+    assert sorted({e.sense for e in edges}) == ["negative_unate", "positive_unate"]
+    assert logic.timing_sense(edges) == "non_unate"
+    assert logic.timing_sense(list(reversed(edges))) == "non_unate"
+    assert {e.when() for e in edges} == {"!B", "B"}
 
 
 def test_one_sense_is_kept(extra_cells):
-    arcs = logic.arcs("test_nand2")
-    assert logic.timing_sense(arcs) == "negative_unate"
+    assert logic.timing_sense(logic.toggles("test_nand2")) == "negative_unate"
 
 
-def test_no_arcs_have_no_sense():
+def test_no_edges_have_no_sense():
     with pytest.raises(LogicError):
         logic.timing_sense([])
 
 
-def test_function_naming_a_non_input_fails(extra_cells):
-    with pytest.raises(LogicError, match="not inputs"):
-        logic.arcs("test_and_c")
+@pytest.mark.parametrize("cell", ["test_and_c", "test_three_state_c", "test_state_c"])
+def test_function_naming_a_non_input_fails(extra_cells, cell):
+    with pytest.raises(LogicError, match="names C"):
+        logic.toggles(cell)
+
+
+def test_three_state_of_a_pin_that_is_no_output_fails(extra_cells):
+    with pytest.raises(LogicError, match="Q, which are not outputs"):
+        logic.toggles("test_three_state_q")
+
+
+def test_internal_node_that_never_settles_fails(extra_cells):
+    with pytest.raises(LogicError, match="do not settle"):
+        logic.toggles("test_ring")
+
+
+# F-NAND2: enable and disable edges of each pin
+
+def test_fnand2_edges():
+    found = edge_set("bf33_fnand2_1")
+    for edge in logic.toggles("bf33_fnand2_1"):
+        print(edge.name, edge.kind, edge.sense)
+    assert found == {
+        ("A", True, "combinational", False, (("B", 1), ("C", 1))),
+        ("A", False, "combinational", True, (("B", 1), ("C", 1))),
+        ("B", True, "combinational", False, (("A", 1), ("C", 1))),
+        ("B", False, "combinational", True, (("A", 1), ("C", 1))),
+        # A or B into Z from 1, and out of Z to 1
+        ("A", True, "three_state_disable", False, (("B", 1), ("C", 0))),
+        ("A", False, "three_state_enable", True, (("B", 1), ("C", 0))),
+        ("B", True, "three_state_disable", False, (("A", 1), ("C", 0))),
+        ("B", False, "three_state_enable", True, (("A", 1), ("C", 0))),
+        # C into Z from 0, and out of Z to 0
+        ("C", False, "three_state_disable", True, (("A", 1), ("B", 1))),
+        ("C", True, "three_state_enable", False, (("A", 1), ("B", 1))),
+    }
+
+
+def test_fnand2_senses_follow_the_kits_three_state_cells():
+    senses = {(e.related, e.kind): e.sense for e in logic.toggles("bf33_fnand2_1")}
+    assert senses[("C", "three_state_enable")] == "positive_unate"
+    assert senses[("C", "three_state_disable")] == "negative_unate"
+    assert senses[("A", "three_state_enable")] == "negative_unate"
+    assert senses[("A", "three_state_disable")] == "positive_unate"
+
+
+def test_enable_edges_start_with_the_output_at_the_other_rail():
+    for edge in logic.toggles("bf33_fnand2_1"):
+        if edge.kind == "three_state_enable":
+            assert edge.output in edge.start.floating
+            assert edge.start.output("Y") != int(edge.output_rising)
+
+
+def test_floating_output_keeps_its_level():
+    state = logic.power_up("bf33_fnand2_1")
+    for pin in ("A", "B"):
+        state = logic.toggle("bf33_fnand2_1", state, pin)
+    assert state.floating == {"Y"} and state.output("Y") == 1
+    assert logic.setup_path("bf33_fnand2_1", state) == ("A", "B")
+
+
+# C-element: each edge from the state that the other input sets
+
+def test_c_element_edges():
+    found = edge_set("bf33_c2_1")
+    assert found == {
+        ("A", True, "combinational", True, (("B", 1),)),
+        ("A", False, "combinational", False, (("B", 0),)),
+        ("B", True, "combinational", True, (("A", 1),)),
+        ("B", False, "combinational", False, (("A", 0),)),
+    }
+    assert logic.timing_sense(logic.toggles("bf33_c2_1")) == "positive_unate"
+
+
+def test_c_element_holds_while_its_inputs_differ():
+    state = logic.power_up("bf33_c2_1")
+    for pin, level in (("A", 0), ("B", 1), ("A", 1), ("B", 0)):
+        state = logic.toggle("bf33_c2_1", state, pin)
+        assert state.output("Y") == level
+
+
+def test_c_element_statetable():
+    assert logic.statetable("bf33_c2_1", "IQ") == [("L L", "L"), ("L H", "N"), ("H L", "N"), ("H H", "H")]
+
+
+def test_unreachable_state_fails():
+    state = logic.CellState((("A", 1),), (), (("Y", 1),))
+    with pytest.raises(LogicError, match="cannot be reached"):
+        logic.setup_path("bf33_inv_1", state)
 
 
 def test_states_count_up():
