@@ -1,5 +1,6 @@
 """Cell geometry and the device primitives of bf33."""
 
+import math
 from dataclasses import dataclass, field
 
 import gdstk
@@ -138,17 +139,44 @@ class Strip:
     gates: list
 
 
-def diffusion_strip(cell, x0, y0, width, items, length):
-    """Draw a row of devices sharing one Activ strip.
+def least_spans(items):
+    """Least width of each terminal of a strip, left to right.
 
-    items alternates terminal nets and gate nets, starting and ending with a terminal,
-    for example ["VSS", "A", "Y"]. A terminal named None is an uncontacted node
-    between two series gates. Returns the Strip with the x span of every item.
+    A contacted end keeps Cnt.c and Cnt.f around its contact, a contacted inner node Cnt.f
+    on both sides, and an uncontacted inner node (None) only the gate space Gat.b1.
     """
     if len(items) % 2 != 1:
-        raise LayoutError(f"{cell.name}: a strip must start and end with a terminal")
-    contacted = RULES["Cnt.f"] * 2 + RULES["Cnt.a"]
+        raise LayoutError(f"strip {items}: a strip must start and end with a terminal")
     end = RULES["Cnt.c"] + RULES["Cnt.a"] + RULES["Cnt.f"]
+    contacted = RULES["Cnt.f"] * 2 + RULES["Cnt.a"]
+    last = len(items) - 1
+    spans = []
+    for index in range(0, len(items), 2):
+        if index in (0, last):
+            spans.append(end)
+        elif items[index] is None:
+            spans.append(RULES["Gat.b1"])
+        else:
+            spans.append(contacted)
+    return spans
+
+
+def place_strip(x0, items, length, spans=None):
+    """The x spans of a strip's terminals and gates, left to right, without drawing them.
+
+    Returns the terminals as (net, left, right, contact x), the gates as (net, left, right)
+    and the right edge of the strip.
+    """
+    least = least_spans(items)
+    spans = least if spans is None else list(spans)
+    if len(spans) != len(least):
+        raise LayoutError(f"strip {items}: {len(spans)} spans for {len(least)} terminals")
+    for span, need in zip(spans, least):
+        if span < need:
+            raise LayoutError(f"strip {items}: terminal span {span} is under the least {need}")
+
+    half = RULES["Cnt.a"] // 2
+    last = len(items) - 1
     terminals, gates = [], []
     x = x0
     for index, net in enumerate(items):
@@ -156,25 +184,85 @@ def diffusion_strip(cell, x0, y0, width, items, length):
             gates.append((net, x, x + length))
             x += length
             continue
-        if index in (0, len(items) - 1):
-            span = end
-        elif net is None:
-            span = RULES["Gat.b1"]
-        else:
-            span = contacted
+        span = spans[index // 2]
         if index == 0:
-            contact_x = x0 + RULES["Cnt.c"] + RULES["Cnt.a"] // 2
-        elif index == len(items) - 1:
-            contact_x = x + RULES["Cnt.f"] + RULES["Cnt.a"] // 2
+            contact_x = x + span - RULES["Cnt.f"] - half
+        elif index == last:
+            contact_x = x + RULES["Cnt.f"] + half
         else:
             contact_x = x + span // 2
         terminals.append((net, x, x + span, contact_x))
         x += span
-    cell.add("Activ.drawing", x0, y0, x, y0 + width)
+    return terminals, gates, x
+
+
+def diffusion_strip(cell, x0, y0, width, items, length, spans=None):
+    """Draw a row of devices sharing one Activ strip.
+
+    items alternates terminal nets and gate nets, starting and ending with a terminal,
+    for example ["VSS", "A", "Y"]. A terminal named None is an uncontacted node
+    between two series gates. spans can widen terminals past their least width, so that
+    gates line up with those of another strip. Returns the Strip with the x span of every item.
+    """
+    terminals, gates, right = place_strip(x0, items, length, spans)
+    cell.add("Activ.drawing", x0, y0, right, y0 + width)
     for net, left, right, contact_x in terminals:
         if net is not None:
             contact_line(cell, contact_x, y0, y0 + width, vertical=True)
     return Strip(x0, y0, y0 + width, terminals, gates)
+
+
+def line_up(strips, length, left):
+    """Place strips so that gates of one net share a column, as far left as the rules allow.
+
+    strips is a list of item lists as diffusion_strip takes them, and no gate net may appear
+    twice in one strip. Inner terminals are widened where another strip needs its gates further
+    apart. Returns the left edge and the terminal spans of each strip.
+    """
+    least = [least_spans(items) for items in strips]
+    gates = [list(items[1::2]) for items in strips]
+    for items, names in zip(strips, gates):
+        if len(set(names)) != len(names):
+            raise LayoutError(f"strip {items}: a gate net appears twice")
+
+    # push each gate right until every strip's spacing holds
+    column = {}
+    for _ in range(sum(len(names) for names in gates) + 1):
+        moved = False
+        for names, spans in zip(gates, least):
+            edge = left + spans[0]
+            for index, net in enumerate(names):
+                if index:
+                    edge = column[names[index - 1]] + length + spans[index]
+                if column.get(net, edge - 1) < edge:
+                    column[net] = edge
+                    moved = True
+        if not moved:
+            break
+    else:
+        raise LayoutError(f"strips {strips}: the gate order differs between strips")
+
+    placed = []
+    for names, spans in zip(gates, least):
+        inner = [column[b] - column[a] - length for a, b in zip(names, names[1:])]
+        placed.append((column[names[0]] - spans[0], [spans[0], *inner, spans[-1]]))
+    return placed
+
+
+def gap(a, b):
+    """Edge or corner distance between two boxes, zero when they touch or overlap."""
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    return math.hypot(dx, dy)
+
+
+def crowded(shapes, space):
+    """The first pair of (net, box) shapes of different nets that lie closer than space, or None."""
+    for index, (net, box) in enumerate(shapes):
+        for other, other_box in shapes[index + 1:]:
+            if net != other and gap(box, other_box) < space:
+                return (net, box), (other, other_box)
+    return None
 
 
 def poly_contact(cell, x_center, y_center):
