@@ -1,13 +1,37 @@
 """bf33 cell descriptions and their drawing."""
 
+from dataclasses import dataclass
+
 from bide import schematic
-from bide.layout import Cell, LayoutError, contact_span, diffusion_strip, poly_contact, tie, snap_up
-from bide.tech import RULES, WIDE_METAL1
+from bide.layout import (Cell, LayoutError, contact_span, crowded, diffusion_strip, line_up, place_strip,
+                         poly_contact, tie, snap_up)
+from bide.tech import GRID, RULES, WIDE_METAL1
 from bide.template import ROW
 
 # tie heights in bf33_tap_1, nm
 PTAP_HEIGHT = 320
 NTAP_HEIGHT = 480
+
+
+@dataclass(frozen=True)
+class Plan:
+    """Columns of a gate drawn as one n strip and one p strip, and the Metal2 track of each signal pin.
+
+    n and p list terminal and gate nets left to right, as diffusion_strip takes them.
+    pins gives each signal net the index k of its track at x = 0.24 + 0.48 k um.
+    """
+    n: tuple
+    p: tuple
+    pins: dict
+
+
+PLANS = {
+    "bf33_fnand2_1": Plan(
+        n=("Y", "C", None, "A", None, "B", "VSS"),
+        p=("VDD", "A", "Y", "B", "VDD"),
+        pins={"Y": 1, "C": 2, "A": 3, "B": 5},
+    ),
+}
 
 
 def frame(name, sites, template=ROW):
@@ -95,6 +119,149 @@ def draw_inv(name, template=ROW):
     return cell
 
 
+def strip_size(name, sub, items, is_n):
+    """Width and length of the schematic devices of one strip, which must match its gates."""
+    kind = "n" if is_n else "p"
+    devices = [d for d in sub.devices if d.is_n == is_n]
+    drawn = sorted(items[1::2])
+    if not devices or sorted(d.gate for d in devices) != drawn:
+        raise LayoutError(f"{name}: the {kind} strip has gates {drawn}, "
+                          f"the schematic {sorted(d.gate for d in devices)}")
+    sizes = {(d.w, d.l) for d in devices}
+    if len(sizes) != 1:
+        raise LayoutError(f"{name}: one {kind} strip needs one width and length, got {sorted(sizes)}")
+    return sizes.pop()
+
+
+def box_around(x, low, high):
+    """Metal1 column over a line of contacts at x."""
+    half = RULES["Cnt.a"] // 2
+    return (x - half, low, x + half, high)
+
+
+def draw_gate(name, template=ROW):
+    """A static gate of one n strip and one p strip, its shared gates on straight GatPoly columns."""
+    t = template
+    plan = PLANS[name]
+    sub = schematic.load(name)
+    wn, n_length = strip_size(name, sub, plan.n, True)
+    wp, p_length = strip_size(name, sub, plan.p, False)
+    if n_length != p_length:
+        raise LayoutError(f"{name}: the shared gate lines need one length, got {n_length} and {p_length}")
+    if wn > t.max_wn or wp > t.max_wp:
+        raise LayoutError(f"{name}: widths {wn}/{wp} exceed the template's {t.max_wn}/{t.max_wp}")
+    length = n_length
+
+    # line up the columns and size the cell
+    (n_x0, n_spans), (p_x0, p_spans) = line_up([plan.n, plan.p], length, t.side_margin)
+    n_terminals, n_gates, n_right = place_strip(n_x0, plan.n, length, n_spans)
+    p_terminals, p_gates, p_right = place_strip(p_x0, plan.p, length, p_spans)
+    right = max(n_right, p_right)
+    sites = -(-(right + t.side_margin) // t.site_width)
+    width = sites * t.site_width
+    tracks = {net: t.track_offset + index * t.site_width for net, index in plan.pins.items()}
+    for net, x in tracks.items():
+        if x not in t.tracks(width):
+            raise LayoutError(f"{name}: pin {net} is on a track outside the {sites} sites")
+
+    # shift the strips within the sites so that contacts lie nearest their pins' tracks
+    anchors = {}
+    for net, left, right_edge in n_gates + p_gates:
+        anchors[net] = {(left + right_edge) // 2}
+    for net, left, right_edge, contact_x in n_terminals + p_terminals:
+        anchors.setdefault(net, set()).add(contact_x)
+
+    def distance(shift):
+        return sum(min(abs(x + shift - tracks[net]) for x in anchors[net]) for net in tracks if net in anchors)
+
+    shift = min(range(0, width - t.side_margin - right + 1, GRID), key=distance)
+
+    # devices
+    cell = signal_frame(name, sites, t)
+    n_y = t.n_activ_high - wn
+    p_y = t.p_activ_low
+    nstrip = diffusion_strip(cell, n_x0 + shift, n_y, wn, plan.n, length, n_spans)
+    pstrip = diffusion_strip(cell, p_x0 + shift, p_y, wp, plan.p, length, p_spans)
+    n_low, n_high = contact_span(nstrip.y0, nstrip.y1)
+    p_low, p_high = contact_span(pstrip.y0, pstrip.y1)
+    n_bottom, n_top = n_low - RULES["M1.c1"], n_high + RULES["M1.c1"]
+    p_bottom, p_top = p_low - RULES["M1.c1"], p_high + RULES["M1.c1"]
+    pin_low = max(n_top + RULES["M1.b"], t.n_activ_high)
+    pin_high = min(p_bottom - RULES["M1.b"], t.p_activ_low)
+    if pin_high - pin_low < RULES["V1.a"] + 2 * RULES["V1.c1"]:
+        raise LayoutError(f"{name}: no room for a Via1 between {pin_low} and {pin_high}")
+    half_via = RULES["V1.a"] // 2 + RULES["V1.c"]
+    pins = {net: (x - half_via, pin_low, x + half_via, pin_high) for net, x in tracks.items()}
+
+    # rails and signal columns
+    wires, columns = [], {}
+    bar = n_top - RULES["M1.a"]
+    for strip, is_n in ((nstrip, True), (pstrip, False)):
+        for net, _, _, x in strip.terminals:
+            if net is None:
+                continue
+            if net == "VSS" and is_n:
+                wires.append((net, box_around(x, 0, n_top)))
+            elif net == "VDD" and not is_n:
+                wires.append((net, box_around(x, p_bottom, t.height)))
+            elif net in ("VSS", "VDD"):
+                raise LayoutError(f"{name}: {net} in the {'n' if is_n else 'p'} strip is not drawn")
+            else:
+                column = box_around(x, n_bottom, n_top) if is_n else box_around(x, bar, p_top)
+                columns.setdefault(net, []).append(column)
+
+    # join each signal net's columns with a bar over the n strip
+    for net, boxes in columns.items():
+        if all(box[1] != n_bottom for box in boxes):
+            raise LayoutError(f"{name}: {net} has no terminal in the n strip to join")
+        if len(boxes) > 1:
+            xs = [x for box in boxes for x in (box[0], box[2])]
+            wires.append((net, (min(xs), bar, max(xs), n_top)))
+
+    # run the column nearest each output pin's track up through the pin band
+    for net, boxes in columns.items():
+        if net in pins:
+            pin = pins[net]
+            index = min(range(len(boxes)), key=lambda i: abs(boxes[i][0] + boxes[i][2] - pin[0] - pin[2]))
+            x0, y0, x1, y1 = boxes[index]
+            boxes[index] = (x0, y0, x1, max(y1, pin_high))
+            # keeping the pair within WIDE_METAL1 also makes them overlap
+            if max(x1, pin[2]) - min(x0, pin[0]) > WIDE_METAL1:
+                raise LayoutError(f"{name}: pin {net} and its column span more than {WIDE_METAL1}")
+        wires += [(net, box) for box in boxes]
+
+    # gate columns, each with a poly contact bridged to its pin
+    contact_y = (nstrip.y1 + pstrip.y0) // 2
+    half = RULES["Cnt.a"] // 2
+    pad = half + RULES["Cnt.d"]
+    if contact_y - half - nstrip.y1 < RULES["Cnt.e"] or pstrip.y0 - contact_y - half < RULES["Cnt.e"]:
+        raise LayoutError(f"{name}: no room for a poly contact between the strips")
+    n_nets = {net for net, _, _ in nstrip.gates}
+    p_nets = {net for net, _, _ in pstrip.gates}
+    for net, left, right_edge in nstrip.gates + [g for g in pstrip.gates if g[0] not in n_nets]:
+        if net not in pins:
+            raise LayoutError(f"{name}: gate {net} has no pin")
+        low = [contact_y - pad] + ([nstrip.y0 - RULES["Gat.c"]] if net in n_nets else [])
+        high = [contact_y + pad] + ([pstrip.y1 + RULES["Gat.c"]] if net in p_nets else [])
+        cell.add("GatPoly.drawing", left, min(low), right_edge, max(high))
+        x0, y0, x1, y1 = poly_contact(cell, (left + right_edge) // 2, contact_y)
+        if x0 < pins[net][0] or x1 > pins[net][2]:
+            wires.append((net, (min(x0, pins[net][0]), y0, max(x1, pins[net][2]), y1)))
+
+    # check the spacing, then draw the wires and pins
+    half_rail = t.rail_width // 2
+    rails = [("VSS", (0, -half_rail, width, half_rail)), ("VDD", (0, t.height - half_rail, width, t.height + half_rail))]
+    clash = crowded(rails + wires + list(pins.items()), RULES["M1.b"])
+    if clash:
+        (net, box), (other, other_box) = clash
+        raise LayoutError(f"{name}: Metal1 of {net} {box} and {other} {other_box} are closer than M1.b")
+    for net, box in wires:
+        cell.add("Metal1.drawing", *box)
+    for net, box in pins.items():
+        cell.pin(net, *box)
+    return cell
+
+
 def draw_tap(name, template=ROW):
     """Well and substrate ties under the rails, nothing else."""
     t = template
@@ -124,6 +291,7 @@ def draw_tap(name, template=ROW):
 
 DRAWERS = {
     "bf33_inv_1": draw_inv,
+    "bf33_fnand2_1": draw_gate,
     "bf33_tap_1": draw_tap,
 }
 

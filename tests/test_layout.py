@@ -2,13 +2,18 @@
 
 import pytest
 
-from bide.cells import draw
-from bide.layout import Cell, LayoutError, Rect, contact_count, diffusion_strip, via1
+from bide import cells
+from bide.cells import Plan, draw
+from bide.layout import (Cell, LayoutError, Rect, contact_count, crowded, diffusion_strip, least_spans, line_up,
+                         via1)
 from bide.tech import RULES
 from bide.template import ROW
 from geometry import gap, groups, holds, inside, overlap
 
 SUPPLIES = {"VDD", "VSS"}
+SIGNAL_PINS = {"bf33_inv_1": {"A", "Y"}, "bf33_fnand2_1": {"A", "B", "C", "Y"}}
+FNAND2_N = ["Y", "C", None, "A", None, "B", "VSS"]
+FNAND2_P = ["VDD", "A", "Y", "B", "VDD"]
 
 
 def boxes(cell, layer):
@@ -26,14 +31,24 @@ def pin_boxes(cell):
     return found
 
 
-@pytest.fixture(scope="module", params=["bf33_inv_1", "bf33_tap_1"])
+@pytest.fixture(scope="module", params=["bf33_inv_1", "bf33_fnand2_1", "bf33_tap_1"])
 def cell(request):
+    return draw(request.param)
+
+
+@pytest.fixture(scope="module", params=["bf33_inv_1", "bf33_fnand2_1"])
+def signal_cell(request):
     return draw(request.param)
 
 
 @pytest.fixture(scope="module")
 def inverter():
     return draw("bf33_inv_1")
+
+
+@pytest.fixture(scope="module")
+def fnand2():
+    return draw("bf33_fnand2_1")
 
 
 # drawn cells
@@ -63,19 +78,28 @@ def test_contact_under_metal1(cell):
         assert any(inside(box, metal) for metal in boxes(cell, "Metal1.drawing")), box
 
 
-def test_activ_contact_to_gate(inverter):
-    activ = boxes(inverter, "Activ.drawing")
-    contacts = [c for c in boxes(inverter, "Cont.drawing") if any(inside(c, a) for a in activ)]
+def test_activ_contact_to_gate(signal_cell):
+    activ = boxes(signal_cell, "Activ.drawing")
+    contacts = [c for c in boxes(signal_cell, "Cont.drawing") if any(inside(c, a) for a in activ)]
     assert contacts
     for contact in contacts:
-        for poly in boxes(inverter, "GatPoly.drawing"):
+        for poly in boxes(signal_cell, "GatPoly.drawing"):
             assert gap(contact, poly) >= RULES["Cnt.f"], (contact, poly)
 
 
-def test_gate_end_cap(inverter):
+def test_poly_contact_to_activ(signal_cell):
+    activ = boxes(signal_cell, "Activ.drawing")
+    contacts = [c for c in boxes(signal_cell, "Cont.drawing") if not any(overlap(c, a) for a in activ)]
+    assert contacts
+    for contact in contacts:
+        for box in activ:
+            assert gap(contact, box) >= RULES["Cnt.e"], (contact, box)
+
+
+def test_gate_end_cap(signal_cell):
     gates = 0
-    for poly in boxes(inverter, "GatPoly.drawing"):
-        crossed = [a for a in boxes(inverter, "Activ.drawing") if overlap(poly, a)]
+    for poly in boxes(signal_cell, "GatPoly.drawing"):
+        crossed = [a for a in boxes(signal_cell, "Activ.drawing") if overlap(poly, a)]
         if crossed:
             gates += 1
             assert poly[1] <= min(a[1] for a in crossed) - RULES["Gat.c"], poly
@@ -97,19 +121,25 @@ def test_via1_size(cell):
         assert (box[2] - box[0], box[3] - box[1]) == (RULES["V1.a"], RULES["V1.a"]), box
 
 
-def test_signal_pins_are_labelled(inverter):
-    assert set(pin_boxes(inverter)) - SUPPLIES == {"A", "Y"}
+def test_signal_pins_are_labelled(signal_cell):
+    assert set(pin_boxes(signal_cell)) - SUPPLIES == SIGNAL_PINS[signal_cell.name]
 
 
-@pytest.mark.parametrize("net", ["A", "Y"])
-def test_signal_pin_has_room_for_via1(inverter, net):
-    pin = pin_boxes(inverter)[net]
+def test_signal_pin_has_room_for_via1(signal_cell):
     half_across = RULES["V1.a"] // 2 + RULES["V1.c"]
     half_along = RULES["V1.a"] // 2 + RULES["V1.c1"]
-    landings = [x for x in ROW.tracks(inverter.width)
-                if inside((x - half_across, pin[1], x + half_across, pin[1] + 2 * half_along), pin)]
-    print(f"pin {net}: Via1 landings at x = {landings}")
-    assert landings, f"no Metal2 track can land a Via1 on pin {net}"
+    for net in sorted(SIGNAL_PINS[signal_cell.name]):
+        pin = pin_boxes(signal_cell)[net]
+        landings = [x for x in ROW.tracks(signal_cell.width)
+                    if inside((x - half_across, pin[1], x + half_across, pin[1] + 2 * half_along), pin)]
+        print(f"{signal_cell.name} pin {net}: Via1 landings at x = {landings}")
+        assert landings, f"no Metal2 track can land a Via1 on pin {net}"
+
+
+def test_signal_pins_in_band(signal_cell):
+    for net in SIGNAL_PINS[signal_cell.name]:
+        pin = pin_boxes(signal_cell)[net]
+        assert ROW.n_activ_high <= pin[1] and pin[3] <= ROW.p_activ_low, (net, pin)
 
 
 def test_signal_pin_room_fails_when_narrowed(inverter):
@@ -131,9 +161,79 @@ def test_via1_primitive_enclosures():
     assert metal2[2] - metal2[0] >= RULES["M2.a"]
 
 
-def test_activ_side_margin(inverter):
-    for box in boxes(inverter, "Activ.drawing"):
-        assert box[0] >= ROW.side_margin and inverter.width - box[2] >= ROW.side_margin, box
+def test_activ_side_margin(signal_cell):
+    for box in boxes(signal_cell, "Activ.drawing"):
+        assert box[0] >= ROW.side_margin and signal_cell.width - box[2] >= ROW.side_margin, box
+
+
+def test_no_metal2_in_cells(cell):
+    assert not boxes(cell, "Metal2.drawing") and not boxes(cell, "Via1.drawing")
+
+
+def test_width_is_whole_sites(cell):
+    assert cell.width % ROW.site_width == 0
+
+
+# bf33_fnand2_1
+
+def gate_columns(cell):
+    """GatPoly that crosses Activ, left to right, with the strips it crosses."""
+    activ = sorted(boxes(cell, "Activ.drawing"), key=lambda box: box[1])
+    columns = []
+    for poly in sorted(boxes(cell, "GatPoly.drawing")):
+        crossed = ["n" if box[1] < ROW.well_edge else "p" for box in activ if overlap(poly, box)]
+        if crossed:
+            columns.append((poly, crossed))
+    return columns
+
+
+def test_fnand2_columns(fnand2):
+    # footer, then A and B straight through both strips
+    columns = gate_columns(fnand2)
+    print(f"columns: {columns}")
+    assert [crossed for _, crossed in columns] == [["n"], ["n", "p"], ["n", "p"]]
+
+
+def test_fnand2_footer_next_to_output(fnand2):
+    # every n contact left of the footer column sits under the Metal1 of pin Y
+    footer = gate_columns(fnand2)[0][0]
+    n_activ = min(boxes(fnand2, "Activ.drawing"), key=lambda box: box[1])
+    left = [c for c in boxes(fnand2, "Cont.drawing") if inside(c, n_activ) and c[2] <= footer[0]]
+    y_pin = pin_boxes(fnand2)["Y"]
+    (y_net,) = [net for net in groups(boxes(fnand2, "Metal1.drawing")) if y_pin in net]
+    assert left
+    assert all(any(inside(c, box) for box in y_net) for c in left)
+
+
+def test_fnand2_is_as_narrow_as_the_rules_allow(fnand2):
+    # the n strip at its least spans, with the inner node between A and B as wide as a contacted one
+    spans = least_spans(FNAND2_N)
+    spans[2] = least_spans(FNAND2_P)[1]
+    least = sum(spans) + 3 * 450 + 2 * ROW.side_margin
+    print(f"width {fnand2.width}, least {least}")
+    assert fnand2.width == -(-least // ROW.site_width) * ROW.site_width == 3360
+
+
+def test_fnand2_plan_must_match_schematic(monkeypatch):
+    plan = cells.PLANS["bf33_fnand2_1"]
+    monkeypatch.setitem(cells.PLANS, "bf33_fnand2_1", Plan(("Y", "A", None, "B", "VSS"), plan.p, plan.pins))
+    with pytest.raises(LayoutError, match="n strip has gates"):
+        draw("bf33_fnand2_1")
+
+
+def test_fnand2_pin_off_the_cell_is_refused(monkeypatch):
+    plan = cells.PLANS["bf33_fnand2_1"]
+    monkeypatch.setitem(cells.PLANS, "bf33_fnand2_1", Plan(plan.n, plan.p, {**plan.pins, "B": 7}))
+    with pytest.raises(LayoutError, match="outside the 7 sites"):
+        draw("bf33_fnand2_1")
+
+
+def test_fnand2_crowded_pins_are_refused(monkeypatch):
+    # A on the next track lands across Y's column from the p strip
+    plan = cells.PLANS["bf33_fnand2_1"]
+    monkeypatch.setitem(cells.PLANS, "bf33_fnand2_1", Plan(plan.n, plan.p, {**plan.pins, "A": 4}))
+    with pytest.raises(LayoutError, match="closer than M1.b"):
+        draw("bf33_fnand2_1")
 
 
 def test_thick_oxide_covers_cell(cell):
@@ -165,6 +265,44 @@ def test_strip_of_series_devices():
     strip = diffusion_strip(cell, 155, 900, 1000, ["VSS", "A", None, "B", "Y"], 450)
     assert strip.gates == [("A", 495, 945), ("B", 945 + RULES["Gat.b1"], 1395 + RULES["Gat.b1"])]
     assert len(boxes(cell, "Cont.drawing")) == 6
+
+
+def test_strip_with_widened_inner_node():
+    cell = Cell("strip", 2400, 6300)
+    strip = diffusion_strip(cell, 155, 900, 1000, ["VSS", "A", None, "B", "Y"], 450, [340, 380, 340])
+    assert strip.gates == [("A", 495, 945), ("B", 1325, 1775)]
+    assert boxes(cell, "Activ.drawing") == [(155, 900, 2115, 1900)]
+
+
+def test_strip_span_under_the_least_is_refused():
+    with pytest.raises(LayoutError, match="under the least"):
+        diffusion_strip(Cell("strip", 2400, 6300), 155, 900, 1000, ["VSS", "A", "Y"], 450, [330, 340])
+
+
+def test_least_spans():
+    end = RULES["Cnt.c"] + RULES["Cnt.a"] + RULES["Cnt.f"]
+    contacted = 2 * RULES["Cnt.f"] + RULES["Cnt.a"]
+    assert least_spans(FNAND2_N) == [end, RULES["Gat.b1"], RULES["Gat.b1"], end]
+    assert least_spans(FNAND2_P) == [end, contacted, end]
+
+
+def test_line_up_shares_gate_columns():
+    (n_x0, n_spans), (p_x0, p_spans) = line_up([FNAND2_N, FNAND2_P], 450, 155)
+    print(f"n at {n_x0} spans {n_spans}, p at {p_x0} spans {p_spans}")
+    assert n_x0 == 155 and n_spans == [340, 250, 380, 340]
+    assert p_x0 == 155 + 340 + 450 + 250 - 340 and p_spans == [340, 380, 340]
+
+
+def test_line_up_of_crossed_orders_is_refused():
+    with pytest.raises(LayoutError, match="order"):
+        line_up([["VSS", "A", None, "B", "Y"], ["VDD", "B", "Y", "A", "VDD"]], 450, 155)
+
+
+def test_crowded_finds_close_nets_only():
+    shapes = [("A", (0, 0, 160, 1000)), ("A", (300, 0, 460, 1000)), ("B", (640, 0, 800, 1000))]
+    assert crowded(shapes, RULES["M1.b"]) is None
+    shapes.append(("C", (975, 0, 1135, 1000)))
+    assert crowded(shapes, RULES["M1.b"]) == (shapes[2], shapes[3])
 
 
 def test_strip_of_even_items_is_refused():

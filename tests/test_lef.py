@@ -11,7 +11,7 @@ from bide.lef import LefError
 from bide.tech import LAYERS
 from geometry import groups, holds
 
-CELLS = ["bf33_inv_1", "bf33_tap_1"]
+CELLS = ["bf33_inv_1", "bf33_fnand2_1", "bf33_tap_1"]
 TAP = "bf33_tap_1"
 CASES = Path(__file__).parent / "cases"
 
@@ -128,6 +128,16 @@ def test_inverter_antenna_areas_by_hand(gds_folder):
     assert antenna(text, "Y", "DIFF") == pytest.approx((1.0 + 2.0) * 0.34, abs=1e-4)
     assert antenna(text, "A", "DIFF") is None
     assert antenna(text, "Y", "GATE") is None
+
+
+def test_fnand2_antenna_areas_by_hand(gds_folder):
+    # gate: W x L of the devices on each input; Y: the n end (Cnt.c + Cnt.a + Cnt.f = 0.34 um)
+    # and the shared p middle (2 Cnt.f + Cnt.a = 0.38 um)
+    text = lef.write(gds_folder / "bf33_fnand2_1.gds", "cells/bf33_fnand2_1.v", "cells/bf33_fnand2_1.spice")
+    found = {pin: antenna(text, pin, "GATE") for pin in "ABC"}
+    print(f"gates {found}, Y drain {antenna(text, 'Y', 'DIFF')}")
+    assert found == pytest.approx({"A": 3.5 * 0.45, "B": 3.5 * 0.45, "C": 1.5 * 0.45}, abs=1e-4)
+    assert antenna(text, "Y", "DIFF") == pytest.approx(1.5 * 0.34 + 2.0 * 0.38, abs=1e-4)
 
 
 # refused inputs
