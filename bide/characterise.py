@@ -734,23 +734,6 @@ def characterise_leakage(cell, corner, netlist, ports, folder):
 
 # tables
 
-def slowest(candidates, rising):
-    """For each point, the figures of the side state with the largest delay in one output direction.
-
-    candidates maps a side state to its {point: PointResult}.
-    """
-    if not candidates:
-        raise CharacteriseError("no side state to pick from")
-    covered = [set(results) for results in candidates.values()]
-    if any(points != covered[0] for points in covered):
-        raise CharacteriseError("side states cover different points")
-    picked = {}
-    for point in covered[0]:
-        options = [results[point].output(rising) for results in candidates.values()]
-        picked[point] = max(options, key=lambda figures: figures.delay)
-    return picked
-
-
 def table(picked, attribute, scale):
     values = np.full((len(SLEWS_NS), len(LOADS_PF)), np.nan)
     for point, figures in picked.items():
@@ -779,8 +762,13 @@ def _edge_map(run_results):
     return found
 
 
-def _slowest_edges(options):
-    """Point by point, the figures with the largest delay among several edges."""
+def slowest(options):
+    """Point by point, the figures with the largest delay among the edges of several side states.
+
+    options holds one {point: figures} for each side state.
+    """
+    if not options:
+        raise CharacteriseError("no side state to pick from")
     points = [set(o) for o in options]
     if any(p != points[0] for p in points):
         raise CharacteriseError("side states cover different points")
@@ -829,7 +817,7 @@ def cell_figures(cell, run_results, leakage_states, vdd, disable_results=(), cap
             options = [({**transient, **disabled})[edge] for edge in group if edge.output_rising == rising]
             if not options:
                 continue
-            picked = _slowest_edges(options)
+            picked = slowest(options)
             if kind == "three_state_disable":
                 entry[delay] = load_free_table(picked, "delay", 1e9)
                 entry[slew] = entry[delay]
@@ -855,8 +843,8 @@ def cell_figures(cell, run_results, leakage_states, vdd, disable_results=(), cap
                 "related": related,
                 "output": output,
                 "when": logic.when(side) if side is not None and len(groups) > 1 else "",
-                "rise_power": table(_slowest_edges(rise), "energy", 1e12),
-                "fall_power": table(_slowest_edges(fall), "energy", 1e12),
+                "rise_power": table(slowest(rise), "energy", 1e12),
+                "fall_power": table(slowest(fall), "energy", 1e12),
             })
     return figures
 

@@ -7,6 +7,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 from bide import liberty
+from bide.characterise import DISABLE_LEVEL, FORCE_OFFSET
 from bide.liberty import TABLE_POINT, LibertyError
 
 # kit's nearest cell, with the bf33 pins whose kit pin has another name
@@ -74,19 +75,23 @@ def refuse(group, message):
     raise DatasheetError(f"{group.where()}: {group.label()} {message}")
 
 
+KINDS = ("combinational", "three_state_enable", "three_state_disable")
+
+
 def arc_pairs(cell):
-    """(related pin, output pin) of every timing and internal_power group, in file order."""
+    """(related pin, output pin, timing type) of every timing group and (related pin, output pin)
+    of every internal_power group, in file order."""
     timing, energy = [], []
     for pin in liberty.pins(cell):
         for group in pin.children("timing"):
             kind = liberty.timing_type(group)
-            if kind != "combinational":
+            if kind not in KINDS:
                 refuse(group, f"is {kind}, which the datasheet does not show yet")
             for source in liberty.related_pins(group) or [None]:
                 if source is None:
                     refuse(group, "has no related_pin")
-                if (source, pin.name) not in timing:
-                    timing.append((source, pin.name))
+                if (source, pin.name, kind) not in timing:
+                    timing.append((source, pin.name, kind))
         for group in pin.children("internal_power"):
             if pin.get("direction") == "input":
                 refuse(group, "is on an input pin, which the datasheet does not show yet")
@@ -98,11 +103,12 @@ def arc_pairs(cell):
     return timing, energy
 
 
-def delay(cell, source, output, kind):
-    """A timing table at TABLE_POINT in ps, the greatest over the arc's groups."""
+def delay(cell, source, output, kind, timing_type="combinational"):
+    """A timing table at TABLE_POINT in ps, the greatest over the arc's groups that have it."""
     pin = [p for p in liberty.pins(cell) if output in p.names]
-    groups = liberty.timing(pin[0], source, "combinational") if pin else []
-    return greatest([1000 * liberty.value_at(liberty.table(g, kind), *TABLE_POINT) for g in groups])
+    groups = liberty.timing(pin[0], source, timing_type) if pin else []
+    return greatest([1000 * liberty.value_at(liberty.table(g, kind), *TABLE_POINT)
+                     for g in groups if liberty.has_table(g, kind)])
 
 
 def energy(cell, source, output):
@@ -118,7 +124,7 @@ def energy(cell, source, output):
 
 def capacitance(cell, name):
     pin = [p for p in liberty.pins(cell) if name in p.names]
-    return 1000 * pin[0].number("capacitance") if pin else None
+    return 1000 * pin[0].number("capacitance") if pin and "capacitance" in pin[0].attributes else None
 
 
 def same_arcs(cells, corners):
@@ -142,47 +148,62 @@ def rows(name, corners, kit):
     cells = [liberty.cell(c.library, name) for c in corners]
     kit_name, renamed = NEAREST.get(name, (None, {}))
 
-    # area alone for a cell the kit lacks
+    # a cell the kit lacks gets every figure and no ratio
     kit_cell = liberty.cell(kit.library, kit_name) if kit_name else None
     area = Row("area (um2)", tuple(c.number("area") for c in cells),
                kit_cell.number("area") if kit_cell is not None else None, exact=True)
-    if kit_cell is None:
+    timing, energies = arc_pairs(cells[0])
+    if kit_cell is None and not timing:
         return [area]
 
     # check the renamed kit pins and the corners
-    for ours, theirs in renamed.items():
-        if ours in [p.name for p in liberty.pins(cells[0])]:
-            liberty.pin(kit_cell, theirs)
+    if kit_cell is not None:
+        for ours, theirs in renamed.items():
+            if ours in [p.name for p in liberty.pins(cells[0])]:
+                liberty.pin(kit_cell, theirs)
     same_arcs(cells, corners)
-    timing, energies = arc_pairs(cells[0])
+
+    def kit_figure(measure, *arguments):
+        return measure(kit_cell, *arguments) if kit_cell is not None else None
 
     def kit_pin(pin):
         return renamed.get(pin, pin)
 
     found = [area]
-    for source, output in timing:
+    for source, output, timing_type in timing:
         for figure, kind, edge in DELAYS:
-            found.append(Row(
-                f"{figure} {source} to {output}, {edge} (ps)",
-                tuple(delay(c, source, output, kind) for c in cells),
-                delay(kit_cell, kit_pin(source), kit_pin(output), kind),
-            ))
+            values = tuple(delay(c, source, output, kind, timing_type) for c in cells)
+            if timing_type == "combinational":
+                label = f"{figure} {source} to {output}, {edge} (ps)"
+                kit_value = kit_figure(delay, kit_pin(source), kit_pin(output), kind)
+            else:
+                if values[0] is None:
+                    continue
+                into = {("three_state_enable", "rise"): "Z to 1", ("three_state_enable", "fall"): "Z to 0",
+                        ("three_state_disable", "rise"): "0 to Z", ("three_state_disable", "fall"): "1 to Z"}
+                label = f"{figure} {source} to {output}, {into[(timing_type, edge)]} (ps)"
+                kit_value = None
+            found.append(Row(label, values, kit_value))
     for pin in liberty.pins(cells[0], "input"):
         found.append(Row(
             f"capacitance {pin.name} (fF)",
             tuple(capacitance(c, pin.name) for c in cells),
-            capacitance(kit_cell, kit_pin(pin.name)),
+            kit_figure(capacitance, kit_pin(pin.name)),
         ))
+    for pin in liberty.pins(cells[0], "output"):
+        if pin.get("three_state") is not None:
+            found.append(Row(f"capacitance {pin.name}, driver off (fF)",
+                             tuple(capacitance(c, pin.name) for c in cells), None))
     found.append(Row(
         "leakage (pW)",
         tuple(c.number("cell_leakage_power") for c in cells),
-        kit_cell.number("cell_leakage_power"),
+        kit_cell.number("cell_leakage_power") if kit_cell is not None else None,
     ))
     for source, output in energies:
         found.append(Row(
             f"energy {source} to {output} (fJ)",
             tuple(energy(c, source, output) for c in cells),
-            energy(kit_cell, kit_pin(source), kit_pin(output)),
+            kit_figure(energy, kit_pin(source), kit_pin(output)),
         ))
     return found
 
@@ -276,6 +297,23 @@ def render(corners, kit):
         "Layout pictures of the cells are not drawn yet.",
         "",
     ]
+    frozen = [name for name in names
+              if any(p.get("three_state") is not None for p in liberty.pins(liberty.cell(corners[0].library, name)))]
+    if frozen:
+        text += heading("Frozen outputs", "-")
+        text += [
+            f"The F-Gates ({', '.join(frozen)}) float their output while C is low and the pull-down would",
+            "conduct. A frozen output that is high stays high. A frozen output that is low passes a rising",
+            "glitch, because an input that falls turns a pull-up on, and then floats until C is released.",
+            "No bench bounds that glitch.",
+            "",
+            "The rows from Z and into Z are the three_state_enable and three_state_disable arcs. A disable",
+            "delay runs from the input's 50% point until the current into the output has fallen to",
+            f"{DISABLE_LEVEL:.0%} of its value before the edge, with the output held {FORCE_OFFSET:.0%} of vdd off its rail.",
+            "It does not depend on the load, and its output slew repeats it, as in the kit's own",
+            "three-state cells. The driver-off capacitance is charge over swing with every driver off.",
+            "",
+        ]
 
     text += heading("Cells", "-")
     text += table(["bf33 cell", "nearest kit cell"], [[name, NEAREST.get(name, ("none",))[0]] for name in names])
@@ -287,6 +325,8 @@ def render(corners, kit):
         kit_name = NEAREST.get(name, (None,))[0]
         if kit_name:
             text += [f"You can compare {name} with the kit's {kit_name}.", ""]
+        elif len(found) > 1:
+            text += ["The kit has no such cell, so no ratio is given.", ""]
         else:
             text += ["The kit has no such cell, so only the area is given.", ""]
         header = ["figure", *labels, f"kit {kit.label}", *[f"{label} / kit" for label in labels]]

@@ -153,6 +153,430 @@ library (bf33_slow_3p0V_125C) {
       }
     }
   }
+  cell (bf33_fnand2_1) {
+    area : 21.168;
+    cell_leakage_power : 43.523;
+    leakage_power () {
+      value : 6.10904;
+      when : "!A&!B&!C";
+    }
+    leakage_power () {
+      value : 9.80618;
+      when : "!A&!B&C";
+    }
+    leakage_power () {
+      value : 10.1859;
+      when : "!A&B&!C";
+    }
+    leakage_power () {
+      value : 30.9979;
+      when : "!A&B&C";
+    }
+    leakage_power () {
+      value : 10.2384;
+      when : "A&!B&!C";
+    }
+    leakage_power () {
+      value : 30.866;
+      when : "A&!B&C";
+    }
+    leakage_power () {
+      value : 37.834;
+      when : "A&B&!C";
+    }
+    leakage_power () {
+      value : 212.146;
+      when : "A&B&C";
+    }
+    pin (A) {
+      direction : input;
+      max_transition : 2.5074;
+      capacitance : 0.00664993;
+      rise_capacitance : 0.00666239;
+      fall_capacitance : 0.00663746;
+    }
+    pin (B) {
+      direction : input;
+      max_transition : 2.5074;
+      capacitance : 0.0064859;
+      rise_capacitance : 0.00649828;
+      fall_capacitance : 0.00647353;
+    }
+    pin (C) {
+      direction : input;
+      max_transition : 2.5074;
+      capacitance : 0.00358861;
+      rise_capacitance : 0.00396071;
+      fall_capacitance : 0.0032165;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A&B)";
+      three_state : "A&B&!C";
+      capacitance : 0.00279392;
+      rise_capacitance : 0.00279395;
+      fall_capacitance : 0.00279388;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0742823, 0.220261, 0.319391, 0.482857, 0.756217, 1.21158, 1.97036", \
+            "0.0961367, 0.243116, 0.342795, 0.506732, 0.780455, 1.23607, 1.99501", \
+            "0.119595, 0.267849, 0.367352, 0.531244, 0.804955, 1.26061, 2.01958", \
+            "0.154821, 0.320781, 0.419398, 0.582494, 0.855623, 1.31088, 2.06961", \
+            "0.211182, 0.419931, 0.528493, 0.689796, 0.961021, 1.41435, 2.17166", \
+            "0.301675, 0.568592, 0.706152, 0.901766, 1.17953, 1.62859, 2.38138", \
+            "0.449894, 0.801316, 0.976961, 1.22379, 1.57663, 2.07078, 2.81593" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0612893, 0.26498, 0.406642, 0.640904, 1.03314, 1.68683, 2.7763", \
+            "0.0642776, 0.265059, 0.406702, 0.640934, 1.03315, 1.68684, 2.77631", \
+            "0.0791685, 0.265227, 0.406828, 0.641004, 1.03322, 1.68689, 2.77634", \
+            "0.105504, 0.279264, 0.410485, 0.641288, 1.03334, 1.68697, 2.77639", \
+            "0.147854, 0.33718, 0.452716, 0.660043, 1.03495, 1.68742, 2.77665", \
+            "0.218049, 0.452327, 0.576725, 0.763661, 1.09697, 1.70123, 2.77744", \
+            "0.332636, 0.640698, 0.789574, 1.00733, 1.32928, 1.8654, 2.83949" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.068248, 0.229214, 0.337791, 0.516885, 0.816424, 1.31543, 2.14693", \
+            "0.0766488, 0.24035, 0.349693, 0.529415, 0.829415, 1.32873, 2.16045", \
+            "0.0817237, 0.252407, 0.361536, 0.541198, 0.841227, 1.3406, 2.17236", \
+            "0.0888664, 0.280104, 0.388323, 0.567161, 0.866497, 1.36537, 2.19681", \
+            "0.0947475, 0.324088, 0.443866, 0.624639, 0.921673, 1.41836, 2.24809", \
+            "0.0901647, 0.382186, 0.525398, 0.731548, 1.04141, 1.53316, 2.35766", \
+            "0.0553631, 0.439235, 0.622569, 0.876693, 1.23931, 1.77224, 2.59453" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0514951, 0.269279, 0.420816, 0.671377, 1.09088, 1.79003, 2.95527", \
+            "0.0603156, 0.269383, 0.420876, 0.671405, 1.09091, 1.79005, 2.95528", \
+            "0.0768248, 0.271199, 0.42098, 0.67151, 1.09095, 1.79007, 2.95529", \
+            "0.102568, 0.287643, 0.428597, 0.672117, 1.09117, 1.79022, 2.95539", \
+            "0.149892, 0.341297, 0.467309, 0.694634, 1.09629, 1.79062, 2.95568", \
+            "0.227911, 0.445824, 0.575708, 0.785631, 1.15291, 1.81149, 2.95645", \
+            "0.354503, 0.635879, 0.78085, 1.00007, 1.35524, 1.94873, 3.02385" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0876576, 0.237158, 0.337087, 0.501215, 0.775086, 1.23081, 1.98984", \
+            "0.10958, 0.259752, 0.359898, 0.524202, 0.798203, 1.25402, 2.01311", \
+            "0.136799, 0.284951, 0.384854, 0.548991, 0.822883, 1.27864, 2.03769", \
+            "0.179983, 0.338551, 0.437526, 0.600808, 0.873946, 1.32916, 2.08782", \
+            "0.249526, 0.443764, 0.548055, 0.709148, 0.979985, 1.43329, 2.19032", \
+            "0.364592, 0.606319, 0.737459, 0.926699, 1.20051, 1.64885, 2.4012", \
+            "0.560174, 0.869415, 1.03266, 1.2676, 1.60994, 2.09489, 2.83826" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0835169, 0.288769, 0.430614, 0.665016, 1.05735, 1.71113, 2.80067", \
+            "0.0839389, 0.288882, 0.430685, 0.66506, 1.05737, 1.71115, 2.80068", \
+            "0.0954076, 0.289076, 0.43079, 0.665162, 1.05743, 1.71117, 2.8007", \
+            "0.12534, 0.300616, 0.433679, 0.665523, 1.05762, 1.71129, 2.80075", \
+            "0.171647, 0.354768, 0.472627, 0.682566, 1.05882, 1.71173, 2.80096", \
+            "0.249266, 0.471443, 0.59387, 0.781463, 1.1183, 1.72464, 2.80207", \
+            "0.377591, 0.661335, 0.80674, 1.0223, 1.34327, 1.88308, 2.8613" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0763333, 0.237626, 0.346243, 0.525379, 0.824962, 1.32401, 2.15556", \
+            "0.0831086, 0.246753, 0.356274, 0.536117, 0.836225, 1.33563, 2.16743", \
+            "0.0853055, 0.253009, 0.362494, 0.542474, 0.842735, 1.34236, 2.17426", \
+            "0.0847746, 0.267299, 0.376176, 0.555405, 0.855101, 1.35435, 2.18602", \
+            "0.0754895, 0.288669, 0.405446, 0.58641, 0.883745, 1.38085, 2.21072", \
+            "0.0445002, 0.309814, 0.444594, 0.643452, 0.950891, 1.44354, 2.26793", \
+            "-0.0387292, 0.304271, 0.472069, 0.709064, 1.05544, 1.57864, 2.4013" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0515311, 0.269279, 0.420816, 0.671377, 1.09088, 1.79003, 2.95527", \
+            "0.0563598, 0.269376, 0.420882, 0.671416, 1.0909, 1.79005, 2.95527", \
+            "0.0693034, 0.270458, 0.421043, 0.671472, 1.09095, 1.79009, 2.9553", \
+            "0.0949809, 0.282888, 0.42696, 0.672401, 1.09115, 1.79023, 2.95539", \
+            "0.145648, 0.327534, 0.458744, 0.690789, 1.09684, 1.79067, 2.9557", \
+            "0.230894, 0.425588, 0.553789, 0.768648, 1.14464, 1.81109, 2.95795", \
+            "0.368198, 0.609853, 0.747464, 0.961928, 1.32008, 1.93079, 3.01912" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : three_state_enable;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0424349, 0.185344, 0.284101, 0.447307, 0.720501, 1.17577, 1.93451", \
+            "0.062236, 0.20824, 0.306954, 0.470139, 0.74333, 1.1986, 1.95734", \
+            "0.0681932, 0.23262, 0.331356, 0.494578, 0.767768, 1.22304, 1.98178", \
+            "0.0629236, 0.280892, 0.380247, 0.543761, 0.817103, 1.27242, 2.03117", \
+            "0.0216108, 0.344758, 0.47197, 0.641386, 0.915676, 1.37129, 2.1303", \
+            "-0.112767, 0.381627, 0.568833, 0.804883, 1.10892, 1.56766, 2.32779", \
+            "-0.46745, 0.30662, 0.59086, 0.943032, 1.38615, 1.94559, 2.71832" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0394992, 0.242314, 0.38373, 0.617799, 1.00989, 1.66347, 2.75284", \
+            "0.0526636, 0.241973, 0.383528, 0.617701, 1.00984, 1.66344, 2.75283", \
+            "0.070898, 0.24364, 0.3835, 0.617651, 1.0098, 1.66343, 2.75282", \
+            "0.0994856, 0.268696, 0.392504, 0.617871, 1.00993, 1.66342, 2.75281", \
+            "0.148477, 0.35266, 0.455365, 0.649438, 1.01403, 1.6638, 2.75292", \
+            "0.230863, 0.504457, 0.625353, 0.795435, 1.10306, 1.68744, 2.75432", \
+            "0.369066, 0.754135, 0.913026, 1.1275, 1.42879, 1.91055, 2.84452" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : three_state_enable;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0408678, 0.182793, 0.281491, 0.444699, 0.717944, 1.1733, 1.93217", \
+            "0.0617097, 0.207589, 0.306231, 0.469356, 0.742492, 1.19771, 1.95641", \
+            "0.0675129, 0.232093, 0.330822, 0.494015, 0.767156, 1.2224, 1.98109", \
+            "0.0620822, 0.280445, 0.379783, 0.543295, 0.816598, 1.2719, 2.03062", \
+            "0.0205155, 0.344187, 0.471418, 0.640834, 0.915091, 1.37089, 2.12979", \
+            "-0.114258, 0.380949, 0.568208, 0.80436, 1.10846, 1.5669, 2.32721", \
+            "-0.469511, 0.305749, 0.590158, 0.942385, 1.38547, 1.94514, 2.71805" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0383953, 0.241756, 0.383455, 0.617779, 1.01009, 1.66385, 2.75337", \
+            "0.0529766, 0.241652, 0.383224, 0.61743, 1.0096, 1.66323, 2.75264", \
+            "0.0711076, 0.243665, 0.383325, 0.617494, 1.00964, 1.66325, 2.75264", \
+            "0.0999207, 0.269028, 0.392531, 0.617845, 1.00983, 1.66333, 2.75271", \
+            "0.149132, 0.352829, 0.455359, 0.649303, 1.0141, 1.66389, 2.75297", \
+            "0.231882, 0.504784, 0.625658, 0.795498, 1.10342, 1.68619, 2.75387", \
+            "0.37062, 0.75461, 0.913576, 1.12841, 1.42823, 1.91258, 2.8424" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : positive_unate;
+        timing_type : three_state_enable;
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0416045, 0.197491, 0.305662, 0.484473, 0.783814, 1.28267, 2.11407", \
+            "0.0549764, 0.215061, 0.323189, 0.50196, 0.801285, 1.30013, 2.13153", \
+            "0.0543075, 0.232611, 0.340694, 0.519423, 0.818696, 1.31752, 2.1489", \
+            "0.0372418, 0.267288, 0.375936, 0.554561, 0.853738, 1.35249, 2.18381", \
+            "-0.0246948, 0.301438, 0.438458, 0.624966, 0.924266, 1.42277, 2.25392", \
+            "-0.193557, 0.28649, 0.479426, 0.729846, 1.06384, 1.56372, 2.39455", \
+            "-0.603392, 0.118893, 0.401074, 0.760045, 1.2239, 1.82969, 2.67614" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0503367, 0.269277, 0.420816, 0.671377, 1.09088, 1.79003, 2.95527", \
+            "0.0645482, 0.269308, 0.420883, 0.671408, 1.09091, 1.79005, 2.95528", \
+            "0.0766775, 0.271694, 0.42091, 0.671481, 1.09097, 1.79009, 2.9553", \
+            "0.099771, 0.297628, 0.431504, 0.671845, 1.0912, 1.7902, 2.95536", \
+            "0.143608, 0.376372, 0.495173, 0.706395, 1.09719, 1.79064, 2.95572", \
+            "0.21761, 0.512154, 0.650746, 0.852356, 1.1906, 1.81881, 2.95681", \
+            "0.340269, 0.741184, 0.914254, 1.1547, 1.50493, 2.05191, 3.06155" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : three_state_disable;
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0173123, 0.0173123, 0.0173123, 0.0173123, 0.0173123, 0.0173123, 0.0173123", \
+            "0.0608922, 0.0608922, 0.0608922, 0.0608922, 0.0608922, 0.0608922, 0.0608922", \
+            "0.0899701, 0.0899701, 0.0899701, 0.0899701, 0.0899701, 0.0899701, 0.0899701", \
+            "0.142728, 0.142728, 0.142728, 0.142728, 0.142728, 0.142728, 0.142728", \
+            "0.243496, 0.243496, 0.243496, 0.243496, 0.243496, 0.243496, 0.243496", \
+            "0.444469, 0.444469, 0.444469, 0.444469, 0.444469, 0.444469, 0.444469", \
+            "0.850505, 0.850505, 0.850505, 0.850505, 0.850505, 0.850505, 0.850505" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0173123, 0.0173123, 0.0173123, 0.0173123, 0.0173123, 0.0173123, 0.0173123", \
+            "0.0608922, 0.0608922, 0.0608922, 0.0608922, 0.0608922, 0.0608922, 0.0608922", \
+            "0.0899701, 0.0899701, 0.0899701, 0.0899701, 0.0899701, 0.0899701, 0.0899701", \
+            "0.142728, 0.142728, 0.142728, 0.142728, 0.142728, 0.142728, 0.142728", \
+            "0.243496, 0.243496, 0.243496, 0.243496, 0.243496, 0.243496, 0.243496", \
+            "0.444469, 0.444469, 0.444469, 0.444469, 0.444469, 0.444469, 0.444469", \
+            "0.850505, 0.850505, 0.850505, 0.850505, 0.850505, 0.850505, 0.850505" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : three_state_disable;
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0155045, 0.0155045, 0.0155045, 0.0155045, 0.0155045, 0.0155045, 0.0155045", \
+            "0.0567691, 0.0567691, 0.0567691, 0.0567691, 0.0567691, 0.0567691, 0.0567691", \
+            "0.0885943, 0.0885943, 0.0885943, 0.0885943, 0.0885943, 0.0885943, 0.0885943", \
+            "0.141247, 0.141247, 0.141247, 0.141247, 0.141247, 0.141247, 0.141247", \
+            "0.241088, 0.241088, 0.241088, 0.241088, 0.241088, 0.241088, 0.241088", \
+            "0.442801, 0.442801, 0.442801, 0.442801, 0.442801, 0.442801, 0.442801", \
+            "0.846229, 0.846229, 0.846229, 0.846229, 0.846229, 0.846229, 0.846229" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0155045, 0.0155045, 0.0155045, 0.0155045, 0.0155045, 0.0155045, 0.0155045", \
+            "0.0567691, 0.0567691, 0.0567691, 0.0567691, 0.0567691, 0.0567691, 0.0567691", \
+            "0.0885943, 0.0885943, 0.0885943, 0.0885943, 0.0885943, 0.0885943, 0.0885943", \
+            "0.141247, 0.141247, 0.141247, 0.141247, 0.141247, 0.141247, 0.141247", \
+            "0.241088, 0.241088, 0.241088, 0.241088, 0.241088, 0.241088, 0.241088", \
+            "0.442801, 0.442801, 0.442801, 0.442801, 0.442801, 0.442801, 0.442801", \
+            "0.846229, 0.846229, 0.846229, 0.846229, 0.846229, 0.846229, 0.846229" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : negative_unate;
+        timing_type : three_state_disable;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0192174, 0.0192174, 0.0192174, 0.0192174, 0.0192174, 0.0192174, 0.0192174", \
+            "0.0805113, 0.0805113, 0.0805113, 0.0805113, 0.0805113, 0.0805113, 0.0805113", \
+            "0.101982, 0.101982, 0.101982, 0.101982, 0.101982, 0.101982, 0.101982", \
+            "0.151613, 0.151613, 0.151613, 0.151613, 0.151613, 0.151613, 0.151613", \
+            "0.263896, 0.263896, 0.263896, 0.263896, 0.263896, 0.263896, 0.263896", \
+            "0.490071, 0.490071, 0.490071, 0.490071, 0.490071, 0.490071, 0.490071", \
+            "0.946314, 0.946314, 0.946314, 0.946314, 0.946314, 0.946314, 0.946314" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0192174, 0.0192174, 0.0192174, 0.0192174, 0.0192174, 0.0192174, 0.0192174", \
+            "0.0805113, 0.0805113, 0.0805113, 0.0805113, 0.0805113, 0.0805113, 0.0805113", \
+            "0.101982, 0.101982, 0.101982, 0.101982, 0.101982, 0.101982, 0.101982", \
+            "0.151613, 0.151613, 0.151613, 0.151613, 0.151613, 0.151613, 0.151613", \
+            "0.263896, 0.263896, 0.263896, 0.263896, 0.263896, 0.263896, 0.263896", \
+            "0.490071, 0.490071, 0.490071, 0.490071, 0.490071, 0.490071, 0.490071", \
+            "0.946314, 0.946314, 0.946314, 0.946314, 0.946314, 0.946314, 0.946314" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0429051, 0.0449774, 0.0451717, 0.0453179, 0.045433, 0.0455246, 0.0456035", \
+            "0.0403506, 0.0430862, 0.0436575, 0.044106, 0.0444392, 0.044678, 0.0448502", \
+            "0.0420785, 0.0430864, 0.0435342, 0.0439457, 0.0442791, 0.044533, 0.0447209", \
+            "0.0492017, 0.0461034, 0.0456701, 0.0453994, 0.0452228, 0.0451132, 0.0450544", \
+            "0.0681624, 0.0583283, 0.0554561, 0.0528577, 0.0506515, 0.0489014, 0.0475793", \
+            "0.11101, 0.0923683, 0.0853271, 0.0777666, 0.0701494, 0.0634828, 0.0580907", \
+            "0.200776, 0.172825, 0.160002, 0.144615, 0.127407, 0.109628, 0.0931603" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0429051, 0.0449774, 0.0451717, 0.0453179, 0.045433, 0.0455246, 0.0456035", \
+            "0.0403506, 0.0430862, 0.0436575, 0.044106, 0.0444392, 0.044678, 0.0448502", \
+            "0.0420785, 0.0430864, 0.0435342, 0.0439457, 0.0442791, 0.044533, 0.0447209", \
+            "0.0492017, 0.0461034, 0.0456701, 0.0453994, 0.0452228, 0.0451132, 0.0450544", \
+            "0.0681624, 0.0583283, 0.0554561, 0.0528577, 0.0506515, 0.0489014, 0.0475793", \
+            "0.11101, 0.0923683, 0.0853271, 0.0777666, 0.0701494, 0.0634828, 0.0580907", \
+            "0.200776, 0.172825, 0.160002, 0.144615, 0.127407, 0.109628, 0.0931603" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0325251, 0.0350837, 0.0353164, 0.0354783, 0.0355908, 0.0356703, 0.0357282", \
+            "0.0301691, 0.0333591, 0.0340687, 0.0346261, 0.035033, 0.0353126, 0.0355003", \
+            "0.0323498, 0.0334032, 0.0339602, 0.0344725, 0.0348862, 0.0351936, 0.0354054", \
+            "0.0398776, 0.0364358, 0.0360389, 0.0358541, 0.0357691, 0.03574, 0.0357334", \
+            "0.0584204, 0.0482619, 0.0454147, 0.042834, 0.0408051, 0.0392175, 0.0380231", \
+            "0.0985834, 0.0802906, 0.0734488, 0.0661432, 0.0589356, 0.052635, 0.047598", \
+            "0.181547, 0.15492, 0.142746, 0.128113, 0.111832, 0.0952527, 0.0798369" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0325251, 0.0350837, 0.0353164, 0.0354783, 0.0355908, 0.0356703, 0.0357282", \
+            "0.0301691, 0.0333591, 0.0340687, 0.0346261, 0.035033, 0.0353126, 0.0355003", \
+            "0.0323498, 0.0334032, 0.0339602, 0.0344725, 0.0348862, 0.0351936, 0.0354054", \
+            "0.0398776, 0.0364358, 0.0360389, 0.0358541, 0.0357691, 0.03574, 0.0357334", \
+            "0.0584204, 0.0482619, 0.0454147, 0.042834, 0.0408051, 0.0392175, 0.0380231", \
+            "0.0985834, 0.0802906, 0.0734488, 0.0661432, 0.0589356, 0.052635, 0.047598", \
+            "0.181547, 0.15492, 0.142746, 0.128113, 0.111832, 0.0952527, 0.0798369" \
+          );
+        }
+      }
+    }
+  }
   cell (bf33_tap_1) {
     area : 12.096;
     dont_touch : true;

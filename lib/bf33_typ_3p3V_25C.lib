@@ -153,6 +153,430 @@ library (bf33_typ_3p3V_25C) {
       }
     }
   }
+  cell (bf33_fnand2_1) {
+    area : 21.168;
+    cell_leakage_power : 0.399622;
+    leakage_power () {
+      value : 0.0647165;
+      when : "!A&!B&!C";
+    }
+    leakage_power () {
+      value : 0.106555;
+      when : "!A&!B&C";
+    }
+    leakage_power () {
+      value : 0.105259;
+      when : "!A&B&!C";
+    }
+    leakage_power () {
+      value : 0.448653;
+      when : "!A&B&C";
+    }
+    leakage_power () {
+      value : 0.105641;
+      when : "A&!B&!C";
+    }
+    leakage_power () {
+      value : 0.449168;
+      when : "A&!B&C";
+    }
+    leakage_power () {
+      value : 0.491312;
+      when : "A&B&!C";
+    }
+    leakage_power () {
+      value : 1.42567;
+      when : "A&B&C";
+    }
+    pin (A) {
+      direction : input;
+      max_transition : 2.5074;
+      capacitance : 0.00695784;
+      rise_capacitance : 0.0069727;
+      fall_capacitance : 0.00694299;
+    }
+    pin (B) {
+      direction : input;
+      max_transition : 2.5074;
+      capacitance : 0.00679582;
+      rise_capacitance : 0.00680938;
+      fall_capacitance : 0.00678226;
+    }
+    pin (C) {
+      direction : input;
+      max_transition : 2.5074;
+      capacitance : 0.00376065;
+      rise_capacitance : 0.00414152;
+      fall_capacitance : 0.00337978;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A&B)";
+      three_state : "A&B&!C";
+      capacitance : 0.0026799;
+      rise_capacitance : 0.00267995;
+      fall_capacitance : 0.00267986;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0500475, 0.144531, 0.208293, 0.313316, 0.488851, 0.781195, 1.2683", \
+            "0.0746979, 0.168438, 0.232386, 0.337641, 0.513402, 0.805916, 1.29314", \
+            "0.0954517, 0.195032, 0.258415, 0.363261, 0.538722, 0.831037, 1.31814", \
+            "0.13035, 0.250373, 0.313975, 0.417479, 0.591642, 0.882989, 1.3694", \
+            "0.188818, 0.339616, 0.418849, 0.531538, 0.703135, 0.99144, 1.47523", \
+            "0.287717, 0.484501, 0.583543, 0.724408, 0.927397, 1.21787, 1.69569", \
+            "0.459826, 0.722581, 0.852304, 1.03188, 1.28506, 1.64627, 2.15411" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0403501, 0.170045, 0.260242, 0.409398, 0.659135, 1.07535, 1.76904", \
+            "0.0479827, 0.170172, 0.260356, 0.409453, 0.659174, 1.07537, 1.76905", \
+            "0.0628323, 0.174054, 0.260492, 0.409563, 0.659263, 1.07541, 1.76907", \
+            "0.0858128, 0.198149, 0.275378, 0.413372, 0.659428, 1.07558, 1.7692", \
+            "0.1247, 0.2593, 0.331944, 0.453899, 0.676355, 1.07623, 1.7696", \
+            "0.188317, 0.361021, 0.447542, 0.575997, 0.773957, 1.13157, 1.77925", \
+            "0.292569, 0.532416, 0.640587, 0.792026, 1.01769, 1.35197, 1.92686" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0441608, 0.145678, 0.213721, 0.325828, 0.513243, 0.825396, 1.34552", \
+            "0.0479842, 0.153941, 0.222225, 0.334612, 0.522264, 0.834594, 1.35484", \
+            "0.0493126, 0.164656, 0.232385, 0.344325, 0.531634, 0.843735, 1.36383", \
+            "0.0482741, 0.18282, 0.255224, 0.36671, 0.552731, 0.863724, 1.38298", \
+            "0.0379094, 0.205582, 0.289463, 0.411907, 0.600161, 0.908374, 1.42495", \
+            "0.00338515, 0.220609, 0.326007, 0.473318, 0.686602, 1.00709, 1.51791", \
+            "-0.0857095, 0.200138, 0.337961, 0.527297, 0.791353, 1.16456, 1.71382" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0321983, 0.167748, 0.262228, 0.418453, 0.680016, 1.11594, 1.84247", \
+            "0.0471057, 0.168453, 0.262308, 0.418511, 0.680059, 1.11596, 1.84248", \
+            "0.0605365, 0.176049, 0.265342, 0.418675, 0.680113, 1.11602, 1.84251", \
+            "0.0866032, 0.202153, 0.282535, 0.427302, 0.681418, 1.11621, 1.84265", \
+            "0.131122, 0.257601, 0.337062, 0.468068, 0.704621, 1.12211, 1.84306", \
+            "0.203963, 0.362627, 0.447253, 0.578785, 0.797654, 1.17859, 1.86383", \
+            "0.324069, 0.540582, 0.64589, 0.794934, 1.02052, 1.38473, 2.0043" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0592584, 0.155412, 0.219544, 0.324873, 0.500646, 0.793159, 1.28037", \
+            "0.0846551, 0.179654, 0.243752, 0.349091, 0.524883, 0.817417, 1.30465", \
+            "0.110355, 0.206712, 0.27025, 0.375076, 0.550467, 0.842705, 1.32975", \
+            "0.152535, 0.264104, 0.326562, 0.429873, 0.60395, 0.895045, 1.38123", \
+            "0.224752, 0.361157, 0.43668, 0.54543, 0.71634, 1.00429, 1.4877", \
+            "0.350038, 0.522401, 0.614407, 0.748826, 0.945683, 1.23277, 1.70953", \
+            "0.573358, 0.798172, 0.915367, 1.08159, 1.32219, 1.67288, 2.17231" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0558784, 0.186758, 0.277098, 0.426365, 0.67619, 1.09247, 1.78621", \
+            "0.0604619, 0.186926, 0.277176, 0.426417, 0.676229, 1.0925, 1.78622", \
+            "0.0761876, 0.189965, 0.277371, 0.426538, 0.676287, 1.09256, 1.78625", \
+            "0.101552, 0.211952, 0.290581, 0.429709, 0.676647, 1.09276, 1.78634", \
+            "0.144808, 0.272607, 0.344164, 0.467989, 0.692395, 1.09339, 1.78662", \
+            "0.216787, 0.375421, 0.459837, 0.586187, 0.786144, 1.1464, 1.79587", \
+            "0.336291, 0.550713, 0.653267, 0.800461, 1.02431, 1.35904, 1.93951" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0502608, 0.151965, 0.220023, 0.332148, 0.519582, 0.831756, 1.3519", \
+            "0.0511311, 0.155555, 0.224054, 0.336623, 0.524418, 0.836829, 1.35716", \
+            "0.0485034, 0.159235, 0.227274, 0.339426, 0.526981, 0.839259, 1.35949", \
+            "0.0395008, 0.165107, 0.235841, 0.347671, 0.533903, 0.845061, 1.36444", \
+            "0.0149244, 0.167895, 0.247177, 0.365923, 0.553659, 0.861633, 1.37819", \
+            "-0.045339, 0.149152, 0.246029, 0.38409, 0.588929, 0.904917, 1.41628", \
+            "-0.184177, 0.0682976, 0.19289, 0.366042, 0.611617, 0.967015, 1.50368" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0322179, 0.167748, 0.262228, 0.418453, 0.680016, 1.11594, 1.84247", \
+            "0.0423778, 0.168209, 0.262341, 0.418518, 0.680057, 1.11597, 1.84248", \
+            "0.0561325, 0.173499, 0.264383, 0.418721, 0.680107, 1.11602, 1.84251", \
+            "0.0839859, 0.194358, 0.277749, 0.425573, 0.681588, 1.11616, 1.84266", \
+            "0.13295, 0.245626, 0.324119, 0.458681, 0.699945, 1.12191, 1.84294", \
+            "0.212416, 0.348017, 0.428351, 0.557714, 0.779312, 1.16981, 1.86302", \
+            "0.343071, 0.523322, 0.620351, 0.762577, 0.982232, 1.34726, 1.9835" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : three_state_enable;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0292361, 0.120911, 0.18428, 0.289025, 0.464376, 0.756607, 1.24364", \
+            "0.0432332, 0.144817, 0.208183, 0.312928, 0.488282, 0.780517, 1.26756", \
+            "0.0426716, 0.169221, 0.232818, 0.33765, 0.513031, 0.805269, 1.29231", \
+            "0.0264614, 0.209284, 0.281561, 0.387004, 0.562717, 0.85506, 1.34216", \
+            "-0.0324291, 0.242355, 0.347763, 0.480921, 0.661155, 0.954486, 1.44182", \
+            "-0.194112, 0.229346, 0.387125, 0.583872, 0.832439, 1.14991, 1.63997", \
+            "-0.589785, 0.0745546, 0.316392, 0.614258, 0.985218, 1.44714, 2.02694" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0248967, 0.15382, 0.243868, 0.392916, 0.642576, 1.05874, 1.75238", \
+            "0.042029, 0.153769, 0.243759, 0.392861, 0.642551, 1.05873, 1.75237", \
+            "0.05683, 0.163551, 0.24567, 0.392946, 0.642585, 1.05873, 1.75236", \
+            "0.0818202, 0.201758, 0.270769, 0.401336, 0.642911, 1.05889, 1.75246", \
+            "0.123913, 0.285305, 0.355914, 0.462787, 0.671558, 1.06122, 1.75294", \
+            "0.19387, 0.418589, 0.512065, 0.637731, 0.815445, 1.14324, 1.77022", \
+            "0.310041, 0.634725, 0.762998, 0.931692, 1.15887, 1.4671, 1.98333" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : three_state_enable;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0283825, 0.119463, 0.182788, 0.28751, 0.46285, 0.755079, 1.24212", \
+            "0.0428089, 0.144489, 0.20783, 0.312562, 0.487896, 0.78011, 1.26713", \
+            "0.0421788, 0.168926, 0.232504, 0.337345, 0.512721, 0.80495, 1.29199", \
+            "0.0258046, 0.208952, 0.281299, 0.386699, 0.562437, 0.854749, 1.34186", \
+            "-0.0332916, 0.241951, 0.347409, 0.480674, 0.661038, 0.954183, 1.4416", \
+            "-0.195283, 0.228827, 0.386678, 0.583493, 0.832134, 1.14966, 1.63967", \
+            "-0.591429, 0.073862, 0.315856, 0.613702, 0.984928, 1.44684, 2.02673" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0240238, 0.153422, 0.2436, 0.392747, 0.642482, 1.0587, 1.7524", \
+            "0.042295, 0.153712, 0.24366, 0.392762, 0.642456, 1.05864, 1.75228", \
+            "0.0570052, 0.163551, 0.245679, 0.392884, 0.642519, 1.05869, 1.75231", \
+            "0.0821996, 0.201912, 0.270803, 0.401252, 0.642888, 1.05881, 1.75238", \
+            "0.124447, 0.285515, 0.356136, 0.463368, 0.671614, 1.06159, 1.75276", \
+            "0.194692, 0.418901, 0.512383, 0.638088, 0.81498, 1.14334, 1.77013", \
+            "0.311311, 0.635164, 0.763457, 0.931846, 1.15918, 1.46704, 1.98457" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : positive_unate;
+        timing_type : three_state_enable;
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0272761, 0.124739, 0.192407, 0.304259, 0.4915, 0.803536, 1.32358", \
+            "0.029609, 0.139584, 0.207189, 0.319002, 0.506213, 0.818234, 1.33826", \
+            "0.0185377, 0.15429, 0.221969, 0.333711, 0.520881, 0.832856, 1.35286", \
+            "-0.0167321, 0.169699, 0.249999, 0.363299, 0.550478, 0.862321, 1.38225", \
+            "-0.109291, 0.157973, 0.26789, 0.412218, 0.609615, 0.921697, 1.44139", \
+            "-0.329367, 0.0634497, 0.220477, 0.422482, 0.687136, 1.03873, 1.55994", \
+            "-0.825191, -0.237511, -0.00774185, 0.28419, 0.659878, 1.14404, 1.77831" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.030943, 0.167744, 0.262229, 0.418453, 0.680016, 1.11594, 1.84247", \
+            "0.0462924, 0.16864, 0.262288, 0.418508, 0.680058, 1.11596, 1.84249", \
+            "0.0568934, 0.180721, 0.26614, 0.418645, 0.680151, 1.11602, 1.84251", \
+            "0.0786678, 0.220786, 0.295453, 0.431649, 0.681115, 1.11621, 1.84262", \
+            "0.115575, 0.289664, 0.374623, 0.499677, 0.719462, 1.12339, 1.84312", \
+            "0.17591, 0.407355, 0.51024, 0.655714, 0.869997, 1.22394, 1.8751", \
+            "0.274652, 0.598163, 0.733449, 0.915618, 1.17094, 1.54142, 2.11695" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : three_state_disable;
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0155026, 0.0155026, 0.0155026, 0.0155026, 0.0155026, 0.0155026, 0.0155026", \
+            "0.0516146, 0.0516146, 0.0516146, 0.0516146, 0.0516146, 0.0516146, 0.0516146", \
+            "0.0801663, 0.0801663, 0.0801663, 0.0801663, 0.0801663, 0.0801663, 0.0801663", \
+            "0.128492, 0.128492, 0.128492, 0.128492, 0.128492, 0.128492, 0.128492", \
+            "0.227514, 0.227514, 0.227514, 0.227514, 0.227514, 0.227514, 0.227514", \
+            "0.427005, 0.427005, 0.427005, 0.427005, 0.427005, 0.427005, 0.427005", \
+            "0.821357, 0.821357, 0.821357, 0.821357, 0.821357, 0.821357, 0.821357" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0155026, 0.0155026, 0.0155026, 0.0155026, 0.0155026, 0.0155026, 0.0155026", \
+            "0.0516146, 0.0516146, 0.0516146, 0.0516146, 0.0516146, 0.0516146, 0.0516146", \
+            "0.0801663, 0.0801663, 0.0801663, 0.0801663, 0.0801663, 0.0801663, 0.0801663", \
+            "0.128492, 0.128492, 0.128492, 0.128492, 0.128492, 0.128492, 0.128492", \
+            "0.227514, 0.227514, 0.227514, 0.227514, 0.227514, 0.227514, 0.227514", \
+            "0.427005, 0.427005, 0.427005, 0.427005, 0.427005, 0.427005, 0.427005", \
+            "0.821357, 0.821357, 0.821357, 0.821357, 0.821357, 0.821357, 0.821357" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : three_state_disable;
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0155011, 0.0155011, 0.0155011, 0.0155011, 0.0155011, 0.0155011, 0.0155011", \
+            "0.0510497, 0.0510497, 0.0510497, 0.0510497, 0.0510497, 0.0510497, 0.0510497", \
+            "0.0792837, 0.0792837, 0.0792837, 0.0792837, 0.0792837, 0.0792837, 0.0792837", \
+            "0.127844, 0.127844, 0.127844, 0.127844, 0.127844, 0.127844, 0.127844", \
+            "0.227223, 0.227223, 0.227223, 0.227223, 0.227223, 0.227223, 0.227223", \
+            "0.425497, 0.425497, 0.425497, 0.425497, 0.425497, 0.425497, 0.425497", \
+            "0.816263, 0.816263, 0.816263, 0.816263, 0.816263, 0.816263, 0.816263" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0155011, 0.0155011, 0.0155011, 0.0155011, 0.0155011, 0.0155011, 0.0155011", \
+            "0.0510497, 0.0510497, 0.0510497, 0.0510497, 0.0510497, 0.0510497, 0.0510497", \
+            "0.0792837, 0.0792837, 0.0792837, 0.0792837, 0.0792837, 0.0792837, 0.0792837", \
+            "0.127844, 0.127844, 0.127844, 0.127844, 0.127844, 0.127844, 0.127844", \
+            "0.227223, 0.227223, 0.227223, 0.227223, 0.227223, 0.227223, 0.227223", \
+            "0.425497, 0.425497, 0.425497, 0.425497, 0.425497, 0.425497, 0.425497", \
+            "0.816263, 0.816263, 0.816263, 0.816263, 0.816263, 0.816263, 0.816263" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : negative_unate;
+        timing_type : three_state_disable;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0155348, 0.0155348, 0.0155348, 0.0155348, 0.0155348, 0.0155348, 0.0155348", \
+            "0.0805008, 0.0805008, 0.0805008, 0.0805008, 0.0805008, 0.0805008, 0.0805008", \
+            "0.0894856, 0.0894856, 0.0894856, 0.0894856, 0.0894856, 0.0894856, 0.0894856", \
+            "0.150977, 0.150977, 0.150977, 0.150977, 0.150977, 0.150977, 0.150977", \
+            "0.276013, 0.276013, 0.276013, 0.276013, 0.276013, 0.276013, 0.276013", \
+            "0.527521, 0.527521, 0.527521, 0.527521, 0.527521, 0.527521, 0.527521", \
+            "1.03149, 1.03149, 1.03149, 1.03149, 1.03149, 1.03149, 1.03149" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0155348, 0.0155348, 0.0155348, 0.0155348, 0.0155348, 0.0155348, 0.0155348", \
+            "0.0805008, 0.0805008, 0.0805008, 0.0805008, 0.0805008, 0.0805008, 0.0805008", \
+            "0.0894856, 0.0894856, 0.0894856, 0.0894856, 0.0894856, 0.0894856, 0.0894856", \
+            "0.150977, 0.150977, 0.150977, 0.150977, 0.150977, 0.150977, 0.150977", \
+            "0.276013, 0.276013, 0.276013, 0.276013, 0.276013, 0.276013, 0.276013", \
+            "0.527521, 0.527521, 0.527521, 0.527521, 0.527521, 0.527521, 0.527521", \
+            "1.03149, 1.03149, 1.03149, 1.03149, 1.03149, 1.03149, 1.03149" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0525927, 0.0557488, 0.0560767, 0.0563114, 0.0564813, 0.0566044, 0.056698", \
+            "0.0523336, 0.0539214, 0.0545013, 0.0550053, 0.055408, 0.0557035, 0.0559148", \
+            "0.0596664, 0.0567062, 0.05643, 0.0562742, 0.0561967, 0.0561636, 0.0561588", \
+            "0.0794565, 0.0686937, 0.0658055, 0.0633088, 0.0612486, 0.059622, 0.0584204", \
+            "0.125034, 0.103745, 0.0960071, 0.0878888, 0.080251, 0.0736631, 0.0683355", \
+            "0.221294, 0.188344, 0.173728, 0.156547, 0.137723, 0.119043, 0.102633", \
+            "0.418103, 0.373997, 0.351589, 0.322249, 0.286642, 0.246847, 0.205806" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0525927, 0.0557488, 0.0560767, 0.0563114, 0.0564813, 0.0566044, 0.056698", \
+            "0.0523336, 0.0539214, 0.0545013, 0.0550053, 0.055408, 0.0557035, 0.0559148", \
+            "0.0596664, 0.0567062, 0.05643, 0.0562742, 0.0561967, 0.0561636, 0.0561588", \
+            "0.0794565, 0.0686937, 0.0658055, 0.0633088, 0.0612486, 0.059622, 0.0584204", \
+            "0.125034, 0.103745, 0.0960071, 0.0878888, 0.080251, 0.0736631, 0.0683355", \
+            "0.221294, 0.188344, 0.173728, 0.156547, 0.137723, 0.119043, 0.102633", \
+            "0.418103, 0.373997, 0.351589, 0.322249, 0.286642, 0.246847, 0.205806" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0390691, 0.0432566, 0.0437142, 0.0440306, 0.0442436, 0.0443843, 0.0444794", \
+            "0.0397133, 0.0415327, 0.0422905, 0.0429592, 0.0434939, 0.0438755, 0.0441384", \
+            "0.0474757, 0.0442955, 0.04414, 0.0441406, 0.0442159, 0.0443024, 0.0443756", \
+            "0.0669067, 0.0558578, 0.053076, 0.0507275, 0.0488678, 0.0474432, 0.0464163", \
+            "0.109729, 0.0887544, 0.0813027, 0.0735879, 0.0662773, 0.0602385, 0.055358", \
+            "0.198589, 0.167069, 0.153178, 0.136929, 0.11925, 0.1018, 0.0865813", \
+            "0.379282, 0.337594, 0.316625, 0.28923, 0.255914, 0.218898, 0.18105" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0390691, 0.0432566, 0.0437142, 0.0440306, 0.0442436, 0.0443843, 0.0444794", \
+            "0.0397133, 0.0415327, 0.0422905, 0.0429592, 0.0434939, 0.0438755, 0.0441384", \
+            "0.0474757, 0.0442955, 0.04414, 0.0441406, 0.0442159, 0.0443024, 0.0443756", \
+            "0.0669067, 0.0558578, 0.053076, 0.0507275, 0.0488678, 0.0474432, 0.0464163", \
+            "0.109729, 0.0887544, 0.0813027, 0.0735879, 0.0662773, 0.0602385, 0.055358", \
+            "0.198589, 0.167069, 0.153178, 0.136929, 0.11925, 0.1018, 0.0865813", \
+            "0.379282, 0.337594, 0.316625, 0.28923, 0.255914, 0.218898, 0.18105" \
+          );
+        }
+      }
+    }
+  }
   cell (bf33_tap_1) {
     area : 12.096;
     dont_touch : true;

@@ -104,11 +104,11 @@ def test_unknown_process_fails():
 
 
 def test_window_holds_the_ramp_and_settling():
-    (arc,) = logic.arcs("bf33_inv_1")
     slow, fast = Point(6, 6), Point(0, 0)
-    assert characterise.first_window(arc, slow, "ss") > slow.ramp + 8 * 6.7e3 * 0.3e-12
-    assert characterise.first_window(arc, fast, "tt") < characterise.first_window(arc, slow, "tt")
-    assert characterise.first_window(arc, fast, "tt") % 1e-12 == pytest.approx(0, abs=1e-18)
+    window = characterise.first_window
+    assert window("bf33_inv_1", "Y", slow, "ss") > slow.ramp + 8 * 6.7e3 * 0.3e-12
+    assert window("bf33_inv_1", "Y", fast, "tt") < window("bf33_inv_1", "Y", slow, "tt")
+    assert window("bf33_inv_1", "Y", fast, "tt") % 1e-12 == pytest.approx(0, abs=1e-18)
 
 
 def test_ramp_is_the_slew_over_sixty_percent():
@@ -174,34 +174,50 @@ def test_simulator_that_drops_points_fails():
 @pytest.mark.parametrize("order", [0, 1])
 def test_slowest_side_state_is_picked_in_either_order(order):
     point = Point(0, 0)
-    slow = {point: point_result(point, rise_delay=3e-10, rise_slew=7e-10)}
-    quick = {point: point_result(point, rise_delay=2e-10, rise_slew=5e-10)}
-    candidates = {(("B", 1),): slow, (("B", 0),): quick}
-    if order:
-        candidates = dict(reversed(list(candidates.items())))
-    picked = characterise.slowest(candidates, True)[point]
+    slow = {point: figures(True, delay=3e-10, slew=7e-10)}
+    quick = {point: figures(True, delay=2e-10, slew=5e-10)}
+    options = [slow, quick] if order else [quick, slow]
+    picked = characterise.slowest(options)[point]
     assert picked.delay == 3e-10
     # the slew comes from the same state as the delay
     assert picked.slew == 7e-10
 
 
-def test_slowest_is_taken_point_by_point_and_edge_by_edge():
+def test_slowest_is_taken_point_by_point():
     first, second = Point(0, 0), Point(6, 6)
-    state_a = {first: point_result(first, rise_delay=3e-10, fall_delay=1e-10),
-               second: point_result(second, rise_delay=1e-10, fall_delay=1e-10)}
-    state_b = {first: point_result(first, rise_delay=2e-10, fall_delay=4e-10),
-               second: point_result(second, rise_delay=5e-10, fall_delay=1e-10)}
-    candidates = {"a": state_a, "b": state_b}
-    rise = characterise.slowest(candidates, True)
-    fall = characterise.slowest(candidates, False)
-    assert rise[first].delay == 3e-10 and rise[second].delay == 5e-10
-    assert fall[first].delay == 4e-10
+    state_a = {first: figures(True, delay=3e-10), second: figures(True, delay=1e-10)}
+    state_b = {first: figures(True, delay=2e-10), second: figures(True, delay=5e-10)}
+    picked = characterise.slowest([state_a, state_b])
+    assert picked[first].delay == 3e-10 and picked[second].delay == 5e-10
 
 
 def test_side_states_with_different_points_fail():
-    candidates = {"a": {Point(0, 0): point_result(Point(0, 0))}, "b": {Point(1, 0): point_result(Point(1, 0))}}
+    options = [{Point(0, 0): figures(True)}, {Point(1, 0): figures(True)}]
     with pytest.raises(CharacteriseError, match="different points"):
-        characterise.slowest(candidates, True)
+        characterise.slowest(options)
+
+
+def test_no_side_state_fails():
+    with pytest.raises(CharacteriseError, match="no side state"):
+        characterise.slowest([])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_fnand2_table_takes_the_slower_side_state_in_either_order(monkeypatch, order):
+    # two made-up side states of the A enable edge, one slower at every point
+    runs, _ = characterise.plan_runs("bf33_fnand2_1")
+    edge = next(t for r in runs for t in r.measured if t.name == "Af_Y_enable_B1_C0")
+    other = logic.Toggle(edge.cell, edge.related, edge.rising, edge.output, edge.kind, edge.output_rising,
+                         logic.CellState((("A", 1), ("B", 1), ("C", 1)), (), (("Y", 0),), frozenset({"Y"})))
+    delays = {edge: 4e-10, other: 1e-10} if order else {edge: 1e-10, other: 4e-10}
+    grid = characterise.grid()
+    results = [characterise.RunResult(t.name, (t,), {p: PointResult(p, ((waveform.Edge(0, 1e-11, 1e-9, False, True),
+               waveform.EdgeFigures(delays[t], 2e-10, 1e-15, 1e-15, True, 0)),)) for p in grid})
+               for t in (edge, other)]
+    timing = characterise.timing_groups(characterise._edge_map(results))
+    (group,) = timing.values()
+    picked = characterise.slowest([characterise._edge_map(results)[t] for t in group])
+    assert {f.delay for f in picked.values()} == {4e-10}
 
 
 def test_table_with_a_missing_point_fails():
@@ -277,26 +293,92 @@ def test_clean_deck_runs_and_counts_its_time(tmp_path):
 
 # decks
 
+def inverter_run():
+    (run,), disables = characterise.plan_runs("bf33_inv_1")
+    assert disables == []
+    return run
+
+
 def test_inverter_edges_fall_then_rise():
-    (arc,) = logic.arcs("bf33_inv_1")
-    first, second = characterise.edges(arc, Point(0, 0), 1e-9)
+    (first, second) = [edge for _, edge in characterise.edges(inverter_run(), Point(0, 0), 1, "tt")]
     assert (first.input_rising, first.output_rising) == (True, False)
     assert (second.input_rising, second.output_rising) == (False, True)
     assert second.start == first.stop
 
 
-def test_arc_deck_holds_the_ramp_and_the_load(tmp_path):
-    (arc,) = logic.arcs("bf33_inv_1")
+def test_run_deck_holds_the_ramp_and_the_load(tmp_path):
     corner = characterise.corners()[0]
     netlist, ports = characterise.read_netlist("bf33_inv_1", write_netlist(tmp_path, INVERTER))
-    deck = characterise.arc_deck(arc, corner, netlist, ports, [(Point(2, 1), 1e-9)])
+    deck = characterise.sequence_deck(inverter_run(), corner, netlist, ports, [(Point(2, 1), 1)])
     print(deck)
-    assert deck.startswith("* bf33_inv_1 A_Y at typ_3p3V_25C\n")
+    assert deck.startswith("* bf33_inv_1 Ar_Y at typ_3p3V_25C\n")
     assert "xdut a y vdd vss bf33_inv_1" in deck
     assert "alter cload = 2.34e-14" in deck
     # 0.174 ns from 20% to 80% is a ramp of 0.29 ns
-    assert "alter @vpin_a[pwl] = [ 0 0 2e-11 0 3.1e-10 3.3 1.02e-09 3.3 1.31e-09 0 ]" in deck
-    assert "tran " in deck and "wrdata point0.txt v(a) v(y) i(vpin_a) i(vvdd)" in deck
+    assert "alter @vpin_a[pwl] = [ 0 0 2e-11 0 3.1e-10 3.3 " in deck
+    assert "tran " in deck and "wrdata point0.txt v(y) i(vvdd) v(a) i(vpin_a)" in deck
+
+
+# F-NAND2 and C-element runs
+
+def test_fnand2_runs_and_disable_edges():
+    runs, disables = characterise.plan_runs("bf33_fnand2_1")
+    measured = sorted(edge.name for run in runs for edge in run.measured)
+    print(measured, [edge.name for edge in disables])
+    assert measured == ["Af_Y_B1_C1", "Af_Y_enable_B1_C0", "Ar_Y_B1_C1", "Bf_Y_A1_C1", "Bf_Y_enable_A1_C0",
+                        "Br_Y_A1_C1", "Cr_Y_enable_A1_B1"]
+    assert sorted(edge.name for edge in disables) == ["Ar_Y_disable_B1_C0", "Br_Y_disable_A1_C0",
+                                                      "Cf_Y_disable_A1_B1"]
+
+
+def test_enable_run_starts_at_its_state_with_the_output_at_the_other_rail(tmp_path):
+    runs, _ = characterise.plan_runs("bf33_fnand2_1")
+    run = next(r for r in runs if r.name == "Cr_Y_enable_A1_B1")
+    assert dict(run.start) == {"A": 1, "B": 1, "C": 0} and run.held == (("Y", 1),)
+    assert [(step.pin, step.rising) for step in run.steps] == [("C", True)]
+    corner = characterise.corners()[1]
+    netlist = write_netlist(tmp_path, "* x\n.subckt bf33_fnand2_1 A B C Y VDD VSS\n.ends\n", "bf33_fnand2_1")
+    deck = characterise.sequence_deck(run, corner, tmp_path / "bf33_fnand2_1.spice", ("A", "B", "C", "Y", "VDD", "VSS"),
+                                      [(Point(0, 0), 1)])
+    print(deck)
+    assert ".ic v(y)=3" in deck
+    assert "vpin_a a 0 3\n" in deck and "vpin_b b 0 3\n" in deck
+
+
+def test_c_element_runs_walk_to_their_state():
+    runs, disables = characterise.plan_runs("bf33_c2_1")
+    assert disables == []
+    steps = {run.name: [(s.pin, s.rising, s.toggle is not None) for s in run.steps] for run in runs}
+    print(steps)
+    assert steps["Af_Y_B0"] == [("A", True, False), ("B", True, False), ("B", False, False), ("A", False, True)]
+    assert steps["Ar_Y_B1"] == [("B", True, False), ("A", True, True)]
+
+
+def test_setup_edges_take_the_fastest_ramp():
+    runs, _ = characterise.plan_runs("bf33_c2_1")
+    run = next(r for r in runs if r.name == "Ar_Y_B1")
+    (setup, setup_edge), (measured, edge) = characterise.edges(run, Point(6, 3), 1, "tt")
+    assert setup.toggle is None and setup_edge.ramp == Point(0, 3).ramp
+    assert measured.toggle is not None and edge.ramp == Point(6, 3).ramp
+    assert edge.start == setup_edge.stop
+
+
+def test_disable_deck_holds_the_output_near_its_rail(tmp_path):
+    _, disables = characterise.plan_runs("bf33_fnand2_1")
+    edge = next(e for e in disables if e.related == "C")
+    corner = characterise.corners()[0]
+    deck = characterise.disable_deck(edge, corner, tmp_path / "x.spice", ("A", "B", "C", "Y", "VDD", "VSS"),
+                                     [(Point(2, 0), 1)])
+    print(deck)
+    # C falls with A and B high, and Y was driven low
+    assert "vforce y 0 0.33\n" in deck
+    assert "alter @vpin_c[pwl] = [ 0 3.3 2e-11 3.3 3.1e-10 0 ]" in deck
+    assert "wrdata point0.txt v(c) i(vforce) i(vpin_c) i(vvdd)" in deck
+
+
+def test_output_that_never_floats_has_no_capacitance_deck():
+    with pytest.raises(CharacteriseError, match="never floats"):
+        characterise.floating_state("bf33_inv_1", "Y")
 
 
 def test_leakage_deck_visits_every_state(tmp_path):
@@ -325,29 +407,129 @@ def test_continuation_lines_are_read(tmp_path):
 
 # figures of a cell with two side states
 
+def fake_results(cell, figures_of):
+    """RunResults of every run of a cell, each edge's figures from figures_of(toggle, point)."""
+    runs, _ = characterise.plan_runs(cell)
+    found = []
+    for run in runs:
+        points = {}
+        for point in characterise.grid():
+            timed = [edge for step, edge in characterise.edges(run, point, 1, "tt") if step.toggle]
+            points[point] = PointResult(point, tuple((edge, figures_of(toggle, point))
+                                                     for edge, toggle in zip(timed, run.measured)))
+        found.append(characterise.RunResult(run.name, tuple(run.measured), points))
+    return found
+
+
 def test_cell_figures_of_a_two_input_cell(monkeypatch):
     cells = dict(logic.CELLS)
     cells["test_xor2"] = logic.CellLogic(inputs=("A", "B"), outputs={"Y": "A ^ B"})
     monkeypatch.setattr(logic, "CELLS", cells)
-    arcs = sorted(logic.arcs("test_xor2"), key=lambda a: (a.related, a.side))
-    results = []
-    for arc, delay in zip(arcs, (2e-10, 3e-10, 1e-10, 1.5e-10)):
-        outcome = characterise.ArcResult(arc)
-        outcome.points = {p: point_result(p, rise_delay=delay, fall_delay=5e-10 - delay) for p in characterise.grid()}
-        results.append(outcome)
+    monkeypatch.setattr(characterise, "output_drive", lambda cell, output, process: (5e3, 3e-15))
+    delays = {("A", True, (("B", 0),)): 2e-10, ("A", False, (("B", 0),)): 3e-10,
+              ("A", True, (("B", 1),)): 1e-10, ("A", False, (("B", 1),)): 4e-10,
+              ("B", True, (("A", 0),)): 1.5e-10, ("B", False, (("A", 0),)): 2.5e-10,
+              ("B", True, (("A", 1),)): 0.5e-10, ("B", False, (("A", 1),)): 1e-10}
+
+    def figures_of(toggle, point):
+        return waveform.EdgeFigures(delays[(toggle.related, toggle.rising, toggle.side)], 1e-10, 1e-15, 1e-15, True, 0)
+
     leakage = [{"state": s, "total_w": 1e-12 * (k + 1)} for k, s in enumerate(logic.states(("A", "B")))]
-    found = characterise.cell_figures("test_xor2", results, leakage, 3.3)
+    found = characterise.cell_figures("test_xor2", fake_results("test_xor2", figures_of), leakage, 3.3)
 
     assert [s["when"] for s in found["leakage"]] == ["!A&!B", "!A&B", "A&!B", "A&B"]
     assert found["leakage"][3]["value"] == pytest.approx(4.0)
     timing = {t["related"]: t for t in found["timing"]}
     assert timing["A"]["sense"] == "non_unate"
-    assert timing["A"]["cell_rise"][0][0] == pytest.approx(0.3)
+    # A rising with B low and A falling with B high both raise Y
+    assert timing["A"]["cell_rise"][0][0] == pytest.approx(0.4)
     assert timing["A"]["cell_fall"][0][0] == pytest.approx(0.3)
     assert timing["B"]["cell_rise"][0][0] == pytest.approx(0.15)
-    assert timing["B"]["cell_fall"][0][0] == pytest.approx(0.4)
+    assert timing["B"]["cell_fall"][0][0] == pytest.approx(0.25)
     assert sorted(p["when"] for p in found["power"] if p["related"] == "A") == ["!B", "B"]
     assert found["pins"]["A"]["rise_capacitance"] == pytest.approx(1e-15 / 3.3 * 1e12)
+
+
+def test_fnand2_figures_hold_each_kind_apart():
+    def figures_of(toggle, point):
+        delay = {"combinational": 1e-10, "three_state_enable": 2e-10}[toggle.kind]
+        return waveform.EdgeFigures(delay, 1e-10, 1e-15, 1e-15, True, 0)
+
+    disabled = fnand2_disables()
+    leakage = [{"state": s, "total_w": 1e-12} for s in logic.states(("A", "B", "C"))]
+    capacitance = {"Y": {"rise_capacitance": 0.002, "fall_capacitance": 0.002}}
+    found = characterise.cell_figures("bf33_fnand2_1", fake_results("bf33_fnand2_1", figures_of), leakage, 3.3,
+                                      disabled, capacitance)
+    timing = {(t["related"], t["kind"]): t for t in found["timing"]}
+    assert sorted(timing) == sorted((pin, kind) for pin in "AB" for kind in characterise_kinds()) + \
+        [("C", "three_state_disable"), ("C", "three_state_enable")]
+    assert set(timing[("C", "three_state_enable")]) >= {"cell_fall", "fall_transition"}
+    assert "cell_rise" not in timing[("C", "three_state_enable")]
+    assert timing[("A", "three_state_enable")]["cell_rise"][0][0] == pytest.approx(0.2)
+    # a disable delay holds for every load, and its transition repeats it
+    disable = timing[("C", "three_state_disable")]
+    assert disable["cell_rise"][6] == [pytest.approx(0.21)] * len(characterise.LOADS_PF)
+    assert disable["rise_transition"] == disable["cell_rise"]
+    assert found["pins"]["Y"] == capacitance["Y"]
+    # C rises in its enable run and falls in its disable deck
+    assert found["pins"]["C"]["fall_capacitance"] == pytest.approx(2e-15 / 3.3 * 1e12)
+
+
+def fnand2_disables():
+    _, disables = characterise.plan_runs("bf33_fnand2_1")
+    disabled = []
+    for edge in disables:
+        points = {Point(slew, 0): PointResult(Point(slew, 0), ((characterise.disable_edge(edge, Point(slew, 0), 1),
+                  waveform.EdgeFigures(3e-11 * (slew + 1), 3e-11 * (slew + 1), float("nan"), 2e-15, True, 0)),))
+                  for slew in range(len(characterise.SLEWS_NS))}
+        disabled.append(characterise.RunResult(edge.name, (edge,), points))
+    return disabled
+
+
+def characterise_kinds():
+    return ("combinational", "three_state_disable", "three_state_enable")
+
+
+def test_three_state_output_without_its_capacitance_fails():
+    leakage = [{"state": s, "total_w": 1e-12} for s in logic.states(("A", "B", "C"))]
+    ones = fake_results("bf33_fnand2_1", lambda t, p: waveform.EdgeFigures(1e-10, 1e-10, 0, 1e-15, True, 0))
+    with pytest.raises(CharacteriseError, match="three-state output Y has no capacitance"):
+        characterise.cell_figures("bf33_fnand2_1", ones, leakage, 3.3, fnand2_disables(), {})
+
+
+def test_c_element_energy_pairs_edges_of_different_side_states():
+    def figures_of(toggle, point):
+        return waveform.EdgeFigures(1e-10, 1e-10, 4e-14 if toggle.output_rising else 2e-14, 1e-15, True, 0)
+
+    leakage = [{"state": {"A": 0, "B": 0}, "held": {"Y": 0}, "total_w": 1e-12},
+               {"state": {"A": 0, "B": 1}, "held": {"Y": 1}, "total_w": 3e-12}]
+    found = characterise.cell_figures("bf33_c2_1", fake_results("bf33_c2_1", figures_of), leakage, 3.3)
+    assert [s["when"] for s in found["leakage"]] == ["!A&!B&!Y", "!A&B&Y"]
+    power = {p["related"]: p for p in found["power"]}
+    assert power["A"]["when"] == "" and power["A"]["rise_power"][0][0] == pytest.approx(0.04)
+    assert power["A"]["fall_power"][0][0] == pytest.approx(0.02)
+
+
+def test_leakage_of_held_states_is_averaged_by_input_state():
+    states = [{"state": {"A": 0, "B": 1}, "supply_w": 1e-12}, {"state": {"A": 0, "B": 1}, "supply_w": 3e-12},
+              {"state": {"A": 1, "B": 1}, "supply_w": 5e-12}]
+    assert characterise.leakage_by_inputs(states) == {"!A&B": pytest.approx(2e-12), "A&B": pytest.approx(5e-12)}
+
+
+def test_c_element_leakage_holds_each_reachable_level():
+    found = characterise.held_states("bf33_c2_1")
+    print(found)
+    assert len(found) == 6
+    assert [dict(i) for i, o in found if dict(o) == {"Y": 1}] == [{"A": 0, "B": 1}, {"A": 1, "B": 0}, {"A": 1, "B": 1}]
+
+
+def test_held_leakage_deck_steers_the_operating_point(tmp_path):
+    corner = characterise.corners()[0]
+    inputs, outputs = characterise.held_states("bf33_c2_1")[2]
+    deck = characterise.leakage_deck("bf33_c2_1", corner, tmp_path / "x.spice", ("A", "B", "Y", "VDD", "VSS"),
+                                     (inputs, outputs))
+    print(deck)
+    assert ".nodeset v(y)=3.3" in deck and deck.count("\nop\n") == 1
 
 
 def test_grid_is_the_kits():
@@ -378,11 +560,14 @@ def charged(point, rise_charge, fall_charge):
                                (fall_input, waveform.EdgeFigures(1e-10, 1e-10, 0.0, fall_charge, True, 0.0))))
 
 
-def inverter_result(make_point):
-    (arc,) = logic.arcs("bf33_inv_1")
-    outcome = characterise.ArcResult(arc)
-    outcome.points = {p: make_point(p) for p in characterise.grid()}
-    return outcome
+def inverter_result(make_point, kept=(True, False)):
+    run = inverter_run()
+    toggles = tuple(t for t in run.measured if t.rising in kept)
+    points = {}
+    for point in characterise.grid():
+        whole = make_point(point)
+        points[point] = PointResult(point, tuple(e for e in whole.edges if e[0].input_rising in kept))
+    return characterise.RunResult(run.name, toggles, points)
 
 
 LEAKAGE = [{"state": {"A": 0}, "total_w": 1e-12}, {"state": {"A": 1}, "total_w": 2e-12}]
@@ -398,15 +583,12 @@ def test_rise_and_fall_capacitance_come_from_their_own_edges():
 
 @pytest.mark.parametrize("kept", [True, False])
 def test_pin_without_an_edge_in_one_direction_fails(kept):
-    def make_point(point):
-        whole = charged(point, 1e-15, 1e-15)
-        return PointResult(point, tuple(e for e in whole.edges if e[0].input_rising == kept))
+    result = inverter_result(lambda p: charged(p, 1e-15, 1e-15), kept=(kept,))
     with pytest.raises(CharacteriseError, match="pin A has no edge to take its capacitance from"):
-        characterise.cell_figures("bf33_inv_1", [inverter_result(make_point)], LEAKAGE, 3.3)
+        characterise.cell_figures("bf33_inv_1", [result], LEAKAGE, 3.3)
 
 
-def test_arc_counts_its_decks_and_time(monkeypatch, tmp_path):
-    (arc,) = logic.arcs("bf33_inv_1")
+def test_run_counts_its_decks_and_time(monkeypatch, tmp_path):
     decks = []
 
     # every point settles on the first retry
@@ -418,31 +600,55 @@ def test_arc_counts_its_decks_and_time(monkeypatch, tmp_path):
         return waveform.EdgeFigures(1e-10, 1e-10, 0.0, 0.0, len(decks) > 1, 0.0)
 
     monkeypatch.setattr(characterise, "run_deck", run_deck)
-    monkeypatch.setattr(characterise, "read_points", lambda path, columns: [None] * 5)
+    monkeypatch.setattr(characterise, "read_points", lambda path, columns: [[0.0, 1.0]] * 5)
     monkeypatch.setattr(waveform, "measure", measure)
     corner = characterise.corners()[0]
-    outcome = characterise.characterise_arc(arc, corner, "x.spice", ("A", "Y", "VDD", "VSS"), tmp_path,
-                                            {(0,): 0.0, (1,): 0.0})
+    outcome = characterise.characterise_run(inverter_run(), corner, "x.spice", ("A", "Y", "VDD", "VSS"), tmp_path,
+                                            {"!A": 0.0, "A": 0.0})
     print(decks)
-    assert decks == ["A_Y", "A_Y_retry1"]
+    assert decks == ["Ar_Y", "Ar_Y_retry1"]
     assert outcome.decks == 2 and outcome.cpu_seconds == 1.0
     assert len(outcome.points) == len(characterise.grid())
+
+
+def test_unsettled_setup_edge_is_run_again(monkeypatch, tmp_path):
+    decks = []
+
+    def run_deck(text, folder, name):
+        decks.append(name)
+        return "", 0.5
+
+    # the output stays at 1.65 V unless this is the retry
+    def read_points(path, columns):
+        level = 0.0 if len(decks) > 1 else 1.65
+        return [[0.0, 1.0], [level, level], [0.0, 0.0], [0.0, 0.0], [0.0, 0.0]]
+
+    monkeypatch.setattr(characterise, "run_deck", run_deck)
+    monkeypatch.setattr(characterise, "read_points", read_points)
+    monkeypatch.setattr(waveform, "measure", lambda *a: waveform.EdgeFigures(1e-10, 1e-10, 0.0, 0.0, True, 0.0))
+    monkeypatch.setattr(waveform, "value_at", lambda time, trace, when: trace[0])
+    runs, _ = characterise.plan_runs("bf33_c2_1")
+    run = next(r for r in runs if r.name == "Ar_Y_B1")
+    corner = characterise.corners()[0]
+    characterise.characterise_run(run, corner, "x.spice", ("A", "B", "Y", "VDD", "VSS"), tmp_path,
+                                  {"A&B": 0.0})
+    assert decks == ["Ar_Y_B1", "Ar_Y_B1_retry1"]
 
 
 def test_whole_run_writes_one_file_for_each_corner(monkeypatch, tmp_path):
     states = [{"state": {"A": 0}, "supply_w": 1e-12, "total_w": 1e-12},
               {"state": {"A": 1}, "supply_w": 2e-12, "total_w": 2e-12}]
 
-    def characterise_arc(arc, corner, netlist, ports, folder, leakage):
-        return characterise.ArcResult(arc, {p: point_result(p) for p in characterise.grid()}, 2.0, 1)
+    def characterise_run(run, corner, netlist, ports, folder, leakage):
+        return inverter_result(lambda p: point_result(p))
 
     monkeypatch.setattr(characterise, "read_netlist", lambda cell, folder: ("x.spice", ("A", "Y", "VDD", "VSS")))
     monkeypatch.setattr(characterise, "characterise_leakage", lambda *arguments: (states, 1.0))
-    monkeypatch.setattr(characterise, "characterise_arc", characterise_arc)
+    monkeypatch.setattr(characterise, "characterise_run", characterise_run)
     corners = characterise.corners()
     characterise.characterise(["bf33_inv_1"], corners, "unused", tmp_path, 2)
     for corner in corners:
         text = (tmp_path / f"{corner.name}.json").read_text()
         assert text.endswith("}\n")
         entry = json.loads(text)["cells"]["bf33_inv_1"]
-        assert entry["decks"] == 2 and entry["cpu_seconds"] == 3.0
+        assert entry["decks"] == 1 and entry["cpu_seconds"] == 1.0

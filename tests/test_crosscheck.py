@@ -1,4 +1,4 @@
-"""Liberty figures of bf33_inv_1 against hand calculations and a second simulation."""
+"""Liberty figures against hand calculations and a second simulation."""
 
 import os
 import re
@@ -35,10 +35,10 @@ def si(text):
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
-def extracted():
-    assert EXTRACTED.exists(), f"{EXTRACTED} is missing: run make extract"
+def extracted(path=EXTRACTED):
+    assert path.exists(), f"{path} is missing: run make extract"
     devices, capacitors = [], []
-    for line in EXTRACTED.read_text().splitlines():
+    for line in path.read_text().splitlines():
         words = line.split()
         if words and words[0].startswith("X"):
             values = dict(word.split("=") for word in words[6:])
@@ -131,3 +131,85 @@ def test_leakage_against_a_dc_sweep(corner, tmp_path):
     for when, dc in (("!A", values[0]), ("A", values[1])):
         print(f"{corner}: {when} Liberty {states[when]:.4g} pW, DC sweep {dc * 1e12:.4g} pW")
         assert states[when] == pytest.approx(dc * 1e12, rel=0.02)
+
+
+# bf33_fnand2_1 with its drivers off
+
+FNAND2 = Path("build/extracted/bf33_fnand2_1.spice")
+
+
+def fnand2(corner):
+    return liberty.cell(liberty.read(Path(corner.lib)), "bf33_fnand2_1")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_driver_off_capacitance_against_junctions_and_wires(corner):
+    # junctions at zero bias and gate overlaps on Y, whose gates are held, and every wire to Y
+    devices, capacitors = extracted(FNAND2)
+    junction = overlap = 0.0
+    for d in devices:
+        for terminal, area, perimeter in ((0, "ad", "pd"), (2, "as", "ps")):
+            if d["nodes"][terminal] != "Y":
+                continue
+            bottom, side, gate_edge = (model_parameter(d["type"], n) for n in ("cjorbot", "cjorsti", "cjorgat"))
+            junction += d[area] * bottom + (d[perimeter] - d["w"]) * side + d["w"] * gate_edge
+            length = model_parameter(d["type"], "lov") - (1e-8 if d["type"] == "n" else 2.4e-8)
+            overlap += oxide(d["type"]) * length * d["w"]
+    wires = sum(c for a, b, c in capacitors if "Y" in (a, b))
+    hand = junction + overlap + wires
+    measured = liberty.pin(fnand2(CORNERS[corner]), "Y").number("capacitance") * 1e-12
+    print(f"{corner}: Y with its drivers off {measured * 1e15:.3f} fF, junctions {junction * 1e15:.3f} fF, "
+          f"overlaps {overlap * 1e15:.3f} fF, wires {wires * 1e15:.3f} fF, ratio {measured / hand:.3f}")
+    assert LOW < measured / hand < HIGH
+
+
+DISABLE_DECK = """\
+* bf33_fnand2_1 footer current by a DC sweep of C
+.lib {models} mos_{process}
+.include {netlist}
+.temp {temp}
+.option gmin=1e-15
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+va a 0 {vdd}
+vb b 0 {vdd}
+vc c 0 0
+vforce y 0 {held}
+xdut a b c y vdd vss bf33_fnand2_1
+.control
+dc vc 0 {vdd} {step}
+print abs(i(vforce))
+quit
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_disable_delay_against_a_dc_sweep(corner, tmp_path):
+    # At the slowest grid slew the footer turns off quasi-statically, so the delay is the
+    # ramp's time from its 50% point down to the level of C where the current is a tenth
+    spec = CORNERS[corner]
+    assert FNAND2.exists(), f"{FNAND2} is missing: run make extract"
+    shutil.copy(KIT / ".spiceinit", tmp_path / ".spiceinit")
+    step = spec.vdd / 600
+    deck = tmp_path / "disable.sp"
+    deck.write_text(DISABLE_DECK.format(models=KIT / "models" / "cornerMOShv.lib", process=spec.process,
+                                        netlist=FNAND2.resolve(), temp=spec.temp, vdd=spec.vdd, step=step,
+                                        held=characterise.FORCE_OFFSET * spec.vdd))
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                         env={**os.environ, "PDK": "ihp-sg13g2", "HOME": str(tmp_path)})
+    assert run.returncode == 0, run.stdout + run.stderr
+    currents = [float(v) for v in re.findall(r"^\d+\s+[-+0-9.e]+\s+([-+0-9.e]+)\s*$", run.stdout, re.M)]
+    assert len(currents) == 601, run.stdout
+    on = currents[-1]
+    level = next(k for k, current in enumerate(currents) if current >= characterise.DISABLE_LEVEL * on) * step
+
+    slew = characterise.SLEWS_NS[-1]
+    ramp = slew / (0.8 - 0.2)
+    hand = ramp * (0.5 - level / spec.vdd)
+    (group,) = liberty.timing(liberty.pin(fnand2(spec), "Y"), "C", "three_state_disable")
+    measured = liberty.value_at(liberty.table(group, "cell_rise"), slew, characterise.LOADS_PF[0])
+    print(f"{corner}: footer at a tenth of its current with C at {level:.3f} V; disable delay {measured:.4f} ns, "
+          f"quasi-static {hand:.4f} ns, ratio {measured / hand:.3f}")
+    assert LOW < measured / hand < HIGH

@@ -214,7 +214,7 @@ def test_kit_without_a_renamed_pin_is_refused(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("datasheet_three_state", "is three_state_enable, which the datasheet does not show yet"),
+    ("datasheet_setup", "is setup_rising, which the datasheet does not show yet"),
     ("datasheet_input_power", "is on an input pin, which the datasheet does not show yet"),
     ("datasheet_power_no_related", "internal_power has no related_pin"),
     ("specify_no_related", "pin Y timing has no related_pin"),
@@ -254,3 +254,27 @@ def test_one_corner_is_enough(kit):
     row = printed_row(text, "bf33_inv_1", "capacitance A (fF)")
     print(row)
     assert len(row) == 4
+
+
+# three-state and state-holding cells, from the committed Liberty
+
+def committed_rows(name):
+    corners = [datasheet.corner(f"lib/bf33_{c}.lib") for c in ("typ_3p3V_25C", "slow_3p0V_125C")]
+    return {row.figure: row for row in datasheet.rows(name, corners, datasheet.corner(KIT))}
+
+
+def test_fnand2_rows_show_enable_and_disable_delays_without_a_kit_figure():
+    found = committed_rows("bf33_fnand2_1")
+    print(list(found))
+    assert found["delay C to Y, Z to 0 (ps)"].kit is None
+    assert found["delay A to Y, 1 to Z (ps)"].kit is None
+    assert found["capacitance Y, driver off (fF)"].values[0] > 0
+    assert found["delay A to Y, rise (ps)"].kit is not None
+    # C only ever drives Y low, so it has no row from Z to 1
+    assert "delay C to Y, Z to 1 (ps)" not in found
+
+
+def test_datasheet_explains_frozen_outputs():
+    corners = [datasheet.corner(f"lib/bf33_{c}.lib") for c in ("typ_3p3V_25C", "slow_3p0V_125C")]
+    text = datasheet.render(corners, datasheet.corner(KIT))
+    assert "Frozen outputs" in text and "passes a rising" in text

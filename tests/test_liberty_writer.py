@@ -17,7 +17,7 @@ def results(**changes):
     inverter = {
         "leakage": [{"when": "!A", "value": 0.4}, {"when": "A", "value": 0.8}],
         "pins": {"A": {"rise_capacitance": 0.006, "fall_capacitance": 0.004}},
-        "timing": [{"related": "A", "output": "Y", "sense": "negative_unate", "cell_rise": table,
+        "timing": [{"related": "A", "output": "Y", "kind": "combinational", "sense": "negative_unate", "cell_rise": table,
                     "rise_transition": table, "cell_fall": table, "fall_transition": table}],
         "power": [{"related": "A", "output": "Y", "when": "", "rise_power": (GRID * 0 + 0.048).tolist(),
                    "fall_power": (GRID * 0 - 0.017).tolist()}],
@@ -185,3 +185,87 @@ def test_main_refuses_a_file_name_unlike_the_library(tmp_path, lef_folder, capsy
     print(capsys.readouterr().err)
     assert status == 1
     assert list(out.iterdir()) == []
+
+
+# three-state and state-holding cells
+
+def fnand2_results(**changes):
+    table = (GRID / 100 + 0.01).tolist()
+    both = {"cell_rise": table, "rise_transition": table, "cell_fall": table, "fall_transition": table}
+    pins = {pin: {"rise_capacitance": 0.007, "fall_capacitance": 0.007} for pin in "ABC"}
+    pins["Y"] = {"rise_capacitance": 0.0027, "fall_capacitance": 0.0026}
+    timing = [{"related": pin, "output": "Y", "kind": "combinational", "sense": "negative_unate", **both}
+              for pin in "AB"]
+    timing += [{"related": pin, "output": "Y", "kind": "three_state_enable", "sense": "negative_unate",
+                "cell_rise": table, "rise_transition": table} for pin in "AB"]
+    timing += [{"related": pin, "output": "Y", "kind": "three_state_disable", "sense": "positive_unate",
+                "cell_fall": table, "fall_transition": table} for pin in "AB"]
+    timing += [{"related": "C", "output": "Y", "kind": "three_state_enable", "sense": "positive_unate",
+                "cell_fall": table, "fall_transition": table},
+               {"related": "C", "output": "Y", "kind": "three_state_disable", "sense": "negative_unate",
+                "cell_rise": table, "rise_transition": table}]
+    cell = {"leakage": [{"when": "!A&!B&!C", "value": 0.1}], "pins": pins, "timing": timing, "power": []}
+    cell.update(changes)
+    return cell
+
+
+FNAND2_PINS = {"A": "INPUT", "B": "INPUT", "C": "INPUT", "Y": "OUTPUT"}
+
+
+def test_three_state_output_is_written_and_read_back(tmp_path):
+    text = "\n".join(liberty_writer.header(results()["corner"], "bf33_typ_3p3V_25C")
+                     + liberty_writer.cell_lines("bf33_fnand2_1", fnand2_results(), 21.168, FNAND2_PINS) + ["}", ""])
+    print(text[-3000:])
+    path = tmp_path / "fnand2.lib"
+    path.write_text(text)
+    cell = liberty.cell(liberty.read(path), "bf33_fnand2_1")
+    output = liberty.pin(cell, "Y")
+    assert output.get("three_state") == "A&B&!C"
+    assert output.number("capacitance") == pytest.approx(0.00265)
+    kinds = sorted((liberty.related_pins(g)[0], liberty.timing_type(g)) for g in liberty.timing(output))
+    assert kinds == sorted([(p, k) for p in "AB" for k in ("combinational", "three_state_enable", "three_state_disable")]
+                           + [("C", "three_state_enable"), ("C", "three_state_disable")])
+    # a C enable holds the fall tables alone
+    (group,) = liberty.timing(output, "C", "three_state_enable")
+    assert liberty.has_table(group, "cell_fall") and not liberty.has_table(group, "cell_rise")
+
+
+def test_three_state_output_without_capacitance_fails():
+    cell = fnand2_results()
+    del cell["pins"]["Y"]
+    with pytest.raises(KeyError):
+        liberty_writer.cell_lines("bf33_fnand2_1", cell, 21.168, FNAND2_PINS)
+
+
+def test_combinational_arc_without_both_edges_fails():
+    cell = fnand2_results()
+    del cell["timing"][0]["cell_fall"]
+    with pytest.raises(WriterError, match="combinational arc A to Y lacks an edge"):
+        liberty_writer.cell_lines("bf33_fnand2_1", cell, 21.168, FNAND2_PINS)
+
+
+def test_three_state_arc_without_tables_fails():
+    cell = fnand2_results()
+    cell["timing"][-1] = {"related": "C", "output": "Y", "kind": "three_state_disable", "sense": "negative_unate"}
+    with pytest.raises(WriterError, match="three_state_disable arc C to Y has no tables"):
+        liberty_writer.cell_lines("bf33_fnand2_1", cell, 21.168, FNAND2_PINS)
+
+
+def test_c_element_has_a_statetable_and_an_internal_node(tmp_path):
+    table = (GRID / 100 + 0.01).tolist()
+    both = {"cell_rise": table, "rise_transition": table, "cell_fall": table, "fall_transition": table}
+    cell = {"leakage": [{"when": "!A&!B&!Y", "value": 1.0}],
+            "pins": {pin: {"rise_capacitance": 0.009, "fall_capacitance": 0.009} for pin in "AB"},
+            "timing": [{"related": pin, "output": "Y", "kind": "combinational", "sense": "positive_unate", **both}
+                       for pin in "AB"],
+            "power": []}
+    lines = liberty_writer.cell_lines("bf33_c2_1", cell, 20.0, {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"})
+    text = "\n".join(liberty_writer.header(results()["corner"], "bf33_typ_3p3V_25C") + lines + ["}", ""])
+    print("\n".join(lines[:20]))
+    path = tmp_path / "c2.lib"
+    path.write_text(text)
+    found = liberty.cell(liberty.read(path), "bf33_c2_1")
+    (statetable,) = found.children("statetable")
+    assert statetable.get("table").split(",")[1].split() == ["L", "H", ":", "-", ":", "N"]
+    assert liberty.pin(found, "IQ").get("direction") == "internal"
+    assert liberty.pin(found, "Y").get("function") == "IQ"

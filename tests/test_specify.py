@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from bide import liberty, specify
+from bide.liberty import TABLE_POINT
 
 CASES = Path("tests/cases")
 LIB = "tests/cases/small_typ.lib"
@@ -58,7 +59,7 @@ def test_models_are_filled(tmp_path, capsys):
 
 def test_delays_are_cell_rise_then_cell_fall():
     library = liberty.read(LIB)
-    assert specify.arcs(library, "bf33_inv_1") == [("A", "Y", 0.2468, 0.1357)]
+    assert specify.arcs(library, "bf33_inv_1") == [("A", "Y", (0.2468, 0.1357))]
     assert specify.arcs(library, "bf33_tap_1") == []
 
 
@@ -112,7 +113,7 @@ def test_old_block_and_note_are_replaced(tmp_path):
     ("specify_rise_off_grid", "cell_rise has no point at load 0.0234 pF"),
     ("specify_fall_off_grid", "cell_fall has no point at load 0.0234 pF"),
     ("specify_no_cell_fall", "timing from A has no cell_fall"),
-    ("specify_three_state", "is three_state_enable, and its specify path is not written yet"),
+    ("specify_setup", "is setup_rising, and its specify path is not written yet"),
     ("specify_when", "has a when condition, and its specify path is not written yet"),
     ("specify_input_timing", "pin A timing from Y is on an input pin, and its specify check is not written yet"),
     ("specify_twice", "has two combinational arcs from A to Y"),
@@ -182,3 +183,37 @@ def test_one_failing_cell_writes_nothing(tmp_path, capsys):
 def test_models_folder_is_required(tmp_path):
     with pytest.raises(SystemExit):
         specify.main(["--lib", LIB, "--out", str(tmp_path / "verilog"), "bf33_inv_1"])
+
+
+# three-state paths
+
+def point(group, kind):
+    return liberty.value_at(liberty.table(group, kind), *TABLE_POINT)
+
+
+def test_three_state_paths_give_verilogs_six_delays():
+    library = liberty.read("lib/bf33_typ_3p3V_25C.lib")
+    output = liberty.pin(liberty.cell(library, "bf33_fnand2_1"), "Y")
+    paths = {source: delays for source, _, delays in specify.arcs(library, "bf33_fnand2_1")}
+    print(paths)
+    (combinational,) = liberty.timing(output, "A", "combinational")
+    (enable,) = liberty.timing(output, "A", "three_state_enable")
+    (disable,) = liberty.timing(output, "A", "three_state_disable")
+    # 01, 10, 0z, z1, 1z, z0
+    assert paths["A"] == (point(combinational, "cell_rise"), point(combinational, "cell_fall"),
+                          point(disable, "cell_fall"), point(enable, "cell_rise"), point(disable, "cell_fall"),
+                          point(combinational, "cell_fall"))
+    (c_enable,) = liberty.timing(output, "C", "three_state_enable")
+    (c_disable,) = liberty.timing(output, "C", "three_state_disable")
+    assert paths["C"][2] == point(c_disable, "cell_rise")
+    assert paths["C"][5] == point(c_enable, "cell_fall")
+    # C never drives Y high, so its 01 takes its largest delay
+    assert paths["C"][0] == max(point(c_enable, "cell_fall"), point(c_disable, "cell_rise"))
+
+
+def test_three_state_case_is_written_with_six_delays():
+    library = liberty.read(CASES / "specify_three_state.lib")
+    ((source, output, delays),) = specify.arcs(library, "bf33_inv_1")
+    assert (source, output, len(delays)) == ("A", "Y", 6)
+    text = "".join(specify.block([(source, output, delays)]))
+    assert text.count(",") == 5

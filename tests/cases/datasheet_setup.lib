@@ -37,7 +37,7 @@ library (cases_typ_3p3V_25C) {
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
-        timing_type : three_state_enable;
+        timing_type : setup_rising;
         cell_rise (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
