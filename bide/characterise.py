@@ -48,6 +48,9 @@ FORCE_OFFSET = 0.1
 DISABLE_LEVEL = 0.1
 DISABLE_MIN_WINDOW_S = 200e-12
 
+# A held output must lie this share of vdd from its rail in a leakage operating point
+HELD_TOLERANCE = 0.1
+
 # Three-state output capacitance: a ramp of the 0.174 ns grid slew, then this long to settle
 CAPACITANCE_POINT = 2
 CAPACITANCE_SETTLE_S = 1e-9
@@ -472,7 +475,10 @@ def leakage_deck(cell, corner, netlist, ports, held=None):
             power.append(f"{_number(corner.vdd if level else 0.0)} * i(vpin_{pin.lower()})")
         lines += ["op", f"let supply{index} = -{_number(corner.vdd)} * i(vvdd)",
                   f"let total{index} = -({' + '.join(power)})",
-                  f"print supply{index} total{index}", "destroy all"]
+                  f"print supply{index} total{index}"]
+        for pin, _ in held[1] if held else ():
+            lines += [f"let level_{pin.lower()} = v({pin.lower()})", f"print level_{pin.lower()}"]
+        lines.append("destroy all")
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -726,7 +732,14 @@ def characterise_leakage(cell, corner, netlist, ports, folder):
         name = f"leakage{index}"
         log_text, seconds = run_deck(leakage_deck(cell, corner, netlist, ports, (inputs, outputs)), folder, name)
         cpu += seconds
-        printed = read_printed(log_text, ["supply0", "total0"], Path(folder) / f"{name}.sp")
+        levels = [f"level_{pin.lower()}" for pin, _ in outputs]
+        printed = read_printed(log_text, ["supply0", "total0"] + levels, Path(folder) / f"{name}.sp")
+
+        # The operating point of a bistable cell can land in the other state despite .nodeset
+        for pin, level in outputs:
+            if abs(printed[f"level_{pin.lower()}"] - (corner.vdd if level else 0.0)) > HELD_TOLERANCE * corner.vdd:
+                raise CharacteriseError(f"{Path(folder) / name}.sp: {pin} settled at "
+                                        f"{printed[f'level_{pin.lower()}']:.3g} V, not at the {level} it must hold")
         found.append({"state": dict(inputs), "held": dict(outputs), "supply_w": printed["supply0"],
                       "total_w": printed["total0"]})
     return found, cpu

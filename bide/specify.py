@@ -74,12 +74,17 @@ def arcs(library, name):
                 found.append((source, pin.name, (held[("combinational", "cell_rise")],
                                                  held[("combinational", "cell_fall")])))
                 continue
-            six = []
-            for _, choices in SIX:
-                value = next((held[key] for key in choices if key in held), None)
-                six.append(value if value is not None else max(held.values()))
-            found.append((source, pin.name, tuple(six)))
+            found.append((source, pin.name, six_delays(held)))
     return found
+
+
+def six_delays(held):
+    """Verilog's six delays from {(timing type, table): delay}, the largest standing in for a missing one."""
+    six = []
+    for _, choices in SIX:
+        value = next((held[key] for key in choices if key in held), None)
+        six.append(value if value is not None else max(held.values()))
+    return tuple(six)
 
 
 def note(lib_name, cell, found):

@@ -652,3 +652,39 @@ def test_whole_run_writes_one_file_for_each_corner(monkeypatch, tmp_path):
         assert text.endswith("}\n")
         entry = json.loads(text)["cells"]["bf33_inv_1"]
         assert entry["decks"] == 1 and entry["cpu_seconds"] == 1.0
+
+
+# leakage of held states
+
+@pytest.mark.parametrize("level, passes", [(3.3 * 0.9 + 0.01, True), (3.3 * 0.9 - 0.01, False)])
+def test_held_state_that_the_operating_point_lost_fails(monkeypatch, tmp_path, level, passes):
+    def run_deck(text, folder, name):
+        held = ".nodeset v(y)=3.3" in text
+        return f"supply0 = 1e-12\ntotal0 = 2e-12\nlevel_y = {level if held else 0.0}\n", 0.1
+
+    monkeypatch.setattr(characterise, "run_deck", run_deck)
+    corner = characterise.corners()[0]
+    arguments = ("bf33_c2_1", corner, "x.spice", ("A", "B", "Y", "VDD", "VSS"), tmp_path)
+    if passes:
+        found, _ = characterise.characterise_leakage(*arguments)
+        assert len(found) == 6
+    else:
+        with pytest.raises(CharacteriseError, match="not at the 1 it must hold"):
+            characterise.characterise_leakage(*arguments)
+
+
+def test_held_state_low_just_past_its_rail_fails(monkeypatch, tmp_path):
+    def run_deck(text, folder, name):
+        return f"supply0 = 1e-12\ntotal0 = 2e-12\nlevel_y = {0.33 + 0.01 if 'v(y)=0' in text else 3.3}\n", 0.1
+
+    monkeypatch.setattr(characterise, "run_deck", run_deck)
+    with pytest.raises(CharacteriseError, match="not at the 0 it must hold"):
+        characterise.characterise_leakage("bf33_c2_1", characterise.corners()[0], "x.spice",
+                                          ("A", "B", "Y", "VDD", "VSS"), tmp_path)
+
+
+def test_held_state_without_its_level_printed_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "run_deck", lambda text, folder, name: ("supply0 = 1\ntotal0 = 1\n", 0.1))
+    with pytest.raises(CharacteriseError, match="printed no level_y"):
+        characterise.characterise_leakage("bf33_c2_1", characterise.corners()[0], "x.spice",
+                                          ("A", "B", "Y", "VDD", "VSS"), tmp_path)

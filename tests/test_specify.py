@@ -217,3 +217,11 @@ def test_three_state_case_is_written_with_six_delays():
     assert (source, output, len(delays)) == ("A", "Y", 6)
     text = "".join(specify.block([(source, output, delays)]))
     assert text.count(",") == 5
+
+
+@pytest.mark.parametrize("enable, disable", [(0.3, 0.1), (0.1, 0.3)])
+def test_transition_that_a_pin_cannot_cause_takes_its_largest_delay(enable, disable):
+    held = {("three_state_enable", "cell_fall"): enable, ("three_state_disable", "cell_rise"): disable}
+    delays = specify.six_delays(held)
+    # 01, 10, 0z, z1, 1z, z0
+    assert delays == (0.3, enable, disable, 0.3, disable, enable)

@@ -170,3 +170,44 @@ def test_zero_slew_fails():
     zeros = np.zeros_like(time)
     with pytest.raises(WaveformError, match="slew of 0 s is not positive"):
         waveform.measure(time, zeros, vout, zeros, zeros, Edge(0.0, 1e-10, 2e-9, False, True), VDD, 0.0, 0.0)
+
+
+# disable edges: the current of a held output dies away
+
+def turn_off_case(final_share, before=1e-4, level=0.1):
+    """A current falling linearly from before to final_share of it over 1 ns, after an edge at 0.1 ns."""
+    time = np.linspace(0, 2e-9, 2001)
+    share = np.clip(1 - (time - 0.1e-9) / 1e-9, final_share, 1)
+    current = -before * share
+    flat = np.zeros_like(time)
+    timed = Edge(0.1e-9, 0.2e-9, 1.9e-9, False, True)
+    return waveform.turn_off(time, flat, current, flat, flat, timed, 3.3, level)
+
+
+def test_turn_off_delay_runs_from_the_input_middle():
+    found = turn_off_case(0.0)
+    print(found)
+    # the current reaches a tenth 0.9 ns after the edge starts, and the input's middle is 0.1 ns in
+    assert found.delay == pytest.approx(0.8e-9, rel=1e-3)
+    assert found.slew == found.delay and found.settled
+
+
+def test_current_just_below_the_level_has_settled():
+    assert turn_off_case(0.0999).settled
+
+
+def test_current_just_above_the_level_has_not_settled():
+    assert not turn_off_case(0.1001).settled
+
+
+def test_held_output_that_draws_nothing_fails():
+    with pytest.raises(WaveformError, match="no driver was on"):
+        turn_off_case(0.0, before=0.0)
+
+
+def test_garbled_disable_waveform_fails():
+    time = np.linspace(0, 2e-9, 11)
+    current = np.full_like(time, np.nan)
+    with pytest.raises(WaveformError):
+        waveform.turn_off(time, time * 0, current, time * 0, time * 0, Edge(0.1e-9, 0.2e-9, 1.9e-9, False, True),
+                          3.3, 0.1)
