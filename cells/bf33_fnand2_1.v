@@ -7,10 +7,11 @@ module bf33_fnand2_1 (A, B, C, Y);
   input B;
   input C;
   output Y;
+  wire nand_out;
 
-  // frozen: the pull-down is cut while C is low, so Y floats instead of falling
-  bufif0 (Y, nand_out, A & B & !C);
+  // Y floats while A and B are high and C holds the footer off
   nand (nand_out, A, B);
+  bufif0 (Y, nand_out, A & B & !C);
 
   specify
     (A => Y) = (0.195, 0.165, 0.080, 0.169, 0.080, 0.165);

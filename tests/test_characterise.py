@@ -688,3 +688,29 @@ def test_held_state_without_its_level_printed_fails(monkeypatch, tmp_path):
     with pytest.raises(CharacteriseError, match="printed no level_y"):
         characterise.characterise_leakage("bf33_c2_1", characterise.corners()[0], "x.spice",
                                           ("A", "B", "Y", "VDD", "VSS"), tmp_path)
+
+
+def test_output_driven_high_is_held_a_tenth_below_vdd():
+    _, disables = characterise.plan_runs("bf33_fnand2_1")
+    edge = next(e for e in disables if e.related == "A")
+    assert characterise.force_level(edge, 3.0) == pytest.approx(2.7)
+
+
+def test_disable_window_holds_the_ramp_and_at_least_its_least_wait():
+    fast, slow = Point(0, 0), Point(6, 0)
+    assert characterise.disable_window(fast, 1) >= fast.ramp + characterise.DISABLE_MIN_WINDOW_S
+    assert characterise.disable_window(slow, 1) >= 2 * slow.ramp
+    assert characterise.disable_window(slow, 2) >= 2 * characterise.disable_window(slow, 1) - 1e-12
+
+
+def test_capacitance_deck_ramps_the_floating_output(tmp_path):
+    corner = characterise.corners()[0]
+    text, (rise, fall, stop) = characterise.capacitance_deck("bf33_fnand2_1", "Y", corner, tmp_path / "x.spice",
+                                                             ("A", "B", "C", "Y", "VDD", "VSS"))
+    print(text)
+    # every driver of Y is off with A and B high and C low
+    assert "vpin_a a 0 3.3\n" in text and "vpin_b b 0 3.3\n" in text and "vpin_c c 0 0\n" in text
+    ramp = Point(characterise.CAPACITANCE_POINT, 0).ramp
+    assert fall - rise == pytest.approx(ramp + characterise.CAPACITANCE_SETTLE_S)
+    assert stop - fall == pytest.approx(ramp + characterise.CAPACITANCE_SETTLE_S)
+    assert "wrdata capacitance.txt v(y) i(vforce)" in text

@@ -78,12 +78,24 @@ The generator reads each device's width and length from the schematic, so layout
 | input edge | a straight ramp whose 20% to 80% time is the slew |
 | delay, slew | at 50%, and from 20% to 80% of vdd, taken at the output's last crossing |
 | capacitance | input charge over swing, the mean of every rising (rise_capacitance) and falling (fall_capacitance) edge of the grid |
-| leakage | power from every source in a DC operating point, for each input state, and their mean |
+| leakage | power from every source in a DC operating point, for each input state (and each held output level of a state-holding cell), and their mean |
 | energy | supply energy of a rising and a falling output at each point, less leakage and the load's CV^2, split evenly between rise_power and fall_power |
 
-One ngspice process runs one arc at one corner and loops over the 49 grid points, with `set num_threads=1`. Each point is a single transient in which the input rises and falls once, so it gives both output edges. Each process has its own run folder under build/char, and a pool runs one process for each core. A run that exits with an error, prints an error or leaves a waveform that cannot be read stops the build with a message that names the deck.
+The edges to measure come from the cell's logic in bide/logic.py: its functions, the three_state condition of an F-Gate output, and the next-state function of an internal node such as the C-element's. Every state that can be reached from power-up (all inputs low, internal nodes at 0) is visited, and each input edge that moves an output is sorted into one of three kinds.
+
+| kind | the output | Liberty timing_type |
+|---|---|---|
+| combinational | moves from one driven level to the other | combinational |
+| enable | leaves Z for the level opposite the one it floated at | three_state_enable |
+| disable | stops being driven and floats at its level | three_state_disable |
+
+One ngspice process runs one input sequence at one corner and loops over the 49 grid points, with `set num_threads=1`. A sequence starts at power-up, walks the shortest path of input edges to the state that the measured edge needs, takes that edge, and takes the same input back where that also moves the output. The walking edges use the fastest ramp of the grid, and their output must settle like a measured one. An inverter therefore needs one sequence, and a C-element one for each of its four edges. An enable edge starts at its input levels with its floating output set to the opposite rail by `.ic`, because an output that floated through an input edge starts coupled past its rail (0.24 V below VSS after C fell, in a run on the schematic of bf33_fnand2_1 at typ_3p3V_25C on 2026-12-19). Each process has its own run folder under build/char, and a pool runs one process for each core. A run that exits with an error, prints an error or leaves a waveform that cannot be read stops the build with a message that names the deck.
+
+A disable edge is measured apart, at the 7 input slews only, with the output held 10% of vdd off the rail that it was driven to. Its delay runs from the input's 50% point until the current into the output has fallen to 10% of its value before the edge. It does not depend on the load, so each row of its table repeats one value, and its transition table repeats the delay, as the kit's own three-state cells do. The capacitance of a three-state output is charge over swing while a ramp source moves it with every driver off. A state-holding cell gets one leakage operating point for each level that its output can hold in each input state, steered there by `.nodeset`. The build stops if the output settles more than 10% of vdd from that level.
 
 Each edge gets a window of the input ramp plus eight output time constants, estimated from the drive of the output devices in the schematic and the load. The maximum time step is a twentieth of the shorter of the ramp and that time constant. An output has settled when it lies within 1% of vdd of its rail at the end of its window. A point that has not settled is run again with its windows doubled, and a point that still has not settled after 3 retries fails the build.
+
+Energy is written for each input and side state whose edges move the output both ways. The two edges of one C-element input have different side states (B high for the rise of A, B low for its fall), so they form one group with no `when`. An F-Gate's enable edges carry no energy table, because the opposite edge of the same input only leaves the output floating.
 
 The energy is split evenly because the PMOS gate returns its charge to VDD while the input rises and draws it back while the input falls. Taken edge by edge, the falling output of bf33_inv_1 at typ_3p3V_25C, 18.6 ps and 1 fF showed -17.1 fJ against 47.6 fJ for the rising one. The sum is the energy of a full cycle, and it is what the signoff arcs check compares.
 
