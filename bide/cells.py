@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from bide import schematic
 from bide.layout import (Cell, LayoutError, contact_span, crowded, diffusion_strip, line_up, place_strip,
-                         poly_contact, tie, snap_up)
+                         poly_contact, stepped_strip, tie, snap_up)
 from bide.tech import GRID, RULES, WIDE_METAL1
 from bide.template import ROW
 
@@ -19,10 +19,12 @@ class Plan:
 
     n and p list terminal and gate nets left to right, as diffusion_strip takes them.
     pins gives each signal net the index k of its track at x = 0.24 + 0.48 k um.
+    levels lists, bottom to top, the nets of the Metal1 lines that draw_routed runs between the strips.
     """
     n: tuple
     p: tuple
     pins: dict
+    levels: tuple = ()
 
 
 PLANS = {
@@ -30,6 +32,12 @@ PLANS = {
         n=("Y", "C", None, "A", None, "B", "VSS"),
         p=("VDD", "A", "Y", "B", "VDD"),
         pins={"Y": 1, "C": 2, "A": 3, "B": 5},
+    ),
+    "bf33_c2_1": Plan(
+        n=("n2", "B", "VSS", "A", "n2", "Y", "X", "A", None, "B", "VSS", "X", "Y"),
+        p=("p2", "B", "VDD", "A", "p2", "Y", "X", "A", None, "B", "VDD", "X", "Y"),
+        pins={"B": 1, "A": 3, "Y": 10},
+        levels=("X", "B", "A", "Y", "X"),
     ),
 }
 
@@ -139,6 +147,32 @@ def box_around(x, low, high):
     return (x - half, low, x + half, high)
 
 
+def pin_tracks(name, plan, width, template=ROW):
+    """x of each pin's Metal2 track, which must lie in the cell and differ between pins."""
+    t = template
+    tracks = {net: t.track_offset + index * t.site_width for net, index in plan.pins.items()}
+    for net, x in tracks.items():
+        if x not in t.tracks(width):
+            raise LayoutError(f"{name}: pin {net} is on a track outside the {width // t.site_width} sites")
+    if len(set(tracks.values())) != len(tracks):
+        raise LayoutError(f"{name}: two pins share a track")
+    return tracks
+
+
+def best_shift(tracks, gates, terminals, room):
+    """Shift of the strips, up to room, that brings each pin net's gates or contacts nearest its track."""
+    anchors = {}
+    for net, left, right_edge in gates:
+        anchors.setdefault(net, set()).add((left + right_edge) // 2)
+    for net, left, right_edge, contact_x in terminals:
+        anchors.setdefault(net, set()).add(contact_x)
+
+    def distance(shift):
+        return sum(min(abs(x + shift - tracks[net]) for x in anchors[net]) for net in tracks if net in anchors)
+
+    return min(range(0, room + 1, GRID), key=distance)
+
+
 def draw_gate(name, template=ROW):
     """A static gate of one n strip and one p strip, its shared gates on straight GatPoly columns."""
     t = template
@@ -159,22 +193,10 @@ def draw_gate(name, template=ROW):
     right = max(n_right, p_right)
     sites = -(-(right + t.side_margin) // t.site_width)
     width = sites * t.site_width
-    tracks = {net: t.track_offset + index * t.site_width for net, index in plan.pins.items()}
-    for net, x in tracks.items():
-        if x not in t.tracks(width):
-            raise LayoutError(f"{name}: pin {net} is on a track outside the {sites} sites")
+    tracks = pin_tracks(name, plan, width, t)
 
     # shift the strips within the sites so that contacts lie nearest their pins' tracks
-    anchors = {}
-    for net, left, right_edge in n_gates + p_gates:
-        anchors[net] = {(left + right_edge) // 2}
-    for net, left, right_edge, contact_x in n_terminals + p_terminals:
-        anchors.setdefault(net, set()).add(contact_x)
-
-    def distance(shift):
-        return sum(min(abs(x + shift - tracks[net]) for x in anchors[net]) for net in tracks if net in anchors)
-
-    shift = min(range(0, width - t.side_margin - right + 1, GRID), key=distance)
+    shift = best_shift(tracks, n_gates + p_gates, n_terminals + p_terminals, width - t.side_margin - right)
 
     # devices
     cell = signal_frame(name, sites, t)
@@ -262,6 +284,211 @@ def draw_gate(name, template=ROW):
     return cell
 
 
+def strip_devices(name, sub, items, is_n):
+    """The schematic device under each gate of a strip, matched by its gate and terminal nets.
+
+    An uncontacted node (None) matches any net, so the gates with both terminals named are
+    matched first, and the nets on both sides of each None must then agree.
+    """
+    kind = "n" if is_n else "p"
+    free = [d for d in sub.devices if d.is_n == is_n]
+    found = [None] * (len(items) // 2)
+
+    def fits(device, left, gate, right):
+        ends = {device.drain, device.source}
+        named = {net for net in (left, right) if net is not None}
+        return device.gate == gate and named <= ends and (None in (left, right) or {left, right} == ends)
+
+    # gates between named terminals, then the rest
+    for named_only in (True, False):
+        for index, device in enumerate(found):
+            left, gate, right = items[2 * index:2 * index + 3]
+            if device is not None or (named_only and None in (left, right)):
+                continue
+            match = next((d for d in free if fits(d, left, gate, right)), None)
+            if match is None:
+                raise LayoutError(f"{name}: the schematic has no {kind} device on gate {gate} "
+                                  f"between {left} and {right}")
+            free.remove(match)
+            found[index] = match
+    if free:
+        raise LayoutError(f"{name}: {kind} devices {', '.join(d.name for d in free)} are not in the plan")
+
+    # an uncontacted node must be one net on both sides
+    for index in range(1, len(found)):
+        if items[2 * index] is not None:
+            continue
+        left, right = found[index - 1], found[index]
+        outer = (items[2 * index - 2], items[2 * index + 2])
+        if None in outer:
+            raise LayoutError(f"{name}: two uncontacted nodes in a row in the {kind} strip")
+        left_net = left.source if left.drain == outer[0] else left.drain
+        right_net = right.source if right.drain == outer[1] else right.drain
+        if left_net != right_net:
+            raise LayoutError(f"{name}: the {kind} strip joins {left_net} and {right_net} without a contact")
+    return found
+
+
+def draw_routed(name, template=ROW):
+    """A gate wired on Metal1 lines between its strips, for gates fed from inner nets.
+
+    A strip can hold devices of several widths and repeat a gate net. Both strips are aligned on
+    their rail side, so that the gap between them is as tall as possible and narrow devices leave
+    room beside them for straps. Each gate column takes a poly contact on every level of its net.
+    A signal terminal of the n strip runs up to the lowest level of its net, one of the p strip
+    down to the highest, and a net found in one strip alone is strapped beside it.
+    """
+    t = template
+    plan = PLANS[name]
+    sub = schematic.load(name)
+    n_devices = strip_devices(name, sub, plan.n, True)
+    p_devices = strip_devices(name, sub, plan.p, False)
+    lengths = {d.l for d in n_devices + p_devices}
+    if len(lengths) != 1:
+        raise LayoutError(f"{name}: the gate columns need one length, got {sorted(lengths)}")
+    length = lengths.pop()
+    n_widths = [d.w for d in n_devices]
+    p_widths = [d.w for d in p_devices]
+    if max(n_widths) > t.max_wn or max(p_widths) > t.max_wp:
+        raise LayoutError(f"{name}: widths {max(n_widths)}/{max(p_widths)} exceed the template's "
+                          f"{t.max_wn}/{t.max_wp}")
+
+    # line up the columns and size the cell
+    (n_x0, n_spans), (p_x0, p_spans) = line_up([plan.n, plan.p], length, t.side_margin, [n_widths, p_widths])
+    n_terminals, n_gates, n_right = place_strip(n_x0, plan.n, length, n_spans, n_widths)
+    p_terminals, p_gates, p_right = place_strip(p_x0, plan.p, length, p_spans, p_widths)
+    right = max(n_right, p_right)
+    sites = -(-(right + t.side_margin) // t.site_width)
+    width = sites * t.site_width
+    tracks = pin_tracks(name, plan, width, t)
+    shift = best_shift(tracks, n_gates + p_gates, n_terminals + p_terminals, width - t.side_margin - right)
+
+    # devices
+    cell = signal_frame(name, sites, t)
+    nstrip = stepped_strip(cell, n_x0 + shift, t.n_activ_low, n_widths, plan.n, length, n_spans)
+    pstrip = stepped_strip(cell, p_x0 + shift, t.p_activ_high, p_widths, plan.p, length, p_spans, down=True)
+
+    # a Metal1 column over the contacts of every terminal, as [net, in n strip, box]
+    pads = []
+    for strip, is_n in ((nstrip, True), (pstrip, False)):
+        for (net, _, _, x), (low, high) in zip(strip.terminals, strip.heights):
+            if net is not None:
+                bottom, top = contact_span(low, high)
+                pads.append([net, is_n, list(box_around(x, bottom - RULES["M1.c1"], top + RULES["M1.c1"]))])
+
+    # supplies to the rails
+    for net, is_n, box in pads:
+        if net == "VSS" and is_n:
+            box[1] = 0
+        elif net == "VDD" and not is_n:
+            box[3] = t.height
+        elif net in ("VSS", "VDD"):
+            raise LayoutError(f"{name}: {net} in the {'n' if is_n else 'p'} strip is not drawn")
+
+    # strap each net of one strip alone beside that strip, clear of the other pads
+    wires = []
+    for net in dict.fromkeys(pad[0] for pad in pads):
+        own = [pad for pad in pads if pad[0] == net]
+        if net in ("VSS", "VDD") or net in plan.levels:
+            continue
+        if len({is_n for _, is_n, _ in own}) > 1 or len(own) < 2:
+            raise LayoutError(f"{name}: {net} needs a level between the strips")
+        is_n = own[0][1]
+        left = min(box[0] for _, _, box in own)
+        right_edge = max(box[2] for _, _, box in own)
+        near = [box for _, side, box in pads
+                if side == is_n and box[2] > left - RULES["M1.b"] and box[0] < right_edge + RULES["M1.b"]]
+        if is_n:
+            low = max(box[3] for box in near) + RULES["M1.b"]
+        else:
+            low = min(box[1] for box in near) - RULES["M1.b"] - RULES["M1.a"]
+        for _, _, box in own:
+            box[1], box[3] = min(box[1], low), max(box[3], low + RULES["M1.a"])
+        wires.append((net, (left, low, right_edge, low + RULES["M1.a"])))
+
+    # stack the levels from the n side, each pin on the first level of its net
+    line = max(RULES["M1.a"], RULES["Cnt.a"])
+    pin_height = RULES["V1.a"] + 2 * RULES["V1.c1"]
+    half_via = RULES["V1.a"] // 2 + RULES["V1.c"]
+    n_pads = [box for _, is_n, box in pads if is_n]
+    p_pads = [box for _, is_n, box in pads if not is_n]
+    low = max(max(box[3] for box in n_pads) + RULES["M1.b"], nstrip.y1 + RULES["Cnt.e"])
+    heights, pins, pin_levels = [], {}, {}
+    for index, net in enumerate(plan.levels):
+        top = low + line
+        if net in tracks and net not in pins:
+            low = max(low, t.n_activ_high)
+            top = low + pin_height
+            pins[net] = (tracks[net] - half_via, low, tracks[net] + half_via, top)
+            pin_levels[net] = index
+            if top > t.p_activ_low:
+                raise LayoutError(f"{name}: pin {net} reaches {top}, above the pin band")
+        heights.append(low)
+        low = top + RULES["M1.b"]
+    ceiling = min(min(box[1] for box in p_pads) - RULES["M1.b"], pstrip.y0 - RULES["Cnt.e"])
+    if heights and heights[-1] + line > ceiling:
+        raise LayoutError(f"{name}: the levels {plan.levels} need {heights[-1] + line}, above {ceiling}")
+    missing = set(tracks) - set(pins)
+    if missing:
+        raise LayoutError(f"{name}: pins {sorted(missing)} have no level")
+
+    # gate columns, straight through both strips where both hold the gate
+    columns = {}
+    for strip in (nstrip, pstrip):
+        for (net, left, right_edge), rows in zip(strip.gates, strip.gate_heights):
+            column = columns.setdefault((left, right_edge), (net, []))
+            if column[0] != net:
+                raise LayoutError(f"{name}: gates {column[0]} and {net} share a column")
+            column[1].append(rows)
+    first = {net: plan.levels.index(net) for net in plan.levels}
+    last = {net: len(plan.levels) - 1 - plan.levels[::-1].index(net) for net in plan.levels}
+    pad_half = RULES["Cnt.a"] // 2 + RULES["Cnt.d"]
+    for (left, right_edge), (net, rows) in columns.items():
+        if net not in first:
+            raise LayoutError(f"{name}: gate {net} has no level")
+        contacts = [heights[index] + line // 2 for index, level in enumerate(plan.levels) if level == net]
+        low = min([row[0] - RULES["Gat.c"] for row in rows] + [y - pad_half for y in contacts])
+        high = max([row[1] + RULES["Gat.c"] for row in rows] + [y + pad_half for y in contacts])
+        cell.add("GatPoly.drawing", left, low, right_edge, high)
+
+    # each level joins its gates, its terminals and its pin
+    # A line is only as tall as a contact, so the contacts on it take their M1.c1 endcaps along the line.
+    for index, (net, low) in enumerate(zip(plan.levels, heights)):
+        ends = []
+        for (left, right_edge), (gate, _) in columns.items():
+            if gate == net:
+                x = (left + right_edge) // 2
+                poly_contact(cell, x, low + line // 2)
+                ends += [x - RULES["Cnt.a"] // 2 - RULES["M1.c1"], x + RULES["Cnt.a"] // 2 + RULES["M1.c1"]]
+        for pad_net, is_n, box in pads:
+            if pad_net == net and index == (first[net] if is_n else last[net]):
+                box[1], box[3] = min(box[1], low), max(box[3], low + line)
+                ends += [box[0], box[2]]
+        if pin_levels.get(net) == index:
+            ends += [pins[net][0], pins[net][2]]
+        if len(ends) < 4:
+            raise LayoutError(f"{name}: level {index} of {net} joins nothing")
+        wires.append((net, (min(ends), low, max(ends), low + line)))
+    gate_nets = {net for net, _ in columns.values()}
+    for net in first:
+        if first[net] != last[net] and net not in gate_nets:
+            raise LayoutError(f"{name}: the levels of {net} are joined by no gate column")
+
+    # check the spacing, then draw the wires and pins
+    half_rail = t.rail_width // 2
+    rails = [("VSS", (0, -half_rail, width, half_rail)), ("VDD", (0, t.height - half_rail, width, t.height + half_rail))]
+    metal = wires + [(net, tuple(box)) for net, _, box in pads]
+    clash = crowded(rails + metal + list(pins.items()), RULES["M1.b"])
+    if clash:
+        (net, box), (other, other_box) = clash
+        raise LayoutError(f"{name}: Metal1 of {net} {box} and {other} {other_box} are closer than M1.b")
+    for net, box in metal:
+        cell.add("Metal1.drawing", *box)
+    for net, box in pins.items():
+        cell.pin(net, *box)
+    return cell
+
+
 def draw_tap(name, template=ROW):
     """Well and substrate ties under the rails, nothing else."""
     t = template
@@ -292,6 +519,7 @@ def draw_tap(name, template=ROW):
 DRAWERS = {
     "bf33_inv_1": draw_inv,
     "bf33_fnand2_1": draw_gate,
+    "bf33_c2_1": draw_routed,
     "bf33_tap_1": draw_tap,
 }
 

@@ -131,43 +131,58 @@ def contact_line(cell, centre, low, high, vertical):
 
 @dataclass
 class Strip:
-    """One diffusion strip: contacted terminals and gates, left to right."""
+    """One diffusion strip: contacted terminals and gates, left to right.
+
+    heights gives the Activ rows (low, high) of each terminal and gate_heights those of each gate.
+    """
     x0: int
     y0: int
     y1: int
     terminals: list
     gates: list
+    heights: list = field(default_factory=list)
+    gate_heights: list = field(default_factory=list)
 
 
-def least_spans(items):
+def least_spans(items, widths=None):
     """Least width of each terminal of a strip, left to right.
 
     A contacted end keeps Cnt.c and Cnt.f around its contact, a contacted inner node Cnt.f
     on both sides, and an uncontacted inner node (None) only the gate space Gat.b1.
+    widths gives each gate's device width where they differ. The Activ of the wider device
+    then starts Gat.d from the narrower gate, so a contact between them keeps Cnt.c from that step
+    and an uncontacted node keeps Act.c past the wider gate.
     """
     if len(items) % 2 != 1:
         raise LayoutError(f"strip {items}: a strip must start and end with a terminal")
+    widths = widths or [None] * (len(items) // 2)
+    if len(widths) != len(items) // 2:
+        raise LayoutError(f"strip {items}: {len(widths)} widths for {len(items) // 2} gates")
     end = RULES["Cnt.c"] + RULES["Cnt.a"] + RULES["Cnt.f"]
     contacted = RULES["Cnt.f"] * 2 + RULES["Cnt.a"]
+    stepped = RULES["Gat.d"] + RULES["Cnt.c"] + RULES["Cnt.a"] + RULES["Cnt.f"]
     last = len(items) - 1
     spans = []
     for index in range(0, len(items), 2):
+        step = index not in (0, last) and widths[index // 2 - 1] != widths[index // 2]
         if index in (0, last):
             spans.append(end)
         elif items[index] is None:
-            spans.append(RULES["Gat.b1"])
+            spans.append(max(RULES["Gat.b1"], RULES["Gat.d"] + RULES["Act.c"]) if step else RULES["Gat.b1"])
         else:
-            spans.append(contacted)
+            spans.append(stepped if step else contacted)
     return spans
 
 
-def place_strip(x0, items, length, spans=None):
+def place_strip(x0, items, length, spans=None, widths=None):
     """The x spans of a strip's terminals and gates, left to right, without drawing them.
 
     Returns the terminals as (net, left, right, contact x), the gates as (net, left, right)
-    and the right edge of the strip.
+    and the right edge of the strip. The contact of a node between gates of different widths
+    is placed next to the wider gate.
     """
-    least = least_spans(items)
+    least = least_spans(items, widths)
+    widths = widths or [None] * (len(items) // 2)
     spans = least if spans is None else list(spans)
     if len(spans) != len(least):
         raise LayoutError(f"strip {items}: {len(spans)} spans for {len(least)} terminals")
@@ -189,8 +204,12 @@ def place_strip(x0, items, length, spans=None):
             contact_x = x + span - RULES["Cnt.f"] - half
         elif index == last:
             contact_x = x + RULES["Cnt.f"] + half
-        else:
+        elif widths[index // 2 - 1] == widths[index // 2]:
             contact_x = x + span // 2
+        elif widths[index // 2 - 1] < widths[index // 2]:
+            contact_x = x + span - RULES["Cnt.f"] - half
+        else:
+            contact_x = x + RULES["Cnt.f"] + half
         terminals.append((net, x, x + span, contact_x))
         x += span
     return terminals, gates, x
@@ -204,26 +223,66 @@ def diffusion_strip(cell, x0, y0, width, items, length, spans=None):
     between two series gates. spans can widen terminals past their least width, so that
     gates line up with those of another strip. Returns the Strip with the x span of every item.
     """
-    terminals, gates, right = place_strip(x0, items, length, spans)
-    cell.add("Activ.drawing", x0, y0, right, y0 + width)
-    for net, left, right, contact_x in terminals:
+    return stepped_strip(cell, x0, y0, [width] * (len(items) // 2), items, length, spans)
+
+
+def stepped_strip(cell, x0, base, widths, items, length, spans=None, down=False):
+    """Draw a row of devices of several widths, all aligned on one Activ edge at base.
+
+    Each run of gates of one width gets its own Activ piece, which grows up from base, or down
+    with down set. At a step the narrower piece runs across the whole node and the wider one
+    stops Gat.d short of the narrower gate. The contacts of a node fill the wider piece.
+    """
+    terminals, gates, right = place_strip(x0, items, length, spans, widths)
+
+    def rows(width):
+        return (base - width, base) if down else (base, base + width)
+
+    # one Activ piece for each run of equal widths
+    start = 0
+    for index in range(1, len(gates) + 1):
+        if index < len(gates) and widths[index] == widths[start]:
+            continue
+        left = terminals[start][1]
+        if start and widths[start - 1] < widths[start]:
+            left = gates[start - 1][2] + RULES["Gat.d"]
+        right_edge = terminals[index][2]
+        if index < len(gates) and widths[index] < widths[start]:
+            right_edge = gates[index][1] - RULES["Gat.d"]
+        low, high = rows(widths[start])
+        cell.add("Activ.drawing", left, low, right_edge, high)
+        start = index
+
+    # contacts
+    heights = []
+    for index, (net, _, _, contact_x) in enumerate(terminals):
+        neighbours = widths[max(index - 1, 0):index + 1]
+        heights.append(rows(max(neighbours)))
         if net is not None:
-            contact_line(cell, contact_x, y0, y0 + width, vertical=True)
-    return Strip(x0, y0, y0 + width, terminals, gates)
+            contact_line(cell, contact_x, *heights[-1], vertical=True)
+    low = min(low for low, _ in heights)
+    high = max(high for _, high in heights)
+    return Strip(x0, low, high, terminals, gates, heights, [rows(width) for width in widths])
 
 
-def line_up(strips, length, left):
+def line_up(strips, length, left, widths=None):
     """Place strips so that gates of one net share a column, as far left as the rules allow.
 
-    strips is a list of item lists as diffusion_strip takes them, and no gate net may appear
-    twice in one strip. Inner terminals are widened where another strip needs its gates further
-    apart. Returns the left edge and the terminal spans of each strip.
+    strips is a list of item lists as diffusion_strip takes them. The k-th gate of a net in one
+    strip shares a column with the k-th gate of that net in another. Inner terminals are widened
+    where another strip needs its gates further apart. widths gives each strip's gate widths,
+    as least_spans takes them. Returns the left edge and the terminal spans of each strip.
     """
-    least = [least_spans(items) for items in strips]
-    gates = [list(items[1::2]) for items in strips]
-    for items, names in zip(strips, gates):
-        if len(set(names)) != len(names):
-            raise LayoutError(f"strip {items}: a gate net appears twice")
+    widths = widths or [None] * len(strips)
+    least = [least_spans(items, sizes) for items, sizes in zip(strips, widths)]
+    gates = []
+    for items in strips:
+        seen = {}
+        names = []
+        for net in items[1::2]:
+            names.append((net, seen.get(net, 0)))
+            seen[net] = seen.get(net, 0) + 1
+        gates.append(names)
 
     # push each gate right until every strip's spacing holds
     column = {}

@@ -2,18 +2,19 @@
 
 import pytest
 
-from bide import cells
-from bide.cells import Plan, draw
+from bide import cells, schematic
+from bide.cells import Plan, draw, strip_devices
 from bide.layout import (Cell, LayoutError, Rect, contact_count, crowded, diffusion_strip, least_spans, line_up,
-                         via1)
+                         stepped_strip, via1)
 from bide.tech import RULES
 from bide.template import ROW
 from geometry import gap, groups, holds, inside, overlap
 
 SUPPLIES = {"VDD", "VSS"}
-SIGNAL_PINS = {"bf33_inv_1": {"A", "Y"}, "bf33_fnand2_1": {"A", "B", "C", "Y"}}
+SIGNAL_PINS = {"bf33_inv_1": {"A", "Y"}, "bf33_fnand2_1": {"A", "B", "C", "Y"}, "bf33_c2_1": {"A", "B", "Y"}}
 FNAND2_N = ["Y", "C", None, "A", None, "B", "VSS"]
 FNAND2_P = ["VDD", "A", "Y", "B", "VDD"]
+C2_WIDTHS_N = [300, 300, 300, 1000, 1000, 1000]
 
 
 def boxes(cell, layer):
@@ -31,12 +32,12 @@ def pin_boxes(cell):
     return found
 
 
-@pytest.fixture(scope="module", params=["bf33_inv_1", "bf33_fnand2_1", "bf33_tap_1"])
+@pytest.fixture(scope="module", params=["bf33_inv_1", "bf33_fnand2_1", "bf33_c2_1", "bf33_tap_1"])
 def cell(request):
     return draw(request.param)
 
 
-@pytest.fixture(scope="module", params=["bf33_inv_1", "bf33_fnand2_1"])
+@pytest.fixture(scope="module", params=["bf33_inv_1", "bf33_fnand2_1", "bf33_c2_1"])
 def signal_cell(request):
     return draw(request.param)
 
@@ -49,6 +50,11 @@ def inverter():
 @pytest.fixture(scope="module")
 def fnand2():
     return draw("bf33_fnand2_1")
+
+
+@pytest.fixture(scope="module")
+def c2():
+    return draw("bf33_c2_1")
 
 
 # drawn cells
@@ -236,6 +242,91 @@ def test_fnand2_crowded_pins_are_refused(monkeypatch):
         draw("bf33_fnand2_1")
 
 
+# bf33_c2_1
+
+def metal1_net(cell, net):
+    """The touching Metal1 boxes that hold the pin of net."""
+    pin = pin_boxes(cell)[net]
+    (found,) = [group for group in groups(boxes(cell, "Metal1.drawing")) if pin in group]
+    return found
+
+
+def test_c2_is_as_narrow_as_the_rules_allow(c2):
+    least = sum(least_spans(list(cells.PLANS["bf33_c2_1"].n), C2_WIDTHS_N)) + 6 * 450 + 2 * ROW.side_margin
+    print(f"width {c2.width}, least {least}")
+    assert c2.width == -(-least // ROW.site_width) * ROW.site_width == 5760
+
+
+def test_c2_strips_sit_on_their_rails(c2):
+    # narrow and wide pieces share the rail-side edge
+    activ = boxes(c2, "Activ.drawing")
+    n_pieces = sorted((box[3] - box[1], box) for box in activ if box[1] < ROW.well_edge)
+    p_pieces = sorted((box[3] - box[1], box) for box in activ if box[1] > ROW.well_edge)
+    print(f"n pieces {n_pieces}, p pieces {p_pieces}")
+    assert [height for height, _ in n_pieces] == [300, 1000]
+    assert [height for height, _ in p_pieces] == [300, 2000]
+    assert {box[1] for _, box in n_pieces} == {ROW.n_activ_low}
+    assert {box[3] for _, box in p_pieces} == {ROW.p_activ_high}
+
+
+def test_c2_gate_columns(c2):
+    # six straight columns, each crossing both strips
+    columns = [poly for poly in boxes(c2, "GatPoly.drawing") if poly[2] - poly[0] == 450]
+    print(f"columns {sorted(columns)}")
+    assert len(columns) == 6
+    assert all(poly[1] < ROW.n_activ_low and poly[3] > ROW.p_activ_high for poly in columns)
+
+
+def test_c2_output_feeds_back_on_metal1(c2):
+    # Y reaches the poly contact of its gate column through its own Metal1
+    y_net = metal1_net(c2, "Y")
+    activ = boxes(c2, "Activ.drawing")
+    poly_contacts = [c for c in boxes(c2, "Cont.drawing") if not any(overlap(c, a) for a in activ)]
+    reached = [c for c in poly_contacts if any(inside(c, box) for box in y_net)]
+    assert len(reached) == 1
+
+
+def test_c2_inner_node_joins_through_the_output_gate(c2):
+    # X lies in two Metal1 pieces, each on a poly contact of the output gate; n2 and p2 are straps
+    pins = set(pin_boxes(c2).values())
+    activ = boxes(c2, "Activ.drawing")
+    poly_contacts = [c for c in boxes(c2, "Cont.drawing") if not any(overlap(c, a) for a in activ)]
+    inner = [net for net in groups(boxes(c2, "Metal1.drawing")) if pins.isdisjoint(net)]
+    on_poly = [net for net in inner if any(inside(c, box) for c in poly_contacts for box in net)]
+    print(f"{len(inner)} inner Metal1 pieces, {len(on_poly)} on poly contacts")
+    assert len(inner) == 4 and len(on_poly) == 2
+    x_contacts = [c for c in poly_contacts if any(inside(c, box) for net in on_poly for box in net)]
+    assert len({(c[0], c[2]) for c in x_contacts}) == 1
+
+
+def test_c2_levels_that_do_not_fit_are_refused(monkeypatch):
+    plan = cells.PLANS["bf33_c2_1"]
+    monkeypatch.setitem(cells.PLANS, "bf33_c2_1", Plan(plan.n, plan.p, plan.pins, ("X", "B", "A", "Y", "B", "X")))
+    with pytest.raises(LayoutError, match="need"):
+        draw("bf33_c2_1")
+
+
+def test_c2_gate_without_level_is_refused(monkeypatch):
+    plan = cells.PLANS["bf33_c2_1"]
+    monkeypatch.setitem(cells.PLANS, "bf33_c2_1", Plan(plan.n, plan.p, plan.pins, ("X", "B", "A", "X")))
+    with pytest.raises(LayoutError, match="Y needs a level"):
+        draw("bf33_c2_1")
+
+
+def test_c2_devices_match_by_their_nets():
+    sub = schematic.load("bf33_c2_1")
+    found = strip_devices("bf33_c2_1", sub, cells.PLANS["bf33_c2_1"].n, True)
+    print(f"n devices {[d.name for d in found]}")
+    assert [d.name for d in found] == ["XMNB2", "XMNA2", "XMNY", "XMNA1", "XMNB1", "XMNO"]
+
+
+def test_c2_plan_with_a_wrong_inner_node_is_refused():
+    sub = schematic.load("bf33_c2_1")
+    items = ("n2", "B", "VSS", "A", "n2", "Y", "X", "A", None, "B", "n2", "X", "Y")
+    with pytest.raises(LayoutError, match="no n device"):
+        strip_devices("bf33_c2_1", sub, items, True)
+
+
 def test_thick_oxide_covers_cell(cell):
     outline = (0, 0, cell.width, cell.height)
     assert boxes(cell, "prBoundary.boundary") == [outline]
@@ -296,6 +387,40 @@ def test_line_up_shares_gate_columns():
 def test_line_up_of_crossed_orders_is_refused():
     with pytest.raises(LayoutError, match="order"):
         line_up([["VSS", "A", None, "B", "Y"], ["VDD", "B", "Y", "A", "VDD"]], 450, 155)
+
+
+def test_least_spans_at_a_step():
+    stepped = RULES["Gat.d"] + RULES["Cnt.c"] + RULES["Cnt.a"] + RULES["Cnt.f"]
+    spans = least_spans(["a", "A", "b", "B", None, "C", "c"], [300, 1000, 1000])
+    assert spans == [340, stepped, RULES["Gat.b1"], 340]
+    assert least_spans(["a", "A", None, "B", "c"], [300, 1000])[1] == RULES["Gat.d"] + RULES["Act.c"]
+
+
+def test_stepped_strip_pieces():
+    cell = Cell("strip", 2400, 6300)
+    strip = stepped_strip(cell, 155, 400, [300, 1000], ["VSS", "A", "X", "B", "Y"], 450)
+    narrow_gate, wide_gate = strip.gates
+    print(f"activ {boxes(cell, 'Activ.drawing')}, terminals {strip.terminals}")
+    assert boxes(cell, "Activ.drawing") == [(155, 400, wide_gate[1], 700),
+                                            (narrow_gate[2] + RULES["Gat.d"], 400, wide_gate[2] + 340, 1400)]
+    # the contacts of the step fill the wide piece, Cnt.f from the wide gate
+    contact_x = strip.terminals[1][3]
+    assert contact_x + RULES["Cnt.a"] // 2 + RULES["Cnt.f"] == wide_gate[1]
+    assert strip.heights == [(400, 700), (400, 1400), (400, 1400)]
+    assert len(boxes(cell, "Cont.drawing")) == 1 + 3 + 3
+
+
+def test_stepped_strip_grows_down():
+    cell = Cell("strip", 2400, 6300)
+    strip = stepped_strip(cell, 155, 5680, [300, 2000], ["VDD", "A", "X", "B", "Y"], 450, down=True)
+    assert {box[3] for box in boxes(cell, "Activ.drawing")} == {5680}
+    assert strip.gate_heights == [(5380, 5680), (3680, 5680)]
+
+
+def test_line_up_of_repeated_gate_nets():
+    strips = [["a", "B", "b", "A", "c", "A", None, "B", "d"], ["e", "B", "f", "A", "g", "A", None, "B", "h"]]
+    (n_x0, n_spans), (p_x0, p_spans) = line_up(strips, 450, 155)
+    assert n_x0 == p_x0 == 155 and n_spans == p_spans == least_spans(strips[0])
 
 
 def test_crowded_finds_close_nets_only():
