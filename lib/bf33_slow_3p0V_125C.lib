@@ -577,6 +577,235 @@ library (bf33_slow_3p0V_125C) {
       }
     }
   }
+  cell (bf33_c2_1) {
+    area : 36.288;
+    cell_leakage_power : 147.63;
+    leakage_power () {
+      value : 118.222;
+      when : "!A&!B&!Y";
+    }
+    leakage_power () {
+      value : 146.535;
+      when : "!A&B&!Y";
+    }
+    leakage_power () {
+      value : 207.599;
+      when : "!A&B&Y";
+    }
+    leakage_power () {
+      value : 141.641;
+      when : "A&!B&!Y";
+    }
+    leakage_power () {
+      value : 160.82;
+      when : "A&!B&Y";
+    }
+    leakage_power () {
+      value : 110.962;
+      when : "A&B&Y";
+    }
+    pin (A) {
+      direction : input;
+      max_transition : 2.5074;
+      capacitance : 0.00760682;
+      rise_capacitance : 0.00761208;
+      fall_capacitance : 0.00760156;
+    }
+    pin (B) {
+      direction : input;
+      max_transition : 2.5074;
+      capacitance : 0.00831844;
+      rise_capacitance : 0.00834149;
+      fall_capacitance : 0.00829539;
+    }
+    statetable ("A B", "IQ") {
+      table : "L L : - : L, \
+               L H : - : N, \
+               H L : - : N, \
+               H H : - : H";
+    }
+    pin (IQ) {
+      direction : internal;
+      internal_node : "IQ";
+    }
+    pin (Y) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.192003, 0.344579, 0.444318, 0.608129, 0.881623, 1.33702, 2.09583", \
+            "0.214634, 0.367106, 0.466991, 0.630879, 0.904339, 1.35965, 2.11838", \
+            "0.235055, 0.386649, 0.486677, 0.650751, 0.92436, 1.37974, 2.13847", \
+            "0.263222, 0.414977, 0.515098, 0.679444, 0.953374, 1.40892, 2.16769", \
+            "0.28047, 0.432877, 0.533363, 0.698384, 0.972738, 1.42865, 2.1876", \
+            "0.247889, 0.405279, 0.50532, 0.670028, 0.94492, 1.40195, 2.16155", \
+            "0.082318, 0.253786, 0.354332, 0.518839, 0.794238, 1.25202, 2.0132" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0667182, 0.261073, 0.401002, 0.634325, 1.0262, 1.67975, 2.76911", \
+            "0.0667571, 0.261067, 0.400969, 0.634303, 1.02619, 1.67975, 2.76911", \
+            "0.0666825, 0.261037, 0.400975, 0.634218, 1.02616, 1.67973, 2.7691", \
+            "0.0697946, 0.262061, 0.401447, 0.634547, 1.02627, 1.67978, 2.76909", \
+            "0.0754524, 0.265179, 0.403766, 0.636334, 1.02759, 1.68019, 2.76938", \
+            "0.0879131, 0.270498, 0.406696, 0.637905, 1.02978, 1.68258, 2.77107", \
+            "0.108102, 0.285411, 0.416643, 0.644196, 1.03436, 1.68633, 2.77432" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.246734, 0.381644, 0.457876, 0.578101, 0.775526, 1.10286, 1.64775", \
+            "0.26522, 0.399792, 0.476028, 0.596221, 0.793604, 1.12089, 1.66574", \
+            "0.283834, 0.418232, 0.49458, 0.614812, 0.812219, 1.1395, 1.68434", \
+            "0.322947, 0.456855, 0.533283, 0.653653, 0.85112, 1.17843, 1.72324", \
+            "0.376127, 0.513472, 0.591577, 0.712783, 0.910511, 1.23792, 1.78261", \
+            "0.439027, 0.58092, 0.658957, 0.781243, 0.981172, 1.31036, 1.85554", \
+            "0.496622, 0.653218, 0.734118, 0.858245, 1.05884, 1.38912, 1.93775" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0636379, 0.1962, 0.286965, 0.440241, 0.70196, 1.14313, 1.8813", \
+            "0.0637067, 0.196404, 0.28705, 0.440261, 0.701972, 1.14313, 1.88131", \
+            "0.0637291, 0.196728, 0.287279, 0.440376, 0.701961, 1.1431, 1.8813", \
+            "0.0658409, 0.197611, 0.287949, 0.441047, 0.70226, 1.14328, 1.88129", \
+            "0.0735331, 0.204944, 0.294139, 0.445298, 0.704975, 1.14398, 1.88185", \
+            "0.0877088, 0.213111, 0.300427, 0.451606, 0.711204, 1.15072, 1.88484", \
+            "0.11076, 0.234662, 0.317676, 0.462436, 0.717775, 1.15714, 1.89294" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.182637, 0.33698, 0.437609, 0.602169, 0.876313, 1.33223, 2.09142", \
+            "0.192971, 0.347678, 0.448363, 0.61297, 0.887163, 1.34312, 2.10233", \
+            "0.203498, 0.357777, 0.458491, 0.623174, 0.897448, 1.35346, 2.11272", \
+            "0.214144, 0.37031, 0.471136, 0.63599, 0.910334, 1.36647, 2.12577", \
+            "0.209193, 0.368386, 0.469478, 0.634937, 0.909547, 1.36585, 2.12534", \
+            "0.149107, 0.31609, 0.417258, 0.582585, 0.857877, 1.31487, 2.07497", \
+            "-0.0517326, 0.131282, 0.23427, 0.399911, 0.676234, 1.13498, 1.89592" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0666909, 0.261025, 0.40096, 0.634305, 1.02619, 1.67975, 2.76911", \
+            "0.0666559, 0.260962, 0.400854, 0.634238, 1.02616, 1.67973, 2.7691", \
+            "0.0672289, 0.261141, 0.400968, 0.63426, 1.02617, 1.67974, 2.76911", \
+            "0.0713446, 0.262904, 0.401848, 0.634723, 1.02631, 1.67984, 2.76917", \
+            "0.078978, 0.266957, 0.404836, 0.63649, 1.02778, 1.68012, 2.7694", \
+            "0.0927598, 0.275547, 0.410193, 0.640029, 1.03025, 1.68284, 2.77145", \
+            "0.114532, 0.294676, 0.423996, 0.648929, 1.03724, 1.68826, 2.77612" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.245841, 0.381597, 0.458196, 0.578853, 0.776701, 1.10438, 1.64954", \
+            "0.257929, 0.393748, 0.470394, 0.591085, 0.788956, 1.11666, 1.66185", \
+            "0.267804, 0.40327, 0.479986, 0.600718, 0.798617, 1.12635, 1.67156", \
+            "0.284978, 0.421173, 0.498041, 0.618822, 0.816733, 1.14441, 1.68958", \
+            "0.304677, 0.445565, 0.523985, 0.646075, 0.844419, 1.17222, 1.71733", \
+            "0.317261, 0.467245, 0.547676, 0.671462, 0.871619, 1.20128, 1.74685", \
+            "0.288808, 0.457316, 0.54381, 0.673144, 0.878089, 1.21049, 1.75892" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0636286, 0.196042, 0.286789, 0.440108, 0.701895, 1.14311, 1.88129", \
+            "0.0637003, 0.196243, 0.286862, 0.440103, 0.70188, 1.1431, 1.88129", \
+            "0.063785, 0.196589, 0.28719, 0.440218, 0.701909, 1.14309, 1.8813", \
+            "0.0680451, 0.198359, 0.288529, 0.441299, 0.702437, 1.14332, 1.88134", \
+            "0.0747353, 0.205945, 0.294919, 0.445544, 0.705457, 1.14425, 1.88172", \
+            "0.0888657, 0.219259, 0.305464, 0.454011, 0.710913, 1.14945, 1.8857", \
+            "0.112307, 0.247215, 0.331519, 0.475213, 0.726929, 1.16031, 1.89246" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0837346, 0.0862192, 0.0869684, 0.0875635, 0.0880033, 0.0883204, 0.0885509", \
+            "0.0815803, 0.084014, 0.0848121, 0.0854546, 0.0859295, 0.0862642, 0.0865067", \
+            "0.0813497, 0.0833676, 0.0841989, 0.0849124, 0.0854507, 0.0858372, 0.0861118", \
+            "0.0829941, 0.0839827, 0.0847071, 0.0854187, 0.0860125, 0.086447, 0.0867605", \
+            "0.088819, 0.0880634, 0.0884633, 0.0890323, 0.0896082, 0.0901461, 0.0905418", \
+            "0.102565, 0.100129, 0.10005, 0.100329, 0.10072, 0.101189, 0.1017", \
+            "0.128476, 0.125456, 0.125561, 0.126479, 0.127691, 0.128281, 0.128598" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0837346, 0.0862192, 0.0869684, 0.0875635, 0.0880033, 0.0883204, 0.0885509", \
+            "0.0815803, 0.084014, 0.0848121, 0.0854546, 0.0859295, 0.0862642, 0.0865067", \
+            "0.0813497, 0.0833676, 0.0841989, 0.0849124, 0.0854507, 0.0858372, 0.0861118", \
+            "0.0829941, 0.0839827, 0.0847071, 0.0854187, 0.0860125, 0.086447, 0.0867605", \
+            "0.088819, 0.0880634, 0.0884633, 0.0890323, 0.0896082, 0.0901461, 0.0905418", \
+            "0.102565, 0.100129, 0.10005, 0.100329, 0.10072, 0.101189, 0.1017", \
+            "0.128476, 0.125456, 0.125561, 0.126479, 0.127691, 0.128281, 0.128598" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0877171, 0.0900528, 0.0903636, 0.0904701, 0.0904617, 0.0904237, 0.0904022", \
+            "0.0884445, 0.0905659, 0.0909674, 0.0911157, 0.0910926, 0.0910092, 0.0909391", \
+            "0.088197, 0.0899292, 0.090456, 0.0907525, 0.0908288, 0.0907946, 0.0907388", \
+            "0.0887751, 0.0896092, 0.0901713, 0.0906238, 0.0908739, 0.0909364, 0.0909222", \
+            "0.0931722, 0.0923874, 0.0927271, 0.0931453, 0.0934953, 0.0937368, 0.0938126", \
+            "0.105518, 0.102622, 0.102377, 0.102437, 0.102643, 0.102889, 0.103117", \
+            "0.130413, 0.126279, 0.125757, 0.12588, 0.126289, 0.126525, 0.126648" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0877171, 0.0900528, 0.0903636, 0.0904701, 0.0904617, 0.0904237, 0.0904022", \
+            "0.0884445, 0.0905659, 0.0909674, 0.0911157, 0.0910926, 0.0910092, 0.0909391", \
+            "0.088197, 0.0899292, 0.090456, 0.0907525, 0.0908288, 0.0907946, 0.0907388", \
+            "0.0887751, 0.0896092, 0.0901713, 0.0906238, 0.0908739, 0.0909364, 0.0909222", \
+            "0.0931722, 0.0923874, 0.0927271, 0.0931453, 0.0934953, 0.0937368, 0.0938126", \
+            "0.105518, 0.102622, 0.102377, 0.102437, 0.102643, 0.102889, 0.103117", \
+            "0.130413, 0.126279, 0.125757, 0.12588, 0.126289, 0.126525, 0.126648" \
+          );
+        }
+      }
+    }
+  }
   cell (bf33_tap_1) {
     area : 12.096;
     dont_touch : true;

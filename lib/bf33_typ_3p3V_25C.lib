@@ -577,6 +577,235 @@ library (bf33_typ_3p3V_25C) {
       }
     }
   }
+  cell (bf33_c2_1) {
+    area : 36.288;
+    cell_leakage_power : 1.10806;
+    leakage_power () {
+      value : 0.81909;
+      when : "!A&!B&!Y";
+    }
+    leakage_power () {
+      value : 1.25275;
+      when : "!A&B&!Y";
+    }
+    leakage_power () {
+      value : 1.01273;
+      when : "!A&B&Y";
+    }
+    leakage_power () {
+      value : 1.15639;
+      when : "A&!B&!Y";
+    }
+    leakage_power () {
+      value : 1.37308;
+      when : "A&!B&Y";
+    }
+    leakage_power () {
+      value : 1.03431;
+      when : "A&B&Y";
+    }
+    pin (A) {
+      direction : input;
+      max_transition : 2.5074;
+      capacitance : 0.00790199;
+      rise_capacitance : 0.00790513;
+      fall_capacitance : 0.00789886;
+    }
+    pin (B) {
+      direction : input;
+      max_transition : 2.5074;
+      capacitance : 0.00860514;
+      rise_capacitance : 0.00863091;
+      fall_capacitance : 0.00857937;
+    }
+    statetable ("A B", "IQ") {
+      table : "L L : - : L, \
+               L H : - : N, \
+               H L : - : N, \
+               H H : - : H";
+    }
+    pin (IQ) {
+      direction : internal;
+      internal_node : "IQ";
+    }
+    pin (Y) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.128488, 0.226935, 0.291246, 0.396563, 0.572201, 0.864563, 1.35166", \
+            "0.146782, 0.244863, 0.309277, 0.414737, 0.59046, 0.882831, 1.36992", \
+            "0.159998, 0.257499, 0.321959, 0.427557, 0.603441, 0.895894, 1.38301", \
+            "0.167242, 0.265115, 0.330011, 0.43581, 0.611886, 0.90453, 1.39174", \
+            "0.148609, 0.24765, 0.311976, 0.417815, 0.594638, 0.887835, 1.3752", \
+            "0.0577009, 0.162345, 0.226488, 0.332196, 0.508953, 0.802766, 1.29135", \
+            "-0.199983, -0.0832227, -0.0179717, 0.0875731, 0.264973, 0.561064, 1.0522" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0429102, 0.1665, 0.255592, 0.404165, 0.65369, 1.06983, 1.76345", \
+            "0.0428433, 0.166534, 0.255541, 0.404136, 0.653671, 1.06982, 1.76345", \
+            "0.0443422, 0.166816, 0.255733, 0.404177, 0.653682, 1.06982, 1.76343", \
+            "0.046629, 0.168736, 0.257115, 0.405296, 0.654123, 1.07003, 1.76356", \
+            "0.0527986, 0.170823, 0.258409, 0.406609, 0.655886, 1.07154, 1.76405", \
+            "0.0635938, 0.177487, 0.262959, 0.409327, 0.658027, 1.07375, 1.76722", \
+            "0.0790969, 0.191626, 0.273115, 0.416128, 0.664076, 1.08137, 1.7733" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.16189, 0.253425, 0.306049, 0.389726, 0.527904, 0.757507, 1.13997", \
+            "0.179654, 0.270942, 0.323618, 0.407311, 0.545499, 0.775093, 1.15754", \
+            "0.199391, 0.290153, 0.342872, 0.42663, 0.56485, 0.794461, 1.17691", \
+            "0.231436, 0.323827, 0.37676, 0.460605, 0.598822, 0.828428, 1.21082", \
+            "0.273532, 0.367414, 0.420899, 0.50568, 0.644773, 0.87441, 1.25673", \
+            "0.321028, 0.421978, 0.476408, 0.56143, 0.700573, 0.93147, 1.31482", \
+            "0.361382, 0.476352, 0.534734, 0.622681, 0.764539, 0.997817, 1.38287" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0417279, 0.131393, 0.193724, 0.299295, 0.479473, 0.782683, 1.28944", \
+            "0.0417323, 0.131619, 0.193846, 0.29933, 0.479474, 0.782685, 1.28945", \
+            "0.0421192, 0.131921, 0.19421, 0.29962, 0.479555, 0.782739, 1.28946", \
+            "0.04659, 0.135305, 0.196315, 0.300799, 0.480371, 0.78297, 1.28966", \
+            "0.0545468, 0.140406, 0.201064, 0.304924, 0.483605, 0.785164, 1.29036", \
+            "0.0686833, 0.152158, 0.209652, 0.310289, 0.487543, 0.788572, 1.29462", \
+            "0.0896369, 0.176047, 0.231151, 0.327688, 0.500297, 0.79834, 1.3016" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.120422, 0.220235, 0.284994, 0.39076, 0.566835, 0.859561, 1.34693", \
+            "0.127444, 0.227013, 0.291777, 0.397609, 0.573764, 0.866556, 1.35397", \
+            "0.1311, 0.231151, 0.295881, 0.401712, 0.577942, 0.870778, 1.35823", \
+            "0.126366, 0.227347, 0.292374, 0.398344, 0.574703, 0.867549, 1.35509", \
+            "0.0915755, 0.19544, 0.260191, 0.366242, 0.542978, 0.836273, 1.32388", \
+            "-0.0208081, 0.0901411, 0.155224, 0.261364, 0.438625, 0.732593, 1.22098", \
+            "-0.310188, -0.185806, -0.118585, -0.011999, 0.166053, 0.462736, 0.954709" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0428721, 0.166465, 0.255562, 0.404147, 0.653682, 1.06982, 1.76345", \
+            "0.042994, 0.166585, 0.255587, 0.404124, 0.653677, 1.06982, 1.76345", \
+            "0.0451166, 0.167139, 0.255864, 0.404268, 0.653712, 1.06986, 1.76347", \
+            "0.0487185, 0.169436, 0.257487, 0.40528, 0.654155, 1.07, 1.76355", \
+            "0.055964, 0.173274, 0.259974, 0.407087, 0.655953, 1.07166, 1.76403", \
+            "0.0677172, 0.182244, 0.266424, 0.411706, 0.659518, 1.07438, 1.7673", \
+            "0.0842491, 0.199242, 0.279526, 0.420306, 0.66659, 1.08337, 1.77549" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.15989, 0.251979, 0.304849, 0.388836, 0.527326, 0.757193, 1.13986", \
+            "0.17158, 0.263486, 0.316414, 0.400435, 0.538978, 0.768883, 1.15158", \
+            "0.182254, 0.273558, 0.326462, 0.410446, 0.548954, 0.778831, 1.1615", \
+            "0.196073, 0.290105, 0.343505, 0.42769, 0.566203, 0.796038, 1.17865", \
+            "0.211038, 0.309279, 0.363773, 0.449022, 0.588359, 0.818306, 1.20084", \
+            "0.212296, 0.320368, 0.37781, 0.465557, 0.606275, 0.83732, 1.22075", \
+            "0.169842, 0.293391, 0.356611, 0.449774, 0.596219, 0.833716, 1.22152" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0417139, 0.131311, 0.193628, 0.299223, 0.47944, 0.782674, 1.28944", \
+            "0.0417543, 0.13155, 0.193805, 0.299279, 0.479444, 0.782683, 1.28944", \
+            "0.0430255, 0.132152, 0.194282, 0.299601, 0.479622, 0.782748, 1.28946", \
+            "0.047607, 0.136117, 0.197108, 0.301136, 0.480472, 0.783093, 1.28961", \
+            "0.0558522, 0.143722, 0.203272, 0.305943, 0.483466, 0.785093, 1.29052", \
+            "0.0702243, 0.159636, 0.217578, 0.316561, 0.490859, 0.789337, 1.29366", \
+            "0.090847, 0.186225, 0.243317, 0.340559, 0.51166, 0.807804, 1.30671" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.103274, 0.105931, 0.106864, 0.107614, 0.108161, 0.108548, 0.108825", \
+            "0.101141, 0.103257, 0.104265, 0.105132, 0.105796, 0.106264, 0.106592", \
+            "0.102893, 0.103724, 0.104575, 0.105449, 0.106154, 0.106669, 0.107032", \
+            "0.109266, 0.107934, 0.108422, 0.109082, 0.109793, 0.110369, 0.110776", \
+            "0.124783, 0.121089, 0.12088, 0.121002, 0.121396, 0.121889, 0.122377", \
+            "0.153868, 0.149653, 0.149546, 0.150094, 0.150593, 0.150684, 0.150952", \
+            "0.203884, 0.200055, 0.2, 0.201981, 0.20692, 0.212518, 0.214148" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.103274, 0.105931, 0.106864, 0.107614, 0.108161, 0.108548, 0.108825", \
+            "0.101141, 0.103257, 0.104265, 0.105132, 0.105796, 0.106264, 0.106592", \
+            "0.102893, 0.103724, 0.104575, 0.105449, 0.106154, 0.106669, 0.107032", \
+            "0.109266, 0.107934, 0.108422, 0.109082, 0.109793, 0.110369, 0.110776", \
+            "0.124783, 0.121089, 0.12088, 0.121002, 0.121396, 0.121889, 0.122377", \
+            "0.153868, 0.149653, 0.149546, 0.150094, 0.150593, 0.150684, 0.150952", \
+            "0.203884, 0.200055, 0.2, 0.201981, 0.20692, 0.212518, 0.214148" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.10985, 0.11223, 0.112682, 0.112838, 0.112809, 0.112726, 0.112658", \
+            "0.10994, 0.111796, 0.112443, 0.112792, 0.112864, 0.112802, 0.112718", \
+            "0.110292, 0.111173, 0.111855, 0.112389, 0.112641, 0.11269, 0.112659", \
+            "0.114858, 0.113776, 0.114198, 0.114713, 0.115111, 0.115312, 0.115373", \
+            "0.128393, 0.124518, 0.124198, 0.124213, 0.124451, 0.124679, 0.124884", \
+            "0.156208, 0.150719, 0.149952, 0.149822, 0.149715, 0.149642, 0.149729", \
+            "0.206622, 0.200815, 0.199839, 0.200418, 0.203211, 0.206309, 0.206804" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.10985, 0.11223, 0.112682, 0.112838, 0.112809, 0.112726, 0.112658", \
+            "0.10994, 0.111796, 0.112443, 0.112792, 0.112864, 0.112802, 0.112718", \
+            "0.110292, 0.111173, 0.111855, 0.112389, 0.112641, 0.11269, 0.112659", \
+            "0.114858, 0.113776, 0.114198, 0.114713, 0.115111, 0.115312, 0.115373", \
+            "0.128393, 0.124518, 0.124198, 0.124213, 0.124451, 0.124679, 0.124884", \
+            "0.156208, 0.150719, 0.149952, 0.149822, 0.149715, 0.149642, 0.149729", \
+            "0.206622, 0.200815, 0.199839, 0.200418, 0.203211, 0.206309, 0.206804" \
+          );
+        }
+      }
+    }
+  }
   cell (bf33_tap_1) {
     area : 12.096;
     dont_touch : true;

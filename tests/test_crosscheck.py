@@ -213,3 +213,51 @@ def test_disable_delay_against_a_dc_sweep(corner, tmp_path):
     print(f"{corner}: footer at a tenth of its current with C at {level:.3f} V; disable delay {measured:.4f} ns, "
           f"quasi-static {hand:.4f} ns, ratio {measured / hand:.3f}")
     assert LOW < measured / hand < HIGH
+
+
+# bf33_c2_1 holding a level
+
+C2 = Path("build/extracted/bf33_c2_1.spice")
+
+HELD_DECK = """\
+* bf33_c2_1 leakage with its output held by a source
+.lib {models} mos_{process}
+.include {netlist}
+.temp {temp}
+.option gmin=1e-15
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+va a 0 {a}
+vb b 0 {b}
+vy y 0 {y}
+xdut a b y vdd vss bf33_c2_1
+.control
+op
+let power = -(v(vdd) * i(vvdd) + v(a) * i(va) + v(b) * i(vb) + v(y) * i(vy))
+print power
+quit
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("a, b, y", [(0, 1, 1), (0, 1, 0)])
+def test_held_leakage_against_a_forced_output(corner, a, b, y, tmp_path):
+    # A source on Y pins the state that the characteriser reaches by .nodeset alone
+    spec = CORNERS[corner]
+    assert C2.exists(), f"{C2} is missing: run make extract"
+    shutil.copy(KIT / ".spiceinit", tmp_path / ".spiceinit")
+    deck = tmp_path / "held.sp"
+    deck.write_text(HELD_DECK.format(models=KIT / "models" / "cornerMOShv.lib", process=spec.process,
+                                     netlist=C2.resolve(), temp=spec.temp, vdd=spec.vdd,
+                                     a=a * spec.vdd, b=b * spec.vdd, y=y * spec.vdd))
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                         env={**os.environ, "PDK": "ihp-sg13g2", "HOME": str(tmp_path)})
+    assert run.returncode == 0, run.stdout + run.stderr
+    (forced,) = [float(v) for v in re.findall(r"^power\s*=\s*([-+0-9.e]+)\s*$", run.stdout, re.M)]
+    when = f"{'' if a else '!'}A&{'' if b else '!'}B&{'' if y else '!'}Y"
+    cell = liberty.cell(liberty.read(Path(spec.lib)), "bf33_c2_1")
+    states = {g.get("when"): g.number("value") for g in cell.children("leakage_power")}
+    print(f"{corner}: {when} Liberty {states[when]:.4g} pW, output held by a source {forced * 1e12:.4g} pW")
+    assert states[when] == pytest.approx(forced * 1e12, rel=0.02)

@@ -22,18 +22,40 @@ Other targets: `make gds`, `make lef`, `make extract`, `make lib` and `make veri
 | cell | function | size (um) | area (um2) | kit's nearest cell, area at 1.2 V |
 |---|---|---|---|---|
 | bf33_inv_1 | Y = !A | 1.44 x 6.30 | 9.072 | sg13g2_inv_1, 5.44 |
+| bf33_fnand2_1 | Y = !(A & B), floats while A & B & !C | 3.36 x 6.30 | 21.168 | sg13g2_nand2_1, 7.26 |
+| bf33_c2_1 | Muller C-element: Y follows A and B once they agree, and holds while they differ | 5.76 x 6.30 | 36.288 | none |
 | bf33_tap_1 | well and substrate ties | 1.92 x 6.30 | 12.096 | none (the kit's cells carry their own ties) |
 
-The areas are the figures `bf33_inv_1.area_um2` and `bf33_tap_1.area_um2` of `signoff run signoff/bf33.toml` on 2026-12-19. bf33_inv_1 has the width of sg13g2_inv_1 and a row 1.67 times as tall, which is the price of the thick-oxide devices and their well rules at 3.3 V.
+The areas are the `CELL.area_um2` figures of `signoff run signoff/bf33.toml` on 2026-12-19. bf33_inv_1 has the width of sg13g2_inv_1 and a row 1.67 times as tall, which is the price of the thick-oxide devices and their well rules at 3.3 V.
+
+bf33_fnand2_1 is the F-Gate. Its footer (gate C) sits in series with the pull-down, next to the output, so a floating-high output shares no charge with the stack below it. Its pull-down is 1.5 times as wide as the inverter's NMOS. While C is low and A and B are high, its output floats, and Liberty describes this with a `three_state` condition, enable and disable arcs from A, B and C, and a capacitance of Y taken with every driver off. Its Verilog model drives 1'bz in that state. bf33_c2_1 is the static symmetric C-element, chosen over the weak-feedback form by the comparison in doc/c2.rst. Liberty describes it by a `statetable` with the internal node IQ.
 
 | device | W (um) | L (um) |
 |---|---|---|
 | bf33_inv_1 NMOS | 1.00 | 0.45 |
 | bf33_inv_1 PMOS | 2.00 | 0.45 |
+| bf33_fnand2_1 NMOS (C, A, B in series from Y) | 1.50 | 0.45 |
+| bf33_fnand2_1 PMOS (A, B in parallel) | 2.00 | 0.45 |
+| bf33_c2_1 hold branch (NMOS and PMOS on A, B and Y) | 0.30 | 0.45 |
+| bf33_c2_1 stack NMOS (A, B) and output NMOS | 1.00 | 0.45 |
+| bf33_c2_1 stack PMOS (A, B) and output PMOS | 2.00 | 0.45 |
 
-The delays, slews, input capacitance, leakage and energy of bf33_inv_1 at both corners stand in doc/datasheet.rst beside those of sg13g2_inv_1.
+The delays, slews, input capacitance, leakage and energy of each cell at both corners stand in doc/datasheet.rst, beside the kit's nearest cell where it has one.
 
-The other cells of the first release (buffers, NAND2, tie, fills, the three F-Gates, the C-elements, MUTEX2 and the delay element) are not drawn yet. Each stands in signoff/pending under `brief:cell:`.
+The other cells of the first release (buffers, NAND2, tie, fills, bf33_fnor2_1, bf33_faoi21_1, bf33_c2r_1, MUTEX2 and the delay element) are not drawn yet. Each stands in signoff/pending under `brief:cell:`.
+
+### Planted faults
+
+signoff/bf33.toml lists four faults of bf33_fnand2_1. Each is planted in a copy of the project by `signoff run`, and each must fail the check item that it names.
+
+| fault | planted by | must fail |
+|---|---|---|
+| footer_removed_layout | tests/faults/footer_removed_layout.py deletes the footer's GatPoly from the built GDS | lvs:bf33_fnand2_1 |
+| c_swapped_layout | tests/faults/c_swapped_layout.py exchanges the A and C labels in the built GDS | lvs:bf33_fnand2_1 |
+| footer_removed_schematic | tests/faults/footer_removed_schematic.patch removes the footer from the cell's plan and schematic | logic:bf33_fnand2_1 |
+| c_swapped_schematic | tests/faults/c_swapped_schematic.patch exchanges C and A in the plan and the schematic | logic:bf33_fnand2_1 |
+
+The layout faults damage the built file because the generator reads the schematic, so a patch to the layout description alone would be redrawn or refused.
 
 ## Row template
 
@@ -101,7 +123,16 @@ The energy is split evenly because the PMOS gate returns its charge to VDD while
 
 The specify block of each Verilog model holds the cell_rise and cell_fall of the typical Liberty at an input slew of 0.174 ns and a load of 0.0234 pF (about four bf33_inv_1 inputs). doc/datasheet.rst gives the same point for both corners beside sg13g2_inv_1 at typ_1p20V_25C.
 
-The characterisation of bf33_inv_1 and bf33_tap_1 at both corners took 0.12 core-minutes (four ngspice processes for the leakage and two for the arcs, with no retry) in `.ci/run` on a clean clone on 2026-12-19. At that rate about 28 arcs at two corners would take 3.4 core-minutes, against the plan's budget of 20. A one-off run on 2026-12-19 with a step ten times finer and reltol 1e-6, not kept in the repository, moved no delay of bf33_inv_1 by more than 0.07%, no slew by more than 0.7% and no energy by more than 1.4%. The tests compare three figures of bf33_inv_1 with a second calculation at both corners (tests/test_crosscheck.py): the input capacitance with Cox W L of its two gates, the rise plus fall energy at the fastest slew and smallest load with CV^2 of the output node's junctions, overlaps and wires, and the leakage of each state with a DC sweep.
+The characterisation of bf33_inv_1, bf33_fnand2_1, bf33_c2_1 and bf33_tap_1 at both corners took 4.51 core-minutes in `make lib` on 2026-12-19 (26 sequences and disable edges, 32 measured edges, 50 s on 8 workers, no retry). bf33_c2_1 takes 2.8 of them, because each of its four sequences walks up to three input edges before the measured one, and the time step is set by the smallest load over the whole sequence. The plan's budget for the whole library is 20 core-minutes. A one-off run on 2026-12-19 with a step ten times finer and reltol 1e-6, not kept in the repository, moved no delay of bf33_inv_1 by more than 0.07%, no slew by more than 0.7% and no energy by more than 1.4%. The tests compare each kind of figure that the signoff arcs check does not simulate with a second calculation at both corners (tests/test_crosscheck.py):
+
+| figure | compared with | bound |
+|---|---|---|
+| input capacitance of bf33_inv_1 | Cox W L of its two gates | 0.8 to 1.25 |
+| rise plus fall energy of bf33_inv_1 at the fastest slew and smallest load | CV^2 of the output node's junctions, overlaps and wires | 0.8 to 1.25 |
+| leakage of bf33_inv_1 in each state | a DC sweep | 2% |
+| capacitance of the bf33_fnand2_1 output with its drivers off | its junctions at zero bias, gate overlaps and wires | 0.8 to 1.25 |
+| disable delay of bf33_fnand2_1 from C at the slowest slew | the ramp's time down to the level of C at which a DC sweep gives a tenth of the footer's current | 0.8 to 1.25 |
+| leakage of bf33_c2_1 holding either level with A low and B high | an operating point with Y held by a source | 2% |
 
 ## Repository
 
