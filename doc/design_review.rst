@@ -1,7 +1,7 @@
 Design review
 =============
 
-The tables below hold every finding raised against the plan of the bf33 library and its macro bf33_frz16: the case that fails, its severity, the fix or the reason for none, and the test or run that will check it. Only bf33_inv_1 and bf33_tap_1 are built so far, and they pass the signoff drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt checks at both corners. No bench has been run. Where a test does not exist yet, the table gives the key under which signoff/pending lists it. The figures of the first review come from its schematic-level ngspice runs of sg13_hv devices without extraction. The cases of the second review were worked out from the controller equations and by arithmetic. Only case 1 was simulated, on a behavioural Icarus Verilog model of the controller equations that is not kept in the repository, because the cells it needs are not drawn yet.
+The tables below hold every finding raised against the plan of the bf33 library and its macro bf33_frz16: the case that fails, its severity, the fix or the reason for none, and the test or run that will check it. bf33_inv_1, bf33_fnand2_1, bf33_c2_1 and bf33_tap_1 are built so far, and they pass the signoff drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults checks at both corners (`.ci/run` on a clean clone, 2026-12-19). No bench has been run. Where a test does not exist yet, the table gives the key under which signoff/pending lists it. The figures of the first review come from its schematic-level ngspice runs of sg13_hv devices without extraction. The cases of the second review were worked out from the controller equations and by arithmetic. Only case 1 was simulated, on a behavioural Icarus Verilog model of the controller equations that is not kept in the repository, because the cells it needs are not drawn yet.
 
 First review
 ------------
@@ -21,7 +21,7 @@ First review
      - While C is low on bf33_fnand2_1, A and B move Y into and out of Z, and the signoff liberty check reports those arcs as missing.
      - high
      - Every input that appears in ``three_state`` gets a ``three_state_enable`` and a ``three_state_disable`` arc. The arcs are characterised and carried into the Verilog specify block.
-     - signoff liberty and arcs on every F-Gate. Not built yet, listed in signoff/pending as brief:cell:bf33_fnand2_1, brief:cell:bf33_fnor2_1, brief:cell:bf33_faoi21_1 and brief:characteriser.
+     - signoff liberty and arcs on every F-Gate. They pass on bf33_fnand2_1, whose Liberty holds both arcs from A, B and C and whose specify block gives Verilog's six delays for each. signoff does not simulate three_state_disable, so tests/test_crosscheck.py holds the disable delay of C against a DC sweep. bf33_fnor2_1 and bf33_faoi21_1 are not built yet, listed in signoff/pending under brief:cell.
    * - 2
      - The routed block needed every cell, but CI runs it second.
      - A block made from the bf33_frz16 netlist cannot exist before bf33_fnor2_1, bf33_faoi21_1, bf33_mutex2_1, bf33_dly_1 and the macro are built.
@@ -33,7 +33,7 @@ First review
      - On a frozen bf33_fnand2_1 whose output floats low, any input move turns on a pull-up. A 50 ps input pulse at tt left the output at 2.3 V and fully switched the inverter it drives.
      - high
      - frozen_bump and restored_level bound the floating-high state only. The datasheet states that a floating-low output passes a rising glitch ("Glitch Power Minimization by Selective Gate Freezing", section III-A).
-     - frozen_bump bench and the datasheet. Not built yet, listed in signoff/pending as brief:bench:frozen_bump, brief:cell:bf33_fnand2_1 and brief:datasheet.
+     - frozen_bump bench and the datasheet. doc/datasheet.rst states it under Frozen outputs. The bench is not built yet, listed in signoff/pending as brief:bench:frozen_bump.
    * - 4
      - A hold_time of 100 us failed at slow_3p0V_125C with the footer in either place.
      - A floating-low output reached 10% of vdd after 52 to 63 us with the footer next to the output. With the footer at VSS it took 95 to 136 us, but a floating-high output then dropped by 31% when the inputs rose.
@@ -57,7 +57,7 @@ First review
      - The generator takes its sizes from the schematic, so a patch to the layout description alone is refused or redrawn, and the fault never reaches the layout that signoff checks.
      - medium
      - A build step damages the built GDS instead. It deletes the footer's GatPoly, or it exchanges the A and C labels, and either fault must fail lvs:bf33_fnand2_1. Each fault names its item, so only that item is run again.
-     - signoff faults. Not built yet. No fault has been planted or run. Listed in signoff/pending as brief:fault:footer_removed_layout, brief:fault:footer_removed_schematic, brief:fault:c_swapped_layout and brief:fault:c_swapped_schematic.
+     - signoff faults. The four faults of bf33_fnand2_1 are [[fault]] entries in signoff/bf33.toml, and each failed its named item in `.ci/run` on 2026-12-19: the two layout faults failed lvs:bf33_fnand2_1, and the two schematic faults failed logic:bf33_fnand2_1.
    * - 8
      - Bench figures had no second check, and one bench could not fail.
      - A floating-high output never decays, so a hold bench on that state passes whatever the cell does.
