@@ -123,7 +123,7 @@ The energy is split evenly because the PMOS gate returns its charge to VDD while
 
 The specify block of each Verilog model holds the cell_rise and cell_fall of the typical Liberty at an input slew of 0.174 ns and a load of 0.0234 pF (about four bf33_inv_1 inputs). doc/datasheet.rst gives the same point for both corners beside sg13g2_inv_1 at typ_1p20V_25C.
 
-The characterisation of bf33_inv_1, bf33_fnand2_1, bf33_c2_1 and bf33_tap_1 at both corners took 4.46 core-minutes in `.ci/run` on a clean clone on 2026-12-19 (26 sequences and disable edges, 32 measured edges, 51 s on 8 workers, no retry). bf33_c2_1 took 2.81 of them, because each of its four sequences walks up to three input edges before the measured one, and the time step is set by the smallest load over the whole sequence. The plan's budget for the whole library is 20 core-minutes. A one-off run on 2026-12-19 with a step ten times finer and reltol 1e-6, not kept in the repository, moved no delay of bf33_inv_1 by more than 0.07%, no slew by more than 0.7% and no energy by more than 1.4%. The tests compare each kind of figure that the signoff arcs check does not simulate with a second calculation at both corners (tests/test_crosscheck.py):
+The characterisation of bf33_inv_1, bf33_fnand2_1, bf33_c2_1 and bf33_tap_1 at both corners took 4.46 core-minutes in `.ci/run` on a clean clone on 2026-12-19 (26 sequences and disable edges, 32 measured edges, 51 s on 8 workers, no retry). bf33_c2_1 took 2.81 of them, because each of its four sequences walks up to three input edges before the measured one, and the time step that the measured edge needs, a twentieth of the shorter of its ramp and output time constant, holds over the whole sequence. The plan's budget for the whole library is 20 core-minutes. A one-off run on 2026-12-19 with a step ten times finer and reltol 1e-6, not kept in the repository, moved no delay of bf33_inv_1 by more than 0.07%, no slew by more than 0.7% and no energy by more than 1.4%. The tests compare each kind of figure that the signoff arcs check does not simulate with a second calculation at both corners (tests/test_crosscheck.py):
 
 | figure | compared with | bound |
 |---|---|---|
