@@ -173,6 +173,42 @@ def best_shift(tracks, gates, terminals, room):
     return min(range(0, room + 1, GRID), key=distance)
 
 
+def size_cell(name, plan, length, widths=None, template=ROW):
+    """Line up the columns of both strips, size the cell in whole sites, and place its pin tracks.
+
+    Returns each strip's start and spans, the sites, the width, the tracks and the shift that
+    brings each pin net's gates or contacts nearest its track. widths gives each strip's gate
+    widths where they differ within a strip.
+    """
+    t = template
+    n_widths, p_widths = widths if widths else (None, None)
+    (n_x0, n_spans), (p_x0, p_spans) = line_up([plan.n, plan.p], length, t.side_margin,
+                                               list(widths) if widths else None)
+    n_terminals, n_gates, n_right = place_strip(n_x0, plan.n, length, n_spans, n_widths)
+    p_terminals, p_gates, p_right = place_strip(p_x0, plan.p, length, p_spans, p_widths)
+    right = max(n_right, p_right)
+    sites = -(-(right + t.side_margin) // t.site_width)
+    width = sites * t.site_width
+    tracks = pin_tracks(name, plan, width, t)
+    shift = best_shift(tracks, n_gates + p_gates, n_terminals + p_terminals, width - t.side_margin - right)
+    return (n_x0, n_spans), (p_x0, p_spans), sites, width, tracks, shift
+
+
+def finish(cell, name, width, wires, pins, template=ROW):
+    """Check the Metal1 spacing of every net against the others and the rails, then draw wires and pins."""
+    t = template
+    half_rail = t.rail_width // 2
+    rails = [("VSS", (0, -half_rail, width, half_rail)), ("VDD", (0, t.height - half_rail, width, t.height + half_rail))]
+    clash = crowded(rails + wires + list(pins.items()), RULES["M1.b"])
+    if clash:
+        (net, box), (other, other_box) = clash
+        raise LayoutError(f"{name}: Metal1 of {net} {box} and {other} {other_box} are closer than M1.b")
+    for net, box in wires:
+        cell.add("Metal1.drawing", *box)
+    for net, box in pins.items():
+        cell.pin(net, *box)
+
+
 def draw_gate(name, template=ROW):
     """A static gate of one n strip and one p strip, its shared gates on straight GatPoly columns."""
     t = template
@@ -186,17 +222,7 @@ def draw_gate(name, template=ROW):
         raise LayoutError(f"{name}: widths {wn}/{wp} exceed the template's {t.max_wn}/{t.max_wp}")
     length = n_length
 
-    # line up the columns and size the cell
-    (n_x0, n_spans), (p_x0, p_spans) = line_up([plan.n, plan.p], length, t.side_margin)
-    n_terminals, n_gates, n_right = place_strip(n_x0, plan.n, length, n_spans)
-    p_terminals, p_gates, p_right = place_strip(p_x0, plan.p, length, p_spans)
-    right = max(n_right, p_right)
-    sites = -(-(right + t.side_margin) // t.site_width)
-    width = sites * t.site_width
-    tracks = pin_tracks(name, plan, width, t)
-
-    # shift the strips within the sites so that contacts lie nearest their pins' tracks
-    shift = best_shift(tracks, n_gates + p_gates, n_terminals + p_terminals, width - t.side_margin - right)
+    (n_x0, n_spans), (p_x0, p_spans), sites, width, tracks, shift = size_cell(name, plan, length, None, t)
 
     # devices
     cell = signal_frame(name, sites, t)
@@ -270,17 +296,7 @@ def draw_gate(name, template=ROW):
         if x0 < pins[net][0] or x1 > pins[net][2]:
             wires.append((net, (min(x0, pins[net][0]), y0, max(x1, pins[net][2]), y1)))
 
-    # check the spacing, then draw the wires and pins
-    half_rail = t.rail_width // 2
-    rails = [("VSS", (0, -half_rail, width, half_rail)), ("VDD", (0, t.height - half_rail, width, t.height + half_rail))]
-    clash = crowded(rails + wires + list(pins.items()), RULES["M1.b"])
-    if clash:
-        (net, box), (other, other_box) = clash
-        raise LayoutError(f"{name}: Metal1 of {net} {box} and {other} {other_box} are closer than M1.b")
-    for net, box in wires:
-        cell.add("Metal1.drawing", *box)
-    for net, box in pins.items():
-        cell.pin(net, *box)
+    finish(cell, name, width, wires, pins, t)
     return cell
 
 
@@ -353,15 +369,8 @@ def draw_routed(name, template=ROW):
         raise LayoutError(f"{name}: widths {max(n_widths)}/{max(p_widths)} exceed the template's "
                           f"{t.max_wn}/{t.max_wp}")
 
-    # line up the columns and size the cell
-    (n_x0, n_spans), (p_x0, p_spans) = line_up([plan.n, plan.p], length, t.side_margin, [n_widths, p_widths])
-    n_terminals, n_gates, n_right = place_strip(n_x0, plan.n, length, n_spans, n_widths)
-    p_terminals, p_gates, p_right = place_strip(p_x0, plan.p, length, p_spans, p_widths)
-    right = max(n_right, p_right)
-    sites = -(-(right + t.side_margin) // t.site_width)
-    width = sites * t.site_width
-    tracks = pin_tracks(name, plan, width, t)
-    shift = best_shift(tracks, n_gates + p_gates, n_terminals + p_terminals, width - t.side_margin - right)
+    (n_x0, n_spans), (p_x0, p_spans), sites, width, tracks, shift = size_cell(
+        name, plan, length, (n_widths, p_widths), t)
 
     # devices
     cell = signal_frame(name, sites, t)
@@ -474,18 +483,7 @@ def draw_routed(name, template=ROW):
         if first[net] != last[net] and net not in gate_nets:
             raise LayoutError(f"{name}: the levels of {net} are joined by no gate column")
 
-    # check the spacing, then draw the wires and pins
-    half_rail = t.rail_width // 2
-    rails = [("VSS", (0, -half_rail, width, half_rail)), ("VDD", (0, t.height - half_rail, width, t.height + half_rail))]
-    metal = wires + [(net, tuple(box)) for net, _, box in pads]
-    clash = crowded(rails + metal + list(pins.items()), RULES["M1.b"])
-    if clash:
-        (net, box), (other, other_box) = clash
-        raise LayoutError(f"{name}: Metal1 of {net} {box} and {other} {other_box} are closer than M1.b")
-    for net, box in metal:
-        cell.add("Metal1.drawing", *box)
-    for net, box in pins.items():
-        cell.pin(net, *box)
+    finish(cell, name, width, wires + [(net, tuple(box)) for net, _, box in pads], pins, t)
     return cell
 
 

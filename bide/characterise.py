@@ -353,9 +353,7 @@ def sequence_deck(run, corner, netlist, ports, plan):
     lines = header(f"{run.cell} {run.name} at {corner.name}", corner, netlist)
     lines.append(instance(run.cell, ports))
     moved = {step.pin for step in run.steps}
-    for pin in cell_logic.inputs:
-        level = _number(corner.vdd if start[pin] else 0.0)
-        lines.append(f"vpin_{pin.lower()} {pin.lower()} 0 " + (f"pwl(0 {level} 1 {level})" if pin in moved else level))
+    lines += input_sources(run.cell, start, corner, moved)
     lines.append(f"cload {output} 0 1f")
     for pin, level in run.held:
         lines.append(f".ic v({pin.lower()})={_number(corner.vdd if level else 0.0)}")
@@ -365,26 +363,28 @@ def sequence_deck(run, corner, netlist, ports, plan):
         for pin in cell_logic.inputs:
             if pin in moved:
                 lines.append(f"alter @vpin_{pin.lower()}[pwl] = {pin_pwl(pin, timed, start[pin], corner.vdd)}")
-        step = max_step(run.cell, run.output, point, corner.process)
-        lines += [
-            f"alter cload = {_number(point.load_f)}",
-            f"tran {_number(step)} {_number(timed[-1][1].stop)} 0 {_number(step)}",
-            f"wrdata point{index}.txt {' '.join(probes(run))}",
-            "destroy all",
-        ]
+        lines.append(f"alter cload = {_number(point.load_f)}")
+        lines += transient(max_step(run.cell, run.output, point, corner.process), timed[-1][1].stop, index,
+                           probes(run))
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def _input_sources(cell, levels, corner, ramped=None):
+def input_sources(cell, levels, corner, ramped=()):
+    """A source on every input at its level, as a PWL that the control block alters where it is ramped."""
     lines = []
     for pin in logic.cell_logic(cell).inputs:
         level = _number(corner.vdd if levels[pin] else 0.0)
-        if pin == ramped:
+        if pin in ramped:
             lines.append(f"vpin_{pin.lower()} {pin.lower()} 0 pwl(0 {level} 1 {level})")
         else:
             lines.append(f"vpin_{pin.lower()} {pin.lower()} 0 {level}")
     return lines
+
+
+def transient(step, stop, index, probe_list):
+    return [f"tran {_number(step)} {_number(stop)} 0 {_number(step)}",
+            f"wrdata point{index}.txt {' '.join(probe_list)}", "destroy all"]
 
 
 def disable_window(point, scale):
@@ -409,18 +409,15 @@ def disable_deck(edge, corner, netlist, ports, plan):
     related = edge.related.lower()
     lines = header(f"{edge.cell} {edge.name} at {corner.name}", corner, netlist)
     lines.append(instance(edge.cell, ports))
-    lines += _input_sources(edge.cell, dict(edge.start.inputs), corner, ramped=edge.related)
+    lines += input_sources(edge.cell, dict(edge.start.inputs), corner, {edge.related})
     lines.append(f"vforce {edge.output.lower()} 0 {_number(force_level(edge, corner.vdd))}")
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for index, (point, scale) in enumerate(plan):
         timed = disable_edge(edge, point, scale)
-        step = timed.ramp / STEPS_PER_RAMP
-        lines += [
-            f"alter @vpin_{related}[pwl] = {pin_pwl(edge.related, [(Step(edge.related, edge.rising, None), timed)], not edge.rising, corner.vdd)}",
-            f"tran {_number(step)} {_number(timed.stop)} 0 {_number(step)}",
-            f"wrdata point{index}.txt v({related}) i(vforce) i(vpin_{related}) i(vvdd)",
-            "destroy all",
-        ]
+        ramp = pin_pwl(edge.related, [(Step(edge.related, edge.rising, None), timed)], not edge.rising, corner.vdd)
+        lines.append(f"alter @vpin_{related}[pwl] = {ramp}")
+        lines += transient(timed.ramp / STEPS_PER_RAMP, timed.stop, index,
+                           [f"v({related})", "i(vforce)", f"i(vpin_{related})", "i(vvdd)"])
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -438,7 +435,7 @@ def capacitance_deck(cell, output, corner, netlist, ports):
     point = Point(CAPACITANCE_POINT, 0)
     lines = header(f"{cell} {output} capacitance at {corner.name}", corner, netlist)
     lines.append(instance(cell, ports))
-    lines += _input_sources(cell, dict(state.inputs), corner)
+    lines += input_sources(cell, dict(state.inputs), corner)
     rise = EDGE_MARGIN_S
     fall = rise + point.ramp + CAPACITANCE_SETTLE_S
     stop = fall + point.ramp + CAPACITANCE_SETTLE_S
@@ -609,6 +606,14 @@ class RunResult:
     cpu_seconds: float = 0.0
     decks: int = 0
 
+    def attempt(self, deck, folder, number):
+        """Run one attempt's deck, count it and its time, and return the deck's name."""
+        name = self.name if number == 0 else f"{self.name}_retry{number}"
+        _, cpu = run_deck(deck, folder, name)
+        self.cpu_seconds += cpu
+        self.decks += 1
+        return name
+
     def edge_results(self, toggle):
         """{point: figures} of one of the run's toggles."""
         position = self.toggles.index(toggle)
@@ -635,10 +640,7 @@ def characterise_run(run, corner, netlist, ports, folder, leakage):
     pins = run.pins
 
     def simulate(todo, attempt):
-        name = run.name if attempt == 0 else f"{run.name}_retry{attempt}"
-        _, cpu = run_deck(sequence_deck(run, corner, netlist, ports, todo), folder, name)
-        outcome.cpu_seconds += cpu
-        outcome.decks += 1
+        name = outcome.attempt(sequence_deck(run, corner, netlist, ports, todo), folder, attempt)
         results = []
         for index, (point, scale) in enumerate(todo):
             data = read_points(Path(folder) / f"point{index}.txt", columns - 1)
@@ -671,10 +673,7 @@ def characterise_disable(edge, corner, netlist, ports, folder):
     plan = [(Point(slew, 0), 1) for slew in range(len(SLEWS_NS))]
 
     def simulate(todo, attempt):
-        name = edge.name if attempt == 0 else f"{edge.name}_retry{attempt}"
-        _, cpu = run_deck(disable_deck(edge, corner, netlist, ports, todo), folder, name)
-        outcome.cpu_seconds += cpu
-        outcome.decks += 1
+        name = outcome.attempt(disable_deck(edge, corner, netlist, ports, todo), folder, attempt)
         results = []
         for index, (point, scale) in enumerate(todo):
             time, voltage, forced, current, supply = read_points(Path(folder) / f"point{index}.txt", 4)

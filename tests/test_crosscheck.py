@@ -48,6 +48,27 @@ def extracted(path=EXTRACTED):
     return devices, capacitors
 
 
+def run_ngspice(folder, name, text):
+    """Run a deck in its own folder with the kit's .spiceinit; return what it printed."""
+    shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
+    (folder / name).write_text(text)
+    run = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
+                         env={**os.environ, "PDK": "ihp-sg13g2", "HOME": str(folder)})
+    assert run.returncode == 0, run.stdout + run.stderr
+    return run.stdout
+
+
+def models():
+    return KIT / "models" / "cornerMOShv.lib"
+
+
+def deck(title, body, spec, netlist, **values):
+    """A DC deck on an extracted netlist at one corner: its title, the kit's models and the supplies."""
+    head = (f".lib {models()} mos_{spec.process}\n.include {netlist.resolve()}\n.temp {spec.temp}\n"
+            f".option gmin=1e-15\nvvdd vdd 0 {spec.vdd}\nvvss vss 0 0\n")
+    return f"* {title}\n" + body.format(head=head, vdd=spec.vdd, **values)
+
+
 def inverter(corner):
     return liberty.cell(liberty.read(Path(corner.lib)), "bf33_inv_1")
 
@@ -94,14 +115,7 @@ def test_energy_against_the_output_capacitance(corner):
 
 
 DC_DECK = """\
-* bf33_inv_1 static power by a DC sweep
-.lib {models} mos_{process}
-.include {netlist}
-.temp {temp}
-.option gmin=1e-15
-vvdd vdd 0 {vdd}
-vvss vss 0 0
-va a 0 0
+{head}va a 0 0
 xdut a y vdd vss bf33_inv_1
 .control
 dc va 0 {vdd} {vdd}
@@ -117,15 +131,10 @@ quit
 def test_leakage_against_a_dc_sweep(corner, tmp_path):
     spec = CORNERS[corner]
     assert EXTRACTED.exists(), f"{EXTRACTED} is missing: run make extract"
-    shutil.copy(KIT / ".spiceinit", tmp_path / ".spiceinit")
-    deck = tmp_path / "leakage.sp"
-    deck.write_text(DC_DECK.format(models=KIT / "models" / "cornerMOShv.lib", process=spec.process,
-                                   netlist=EXTRACTED.resolve(), temp=spec.temp, vdd=spec.vdd))
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                         env={**os.environ, "PDK": "ihp-sg13g2", "HOME": str(tmp_path)})
-    assert run.returncode == 0, run.stdout + run.stderr
-    values = [float(v) for v in re.findall(r"^\d+\s+[-+0-9.e]+\s+([-+0-9.e]+)\s*$", run.stdout, re.M)]
-    assert len(values) == 2, run.stdout
+    text = deck("bf33_inv_1 static power by a DC sweep", DC_DECK, spec, EXTRACTED)
+    printed = run_ngspice(tmp_path, "leakage.sp", text)
+    values = [float(v) for v in re.findall(r"^\d+\s+[-+0-9.e]+\s+([-+0-9.e]+)\s*$", printed, re.M)]
+    assert len(values) == 2, printed
 
     states = {g.get("when"): g.number("value") for g in inverter(spec).children("leakage_power")}
     for when, dc in (("!A", values[0]), ("A", values[1])):
@@ -164,14 +173,7 @@ def test_driver_off_capacitance_against_junctions_and_wires(corner):
 
 
 DISABLE_DECK = """\
-* bf33_fnand2_1 footer current by a DC sweep of C
-.lib {models} mos_{process}
-.include {netlist}
-.temp {temp}
-.option gmin=1e-15
-vvdd vdd 0 {vdd}
-vvss vss 0 0
-va a 0 {vdd}
+{head}va a 0 {vdd}
 vb b 0 {vdd}
 vc c 0 0
 vforce y 0 {held}
@@ -191,17 +193,12 @@ def test_disable_delay_against_a_dc_sweep(corner, tmp_path):
     # ramp's time from its 50% point down to the level of C where the current is a tenth
     spec = CORNERS[corner]
     assert FNAND2.exists(), f"{FNAND2} is missing: run make extract"
-    shutil.copy(KIT / ".spiceinit", tmp_path / ".spiceinit")
     step = spec.vdd / 600
-    deck = tmp_path / "disable.sp"
-    deck.write_text(DISABLE_DECK.format(models=KIT / "models" / "cornerMOShv.lib", process=spec.process,
-                                        netlist=FNAND2.resolve(), temp=spec.temp, vdd=spec.vdd, step=step,
-                                        held=characterise.FORCE_OFFSET * spec.vdd))
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                         env={**os.environ, "PDK": "ihp-sg13g2", "HOME": str(tmp_path)})
-    assert run.returncode == 0, run.stdout + run.stderr
-    currents = [float(v) for v in re.findall(r"^\d+\s+[-+0-9.e]+\s+([-+0-9.e]+)\s*$", run.stdout, re.M)]
-    assert len(currents) == 601, run.stdout
+    text = deck("bf33_fnand2_1 footer current by a DC sweep of C", DISABLE_DECK, spec, FNAND2, step=step,
+                held=characterise.FORCE_OFFSET * spec.vdd)
+    printed = run_ngspice(tmp_path, "disable.sp", text)
+    currents = [float(v) for v in re.findall(r"^\d+\s+[-+0-9.e]+\s+([-+0-9.e]+)\s*$", printed, re.M)]
+    assert len(currents) == 601, printed
     on = currents[-1]
     level = next(k for k, current in enumerate(currents) if current >= characterise.DISABLE_LEVEL * on) * step
 
@@ -220,14 +217,7 @@ def test_disable_delay_against_a_dc_sweep(corner, tmp_path):
 C2 = Path("build/extracted/bf33_c2_1.spice")
 
 HELD_DECK = """\
-* bf33_c2_1 leakage with its output held by a source
-.lib {models} mos_{process}
-.include {netlist}
-.temp {temp}
-.option gmin=1e-15
-vvdd vdd 0 {vdd}
-vvss vss 0 0
-va a 0 {a}
+{head}va a 0 {a}
 vb b 0 {b}
 vy y 0 {y}
 xdut a b y vdd vss bf33_c2_1
@@ -247,15 +237,10 @@ def test_held_leakage_against_a_forced_output(corner, a, b, y, tmp_path):
     # A source on Y pins the state that the characteriser reaches by .nodeset alone
     spec = CORNERS[corner]
     assert C2.exists(), f"{C2} is missing: run make extract"
-    shutil.copy(KIT / ".spiceinit", tmp_path / ".spiceinit")
-    deck = tmp_path / "held.sp"
-    deck.write_text(HELD_DECK.format(models=KIT / "models" / "cornerMOShv.lib", process=spec.process,
-                                     netlist=C2.resolve(), temp=spec.temp, vdd=spec.vdd,
-                                     a=a * spec.vdd, b=b * spec.vdd, y=y * spec.vdd))
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                         env={**os.environ, "PDK": "ihp-sg13g2", "HOME": str(tmp_path)})
-    assert run.returncode == 0, run.stdout + run.stderr
-    (forced,) = [float(v) for v in re.findall(r"^power\s*=\s*([-+0-9.e]+)\s*$", run.stdout, re.M)]
+    text = deck("bf33_c2_1 leakage with its output held by a source", HELD_DECK, spec, C2,
+                a=a * spec.vdd, b=b * spec.vdd, y=y * spec.vdd)
+    printed = run_ngspice(tmp_path, "held.sp", text)
+    (forced,) = [float(v) for v in re.findall(r"^power\s*=\s*([-+0-9.e]+)\s*$", printed, re.M)]
     when = f"{'' if a else '!'}A&{'' if b else '!'}B&{'' if y else '!'}Y"
     cell = liberty.cell(liberty.read(Path(spec.lib)), "bf33_c2_1")
     states = {g.get("when"): g.number("value") for g in cell.children("leakage_power")}
