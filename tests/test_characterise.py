@@ -4,6 +4,7 @@ import json
 import os
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from bide import characterise, liberty, logic, waveform
@@ -317,6 +318,10 @@ def test_run_deck_holds_the_ramp_and_the_load(tmp_path):
     # 0.174 ns from 20% to 80% is a ramp of 0.29 ns
     assert "alter @vpin_a[pwl] = [ 0 0 2e-11 0 3.1e-10 3.3 " in deck
     assert "tran " in deck and "wrdata point0.txt v(y) i(vvdd) v(a) i(vpin_a)" in deck
+    # the transient runs to the end of the second edge, not the first
+    (_, first), (_, second) = characterise.edges(inverter_run(), Point(2, 1), 1, "tt")
+    (tran,) = [line for line in deck.splitlines() if line.startswith("tran ")]
+    assert tran.split()[2] == f"{second.stop:.12g}" and second.stop > first.stop
 
 
 # F-NAND2 and C-element runs
@@ -673,6 +678,16 @@ def test_held_state_that_the_operating_point_lost_fails(monkeypatch, tmp_path, l
             characterise.characterise_leakage(*arguments)
 
 
+def test_held_state_low_at_its_tolerance_passes(monkeypatch, tmp_path):
+    def run_deck(text, folder, name):
+        return f"supply0 = 1e-12\ntotal0 = 2e-12\nlevel_y = {0.33 if 'v(y)=0' in text else 3.3}\n", 0.1
+
+    monkeypatch.setattr(characterise, "run_deck", run_deck)
+    found, _ = characterise.characterise_leakage("bf33_c2_1", characterise.corners()[0], "x.spice",
+                                                 ("A", "B", "Y", "VDD", "VSS"), tmp_path)
+    assert len(found) == 6
+
+
 def test_held_state_low_just_past_its_rail_fails(monkeypatch, tmp_path):
     def run_deck(text, folder, name):
         return f"supply0 = 1e-12\ntotal0 = 2e-12\nlevel_y = {0.33 + 0.01 if 'v(y)=0' in text else 3.3}\n", 0.1
@@ -703,6 +718,15 @@ def test_disable_window_holds_the_ramp_and_at_least_its_least_wait():
     assert characterise.disable_window(slow, 2) >= 2 * characterise.disable_window(slow, 1) - 1e-12
 
 
+@pytest.mark.parametrize("slew, window", [(0, 251e-12), (2, 600e-12), (6, 8378e-12)])
+def test_disable_window_by_hand(slew, window):
+    # ramp, then the longer of the ramp and 200 ps, then the 20 ps margin, up to a whole picosecond
+    found = characterise.disable_window(Point(slew, 0), 1)
+    print(f"slew {slew}: {found * 1e12:.3f} ps")
+    assert found == pytest.approx(window, abs=1.01e-12)
+    assert found >= window - 1e-18
+
+
 def test_capacitance_deck_ramps_the_floating_output(tmp_path):
     corner = characterise.corners()[0]
     text, (rise, fall, stop) = characterise.capacitance_deck("bf33_fnand2_1", "Y", corner, tmp_path / "x.spice",
@@ -714,3 +738,166 @@ def test_capacitance_deck_ramps_the_floating_output(tmp_path):
     assert fall - rise == pytest.approx(ramp + characterise.CAPACITANCE_SETTLE_S)
     assert stop - fall == pytest.approx(ramp + characterise.CAPACITANCE_SETTLE_S)
     assert "wrdata capacitance.txt v(y) i(vforce)" in text
+
+
+def test_capacitance_deck_ramps_back_to_ground(tmp_path):
+    corner = characterise.corners()[0]
+    text, _ = characterise.capacitance_deck("bf33_fnand2_1", "Y", corner, tmp_path / "x.spice",
+                                            ("A", "B", "C", "Y", "VDD", "VSS"))
+    # up over 0.29 ns after 20 ps, held for 1 ns, then down over 0.29 ns
+    assert "vforce y 0 pwl(0 0 2e-11 0 3.1e-10 3.3 1.31e-09 3.3 1.6e-09 0)\n" in text
+
+
+# disable edges and driver-off capacitance with ngspice left out
+
+def c_disable_edge():
+    _, disables = characterise.plan_runs("bf33_fnand2_1")
+    return next(e for e in disables if e.related == "C")
+
+
+def test_disable_edge_is_measured_at_every_slew_and_retried(monkeypatch, tmp_path):
+    edge = c_disable_edge()
+    decks, timed = [], []
+
+    def run_deck(text, folder, name):
+        decks.append(name)
+        return "", 0.25
+
+    # the slowest slew settles only once its window has been doubled
+    def turn_off(time, voltage, forced, current, supply, edge_timed, vdd, level):
+        timed.append(edge_timed)
+        settled = len(decks) > 1 or edge_timed.ramp < Point(6, 0).ramp
+        return waveform.EdgeFigures(1e-10, 1e-10, float("nan"), 1e-15, settled, 0.0)
+
+    monkeypatch.setattr(characterise, "run_deck", run_deck)
+    monkeypatch.setattr(characterise, "read_points", lambda path, columns: [[0.0, 1.0]] * (columns + 1))
+    monkeypatch.setattr(waveform, "turn_off", turn_off)
+    outcome = characterise.characterise_disable(edge, characterise.corners()[0], "x.spice",
+                                                ("A", "B", "C", "Y", "VDD", "VSS"), tmp_path)
+    print(decks, [t.stop - t.start for t in timed])
+    assert decks == ["Cf_Y_disable_A1_B1", "Cf_Y_disable_A1_B1_retry1"]
+    assert outcome.decks == 2 and outcome.cpu_seconds == 0.5
+    assert sorted(outcome.points, key=lambda p: p.slew) == [Point(slew, 0) for slew in range(len(characterise.SLEWS_NS))]
+    first = {t.ramp: t for t in timed[:len(characterise.SLEWS_NS)]}
+    for slew in range(len(characterise.SLEWS_NS)):
+        point = Point(slew, 0)
+        assert first[point.ramp] == characterise.disable_edge(edge, point, 1)
+        assert first[point.ramp].stop - first[point.ramp].start == pytest.approx(characterise.disable_window(point, 1))
+    assert timed[-1] == characterise.disable_edge(edge, Point(6, 0), 2)
+
+
+def test_disable_waveform_without_a_driver_fails(monkeypatch, tmp_path):
+    # the held output draws no current at all
+    monkeypatch.setattr(characterise, "run_deck", lambda text, folder, name: ("", 0.1))
+    monkeypatch.setattr(characterise, "read_points", lambda path, columns: [[0.0, 1.0]] + [[0.0, 0.0]] * columns)
+    with pytest.raises(CharacteriseError, match="Cf_Y_disable_A1_B1.sp point 0: the output draws no current"):
+        characterise.characterise_disable(c_disable_edge(), characterise.corners()[0], "x.spice",
+                                          ("A", "B", "C", "Y", "VDD", "VSS"), tmp_path)
+
+
+def capacitance_waveform(rise_capacitance, fall_capacitance, vdd, stop):
+    """Time, v(y) and i(vforce) of the capacitance deck for an output of these capacitances."""
+    rise = characterise.EDGE_MARGIN_S
+    ramp = Point(characterise.CAPACITANCE_POINT, 0).ramp
+    fall = rise + ramp + characterise.CAPACITANCE_SETTLE_S
+    time = np.linspace(0, stop, 26001)
+    current = np.zeros_like(time)
+    # a source that delivers charge reads negative
+    current[(time > rise) & (time < rise + ramp)] = -rise_capacitance * vdd / ramp
+    current[(time > fall) & (time < fall + ramp)] = fall_capacitance * vdd / ramp
+    return np.array([time, np.zeros_like(time), current])
+
+
+@pytest.mark.parametrize("rise, fall", [(2e-15, 3e-15), (3e-15, 2e-15)])
+def test_driver_off_capacitance_is_charge_over_swing(monkeypatch, tmp_path, rise, fall):
+    corner = characterise.corners()[0]
+    data = capacitance_waveform(rise, fall, corner.vdd, 2.6e-9)
+    monkeypatch.setattr(characterise, "run_deck", lambda text, folder, name: ("", 0.5))
+    monkeypatch.setattr(characterise, "read_points", lambda path, columns: data)
+    found, cpu = characterise.characterise_capacitance("bf33_fnand2_1", "Y", corner, "x.spice",
+                                                       ("A", "B", "C", "Y", "VDD", "VSS"), tmp_path)
+    print(found)
+    assert found["rise_capacitance"] == pytest.approx(rise * 1e12, rel=1e-2)
+    assert found["fall_capacitance"] == pytest.approx(fall * 1e12, rel=1e-2)
+    assert cpu == 0.5
+
+
+@pytest.mark.parametrize("case", ["short", "nan"])
+def test_garbled_capacitance_waveform_fails(monkeypatch, tmp_path, case):
+    corner = characterise.corners()[0]
+    # the waveform stops before the falling ramp ends, or holds a value that is not a number
+    data = capacitance_waveform(2e-15, 2e-15, corner.vdd, 1.5e-9 if case == "short" else 2.6e-9)
+    if case == "nan":
+        data[2][100] = np.nan
+    monkeypatch.setattr(characterise, "run_deck", lambda text, folder, name: ("", 0.5))
+    monkeypatch.setattr(characterise, "read_points", lambda path, columns: data)
+    with pytest.raises(CharacteriseError, match=str(tmp_path)):
+        characterise.characterise_capacitance("bf33_fnand2_1", "Y", corner, "x.spice",
+                                              ("A", "B", "C", "Y", "VDD", "VSS"), tmp_path)
+
+
+# energy of a cell whose pins have one side state each
+
+def test_energy_of_a_single_side_state_has_no_condition(monkeypatch):
+    cells = dict(logic.CELLS)
+    cells["test_nand2"] = logic.CellLogic(inputs=("A", "B"), outputs={"Y": "!(A & B)"})
+    monkeypatch.setattr(logic, "CELLS", cells)
+    monkeypatch.setattr(characterise, "output_drive", lambda cell, output, process: (5e3, 3e-15))
+    results = fake_results("test_nand2", lambda toggle, point: waveform.EdgeFigures(1e-10, 1e-10, 1e-14, 1e-15,
+                                                                                     True, 0))
+    leakage = [{"state": s, "total_w": 1e-12} for s in logic.states(("A", "B"))]
+    found = characterise.cell_figures("test_nand2", results, leakage, 3.3)
+    print(found["power"])
+    # A is only ever measured with B high, so no when is needed
+    assert sorted((p["related"], p["when"]) for p in found["power"]) == [("A", ""), ("B", "")]
+
+
+# settling of a point with several edges
+
+@pytest.mark.parametrize("first, second", [(True, False), (False, True)])
+def test_point_with_one_unsettled_edge_has_not_settled(first, second):
+    rise_edge = waveform.Edge(0, 1e-11, 1e-9, False, True)
+    fall_edge = waveform.Edge(1e-9, 1e-11, 2e-9, True, False)
+    result = PointResult(Point(0, 0), ((fall_edge, figures(first)), (rise_edge, figures(second))))
+    assert not result.settled
+
+
+def test_point_with_an_unsettled_setup_edge_has_not_settled():
+    result = point_result(Point(0, 0))
+    assert result.settled
+    assert not PointResult(result.point, result.edges, setup_settled=False).settled
+
+
+# a run that measures two pins
+
+def test_each_measured_pin_takes_its_own_probes(monkeypatch, tmp_path):
+    # C and A rise to set up, then B rises and A falls, both moving Y
+    found = {edge.name: edge for edge in logic.toggles("bf33_fnand2_1")}
+    state, steps = logic.power_up("bf33_fnand2_1"), []
+    for pin in ("C", "A", "B", "A"):
+        after = logic.toggle("bf33_fnand2_1", state, pin)
+        measured = {"B": found["Br_Y_A1_C1"], "A": found["Af_Y_B1_C1"]}.get(pin) if len(steps) > 1 else None
+        steps.append(characterise.Step(pin, not dict(state.inputs)[pin], after, measured))
+        state = after
+    run = characterise.Run("bf33_fnand2_1", "two_pins", "Y", tuple(steps), logic.power_up("bf33_fnand2_1").inputs)
+    assert run.pins == ["B", "A"]
+    probes = characterise.probes(run)
+    print(probes)
+    seen = []
+
+    def measure(time, voltage, output, current, supply, edge, vdd, load, leakage):
+        seen.append((edge.input_rising, probes[int(voltage[0]) - 1], probes[int(current[0]) - 1]))
+        return waveform.EdgeFigures(1e-10, 1e-10, 0.0, 0.0, True, 0.0)
+
+    # each column holds its own number, and Y stays high through the setup edges
+    def read_points(path, columns):
+        data = [[0.0, 1.0]] + [[float(k), float(k)] for k in range(1, columns + 1)]
+        data[1] = [3.3, 3.3]
+        return data
+
+    monkeypatch.setattr(characterise, "run_deck", lambda text, folder, name: ("", 0.1))
+    monkeypatch.setattr(characterise, "read_points", read_points)
+    monkeypatch.setattr(waveform, "measure", measure)
+    characterise.characterise_run(run, characterise.corners()[0], "x.spice", ("A", "B", "C", "Y", "VDD", "VSS"),
+                                  tmp_path, {"A&B&C": 0.0, "!A&B&C": 0.0})
+    assert set(seen) == {(True, "v(b)", "i(vpin_b)"), (False, "v(a)", "i(vpin_a)")}

@@ -194,3 +194,40 @@ def test_states_count_up():
 ])
 def test_operator_after_a_bracket_or_a_quote(text, levels, value):
     assert Expression(text)(levels) == value
+
+
+# refusals that the evaluation alone would miss
+
+def test_output_function_of_an_output_that_always_floats_is_checked(monkeypatch):
+    # Y floats in every state, so its function is never evaluated and only the name check can refuse it
+    cells = dict(logic.CELLS)
+    cells["test_floating_c"] = CellLogic(inputs=("A",), outputs={"Y": "!C"}, three_state={"Y": "A | !A"})
+    monkeypatch.setattr(logic, "CELLS", cells)
+    with pytest.raises(LogicError, match="test_floating_c: function of Y names C, which are not inputs"):
+        logic.toggles("test_floating_c")
+
+
+# settling of several internal nodes
+
+@pytest.fixture
+def node_cells(monkeypatch):
+    cells = dict(logic.CELLS)
+    # P rises, which latches Q high, which drops P again: three steps to settle
+    cells["test_two_nodes"] = CellLogic(inputs=("A",), outputs={"Y": "Q"}, state={"P": "!Q", "Q": "P | Q"})
+    # seven steps to settle, past the bound of the node count plus two
+    cells["test_three_nodes"] = CellLogic(inputs=("A",), outputs={"Y": "R"},
+                                          state={"P": "!P | Q", "Q": "R", "R": "P | Q"})
+    monkeypatch.setattr(logic, "CELLS", cells)
+
+
+def test_two_nodes_that_take_three_steps_settle(node_cells):
+    state = logic.power_up("test_two_nodes")
+    print(state)
+    assert dict(state.nodes) == {"P": 0, "Q": 1} and state.output("Y") == 1
+
+
+@pytest.mark.xfail(strict=True, reason="settle gives up after the node count plus two steps, but three nodes "
+                                       "can take up to eight steps to reach a state that holds")
+def test_three_nodes_that_take_seven_steps_settle(node_cells):
+    state = logic.power_up("test_three_nodes")
+    assert dict(state.nodes) == {"P": 1, "Q": 1, "R": 1}
