@@ -173,7 +173,8 @@ def settle(cell, inputs, previous=None):
     logic_of = cell_logic(cell)
     _check_names(cell, logic_of)
     nodes = dict(previous.nodes) if previous else {node: 0 for node in logic_of.state}
-    for _ in range(len(nodes) + 2):
+    # n nodes have 2 ** n states, so a walk that has not stopped by then is a loop
+    for _ in range(2 ** len(nodes) + 1):
         after = {node: Expression(text)({**inputs, **nodes}) for node, text in logic_of.state.items()}
         if after == nodes:
             break

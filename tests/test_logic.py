@@ -214,7 +214,7 @@ def node_cells(monkeypatch):
     cells = dict(logic.CELLS)
     # P rises, which latches Q high, which drops P again: three steps to settle
     cells["test_two_nodes"] = CellLogic(inputs=("A",), outputs={"Y": "Q"}, state={"P": "!Q", "Q": "P | Q"})
-    # seven steps to settle, past the bound of the node count plus two
+    # seven steps to settle, which a bound of the node count plus two would cut short
     cells["test_three_nodes"] = CellLogic(inputs=("A",), outputs={"Y": "R"},
                                           state={"P": "!P | Q", "Q": "R", "R": "P | Q"})
     monkeypatch.setattr(logic, "CELLS", cells)
@@ -226,8 +226,6 @@ def test_two_nodes_that_take_three_steps_settle(node_cells):
     assert dict(state.nodes) == {"P": 0, "Q": 1} and state.output("Y") == 1
 
 
-@pytest.mark.xfail(strict=True, reason="settle gives up after the node count plus two steps, but three nodes "
-                                       "can take up to eight steps to reach a state that holds")
 def test_three_nodes_that_take_seven_steps_settle(node_cells):
     state = logic.power_up("test_three_nodes")
     assert dict(state.nodes) == {"P": 1, "Q": 1, "R": 1}
