@@ -561,16 +561,6 @@ class PointResult:
     def settled(self):
         return self.setup_settled and all(figures.settled for edge, figures in self.edges)
 
-    def output(self, rising):
-        """Figures of the edge whose output moves in the given direction."""
-        found = [figures for edge, figures in self.edges if edge.output_rising == rising]
-        if len(found) != 1:
-            raise CharacteriseError(f"point {self.point} has {len(found)} edges with the output {'rising' if rising else 'falling'}")
-        return found[0]
-
-    def input(self, rising):
-        return [figures for edge, figures in self.edges if edge.input_rising == rising]
-
 
 def settle_points(plan, simulate, retries=RETRIES, source="deck"):
     """Simulate points until every edge has settled, doubling the window of the others.
@@ -823,10 +813,11 @@ def cell_figures(cell, run_results, leakage_states, vdd, disable_results=(), cap
         figures["pins"][output] = capacitances[output]
 
     # delay and slew at the slowest side state
-    for (related, output, kind), group in timing_groups({**transient, **disabled}).items():
+    measured = {**transient, **disabled}
+    for (related, output, kind), group in timing_groups(measured).items():
         entry = {"related": related, "output": output, "kind": kind, "sense": logic.timing_sense(group)}
         for rising, delay, slew in ((True, "cell_rise", "rise_transition"), (False, "cell_fall", "fall_transition")):
-            options = [({**transient, **disabled})[edge] for edge in group if edge.output_rising == rising]
+            options = [measured[edge] for edge in group if edge.output_rising == rising]
             if not options:
                 continue
             picked = slowest(options)

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 from typing import NamedTuple
 
-from bide import liberty
+from bide import liberty, logic
 from bide.characterise import DISABLE_LEVEL, FORCE_OFFSET
 from bide.liberty import TABLE_POINT, LibertyError
 
@@ -75,9 +75,6 @@ def refuse(group, message):
     raise DatasheetError(f"{group.where()}: {group.label()} {message}")
 
 
-KINDS = ("combinational", "three_state_enable", "three_state_disable")
-
-
 def arc_pairs(cell):
     """(related pin, output pin, timing type) of every timing group and (related pin, output pin)
     of every internal_power group, in file order."""
@@ -85,7 +82,7 @@ def arc_pairs(cell):
     for pin in liberty.pins(cell):
         for group in pin.children("timing"):
             kind = liberty.timing_type(group)
-            if kind not in KINDS:
+            if kind not in logic.TIMING_TYPES:
                 refuse(group, f"is {kind}, which the datasheet does not show yet")
             for source in liberty.related_pins(group) or [None]:
                 if source is None:

@@ -13,7 +13,6 @@ from bide import characterise, lef, logic
 COMMAND = "make lib"
 MAX_TRANSITION = characterise.SLEWS_NS[-1]
 MAX_CAPACITANCE = characterise.LOADS_PF[-1]
-KINDS = ("combinational", "three_state_enable", "three_state_disable")
 
 
 class WriterError(ValueError):
@@ -176,7 +175,7 @@ def cell_lines(cell, figures, area, directions):
         timing = [t for t in figures["timing"] if t["output"] == output]
         if not timing:
             raise WriterError(f"{cell}: output {output} has no timing")
-        for entry in sorted(timing, key=lambda t: (KINDS.index(t["kind"]), t["related"])):
+        for entry in sorted(timing, key=lambda t: (logic.TIMING_TYPES.index(t["kind"]), t["related"])):
             tables = [kind for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition") if kind in entry]
             if entry["kind"] == "combinational" and len(tables) != 4:
                 raise WriterError(f"{cell}: combinational arc {entry['related']} to {output} lacks an edge")

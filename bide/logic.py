@@ -117,6 +117,9 @@ class CellLogic:
         return bool(self.state)
 
 
+# Liberty timing types of the edges that move an output
+TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
+
 # Logic of the built cells, with functions in Liberty syntax
 CELLS = {
     "bf33_inv_1": CellLogic(inputs=("A",), outputs={"Y": "!A"}),

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from bide import liberty
+from bide import liberty, logic
 from bide.liberty import TABLE_POINT, LibertyError
 
 # The comment line under the title starts with this, so that a later run finds and replaces it.
@@ -24,8 +24,6 @@ class SpecifyError(ValueError):
 def refuse(group, message):
     raise SpecifyError(f"{group.where()}: {group.label()} {message}")
 
-
-KINDS = ("combinational", "three_state_enable", "three_state_disable")
 
 # Verilog's six transitions, each with the Liberty delays that may stand for it, best first.
 # A transition that the pin cannot cause takes the nearest delay that it has.
@@ -51,7 +49,7 @@ def arcs(library, name):
         delays = {}
         for group in liberty.timing(pin):
             kind = liberty.timing_type(group)
-            if kind not in KINDS:
+            if kind not in logic.TIMING_TYPES:
                 refuse(group, f"is {kind}, and its specify path is not written yet")
             if "when" in group.attributes:
                 refuse(group, "has a when condition, and its specify path is not written yet")
