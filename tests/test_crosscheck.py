@@ -1,85 +1,23 @@
 """Liberty figures against hand calculations and a second simulation."""
 
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from bide import characterise, liberty
+from devices import CORNERS, HIGH, LOW, deck, extracted, model_parameter, overlap, oxide, run_ngspice
 
-KIT = Path(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice"))
-PARAMETERS = KIT / "models" / "sg13g2_moshv_parm.lib"
 EXTRACTED = Path("build/extracted/bf33_inv_1.spice")
-EPSILON_OXIDE = 3.9 * 8.854e-12
-CORNERS = {c.name: c for c in characterise.corners()}
-SCALE = {"p": 1e-12, "u": 1e-6, "n": 1e-9, "f": 1e-15, "": 1.0}
-
-# A factor of 2 either way falls outside these bounds
-LOW, HIGH = 0.8, 1.25
-
-
-def model_parameter(device, name):
-    """A parameter of the first sg13_hv model of that type, without its corner factor."""
-    text = PARAMETERS.read_text()
-    start = text.index(f".model sg13g2_hv_{device}mos_psp ")
-    match = re.search(rf"\b{name}\s*=\s*'?([-+0-9.eE]+)", text[start:])
-    assert match, f"{name} of the {device}mos model"
-    return float(match.group(1))
-
-
-def si(text):
-    match = re.fullmatch(r"([-+0-9.eE]+?)([pufn]?)", text)
-    return float(match.group(1)) * SCALE[match.group(2)]
-
-
-def extracted(path=EXTRACTED):
-    assert path.exists(), f"{path} is missing: run make extract"
-    devices, capacitors = [], []
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and words[0].startswith("X"):
-            values = dict(word.split("=") for word in words[6:])
-            devices.append({"nodes": words[1:5], "type": words[5][-4], **{k: si(v) for k, v in values.items()}})
-        elif words and words[0].startswith("C"):
-            capacitors.append((words[1], words[2], si(words[3])))
-    return devices, capacitors
-
-
-def run_ngspice(folder, name, text):
-    """Run a deck in its own folder with the kit's .spiceinit; return what it printed."""
-    shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
-    (folder / name).write_text(text)
-    run = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
-                         env={**os.environ, "PDK": "ihp-sg13g2", "HOME": str(folder)})
-    assert run.returncode == 0, run.stdout + run.stderr
-    return run.stdout
-
-
-def models():
-    return KIT / "models" / "cornerMOShv.lib"
-
-
-def deck(title, body, spec, netlist, **values):
-    """A DC deck on an extracted netlist at one corner: its title, the kit's models and the supplies."""
-    head = (f".lib {models()} mos_{spec.process}\n.include {netlist.resolve()}\n.temp {spec.temp}\n"
-            f".option gmin=1e-15\nvvdd vdd 0 {spec.vdd}\nvvss vss 0 0\n")
-    return f"* {title}\n" + body.format(head=head, vdd=spec.vdd, **values)
 
 
 def inverter(corner):
     return liberty.cell(liberty.read(Path(corner.lib)), "bf33_inv_1")
 
 
-def oxide(device):
-    return EPSILON_OXIDE / model_parameter(device, "toxo")
-
-
 @pytest.mark.parametrize("corner", CORNERS)
 def test_input_capacitance_against_gate_capacitance(corner):
-    devices, _ = extracted()
+    devices, _ = extracted(EXTRACTED)
     hand = sum(oxide(d["type"]) * d["w"] * d["l"] for d in devices if d["nodes"][1] == "A")
     measured = liberty.pin(inverter(CORNERS[corner]), "A").number("capacitance") * 1e-12
     print(f"{corner}: A {measured * 1e15:.3f} fF, Cox W L {hand * 1e15:.3f} fF, ratio {measured / hand:.3f}")
@@ -89,18 +27,17 @@ def test_input_capacitance_against_gate_capacitance(corner):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_energy_against_the_output_capacitance(corner):
     # junctions at zero bias, overlap and coupling to A twice for the Miller swing, wires to the rails once
-    devices, capacitors = extracted()
-    junction = overlap = 0.0
+    devices, capacitors = extracted(EXTRACTED)
+    junction = overlaps = 0.0
     for d in devices:
         if d["nodes"][0] != "Y":
             continue
         bottom, side, gate_edge = (model_parameter(d["type"], n) for n in ("cjorbot", "cjorsti", "cjorgat"))
         junction += d["ad"] * bottom + (d["pd"] - d["w"]) * side + d["w"] * gate_edge
-        length = model_parameter(d["type"], "lov") - (1e-8 if d["type"] == "n" else 2.4e-8)
-        overlap += oxide(d["type"]) * length * d["w"]
+        overlaps += overlap(d)
     coupling = sum(c for a, b, c in capacitors if {a, b} == {"A", "Y"})
     wires = sum(c for a, b, c in capacitors if "Y" in (a, b) and "A" not in (a, b))
-    capacitance = junction + 2 * (overlap + coupling) + wires
+    capacitance = junction + 2 * (overlaps + coupling) + wires
     vdd = CORNERS[corner].vdd
     hand = capacitance * vdd ** 2
 
@@ -155,20 +92,19 @@ def fnand2(corner):
 def test_driver_off_capacitance_against_junctions_and_wires(corner):
     # junctions at zero bias and gate overlaps on Y, whose gates are held, and every wire to Y
     devices, capacitors = extracted(FNAND2)
-    junction = overlap = 0.0
+    junction = overlaps = 0.0
     for d in devices:
         for terminal, area, perimeter in ((0, "ad", "pd"), (2, "as", "ps")):
             if d["nodes"][terminal] != "Y":
                 continue
             bottom, side, gate_edge = (model_parameter(d["type"], n) for n in ("cjorbot", "cjorsti", "cjorgat"))
             junction += d[area] * bottom + (d[perimeter] - d["w"]) * side + d["w"] * gate_edge
-            length = model_parameter(d["type"], "lov") - (1e-8 if d["type"] == "n" else 2.4e-8)
-            overlap += oxide(d["type"]) * length * d["w"]
+            overlaps += overlap(d)
     wires = sum(c for a, b, c in capacitors if "Y" in (a, b))
-    hand = junction + overlap + wires
+    hand = junction + overlaps + wires
     measured = liberty.pin(fnand2(CORNERS[corner]), "Y").number("capacitance") * 1e-12
     print(f"{corner}: Y with its drivers off {measured * 1e15:.3f} fF, junctions {junction * 1e15:.3f} fF, "
-          f"overlaps {overlap * 1e15:.3f} fF, wires {wires * 1e15:.3f} fF, ratio {measured / hand:.3f}")
+          f"overlaps {overlaps * 1e15:.3f} fF, wires {wires * 1e15:.3f} fF, ratio {measured / hand:.3f}")
     assert LOW < measured / hand < HIGH
 
 
