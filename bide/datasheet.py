@@ -300,9 +300,10 @@ def render(corners, kit):
         text += heading("Frozen outputs", "-")
         text += [
             f"The F-Gates ({', '.join(frozen)}) float their output while C is low and the pull-down would",
-            "conduct. A frozen output that is high stays high. A frozen output that is low passes a rising",
-            "glitch, because an input that falls turns a pull-up on, and then floats until C is released.",
-            "No bench bounds that glitch.",
+            "conduct. A frozen output that is high stays high, and fast rising inputs lift it above VDD. A",
+            "frozen output that is low passes a rising glitch, because an input that falls turns a pull-up",
+            "on, and then floats until C is released. No bench bounds that glitch. The benches frozen_bump",
+            "and frozen_hold bound the other two cases, as the guide Frozen outputs of bf33_fnand2_1 describes.",
             "",
             "The rows from Z and into Z are the three_state_enable and three_state_disable arcs. A disable",
             "delay runs from the input's 50% point until the current into the output has fallen to",

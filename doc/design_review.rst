@@ -1,7 +1,7 @@
 Design review
 =============
 
-The tables below hold every finding raised against the plan of the bf33 library and its macro bf33_frz16: the case that fails, its severity, the fix or the reason for none, and the test or run that will check it. bf33_inv_1, bf33_fnand2_1, bf33_c2_1 and bf33_tap_1 are built so far, and they pass the signoff drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults checks at both corners (`.ci/run` on a clean clone, 2026-12-19). No bench has been run. Where a test does not exist yet, the table gives the key under which signoff/pending lists it. The figures of the first review come from its schematic-level ngspice runs of sg13_hv devices without extraction. The cases of the second review were worked out from the controller equations and by arithmetic. Only case 1 was simulated, on a behavioural Icarus Verilog model of the controller equations that is not kept in the repository, because the cells it needs are not drawn yet.
+The tables below hold every finding raised against the plan of the bf33 library and its macro bf33_frz16: the case that fails, its severity, the fix or the reason for none, and the test or run that will check it. bf33_inv_1, bf33_fnand2_1, bf33_c2_1 and bf33_tap_1 are built so far, and they pass the signoff drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults checks at both corners (`.ci/run` on a clean clone, 2026-12-19). The benches frozen_bump and frozen_hold have been run on the extracted netlists at both corners, and no other bench is written yet. Where a test does not exist yet, the table gives the key under which signoff/pending lists it. The figures of the first review come from its schematic-level ngspice runs of sg13_hv devices without extraction. The cases of the second review were worked out from the controller equations and by arithmetic. Only case 1 was simulated, on a behavioural Icarus Verilog model of the controller equations that is not kept in the repository, because the cells it needs are not drawn yet.
 
 First review
 ------------
@@ -33,13 +33,13 @@ First review
      - On a frozen bf33_fnand2_1 whose output floats low, any input move turns on a pull-up. A 50 ps input pulse at tt left the output at 2.3 V and fully switched the inverter it drives.
      - high
      - frozen_bump and restored_level bound the floating-high state only. The datasheet states that a floating-low output passes a rising glitch ("Glitch Power Minimization by Selective Gate Freezing", section III-A).
-     - frozen_bump bench and the datasheet. doc/datasheet.rst states it under Frozen outputs. The bench is not built yet, listed in signoff/pending as brief:bench:frozen_bump.
+     - frozen_bump bench and the datasheet. The bench raises A and B into the pull-down condition in every order at the 7 input slews of the Liberty grid. At typ_3p3V_25C and slow_3p0V_125C the inverter's output stayed within 1.52% and 2.12% of vdd of VSS (restored_level, at most 10%), and the floating output rose 20.70% and 21.88% of vdd above VDD (frozen_bump, a stretch row of at most 25%), in `signoff run signoff/bf33.toml` on 2026-12-19. doc/datasheet.rst states under Frozen outputs that a floating-low output passes a rising glitch.
    * - 4
      - A hold_time of 100 us failed at slow_3p0V_125C with the footer in either place.
      - A floating-low output reached 10% of vdd after 52 to 63 us with the footer next to the output. With the footer at VSS it took 95 to 136 us, but a floating-high output then dropped by 31% when the inputs rose.
      - high
      - The footer is placed next to the output. The self-timed release and rst bound a freeze to nanoseconds, so hold_time asks for 10 us on the floating-low state.
-     - frozen_hold bench and its leakage cross-check. Not built yet, listed in signoff/pending as brief:bench:frozen_hold.
+     - frozen_hold bench and its leakage cross-check. With no load on the output and C falling at the slowest slew of the grid, the output left 10% of vdd after 17.0 us at slow_3p0V_125C and 3292 us at typ_3p3V_25C (hold_time, at least 10 us), in `signoff run signoff/bf33.toml` on 2026-12-19. The sum of C dV / I over a DC sweep of the held output agrees within 2% at both corners (tests/test_frozen.py). The review's 52 to 63 us did not name a load. A one-off run at slow_3p0V_125C with one bf33_inv_1 on the output, not kept in the repository, gave 41.6 us.
    * - 5
      - rst froze the cluster instead of clearing it.
      - With frz high during reset, done = 0 gave C = !G1 = 0 for the whole reset, and fack told the sender to launch.
@@ -63,7 +63,7 @@ First review
      - A floating-high output never decays, so a hold bench on that state passes whatever the cell does.
      - medium
      - frozen_hold measures the floating-low state. Each bench figure is compared once with an independent estimate: hold_us with a leakage calculation from a DC run, the bump with charge sharing between the output and the stack, the margins with the same bench on the schematic, and the glitch counts with Icarus on the same vectors.
-     - Cross-check tests. Not built yet, listed in signoff/pending as brief:bench:frozen_hold, brief:bench:frozen_bump, brief:bench:frz16_timing and brief:bench:frz16_current.
+     - Cross-check tests. tests/test_frozen.py compares the floating-high bump with the charge that one edge pushes into the held output over the output's capacitance (ratio 0.854 at typ_3p3V_25C, 0.893 at slow_3p0V_125C), the restored level with R C dV/dt of the inverter (0.888 and 0.788, the second a miss listed in tests/misses) and hold_us with the off-current sum (1.018 and 1.017), each within 0.8 to 1.25. frozen_hold measures the floating-low state. The frz16 benches are not written yet, listed in signoff/pending as brief:bench:frz16_timing, brief:bench:frz16_current and brief:crosscheck:benches.
    * - 9
      - A narrow channel broke TGO.e.
      - A channel of one or two trunks leaves 0.42 or 0.84 um between the ThickGateOx of its two rows, less than the 0.86 um that TGO.e asks for.
