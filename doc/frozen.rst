@@ -132,8 +132,8 @@ the bench printed beside it.
      - 0.8 to 1.25
 
 The restored level at slow_3p0V_125C misses its bound and is listed in tests/misses. Driven by
-the bench's own output waveform instead of its mean slope, the same R and C still gave 49.5 mV
-against the bench's 41.9 mV, so the gap lies in the lumped R and C at that corner and not in the
+the bench's own output waveform instead of its mean slope, and with the inverter output's own
+capacitance added, the same R and C still gave 49.5 mV against the bench's 41.9 mV, so the gap lies in the lumped R and C at that corner and not in the
 shape of the edge. The charge estimate is compared on one edge only, because with both inputs
 rising together the output stops at 0.62 of it (0.683 V against 1.10 V at typ_3p3V_25C). Both
 of these were one-off runs on 2026-12-19, not kept in the repository.

@@ -60,8 +60,7 @@ def test_bump_against_the_charge_an_edge_pushes_into_the_output(corner, printed,
     figures = printed("frozen_bump", corner)
     text = deck("bf33_fnand2_1 charge that B pushes into a held output", CHARGE_DECK, spec, FNAND2,
                 end=f"{1e-9 + FASTEST_RAMP_S:.6g}")
-    (charge,) = [float(v) for v in re.findall(r"^charge\s*=\s*([-+0-9.e]+)", run_ngspice(tmp_path, "charge.sp", text),
-                                              re.M)]
+    charge = bench.figures(run_ngspice(tmp_path, "charge.sp", text), "charge deck", ["charge"])["charge"]
     shared = capacitance(spec, "bf33_fnand2_1", "Y") + capacitance(spec, "bf33_inv_1", "A")
     hand = charge / shared
     measured = figures["bump_a_first1"]
@@ -102,8 +101,7 @@ def test_restored_level_against_the_inverter_miller_current(corner, printed, tmp
 
     held = 0.01 * spec.vdd
     text = deck("bf33_inv_1 pull-down resistance", RESISTANCE_DECK, spec, INVERTER, held=held)
-    (current,) = [float(v) for v in re.findall(r"^current\s*=\s*([-+0-9.e]+)",
-                                               run_ngspice(tmp_path, "resistance.sp", text), re.M)]
+    current = bench.figures(run_ngspice(tmp_path, "resistance.sp", text), "resistance deck", ["current"])["current"]
     resistance = held / current
     slope = figures["bump_a_first1"] / FASTEST_RAMP_S
     hand = resistance * miller * slope
