@@ -1,5 +1,6 @@
 """Bench runner: decks, headers and the figures that a run prints."""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -24,9 +25,38 @@ def test_figures_are_read_with_their_measure_suffixes():
     assert found["supply"] == 3.0
 
 
+def test_figures_of_every_measure_kind_are_read():
+    found = bench.figures(case("bench_trig_targ.log"), "case", ["delay", "top", "mean", "cross", "level", "area"])
+    assert found["delay"] == pytest.approx(7.344721e-10)
+    assert found["top"] == pytest.approx(0.999922)
+
+
+def test_suffixes_after_several_blanks_are_read():
+    assert bench.figures("hold_us = 1.0   from=  0   to=  1e-2\n", "case", ["hold_us"]) == {"hold_us": 1.0}
+
+
+@pytest.mark.parametrize("name", ["error_pct", "worst_error", "failed_edges", "edges_failed"])
+def test_failure_word_inside_a_name_is_read(name):
+    assert bench.figures(f"{name} = 0.5\n", "case", [name]) == {name: 0.5}
+
+
+def test_line_without_a_name_is_skipped():
+    assert bench.figures("==========\nhold_us = 1.0\n", "case", ["hold_us"]) == {"hold_us": 1.0}
+
+
 def test_missing_figure_fails():
     with pytest.raises(BenchError, match="printed no hold_us"):
         bench.figures(case("bench_missing_figure.log"), "case", ["hold_us"])
+
+
+def test_every_missing_figure_is_named():
+    with pytest.raises(BenchError, match="printed no hold_us, leave2$"):
+        bench.figures(case("bench_missing_figure.log"), "case", ["hold_us", "leave1", "leave2"])
+
+
+def test_suffix_without_a_value_is_not_read():
+    with pytest.raises(BenchError, match="printed no hold_us"):
+        bench.figures("hold_us = 1.0 at=\n", "case", ["hold_us"])
 
 
 def test_failed_measure_fails():
@@ -46,7 +76,7 @@ def test_each_failure_message_fails_alone(line):
 
 
 def test_garbled_value_fails():
-    with pytest.raises(BenchError, match="not a number"):
+    with pytest.raises(BenchError, match="hold_us = '1.7034.95e\\+01' is not a number"):
         bench.figures(case("bench_garbled.log"), "case", ["hold_us"])
 
 
@@ -108,9 +138,21 @@ def test_missing_configuration_fails(tmp_path):
         bench.deck_path("one", tmp_path / "none.toml")
 
 
+def test_garbled_configuration_fails(tmp_path):
+    config = write_config(tmp_path, "[[bench]\n")
+    with pytest.raises(BenchError, match="cannot read the configuration \\("):
+        bench.deck_path("one", config)
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(BenchError, match="no extracted netlist"):
         bench.netlists(["bf33_inv_1"], tmp_path)
+
+
+def test_every_missing_netlist_is_named(tmp_path):
+    both = f"{tmp_path}/bf33_inv_1.spice, {tmp_path}/bf33_c2_1.spice (run"
+    with pytest.raises(BenchError, match=re.escape(both)):
+        bench.netlists(["bf33_inv_1", "bf33_c2_1"], tmp_path)
 
 
 def test_header_takes_the_corner_and_keeps_the_title(tmp_path):
@@ -137,3 +179,16 @@ def test_empty_deck_fails(tmp_path):
     deck.write_text("")
     with pytest.raises(BenchError, match="title"):
         bench.compose(deck, SLOW, [])
+
+
+# runs
+
+def test_run_without_ngspice_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "one.sp"
+    deck.write_text("* one\n.end\n")
+    config = write_config(tmp_path, f'[[bench]]\nname = "one"\ndeck = "{deck}"\n')
+
+    # hide ngspice, so its start fails before any deck runs
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(BenchError, match="ngspice cannot start"):
+        bench.run("one", SLOW, tmp_path / "run", config=config, extracted=tmp_path)
