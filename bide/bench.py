@@ -7,7 +7,7 @@ from pathlib import Path
 
 from bide import characterise, library
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)(?:\s+(?:at|from|to)=\s*\S+)*$")
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)(?:\s+(?:at|from|to|trig|targ)=\s*\S+)*$")
 FAILED = re.compile(r"\berror\b|\bfailed\b|out of interval|not available", re.IGNORECASE)
 
 
