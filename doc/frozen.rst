@@ -138,4 +138,5 @@ shape of the edge. The charge estimate is compared on one edge only, because wit
 rising together the output stops at 0.62 of it (0.683 V against 1.10 V at typ_3p3V_25C). Both
 of these were one-off runs on 2026-12-19, not kept in the repository.
 
-The figures above are from `signoff run signoff/bf33.toml` and `make test` on 2026-12-19.
+The figures above are from `signoff run signoff/bf33.toml` and `make test` in `.ci/run` on a clean
+clone on 2026-12-19.

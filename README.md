@@ -144,7 +144,7 @@ While C is low, bf33_fnand2_1 cannot pull its output down, so its output floats.
 | frozen_bump (stretch) | frozen_bump.bump_pct | 20.70 | 21.88 | at most 25% of vdd |
 | hold_time | frozen_hold.hold_us | 3292 | 17.03 | at least 10 us |
 
-The figures are from `signoff run signoff/bf33.toml` on 2026-12-19. A floating-high output rises above VDD when its inputs rise, by the charge of the pull-up that the last input turns off. A floating-low output starts below VSS after C falls and is charged up by the leakage of the off pull-ups. It drives no load in the bench, which is the worst case.
+The figures are from `signoff run signoff/bf33.toml` in `.ci/run` on a clean clone on 2026-12-19. A floating-high output rises above VDD when its inputs rise, by the charge of the pull-up that the last input turns off. A floating-low output starts below VSS after C falls and is charged up by the leakage of the off pull-ups. It drives no load in the bench, which is the worst case.
 
 tests/test_frozen.py compares each figure once at each corner with a second calculation. It runs the benches through bide/bench.py, which puts the corner's models, temperature, vdd and extracted cells in front of a deck, as signoff does, and reads the figures that it prints. A failed measure, an ngspice error or a missing figure fails the test.
 
