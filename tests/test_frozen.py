@@ -14,6 +14,7 @@ INVERTER = Path("build/extracted/bf33_inv_1.spice")
 COPIES = range(1, len(characterise.SLEWS_NS) + 1)
 ORDERS = ("a_first", "b_first", "together")
 FASTEST_RAMP_S = characterise.SLEWS_NS[0] * characterise.RAMP_PER_SLEW * 1e-9
+SPEC_FIGURES = {"frozen_bump": ["bump_pct", "restored_pct"], "frozen_hold": ["hold_us"]}
 
 
 @pytest.fixture(scope="module")
@@ -24,9 +25,17 @@ def printed(tmp_path_factory):
     def get(name, corner):
         if (name, corner) not in runs:
             folder = tmp_path_factory.mktemp(f"{name}_{corner}")
-            runs[name, corner] = bench.run(name, CORNERS[corner], folder)
+            runs[name, corner] = bench.run(name, CORNERS[corner], folder, SPEC_FIGURES[name])
         return runs[name, corner]
     return get
+
+
+@pytest.mark.parametrize("name", SPEC_FIGURES)
+def test_bench_copies_run_at_the_liberty_slews(name):
+    # the decks spell the grid out, so they must follow it when it changes
+    ramps = re.findall(r"ramp=\{([0-9.]+)n/0\.6\}", bench.deck_path(name).read_text())
+    assert [float(r) for r in ramps] == list(characterise.SLEWS_NS)
+    assert characterise.RAMP_PER_SLEW == pytest.approx(1 / 0.6)
 
 
 def capacitance(corner, cell, pin):
