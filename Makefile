@@ -9,10 +9,13 @@ SOURCES := $(wildcard bide/*.py) $(wildcard cells/*.spice) $(wildcard cells/*.v)
 LIBS := $(shell $(PYTHON) -c 'from bide.library import corner_libs; print(*corner_libs())')
 TYPICAL_LIB := $(firstword $(LIBS))
 KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+BLOCK := build/block
+BLOCK_STEPS := floorplan tapcell pdn place route fill
 
-.PHONY: all gds lef extract lib verilog datasheet views signoff test clean
+.PHONY: all gds lef extract lib verilog block datasheet views signoff test clean
 
-all: gds lef extract lib verilog signoff
+all: gds lef extract lib verilog block signoff
 
 $(VENV)/done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -51,6 +54,23 @@ build/verilog/done: $(VENV)/done $(LIBS) $(wildcard cells/*.v) bide/specify.py b
 	$(PY) -m bide.specify --lib $(TYPICAL_LIB) --models cells --out build/verilog $(CELLS)
 	touch $@
 
+# routed block of every row cell, from the committed LEF and typical Liberty
+block: $(BLOCK)/6_final.gds
+
+$(BLOCK)/settings.tcl: $(VENV)/done signoff/bf33.toml bide/block.py $(wildcard lef/*.lef) $(LIBS)
+	$(PY) -m bide.block --config signoff/bf33.toml --out $(BLOCK)
+
+$(BLOCK)/6_final.odb: $(BLOCK)/settings.tcl $(wildcard flow/*.tcl)
+	@for step in $(BLOCK_STEPS); do \
+		echo "openroad: $$step, log in $(BLOCK)/$$step.log"; \
+		BLOCK_DIR=$(BLOCK) openroad -threads 1 -no_init -exit -log $(BLOCK)/$$step.log flow/$$step.tcl > /dev/null \
+			|| { tail -20 $(BLOCK)/$$step.log; exit 1; }; \
+	done
+
+$(BLOCK)/6_final.gds: $(BLOCK)/6_final.odb $(GDS) flow/stream.py
+	klayout -zz -r flow/stream.py -rd def=$(BLOCK)/6_final.def -rd out=$@ \
+		-rd lefs="$(TECH_LEF) lef/bf33_site.lef $(CELLS:%=lef/%.lef)" -rd gds='build/gds/{cell}.gds'
+
 datasheet: $(VENV)/done
 	$(PY) -m bide.datasheet $(patsubst %,--lib %,$(LIBS)) --kit $(KIT_LIB) --out doc/datasheet.rst
 
@@ -61,7 +81,7 @@ views: lef lib
 	$(PY) -m bide.specify --lib $(TYPICAL_LIB) --models cells --out cells $(CELLS)
 	$(MAKE) datasheet
 
-signoff: gds lef
+signoff: gds lef block
 	signoff run signoff/bf33.toml
 
 test: $(VENV)/done build/extracted/done

@@ -1,0 +1,312 @@
+"""Netlist and flow settings of the routed block."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from bide import block, library
+from bide.block import BlockError, Macro
+
+CASES = Path(__file__).parent / "cases" / "block"
+LIBS = ["lib/bf33_typ_3p3V_25C.lib", "lib/bf33_slow_3p0V_125C.lib"]
+
+
+def parse(verilog):
+    """Ports by direction, and each instance as (cell, name, {pin: net})."""
+    ports = {kind: re.findall(rf"^\s*{kind}\s+(\w+);", verilog, re.M) for kind in ("input", "output")}
+    instances = []
+    for cell, name, body in re.findall(r"^\s*(bf33_\w+)\s+(\w+)\s*\((.*)\);", verilog, re.M):
+        instances.append((cell, name, dict(re.findall(r"\.(\w+)\((\w+)\)", body))))
+    return ports, instances
+
+
+def configured():
+    config = library.read_toml("signoff/bf33.toml", "configuration")
+    macros = [block.read_macro(block.lef_paths(config, cell)[0], cell) for cell in block.row_cells(config)]
+    return config, macros
+
+
+def macro(name, inputs=(), outputs=(), kind="", width=1.0):
+    return Macro(name, kind, width, tuple(inputs), tuple(outputs))
+
+
+# the configured block
+
+def test_every_row_cell_is_instantiated_or_placed_by_the_flow():
+    config, macros = configured()
+    ports, instances = parse(block.netlist(macros))
+    text = block.settings(config, macros, "build/block/bf33_block.v", LIBS)
+    used = {cell for cell, _, _ in instances}
+    tap = re.search(r"^set tap_master (\S+)$", text, re.M).group(1)
+    fills = re.search(r"^set fill_masters \[list (.*)\]$", text, re.M).group(1).split()
+    print(f"instantiated {sorted(used)}, tap {tap}, fills {fills}")
+    for cell in block.row_cells(config):
+        assert cell in used | {tap} | set(fills), cell
+    for m in macros:
+        assert (m.name in used) == m.signal
+
+
+def test_no_input_floats_and_every_output_is_read():
+    _, macros = configured()
+    ports, instances = parse(block.netlist(macros))
+    pins = {m.name: m for m in macros}
+    driven = set(ports["input"])
+    read = set(ports["output"])
+    for cell, _, connections in instances:
+        assert set(connections) == set(pins[cell].inputs) | set(pins[cell].outputs)
+        driven |= {connections[pin] for pin in pins[cell].outputs}
+        read |= {connections[pin] for pin in pins[cell].inputs}
+    for cell, name, connections in instances:
+        for pin in pins[cell].inputs:
+            assert connections[pin] in driven, f"{name}.{pin}"
+        for pin in pins[cell].outputs:
+            assert connections[pin] in read, f"{name}.{pin}"
+    assert set(ports["input"]) <= read
+
+
+def test_fgate_control_comes_from_the_block_input():
+    _, macros = configured()
+    ports, instances = parse(block.netlist(macros))
+    fgates = [connections for cell, _, connections in instances if cell == "bf33_fnand2_1"]
+    assert fgates
+    assert all(connections["C"] == "c" for connections in fgates)
+    assert "c" in ports["input"]
+
+
+def test_inputs_take_only_earlier_nets():
+    _, macros = configured()
+    ports, instances = parse(block.netlist(macros))
+    pins = {m.name: m for m in macros}
+    known = set(ports["input"])
+    for cell, name, connections in instances:
+        for pin in pins[cell].inputs:
+            assert connections[pin] in known, f"{name}.{pin} reads a later net"
+        known |= {connections[pin] for pin in pins[cell].outputs}
+
+
+def test_copies_repeat_every_signal_cell():
+    _, macros = configured()
+    _, instances = parse(block.netlist(macros, copies=3))
+    signal = [m.name for m in macros if m.signal]
+    assert [cell for cell, _, _ in instances] == signal * 3
+
+
+# netlist refusals
+
+def test_no_signal_cell_is_refused():
+    with pytest.raises(BlockError, match="no cell with signal pins"):
+        block.netlist([macro("bf33_tap_1", kind="WELLTAP")])
+
+
+@pytest.mark.parametrize("copies, inputs", [(0, 4), (1, 0)])
+def test_no_copy_or_no_input_is_refused(copies, inputs):
+    with pytest.raises(BlockError, match="at least one copy and one input"):
+        block.netlist([macro("bf33_inv_1", ["A"], ["Y"])], copies=copies, inputs=inputs)
+
+
+def test_one_copy_and_one_input_are_drawn():
+    ports, instances = parse(block.netlist([macro("bf33_inv_1", ["A"], ["Y"])], copies=1, inputs=1))
+    assert ports == {"input": ["d0"], "output": ["q0"]}
+    assert instances == [("bf33_inv_1", "u0", {"A": "d0", "Y": "q0"})]
+
+
+def test_control_of_a_plain_gate_is_a_data_input():
+    ports, instances = parse(block.netlist([macro("bf33_inv_1", ["C"], ["Y"])], copies=1, inputs=1))
+    assert "c" not in ports["input"]
+    assert instances[0][2]["C"] == "d0"
+
+
+def test_cell_without_logic_is_refused():
+    with pytest.raises(ValueError, match="bf33_missing_1"):
+        block.netlist([macro("bf33_missing_1", ["C"], ["Y"])])
+
+
+# LEF reading
+
+def test_macro_classes_and_pins():
+    inv = block.read_macro("lef/bf33_inv_1.lef", "bf33_inv_1")
+    tap = block.read_macro("lef/bf33_tap_1.lef", "bf33_tap_1")
+    fnand = block.read_macro("lef/bf33_fnand2_1.lef", "bf33_fnand2_1")
+    assert (inv.kind, inv.inputs, inv.outputs, inv.width) == ("", ("A",), ("Y",), 1.44)
+    assert (tap.kind, tap.signal) == ("WELLTAP", False)
+    assert set(fnand.inputs) == {"A", "B", "C"}
+
+
+def test_cell_with_no_lef_is_refused():
+    with pytest.raises(BlockError, match="bf33_missing_1: no LEF at lef/bf33_missing_1.lef"):
+        block.read_macro("lef/bf33_missing_1.lef", "bf33_missing_1")
+
+
+def test_lef_of_another_macro_is_refused():
+    with pytest.raises(BlockError, match="no MACRO bf33_tap_1"):
+        block.read_macro("lef/bf33_inv_1.lef", "bf33_tap_1")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_class.lef", "has no CLASS or SIZE"),
+    ("no_size.lef", "has no CLASS or SIZE"),
+    ("no_direction.lef", "pin A of bf33_inv_1 has no DIRECTION"),
+    ("inout_signal.lef", "pin A of bf33_inv_1 is INOUT"),
+])
+def test_garbled_lef_is_refused(case, message):
+    with pytest.raises(BlockError, match=message):
+        block.read_macro(CASES / case, "bf33_inv_1")
+
+
+def test_spacer_class_is_read():
+    fill = block.read_macro(CASES / "spacer.lef", "bf33_fill_1")
+    assert (fill.kind, fill.signal, fill.width) == ("SPACER", False, 0.48)
+
+
+# configuration
+
+def test_row_cells_leave_out_blocks():
+    config = {"library": {"cells": ["bf33_inv_1"]},
+              "cell": [{"name": "bf33_frz16", "row": False}, {"name": "bf33_c2_1"}]}
+    assert block.row_cells(config) == ["bf33_inv_1", "bf33_c2_1"]
+
+
+def test_lef_paths_from_the_library_patterns():
+    config = {"library": {"lef": ["lef/{cell}.lef", "lef/bf33_site.lef"]}}
+    assert block.lef_paths(config, "bf33_inv_1") == ("lef/bf33_inv_1.lef", "lef/bf33_site.lef")
+
+
+@pytest.mark.parametrize("patterns", [
+    ["lef/bf33_site.lef"],
+    ["lef/{cell}.lef"],
+    ["lef/{cell}.lef", "lef/{cell}.abstract.lef", "lef/bf33_site.lef"],
+    ["lef/{cell}.lef", "lef/bf33_site.lef", "lef/other_site.lef"],
+])
+def test_lef_patterns_must_name_one_cell_lef_and_one_site(patterns):
+    with pytest.raises(BlockError, match="one cell LEF pattern and one site LEF"):
+        block.lef_paths({"library": {"lef": patterns}}, "bf33_inv_1")
+
+
+# flow settings
+
+def flow_config(tap="bf33_tap_1"):
+    return {"library": {"tap": tap, "lef": ["lef/{cell}.lef", "lef/bf33_site.lef"]}}
+
+
+FLOW_MACROS = [
+    macro("bf33_inv_1", ["A"], ["Y"], width=1.44),
+    macro("bf33_tap_1", kind="WELLTAP", width=1.92),
+]
+
+
+@pytest.mark.parametrize("order", [(0.48, 0.96), (0.96, 0.48)])
+def test_fill_masters_run_widest_first(order):
+    fills = [macro(f"bf33_fill_{int(width / 0.48)}", kind="SPACER", width=width) for width in order]
+    text = block.settings(flow_config(), FLOW_MACROS + fills, "net.v", LIBS)
+    assert "set fill_masters [list bf33_fill_2 bf33_fill_1]" in text
+
+
+def test_settings_name_the_typical_liberty_and_the_site_first():
+    fills = [macro("bf33_fill_1", kind="SPACER", width=0.48)]
+    text = block.settings(flow_config(), FLOW_MACROS + fills, "net.v", LIBS)
+    assert "set liberty lib/bf33_typ_3p3V_25C.lib" in text
+    assert "set site_lef lef/bf33_site.lef" in text
+    assert "set cell_lefs [list lef/bf33_inv_1.lef lef/bf33_tap_1.lef lef/bf33_fill_1.lef]" in text
+    assert "set tap_distance 15" in text
+    assert "set rail_width 0.44" in text
+
+
+def test_tap_that_is_no_row_cell_is_refused():
+    fills = [macro("bf33_fill_1", kind="SPACER", width=0.48)]
+    with pytest.raises(BlockError, match="tap 'bf33_missing_1'"):
+        block.settings(flow_config("bf33_missing_1"), FLOW_MACROS + fills, "net.v", LIBS)
+
+
+def test_no_fill_cell_is_refused():
+    with pytest.raises(BlockError, match="CORE SPACER"):
+        block.settings(flow_config(), FLOW_MACROS, "net.v", LIBS)
+
+
+def test_no_liberty_is_refused():
+    fills = [macro("bf33_fill_1", kind="SPACER", width=0.48)]
+    with pytest.raises(BlockError, match="no corner Liberty"):
+        block.settings(flow_config(), FLOW_MACROS + fills, "net.v", [])
+
+
+# command line
+
+def write_config(folder, cells):
+    path = folder / "bf33.toml"
+    path.write_text(f'[library]\ncells = {cells!r}\nlef = ["lef/{{cell}}.lef", "lef/bf33_site.lef"]\n'
+                    'tap = "bf33_tap_1"\n'.replace("'", '"'))
+    return path
+
+
+def test_command_refuses_a_cell_with_no_lef_and_writes_nothing(tmp_path, capsys):
+    config = write_config(tmp_path, ["bf33_inv_1", "bf33_missing_1"])
+    out = tmp_path / "block"
+    assert block.main(["--config", str(config), "--out", str(out)]) == 1
+    assert "bf33_missing_1: no LEF" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_command_refuses_a_missing_configuration(tmp_path, capsys):
+    assert block.main(["--config", str(tmp_path / "none.toml"), "--out", str(tmp_path / "block")]) == 1
+    assert "no configuration" in capsys.readouterr().err
+
+
+# streaming the routed block to GDS
+
+TECH_LEF = "/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+
+
+def stream(tmp_path, gds="build/gds/{cell}.gds", def_path=CASES / "one_inverter.def", omit=()):
+    values = {"def": str(def_path), "out": str(tmp_path / "out.gds"), "gds": gds,
+              "lefs": f"{os.environ['PDK_ROOT']}{TECH_LEF} lef/bf33_site.lef lef/bf33_inv_1.lef"}
+    command = ["klayout", "-zz", "-r", "flow/stream.py"]
+    for name, value in values.items():
+        if name not in omit:
+            command += ["-rd", f"{name}={value}"]
+    run = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    print(run.stdout, run.stderr)
+    return run, tmp_path / "out.gds"
+
+
+def test_stream_places_the_cells_own_gds(tmp_path):
+    run, out = stream(tmp_path)
+    assert run.returncode == 0
+    library = gdstk.read_gds(str(out))
+    top = library.top_level()
+    assert [cell.name for cell in top] == ["one_inverter"]
+    built = gdstk.read_gds("build/gds/bf33_inv_1.gds").top_level()[0]
+    placed = next(cell for cell in library.cells if cell.name == "bf33_inv_1")
+    assert len(placed.polygons) == len(built.polygons) > 0
+    assert [ref.origin for ref in top[0].references] == [(1.92, 0.0)]
+
+
+def test_stream_refuses_a_cell_with_no_gds(tmp_path):
+    run, out = stream(tmp_path, gds=str(tmp_path / "{cell}.gds"))
+    assert run.returncode == 1
+    assert "no GDS of bf33_inv_1" in run.stderr
+    assert not out.exists()
+
+
+def test_stream_refuses_a_gds_with_another_top_cell(tmp_path):
+    library = gdstk.read_gds("build/gds/bf33_inv_1.gds")
+    library.add(gdstk.Cell("stray"))
+    library.write_gds(str(tmp_path / "bf33_inv_1.gds"))
+    run, out = stream(tmp_path, gds=str(tmp_path / "{cell}.gds"))
+    assert run.returncode == 1
+    assert "cells outside the block: stray" in run.stderr
+
+
+@pytest.mark.parametrize("missing", ["def", "lefs", "gds", "out"])
+def test_stream_refuses_a_missing_argument(tmp_path, missing):
+    run, out = stream(tmp_path, omit=(missing,))
+    assert run.returncode == 1
+    assert f"-rd {missing}=" in run.stderr
+
+
+def test_stream_refuses_a_missing_def(tmp_path):
+    run, out = stream(tmp_path, def_path=tmp_path / "none.def")
+    assert run.returncode == 1
+    assert "none.def" in run.stderr

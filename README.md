@@ -8,14 +8,14 @@ On a fresh machine with the IHP SG13G2 PDK under `$PDK_ROOT`, two commands do al
 
 | command | what it does |
 |---|---|
-| `make` | makes the project venv (.venv, from requirements.txt), builds every view from source into build/, characterises the cells and runs `signoff run signoff/bf33.toml` |
+| `make` | makes the project venv (.venv, from requirements.txt), builds every view from source into build/, characterises the cells, places and routes the block of every row cell and runs `signoff run signoff/bf33.toml` |
 | `make test` | runs the project's own tests (pytest), after extracting the cells' netlists that its cross-checks simulate |
 
 The venv is made by Debian's Python at /usr/bin/python3 (3.13, from the apt packages python3 and python3-venv), not by whichever python3 comes first on your PATH. You can choose another interpreter with `make PYTHON=/path/to/python3`.
 
-The project needs the sign-off command `signoff` on the PATH, with KLayout, Magic, Netgen and ngspice, which it drives. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every figure not yet met and every part of the plan not yet built. CI (`.ci/run`) runs both commands and prints that list.
+The project needs the sign-off command `signoff` on the PATH, with KLayout, Magic, Netgen and ngspice, which it drives, and OpenROAD for the routed block. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every figure not yet met and every part of the plan not yet built. CI (`.ci/run`) runs both commands and prints that list.
 
-Other targets: `make gds`, `make lef`, `make extract`, `make lib` and `make verilog` build those views alone. `make views` copies the built LEF and Liberty over the committed files in lef/ and lib/, then writes the specify blocks of cells/*.v and doc/datasheet.rst from the committed Liberty (`make datasheet` writes the datasheet alone).
+Other targets: `make gds`, `make lef`, `make extract`, `make lib`, `make verilog` and `make block` build those views alone. `make views` copies the built LEF and Liberty over the committed files in lef/ and lib/, then writes the specify blocks of cells/*.v and doc/datasheet.rst from the committed Liberty (`make datasheet` writes the datasheet alone).
 
 ## Cells
 
@@ -156,15 +156,37 @@ tests/test_frozen.py compares each figure once at each corner with a second calc
 
 The restored level at slow_3p0V_125C misses its bound. It stays in the tests as a listed miss (tests/misses), which runs and is reported at the end of `make test` without failing it.
 
+## Routed block
+
+The signoff routed check needs a block that places and routes every row cell as it is now drawn, and passes the kit's DRC and LVS. `make block` builds one in build/block with OpenROAD, one Tcl file a step, each run as `openroad -threads 1 -exit` on the database of the step before.
+
+| step | file | what it does |
+|---|---|---|
+| netlist | bide/block.py | writes bf33_block.v and settings.tcl from the cell list of signoff/bf33.toml and the committed LEF |
+| floorplan | flow/floorplan.tcl | reads the kit's technology LEF, lef/bf33_site.lef, the cells' LEF, the typical Liberty and the netlist; rows of bf33_site at 40% utilisation; tracks on the 0.48 by 0.42 um grid |
+| taps | flow/tapcell.tcl | bf33_tap_1 as tap and end cap |
+| power grid | flow/pdn.tcl | Metal1 rails over the cells' own, joined at both ends to a Metal2 and Metal3 ring that carries the VDD and VSS pins |
+| placement | flow/place.tcl | pins on Metal2 and Metal3, global and detailed placement |
+| routing | flow/route.tcl | Metal1 to Metal4, global and detailed routing with seed 42 and at most 64 iterations |
+| fill | flow/fill.tcl | bf33_fill_2 and bf33_fill_1 in every gap, then the final odb and DEF, before any parasitic step |
+| stream | flow/stream.py | KLayout reads the DEF through the kit's layer map and puts each cell's own GDS from build/gds in place of its LEF abstract |
+
+The fixed settings of the flow are in flow/config.tcl. settings.tcl takes the site, the tap and fill cells, the track grid and the rail width from the library and the row template, so the flow follows the cell list. Read bf33_site.lef before any cell LEF, because tapcell in OpenROAD 26Q2 crashes when a cell's LEF comes before the site that it names.
+
+The netlist holds six copies of every cell with signal pins, in the order of the cell list. Each input takes the oldest net that nothing reads yet, or else the nets in turn, and only nets made before it, so every input is driven and the instances form chains without loops. The C input of every F-Gate is the block input c, never a rail. Nets that are still unread at the end leave as block outputs. Cells without signal pins are placed by the flow: the tap by tapcell and every cell of class CORE SPACER by filler_placement.
+
+tapcell places the taps in a checkerboard. The end rows take a tap at every distance, and the rows between take one at every second distance, staggered against their neighbours. Its distance is therefore half the row template's 30 um, and no two taps of a row lie more than 28.8 um apart.
+
 ## Repository
 
 | path | holds |
 |---|---|
-| bide/ | technology data, row template, primitives, cell descriptions, LEF writer, cell logic, characteriser, Liberty reader and writer, specify and datasheet generators, bench runner |
+| bide/ | technology data, row template, primitives, cell descriptions, LEF writer, cell logic, characteriser, Liberty reader and writer, specify and datasheet generators, bench runner, the routed block's netlist |
 | cells/ | schematics and Verilog models |
 | lef/ | committed LEF, written by `make lef` |
 | lib/ | committed Liberty at typ_3p3V_25C and slow_3p0V_125C, written by `make lib` |
 | signoff/ | bf33.toml, the locked specification bf33.limits.toml, and pending |
 | tests/ | pytest; tests/cases/ holds the project's own inputs, tests/misses the failing cases that stay in |
 | benches/ | ngspice decks of the signoff benches, and the C-element comparison |
+| flow/ | OpenROAD Tcl of the routed block, and its KLayout stream script |
 | doc/ | datasheet, frozen outputs, design review, the macro's description |
