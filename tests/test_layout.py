@@ -6,8 +6,8 @@ from bide import cells, schematic
 from bide.cells import Plan, draw, strip_devices
 from bide.layout import (Cell, LayoutError, Rect, contact_count, crowded, diffusion_strip, least_spans, line_up,
                          stepped_strip, via1)
-from bide.tech import RULES
-from bide.template import ROW
+from bide.tech import GRID, RULES, WIDE_METAL1
+from bide.template import ROW, check
 from geometry import gap, groups, holds, inside, overlap
 
 SUPPLIES = {"VDD", "VSS"}
@@ -313,6 +313,18 @@ def test_c2_gate_without_level_is_refused(monkeypatch):
         draw("bf33_c2_1")
 
 
+def test_c2_pin_on_the_upper_edge_of_the_band_is_drawn():
+    # n Activ 20 nm higher lifts the levels off the band's lower edge, and pin Y's top onto its upper edge
+    cell = cells.draw_routed("bf33_c2_1", check(ROW.with_values(n_activ_low=420)))
+    print(f"pins {pin_boxes(cell)}")
+    assert pin_boxes(cell)["Y"][3] == ROW.p_activ_low
+
+
+def test_c2_pin_a_grid_step_above_the_band_is_refused():
+    with pytest.raises(LayoutError, match=f"pin Y reaches {ROW.p_activ_low + GRID}, above the pin band"):
+        cells.draw_routed("bf33_c2_1", check(ROW.with_values(n_activ_low=420 + GRID)))
+
+
 def test_c2_devices_match_by_their_nets():
     sub = schematic.load("bf33_c2_1")
     found = strip_devices("bf33_c2_1", sub, cells.PLANS["bf33_c2_1"].n, True)
@@ -331,6 +343,36 @@ def test_thick_oxide_covers_cell(cell):
     outline = (0, 0, cell.width, cell.height)
     assert boxes(cell, "prBoundary.boundary") == [outline]
     assert any(inside(outline, box) for box in boxes(cell, "ThickGateOx.drawing"))
+
+
+# draw_gate on the inverter's schematic, its pin Y on the track beside its output column
+
+# At a side margin of 205 nm the output column (Cnt.a wide) lies 115 nm off the track of pin Y, so the
+# pair spans WIDE_METAL1 exactly; 5 nm more margin moves the column a grid step further from the track.
+INV_GATE_PLANS = {
+    "left": Plan(("Y", "A", "VSS"), ("Y", "A", "VDD"), {"A": 1, "Y": 0}),
+    "right": Plan(("VSS", "A", "Y"), ("VDD", "A", "Y"), {"A": 2, "Y": 3}),
+}
+
+
+@pytest.mark.parametrize("side", sorted(INV_GATE_PLANS))
+def test_gate_pin_and_column_of_wide_metal1_are_drawn(monkeypatch, side):
+    monkeypatch.setitem(cells.PLANS, "bf33_inv_1", INV_GATE_PLANS[side])
+    cell = cells.draw_gate("bf33_inv_1", check(ROW.with_values(side_margin=205)))
+    pin = pin_boxes(cell)["Y"]
+    columns = [box for box in metal1_net(cell, "Y")
+               if box[2] - box[0] == RULES["Cnt.a"] and box[1] < pin[1] and box[3] >= pin[3]]
+    print(f"pin {pin}, columns {columns}")
+    assert columns and overlap(pin, columns[0])
+    assert (pin[0] < columns[0][0]) if side == "left" else (pin[2] > columns[0][2])
+    assert max([pin[2]] + [box[2] for box in columns]) - min([pin[0]] + [box[0] for box in columns]) == WIDE_METAL1
+
+
+@pytest.mark.parametrize("side", sorted(INV_GATE_PLANS))
+def test_gate_pin_and_column_wider_than_wide_metal1_are_refused(monkeypatch, side):
+    monkeypatch.setitem(cells.PLANS, "bf33_inv_1", INV_GATE_PLANS[side])
+    with pytest.raises(LayoutError, match=f"pin Y and its column span more than {WIDE_METAL1}"):
+        cells.draw_gate("bf33_inv_1", check(ROW.with_values(side_margin=205 + GRID)))
 
 
 # primitives alone
