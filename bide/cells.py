@@ -514,11 +514,27 @@ def draw_tap(name, template=ROW):
     return cell
 
 
+# sites of each fill cell
+FILL_SITES = {"bf33_fill_1": 1, "bf33_fill_2": 2}
+
+
+def draw_fill(name, template=ROW):
+    """The frame of a signal cell and nothing in it, to carry the wells, pSD and ThickGateOx across a gap.
+
+    Alone, bf33_fill_1 has an NWell one site wide, under NW.a; in a row it merges with its neighbours'.
+    """
+    if name not in FILL_SITES:
+        raise LayoutError(f"{name}: no width for this fill")
+    return signal_frame(name, FILL_SITES[name], template)
+
+
 DRAWERS = {
     "bf33_inv_1": draw_inv,
     "bf33_fnand2_1": draw_gate,
     "bf33_c2_1": draw_routed,
     "bf33_tap_1": draw_tap,
+    "bf33_fill_1": draw_fill,
+    "bf33_fill_2": draw_fill,
 }
 
 

@@ -8,12 +8,15 @@ from pathlib import Path
 
 import gdstk
 
-from bide import schematic
+from bide import logic, schematic
 from bide.tech import LAYERS
 from bide.template import ROW
 
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 METALS = ("Metal1", "Metal2")
+
+# LEF class of each kind of cell in bide/logic.py
+CLASSES = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 
 
 class LefError(ValueError):
@@ -138,13 +141,25 @@ def diffusion_area(cell, nets_of_metal1):
     return area
 
 
+def macro_class(cell):
+    """The LEF class of a cell, from its kind in bide/logic.py."""
+    try:
+        kind = logic.cell_logic(cell).kind
+    except logic.LogicError as error:
+        raise LefError(str(error)) from error
+    if kind not in CLASSES:
+        raise LefError(f"{cell}: no LEF class for a {kind} cell")
+    return CLASSES[kind]
+
+
 def _rect_line(rect):
     return "        RECT {:.3f} {:.3f} {:.3f} {:.3f} ;".format(*rect)
 
 
-def write(gds_path, verilog_path, schematic_path, tap=False, command=""):
+def write(gds_path, verilog_path, schematic_path, command=""):
     a = abstract(gds_path, verilog_path, schematic_path)
     name, ports, pins = a.name, a.directions, a.pins
+    lef_class = macro_class(name)
     lines = [
         f"# {name}: written from its GDS by {command or 'bide.lef'}",
         "VERSION 5.8 ;",
@@ -152,7 +167,7 @@ def write(gds_path, verilog_path, schematic_path, tap=False, command=""):
         'DIVIDERCHAR "/" ;',
         "",
         f"MACRO {name}",
-        "  CLASS CORE WELLTAP ;" if tap else "  CLASS CORE ;",
+        f"  CLASS {lef_class} ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {name} 0 0 ;",
         f"  SIZE {a.width:.3f} BY {a.height:.3f} ;",
@@ -210,7 +225,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bide.lef")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--out", default="lef")
-    parser.add_argument("--tap", default="bf33_tap_1")
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
     out = Path(args.out)
@@ -220,7 +234,7 @@ def main(argv=None):
     for name in args.cells:
         try:
             text = write(Path(args.gds) / f"{name}.gds", f"cells/{name}.v", f"cells/{name}.spice",
-                         tap=name == args.tap, command=command)
+                         command=command)
         except (LefError, schematic.SchematicError) as error:
             print(f"lef: {error}", file=sys.stderr)
             return 1

@@ -121,8 +121,11 @@ def even_split(rise, fall):
 def cell_lines(cell, figures, area, directions):
     cell_logic = logic.cell_logic(cell)
     lines = [f"  cell ({cell}) {{", f"    area : {_number(area)};"]
-    if cell_logic.tap:
+    # a tap or a fill only builds the row, so synthesis must neither use it nor size it away
+    if cell_logic.physical:
         lines += ["    dont_touch : true;", "    dont_use : true;"]
+    if cell_logic.fill:
+        lines.append("    is_filler_cell : true;")
     states = figures["leakage"]
     if not states:
         raise WriterError(f"{cell}: no leakage figures")

@@ -100,14 +100,40 @@ def _parse_not(tokens, levels):
     return value, tokens
 
 
+# What a cell is in a row: a logic cell, a well tap, or a fill that carries the row across a gap
+KINDS = ("logic", "tap", "fill")
+
+
 @dataclass(frozen=True)
 class CellLogic:
-    """Inputs, output functions, three-state conditions and internal nodes with their next state."""
+    """Inputs, output functions, three-state conditions and internal nodes with their next state.
+
+    kind is one of KINDS. A tap or a fill has no pins but its rails, so it has no logic.
+    """
     inputs: tuple
     outputs: dict
     three_state: dict = field(default_factory=dict)
     state: dict = field(default_factory=dict)
-    tap: bool = False
+    kind: str = "logic"
+
+    def __post_init__(self):
+        if self.kind not in KINDS:
+            raise LogicError(f"kind {self.kind!r} is not one of {', '.join(KINDS)}")
+        if self.kind != "logic" and (self.inputs or self.outputs or self.three_state or self.state):
+            raise LogicError(f"a {self.kind} cell has no inputs, outputs or internal nodes")
+
+    @property
+    def tap(self):
+        return self.kind == "tap"
+
+    @property
+    def fill(self):
+        return self.kind == "fill"
+
+    @property
+    def physical(self):
+        """True for a cell that only builds the row, which synthesis must neither use nor touch."""
+        return self.kind != "logic"
 
     def function(self, output):
         return Expression(self.outputs[output])
@@ -125,7 +151,9 @@ CELLS = {
     "bf33_inv_1": CellLogic(inputs=("A",), outputs={"Y": "!A"}),
     "bf33_fnand2_1": CellLogic(inputs=("A", "B", "C"), outputs={"Y": "!(A&B)"}, three_state={"Y": "A&B&!C"}),
     "bf33_c2_1": CellLogic(inputs=("A", "B"), outputs={"Y": "IQ"}, state={"IQ": "A&B | (A|B)&IQ"}),
-    "bf33_tap_1": CellLogic(inputs=(), outputs={}, tap=True),
+    "bf33_tap_1": CellLogic(inputs=(), outputs={}, kind="tap"),
+    "bf33_fill_1": CellLogic(inputs=(), outputs={}, kind="fill"),
+    "bf33_fill_2": CellLogic(inputs=(), outputs={}, kind="fill"),
 }
 
 

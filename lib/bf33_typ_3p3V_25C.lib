@@ -812,4 +812,18 @@ library (bf33_typ_3p3V_25C) {
     dont_use : true;
     cell_leakage_power : 0;
   }
+  cell (bf33_fill_1) {
+    area : 3.024;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    cell_leakage_power : 0;
+  }
+  cell (bf33_fill_2) {
+    area : 6.048;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    cell_leakage_power : 0;
+  }
 }

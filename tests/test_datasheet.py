@@ -129,6 +129,33 @@ def test_cell_without_kit_cell(text):
     assert printed_row(text, "bf33_tap_1", "area (um2)") == ["area (um2)", "12.096", "12.096", "none"]
 
 
+# fills beside the kit's fills
+
+FILL = "tests/cases/datasheet_fill.lib"
+
+
+@pytest.mark.parametrize("cell, kit_cell, area, kit_area", [
+    ("bf33_fill_1", "sg13g2_fill_1", 3.024, 1.8144),
+    ("bf33_fill_2", "sg13g2_fill_2", 6.048, 3.6288),
+])
+def test_fill_is_compared_with_the_kit_fill_of_its_width(kit, cell, kit_cell, area, kit_area):
+    # a fill has no pin, so it has an area and a leakage alone
+    text = datasheet.render([datasheet.corner(FILL)], kit)
+    found = figures([datasheet.corner(FILL)], kit, cell)
+    print(text.split(f"\n{cell}\n", 1)[1][:600])
+    assert list(found) == ["area (um2)", "leakage (pW)"]
+    assert found["area (um2)"].values == (area,) and found["area (um2)"].kit == kit_area
+    assert f"You can compare {cell} with the kit's {kit_cell}." in text
+    assert printed_row(text, cell, "area (um2)") == ["area (um2)", str(area), str(kit_area), "1.67"]
+
+
+def test_fill_leakage_beside_the_kit_zero_has_no_ratio(kit):
+    # the kit's fills leak 0 pW, so no ratio is printed even where the bf33 figure is not zero
+    text = datasheet.render([datasheet.corner(FILL)], kit)
+    assert printed_row(text, "bf33_fill_1", "leakage (pW)") == ["leakage (pW)", "0", "0"]
+    assert printed_row(text, "bf33_fill_2", "leakage (pW)") == ["leakage (pW)", "0.5000", "0"]
+
+
 def test_text(text):
     head = text.splitlines()[:4]
     print("\n".join(head))
@@ -272,6 +299,15 @@ def test_fnand2_rows_show_enable_and_disable_delays_without_a_kit_figure():
     assert found["delay A to Y, rise (ps)"].kit is not None
     # C only ever drives Y low, so it has no row from Z to 1
     assert "delay C to Y, Z to 1 (ps)" not in found
+
+
+def test_committed_fills_are_compared_with_the_kit_fills():
+    for cell, kit_area in (("bf33_fill_1", 1.8144), ("bf33_fill_2", 3.6288)):
+        found = committed_rows(cell)
+        print(cell, found)
+        assert list(found) == ["area (um2)", "leakage (pW)"]
+        assert found["area (um2)"].kit == kit_area
+        assert found["area (um2)"].values == pytest.approx((kit_area * 6.30 / 3.78,) * 2)
 
 
 def test_datasheet_explains_frozen_outputs():

@@ -333,6 +333,53 @@ def test_thick_oxide_covers_cell(cell):
     assert any(inside(outline, box) for box in boxes(cell, "ThickGateOx.drawing"))
 
 
+# fills
+
+FRAME_LAYERS = {"Metal1.drawing", "Metal1.pin", "ThickGateOx.drawing", "NWell.drawing", "pSD.drawing",
+                "prBoundary.boundary"}
+
+
+@pytest.fixture(scope="module", params=["bf33_fill_1", "bf33_fill_2"])
+def fill(request):
+    return draw(request.param)
+
+
+def test_fill_width(fill):
+    sites = {"bf33_fill_1": 1, "bf33_fill_2": 2}[fill.name]
+    assert (fill.width, fill.height) == (sites * ROW.site_width, ROW.height)
+    assert boxes(fill, "prBoundary.boundary") == [(0, 0, fill.width, fill.height)]
+
+
+def test_fill_holds_only_the_frame(fill):
+    # no Activ, GatPoly, Cont, Metal2 or anything else that a device or a wire needs
+    assert {rect.layer for rect in fill.rects} == FRAME_LAYERS
+    assert sorted(label.text for label in fill.labels) == ["VDD", "VSS"]
+
+
+def test_fill_spans_the_whole_width(fill):
+    w, h, half = fill.width, fill.height, ROW.rail_width // 2
+    assert boxes(fill, "ThickGateOx.drawing") == [(0, 0, w, h)]
+    assert boxes(fill, "NWell.drawing") == [(0, ROW.well_edge, w, h)]
+    assert boxes(fill, "pSD.drawing") == [(0, ROW.psd_edge, w, h)]
+    assert pin_boxes(fill) == {"VSS": (0, -half, w, half), "VDD": (0, h - half, w, h + half)}
+    assert sorted(boxes(fill, "Metal1.drawing")) == sorted(boxes(fill, "Metal1.pin"))
+
+
+def test_fill_edges_meet_a_signal_cell(fill, inverter):
+    # the wells, pSD, oxide and rails run on into a signal cell at the same heights
+    for layer in ("ThickGateOx.drawing", "NWell.drawing", "pSD.drawing", "Metal1.pin"):
+        spans = sorted((box[1], box[3]) for box in boxes(fill, layer))
+        neighbour = sorted((box[1], box[3]) for box in boxes(inverter, layer)
+                           if box[0] == 0 and box[2] == inverter.width)
+        print(f"{layer}: fill {spans}, inverter {neighbour}")
+        assert spans == neighbour
+
+
+def test_fill_without_a_width_is_refused():
+    with pytest.raises(LayoutError, match="bf33_fill_3: no width"):
+        cells.draw_fill("bf33_fill_3")
+
+
 # primitives alone
 
 @pytest.mark.parametrize("count", [1, 3, 6])

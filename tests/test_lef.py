@@ -6,13 +6,12 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from bide import build, lef, schematic
+from bide import build, lef, logic, schematic
 from bide.lef import LefError
 from bide.tech import LAYERS
 from geometry import groups, holds
 
-CELLS = ["bf33_inv_1", "bf33_fnand2_1", "bf33_tap_1"]
-TAP = "bf33_tap_1"
+CELLS = ["bf33_inv_1", "bf33_fnand2_1", "bf33_tap_1", "bf33_fill_1", "bf33_fill_2"]
 CASES = Path(__file__).parent / "cases"
 
 
@@ -76,9 +75,48 @@ def gds_folder(tmp_path_factory):
 def macro(request, gds_folder):
     name = request.param
     path = gds_folder / f"{name}.gds"
-    text = lef.write(path, f"cells/{name}.v", f"cells/{name}.spice", tap=name == TAP)
+    text = lef.write(path, f"cells/{name}.v", f"cells/{name}.spice")
     cell = gdstk.read_gds(str(path)).top_level()[0]
     return name, cell, read_lef(text)
+
+
+@pytest.mark.parametrize("name, lef_class", [
+    ("bf33_inv_1", "CORE"),
+    ("bf33_fnand2_1", "CORE"),
+    ("bf33_tap_1", "CORE WELLTAP"),
+    ("bf33_fill_1", "CORE SPACER"),
+    ("bf33_fill_2", "CORE SPACER"),
+])
+def test_class_follows_the_kind(gds_folder, name, lef_class):
+    text = lef.write(gds_folder / f"{name}.gds", f"cells/{name}.v", f"cells/{name}.spice")
+    found = re.findall(r"^  CLASS (.*) ;$", text, re.M)
+    print(f"{name}: {found}")
+    assert found == [lef_class]
+
+
+def test_every_kind_has_a_class():
+    assert set(lef.CLASSES) == set(logic.KINDS)
+
+
+def test_cell_without_logic_has_no_class():
+    with pytest.raises(LefError, match="bf33_buf_1: no logic description"):
+        lef.macro_class("bf33_buf_1")
+
+
+def test_kind_without_a_class_is_refused(monkeypatch):
+    monkeypatch.setattr(lef, "CLASSES", {"logic": "CORE", "tap": "CORE WELLTAP"})
+    with pytest.raises(LefError, match="bf33_fill_1: no LEF class for a fill cell"):
+        lef.macro_class("bf33_fill_1")
+
+
+@pytest.mark.parametrize("name", ["bf33_fill_1", "bf33_fill_2"])
+def test_fill_has_rails_alone(gds_folder, name):
+    size, pins, obstructions = read_lef(lef.write(gds_folder / f"{name}.gds", f"cells/{name}.v",
+                                                  f"cells/{name}.spice"))
+    width = size[0]
+    assert pins == {"VDD": {"use": "POWER", "rects": [("Metal1", (0, 6080, width, 6520))]},
+                    "VSS": {"use": "GROUND", "rects": [("Metal1", (0, -220, width, 220))]}}
+    assert obstructions == []
 
 
 def test_size_is_boundary(macro):

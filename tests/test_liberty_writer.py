@@ -26,7 +26,8 @@ def results(**changes):
     return {"corner": {"name": "typ_3p3V_25C", "process": "tt", "vdd": 3.3, "temp": 25},
             "slews_ns": list(characterise.SLEWS_NS), "loads_pf": list(characterise.LOADS_PF),
             "cells": {"bf33_inv_1": inverter, "bf33_tap_1": {"leakage": [{"when": "", "value": 0.0}], "pins": {},
-                                                             "timing": [], "power": []}}}
+                                                             "timing": [], "power": []},
+                      "bf33_fill_1": {"leakage": [{"when": "", "value": 0.0}], "pins": {}, "timing": [], "power": []}}}
 
 
 @pytest.fixture
@@ -35,6 +36,7 @@ def lef_folder(tmp_path):
     folder.mkdir()
     (folder / "bf33_inv_1.lef").write_text("MACRO bf33_inv_1\n  SIZE 1.440 BY 6.300 ;\nEND bf33_inv_1\n")
     (folder / "bf33_tap_1.lef").write_text("MACRO bf33_tap_1\n  SIZE 1.920 BY 6.300 ;\nEND bf33_tap_1\n")
+    (folder / "bf33_fill_1.lef").write_text("MACRO bf33_fill_1\n  SIZE 0.480 BY 6.300 ;\nEND bf33_fill_1\n")
     return folder
 
 
@@ -143,6 +145,30 @@ def test_only_the_tap_is_kept_from_synthesis(tmp_path, lef_folder):
     inverter, tap = text.split("cell (bf33_inv_1)")[1].split("cell (bf33_tap_1)")
     assert "dont_use : true;" in tap and "dont_touch : true;" in tap
     assert "dont_use" not in inverter and "dont_touch" not in inverter
+
+
+def cell_section(text, cell):
+    """The lines of one cell group, which the writer indents by two spaces."""
+    return text.split(f"  cell ({cell}) {{\n", 1)[1].split("\n  }\n", 1)[0].splitlines()
+
+
+def test_fill_is_kept_from_synthesis_and_marked_a_filler(tmp_path, lef_folder):
+    # area from the LEF, leakage from its one state, and no pin but the rails, which Liberty leaves out
+    _, text = write(tmp_path, lef_folder, results(), ("bf33_inv_1", "bf33_tap_1", "bf33_fill_1"))
+    print("\n".join(cell_section(text, "bf33_fill_1")))
+    assert cell_section(text, "bf33_fill_1") == ["    area : 3.024;", "    dont_touch : true;", "    dont_use : true;",
+                                                 "    is_filler_cell : true;", "    cell_leakage_power : 0;"]
+    assert "is_filler_cell" not in "".join(cell_section(text, "bf33_tap_1") + cell_section(text, "bf33_inv_1"))
+
+
+def test_written_fill_reads_back(tmp_path, lef_folder):
+    name, text = write(tmp_path, lef_folder, results(), ("bf33_inv_1", "bf33_tap_1", "bf33_fill_1"))
+    library = liberty.parse(text, f"{name}.lib")
+    fill = liberty.cell(library, "bf33_fill_1")
+    assert fill.number("area") == pytest.approx(3.024)
+    assert fill.number("cell_leakage_power") == 0
+    assert (fill.get("dont_use"), fill.get("dont_touch"), fill.get("is_filler_cell")) == ("true", "true", "true")
+    assert liberty.pins(fill) == []
 
 
 def test_lef_without_size_fails(tmp_path, lef_folder):

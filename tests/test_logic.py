@@ -53,6 +53,45 @@ def test_tap_has_no_edges():
     assert logic.toggles("bf33_tap_1") == []
 
 
+@pytest.mark.parametrize("cell", ["bf33_fill_1", "bf33_fill_2"])
+def test_fill_has_no_edges(cell):
+    assert logic.toggles(cell) == []
+    assert logic.power_up(cell) == logic.CellState(inputs=())
+
+
+@pytest.mark.parametrize("cell, kind, tap, fill, physical", [
+    ("bf33_inv_1", "logic", False, False, False),
+    ("bf33_c2_1", "logic", False, False, False),
+    ("bf33_tap_1", "tap", True, False, True),
+    ("bf33_fill_1", "fill", False, True, True),
+    ("bf33_fill_2", "fill", False, True, True),
+])
+def test_kind_of_each_cell(cell, kind, tap, fill, physical):
+    found = logic.cell_logic(cell)
+    assert (found.kind, found.tap, found.fill, found.physical) == (kind, tap, fill, physical)
+
+
+def test_kind_defaults_to_logic():
+    assert CellLogic(inputs=("A",), outputs={"Y": "A"}).kind == "logic"
+
+
+def test_unknown_kind_is_refused():
+    with pytest.raises(LogicError, match="kind 'spacer' is not one of logic, tap, fill"):
+        CellLogic(inputs=(), outputs={}, kind="spacer")
+
+
+@pytest.mark.parametrize("kind", ["tap", "fill"])
+@pytest.mark.parametrize("pins", [
+    {"inputs": ("A",), "outputs": {}},
+    {"inputs": (), "outputs": {"Y": "1"}},
+    {"inputs": (), "outputs": {}, "three_state": {"Y": "1"}},
+    {"inputs": (), "outputs": {}, "state": {"IQ": "IQ"}},
+], ids=["input", "output", "three_state", "state"])
+def test_tap_or_fill_with_logic_is_refused(kind, pins):
+    with pytest.raises(LogicError, match=f"a {kind} cell has no inputs, outputs or internal nodes"):
+        CellLogic(**pins, kind=kind)
+
+
 def test_unknown_cell_fails():
     with pytest.raises(LogicError, match="nokit_inv"):
         logic.toggles("nokit_inv")

@@ -27,6 +27,13 @@ def test_tap():
     assert tap.devices == ()
 
 
+@pytest.mark.parametrize("name", ["bf33_fill_1", "bf33_fill_2"])
+def test_fill(name):
+    fill = load(name)
+    assert fill.ports == ("VDD", "VSS")
+    assert fill.devices == ()
+
+
 def test_good_text_is_read():
     subckts = parse(INVERTER.format(line="XMP Y A VDD VDD sg13_hv_pmos w=2u l=450n"))
     assert subckts["bf33_inv_1"].device("XMP").w == 2000

@@ -25,8 +25,10 @@ Other targets: `make gds`, `make lef`, `make extract`, `make lib` and `make veri
 | bf33_fnand2_1 | Y = !(A & B), floats while A & B & !C | 3.36 x 6.30 | 21.168 | sg13g2_nand2_1, 7.26 |
 | bf33_c2_1 | Muller C-element: Y follows A and B once they agree, and holds while they differ | 5.76 x 6.30 | 36.288 | none |
 | bf33_tap_1 | well and substrate ties | 1.92 x 6.30 | 12.096 | none (the kit's cells carry their own ties) |
+| bf33_fill_1 | fill: rails, wells, pSD and ThickGateOx over one site | 0.48 x 6.30 | 3.024 | sg13g2_fill_1, 1.81 |
+| bf33_fill_2 | fill: rails, wells, pSD and ThickGateOx over two sites | 0.96 x 6.30 | 6.048 | sg13g2_fill_2, 3.63 |
 
-The areas are the `CELL.area_um2` figures of `signoff run signoff/bf33.toml` on 2026-12-19. bf33_inv_1 has the width of sg13g2_inv_1 and a row 1.67 times as tall, which is the price of the thick-oxide devices and their well rules at 3.3 V.
+The areas are the `CELL.area_um2` figures of `signoff run signoff/bf33.toml` on 2026-12-20. bf33_inv_1 has the width of sg13g2_inv_1 and a row 1.67 times as tall, which is the price of the thick-oxide devices and their well rules at 3.3 V.
 
 bf33_fnand2_1 is the F-Gate. Its footer (gate C) sits in series with the pull-down, next to the output, so a floating-high output shares no charge with the stack below it. Its pull-down is 1.5 times as wide as the inverter's NMOS. While C is low and A and B are high, its output floats, and Liberty describes this with a `three_state` condition, enable and disable arcs from A, B and C, and a capacitance of Y taken with every driver off. Its Verilog model drives 1'bz in that state. bf33_c2_1 is the static symmetric C-element, chosen over the weak-feedback form by the comparison in doc/c2.rst. Liberty describes it by a `statetable` with the internal node IQ.
 
@@ -42,7 +44,7 @@ bf33_fnand2_1 is the F-Gate. Its footer (gate C) sits in series with the pull-do
 
 The delays, slews, input capacitance, leakage and energy of each cell at both corners stand in doc/datasheet.rst, beside the kit's nearest cell where it has one.
 
-The other cells of the first release (buffers, NAND2, tie, fills, bf33_fnor2_1, bf33_faoi21_1, bf33_c2r_1, MUTEX2 and the delay element) are not drawn yet. Each stands in signoff/pending under `brief:cell:`.
+The other cells of the first release (buffers, NAND2, tie, bf33_fnor2_1, bf33_faoi21_1, bf33_c2r_1, MUTEX2 and the delay element) are not drawn yet. Each stands in signoff/pending under `brief:cell:`.
 
 ### Planted faults
 
@@ -74,6 +76,8 @@ Cells sit on the site bf33_site, 0.48 by 6.30 um, which is one Metal2 pitch wide
 
 Signal cells carry no ties. bf33_tap_1 is four sites wide and ties the substrate to VSS and the NWell to VDD. Its ties keep 0.62 um from its side edges (NW.e1) and 0.27 um from the cell box (TGO.a), and pSD runs down both side edges over the p band, so that a neighbour's p Activ keeps its 0.18 um pSD enclosure (pSD.c). Every row must start and end with bf33_tap_1, and taps must be placed at most 30 um apart (LU.a, LU.b).
 
+bf33_fill_1 and bf33_fill_2 are one and two sites wide and hold the frame of a signal cell alone: the rails, ThickGateOx over the whole box, and NWell and pSD from 2.52 um to the top across the whole width, with no Activ, GatPoly or Cont. They carry the wells, pSD and ThickGateOx across a gap in a row. Alone, the NWell of bf33_fill_1 is 0.48 um wide, under the 0.62 um of NW.a; in a row it merges with its neighbours', as in the signoff drc check, which places every row cell between taps. Their LEF class is CORE SPACER and their Liberty cells carry dont_use, dont_touch and is_filler_cell, as the kit's sg13g2_fill cells do.
+
 ## Views
 
 | view | source | made by | committed |
@@ -87,7 +91,7 @@ Signal cells carry no ties. bf33_tap_1 is four sites wide and ties the substrate
 | Verilog specify delays | the typical Liberty | `make verilog`, then `make views` | yes, cells/NAME.v |
 | datasheet | the Liberty files and the kit's typ_1p20V_25C Liberty | `make datasheet` | yes, doc/datasheet.rst |
 
-The generator reads each device's width and length from the schematic, so layout and schematic cannot disagree on a size. The LEF writer takes the pins from the labelled Metal1 in the GDS and puts every other piece of metal under OBS.
+The generator reads each device's width and length from the schematic, so layout and schematic cannot disagree on a size. The LEF writer takes the pins from the labelled Metal1 in the GDS and puts every other piece of metal under OBS. Its CLASS follows each cell's kind in bide/logic.py: CORE WELLTAP for bf33_tap_1, CORE SPACER for the fills and CORE for the logic cells.
 
 ## Characterisation
 
