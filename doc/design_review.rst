@@ -1,7 +1,7 @@
 Design review
 =============
 
-The tables below hold every finding raised against the plan of the bf33 library and its macro bf33_frz16: the case that fails, its severity, the fix or the reason for none, and the test or run that will check it. bf33_inv_1, bf33_fnand2_1, bf33_c2_1 and bf33_tap_1 are built so far, and they pass the signoff drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults checks at both corners (`.ci/run` on a clean clone, 2026-12-19). The benches frozen_bump and frozen_hold have been run on the extracted netlists at both corners, and no other bench is written yet. Where a test does not exist yet, the table gives the key under which signoff/pending lists it. The figures of the first review come from its schematic-level ngspice runs of sg13_hv devices without extraction. The cases of the second review were worked out from the controller equations and by arithmetic. Only case 1 was simulated, on a behavioural Icarus Verilog model of the controller equations that is not kept in the repository, because the cells it needs are not drawn yet.
+The tables below hold every finding raised against the plan of the bf33 library and its macro bf33_frz16: the case that fails, its severity, the fix or the reason for none, and the test or run that will check it. bf33_inv_1, bf33_fnand2_1, bf33_c2_1, bf33_tap_1, bf33_fill_1 and bf33_fill_2 are built so far, and they pass the signoff drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults checks at both corners, and the routed check on a block of all six (`.ci/run` on a clean clone, 2026-12-20). The benches frozen_bump and frozen_hold have been run on the extracted netlists at both corners, and no other bench is written yet. Where a test does not exist yet, the table gives the key under which signoff/pending lists it. The figures of the first review come from its schematic-level ngspice runs of sg13_hv devices without extraction. The cases of the second review were worked out from the controller equations and by arithmetic. Only case 1 was simulated, on a behavioural Icarus Verilog model of the controller equations that is not kept in the repository, because the cells it needs are not drawn yet.
 
 First review
 ------------
@@ -27,7 +27,7 @@ First review
      - A block made from the bf33_frz16 netlist cannot exist before bf33_fnor2_1, bf33_faoi21_1, bf33_mutex2_1, bf33_dly_1 and the macro are built.
      - high
      - The block's netlist is generated from the cell list and grows with it. Once bf33_frz16 exists, the block is the macro plus one instance of each row cell that the macro does not use.
-     - signoff routed on every landing. Not built yet, listed in signoff/pending as brief:block.
+     - signoff routed on every landing. bide/block.py writes the block's netlist from the cell list, with six copies of every cell with signal pins, and the flow places the tap and fill cells. tests/test_block.py holds that every row cell of the configuration is instantiated or placed by the flow and that no input floats. In `.ci/run` on a clean clone on 2026-12-20 the block of all six cells passed the routed check. The macro is not built yet, so the block is not made from its netlist (brief:macro:bf33_frz16).
    * - 3
      - restored_level could not pass on a floating-low output.
      - On a frozen bf33_fnand2_1 whose output floats low, any input move turns on a pull-up. A 50 ps input pulse at tt left the output at 2.3 V and fully switched the inverter it drives.
