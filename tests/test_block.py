@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import gdstk
@@ -95,6 +96,16 @@ def test_copies_repeat_every_signal_cell():
     assert [cell for cell, _, _ in instances] == signal * 3
 
 
+def test_every_inner_net_is_a_wire():
+    _, macros = configured()
+    verilog = block.netlist(macros)
+    ports, instances = parse(verilog)
+    wires = re.findall(r"^\s*wire\s+(\w+);", verilog, re.M)
+    nets = {net for _, _, connections in instances for net in connections.values()}
+    print(f"{len(wires)} wires, {len(nets)} nets")
+    assert sorted(wires) == sorted(nets - set(ports["input"]) - set(ports["output"]))
+
+
 # netlist refusals
 
 def test_no_signal_cell_is_refused():
@@ -162,6 +173,12 @@ def test_spacer_class_is_read():
     assert (fill.kind, fill.signal, fill.width) == ("SPACER", False, 0.48)
 
 
+@pytest.mark.parametrize("case", ["supply_by_name.lef", "supply_by_use.lef"])
+def test_supply_pins_are_known_by_name_or_by_use(case):
+    inv = block.read_macro(CASES / case, "bf33_inv_1")
+    assert (inv.inputs, inv.outputs) == (("A",), ("Y",))
+
+
 # configuration
 
 def test_row_cells_leave_out_blocks():
@@ -215,6 +232,13 @@ def test_settings_name_the_typical_liberty_and_the_site_first():
     assert "set rail_width 0.44" in text
 
 
+def test_settings_give_the_track_grid():
+    fills = [macro("bf33_fill_1", kind="SPACER", width=0.48)]
+    text = block.settings(flow_config(), FLOW_MACROS + fills, "net.v", LIBS)
+    grid = dict(re.findall(r"^set (track_x|pitch_x|pitch_y) (\S+)$", text, re.M))
+    assert grid == {"track_x": "0.24", "pitch_x": "0.48", "pitch_y": "0.42"}
+
+
 def test_tap_that_is_no_row_cell_is_refused():
     fills = [macro("bf33_fill_1", kind="SPACER", width=0.48)]
     with pytest.raises(BlockError, match="tap 'bf33_missing_1'"):
@@ -254,14 +278,35 @@ def test_command_refuses_a_missing_configuration(tmp_path, capsys):
     assert "no configuration" in capsys.readouterr().err
 
 
+def test_command_writes_the_netlist_and_settings_of_the_configured_block(tmp_path, capsys):
+    config, macros = configured()
+    out = tmp_path / "block"
+    assert block.main(["--out", str(out)]) == 0
+    print(capsys.readouterr().out)
+    verilog = out / "bf33_block.v"
+    assert verilog.read_text() == block.netlist(macros)
+    libs = library.corner_libs("signoff/bf33.limits.toml")
+    assert (out / "settings.tcl").read_text() == block.settings(config, macros, str(verilog), libs)
+
+
+def test_module_run_exits_with_the_command_status(tmp_path):
+    command = [sys.executable, "-m", "bide.block", "--config", str(tmp_path / "none.toml"),
+               "--out", str(tmp_path / "block")]
+    run = subprocess.run(command, capture_output=True, text=True, timeout=60)
+    print(run.stdout, run.stderr)
+    assert run.returncode == 1
+    assert "no configuration" in run.stderr
+
+
 # streaming the routed block to GDS
 
 TECH_LEF = "/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 
 
-def stream(tmp_path, gds="build/gds/{cell}.gds", def_path=CASES / "one_inverter.def", omit=()):
+def stream(tmp_path, gds="build/gds/{cell}.gds", def_path=CASES / "one_inverter.def", omit=(),
+           lefs=("lef/bf33_inv_1.lef",)):
     values = {"def": str(def_path), "out": str(tmp_path / "out.gds"), "gds": gds,
-              "lefs": f"{os.environ['PDK_ROOT']}{TECH_LEF} lef/bf33_site.lef lef/bf33_inv_1.lef"}
+              "lefs": " ".join([f"{os.environ['PDK_ROOT']}{TECH_LEF}", "lef/bf33_site.lef", *lefs])}
     command = ["klayout", "-zz", "-r", "flow/stream.py"]
     for name, value in values.items():
         if name not in omit:
@@ -283,10 +328,34 @@ def test_stream_places_the_cells_own_gds(tmp_path):
     assert [ref.origin for ref in top[0].references] == [(1.92, 0.0)]
 
 
+def test_stream_keeps_the_vias_of_the_def(tmp_path):
+    run, out = stream(tmp_path, def_path=CASES / "tap_and_inverter.def",
+                      lefs=("lef/bf33_inv_1.lef", "lef/bf33_tap_1.lef"))
+    assert run.returncode == 0
+    streamed = gdstk.read_gds(str(out))
+    cells = {cell.name: cell for cell in streamed.cells}
+    assert sorted(cells) == ["VIA_Via1_XY", "bf33_inv_1", "bf33_tap_1", "tap_and_inverter"]
+    assert cells["VIA_Via1_XY"].polygons
+    placed = {ref.cell.name: ref.origin for ref in cells["tap_and_inverter"].references}
+    assert placed == {"VIA_Via1_XY": (2.64, 2.5), "bf33_tap_1": (0.0, 0.0), "bf33_inv_1": (1.92, 0.0)}
+
+
 def test_stream_refuses_a_cell_with_no_gds(tmp_path):
     run, out = stream(tmp_path, gds=str(tmp_path / "{cell}.gds"))
     assert run.returncode == 1
     assert "no GDS of bf33_inv_1" in run.stderr
+    assert not out.exists()
+
+
+def test_stream_refuses_cells_whose_gds_is_empty(tmp_path):
+    for name in ("bf33_inv_1", "bf33_tap_1"):
+        empty = gdstk.Library()
+        empty.add(gdstk.Cell(name))
+        empty.write_gds(str(tmp_path / f"{name}.gds"))
+    run, out = stream(tmp_path, gds=str(tmp_path / "{cell}.gds"), def_path=CASES / "tap_and_inverter.def",
+                      lefs=("lef/bf33_inv_1.lef", "lef/bf33_tap_1.lef"))
+    assert run.returncode == 1
+    assert "no GDS for bf33_inv_1, bf33_tap_1" in run.stderr
     assert not out.exists()
 
 
