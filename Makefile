@@ -57,7 +57,7 @@ build/verilog/done: $(VENV)/done $(LIBS) $(wildcard cells/*.v) bide/specify.py b
 # routed block of every row cell, from the committed LEF and typical Liberty
 block: $(BLOCK)/6_final.gds
 
-$(BLOCK)/settings.tcl: $(VENV)/done signoff/bf33.toml bide/block.py $(wildcard lef/*.lef) $(LIBS)
+$(BLOCK)/settings.tcl: $(VENV)/done signoff/bf33.toml $(wildcard bide/*.py) $(wildcard lef/*.lef) $(LIBS)
 	$(PY) -m bide.block --config signoff/bf33.toml --out $(BLOCK)
 
 $(BLOCK)/6_final.odb: $(BLOCK)/settings.tcl $(wildcard flow/*.tcl)

@@ -67,6 +67,8 @@ def read_macro(path, name):
             raise BlockError(f"{path}: pin {pin} of {name} is {direction.group(1)}, which the block cannot drive")
     # CORE alone, or the subclass after it (WELLTAP, SPACER)
     words = kind.group(1).split()
+    if words[0] != "CORE":
+        raise BlockError(f"{path}: {name} is of CLASS {kind.group(1)}, not a row cell of CLASS CORE")
     return Macro(name, " ".join(words[1:]), float(size.group(1)), tuple(inputs), tuple(outputs))
 
 

@@ -162,6 +162,7 @@ def test_lef_of_another_macro_is_refused():
     ("no_size.lef", "has no CLASS or SIZE"),
     ("no_direction.lef", "pin A of bf33_inv_1 has no DIRECTION"),
     ("inout_signal.lef", "pin A of bf33_inv_1 is INOUT"),
+    ("block_class.lef", "bf33_inv_1 is of CLASS BLOCK, not a row cell"),
 ])
 def test_garbled_lef_is_refused(case, message):
     with pytest.raises(BlockError, match=message):
