@@ -181,7 +181,7 @@ The netlist holds six copies of every cell with signal pins, in the order of the
 
 tapcell places the taps in a checkerboard. The end rows take a tap at every distance, and the rows between take one at every second distance, staggered against their neighbours. Its distance is therefore half of the row template's 30 um, which tapcell rounds down to whole sites, so the taps of a row lie at most 28.8 um apart.
 
-In `.ci/run` on a clean clone on 2026-12-20 the block had three rows of 92 sites in a die of 57.275 by 34.935 um (2000.9 um2), 81 instances (six each of bf33_inv_1, bf33_fnand2_1 and bf33_c2_1, 13 bf33_tap_1, 42 bf33_fill_2 and 8 bf33_fill_1) and 442 um of signal wire with 102 vias, from the detailed router's report. The flow took 7 s, and the routed check passed (the kit's DRC with no violation, LVS with 114 devices matching). The taps of the middle row lie 28.8 um apart, and one of them meets a tap of the row below at a corner, which the kit's DRC passed.
+In `.ci/run` on a clean clone on 2026-12-20 the block had three rows of 92 sites in a die of 57.275 by 34.935 um (2000.9 um2), 81 instances (six each of bf33_inv_1, bf33_fnand2_1 and bf33_c2_1, 13 bf33_tap_1, 42 bf33_fill_2 and 8 bf33_fill_1) and 444 um of signal wire with 102 vias, from the detailed router's last report. The flow took 8 s, and the routed check passed (the kit's DRC with no violation, LVS with 114 devices matching). The taps of the middle row lie 28.8 um apart, and one of them meets a tap of the row below at a corner, which the kit's DRC passed.
 
 ## Repository
 
