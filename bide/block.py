@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bide import logic
+from bide.lef import SUPPLIES
 from bide.library import corner_libs, read_toml
 from bide.tech import METAL1_PITCH, METAL2_PITCH
 from bide.template import ROW
@@ -15,7 +16,6 @@ DESIGN = "bf33_block"
 COPIES = 6
 DATA_INPUTS = 4
 CONTROL = "C"
-SUPPLIES = ("VDD", "VSS")
 TECH_LEF = "$::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 
 
