@@ -75,8 +75,10 @@ def read_macro(path, name):
 def row_cells(config):
     """The configuration's row cells: the library's, and each [[cell]] that is not a block."""
     cells = list(config.get("library", {}).get("cells", []))
-    cells += [c["name"] for c in config.get("cell", []) if c.get("row", True)]
-    return cells
+    blocks = {c["name"] for c in config.get("cell", []) if not c.get("row", True)}
+    cells += [c["name"] for c in config.get("cell", []) if c["name"] not in blocks]
+    # a library cell with its own [[cell]] values stays a row cell, once
+    return [cell for cell in dict.fromkeys(cells) if cell not in blocks]
 
 
 def lef_paths(config, cell):

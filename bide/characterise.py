@@ -206,7 +206,7 @@ def _femto(seconds):
 
 
 def max_step(cell, output, point, process):
-    return min(point.ramp, time_constant(cell, output, point, process)) / STEPS_PER_RAMP
+    return time_constant(cell, output, point, process) / STEPS_PER_RAMP
 
 
 # runs: input sequences from power-up that end in measured edges
@@ -334,7 +334,13 @@ def pin_pwl(pin, timed, start_level, vdd):
         if step.pin != pin:
             continue
         target = vdd if step.rising else 0.0
-        values += [edge.start, level, edge.start + edge.ramp, target]
+        values += [edge.start, level]
+        # Collinear corners along a measured ramp are breakpoints, which hold the time step
+        # to a twentieth of the ramp there while the rest of the run takes the output's own step.
+        if step.toggle is not None:
+            for k in range(1, STEPS_PER_RAMP):
+                values += [edge.start + edge.ramp * k / STEPS_PER_RAMP, level + (target - level) * k / STEPS_PER_RAMP]
+        values += [edge.start + edge.ramp, target]
         level = target
     return "[ " + " ".join(_number(v) for v in values) + " ]"
 
@@ -462,7 +468,11 @@ def leakage_deck(cell, corner, netlist, ports, held=None):
     for pin in cell_logic.inputs:
         lines.append(f"vpin_{pin.lower()} {pin.lower()} 0 0")
     if held:
-        for pin, level in held[1]:
+        steered = list(held[1])
+        if cell_logic.steer:
+            state = next(s for s in logic.reachable(cell) if (s.inputs, s.outputs) == tuple(held))
+            steered += [(f"xdut.{net}", logic.Expression(text)(state.levels)) for net, text in cell_logic.steer.items()]
+        for pin, level in steered:
             lines.append(f".nodeset v({pin.lower()})={_number(corner.vdd if level else 0.0)}")
     lines += [".control"]
     for index, state in enumerate(chosen):

@@ -154,15 +154,19 @@ def cell_lines(cell, figures, area, directions):
         ]
 
     # internal nodes
-    for node in cell_logic.state:
-        rows = logic.statetable(cell, node)
-        table = [f"{inputs} : - : {after}" for inputs, after in rows]
-        lines += [f'    statetable ("{" ".join(cell_logic.inputs)}", "{node}") {{',
+    if cell_logic.state:
+        table = [f"{inputs} : {present} : {after}" for inputs, present, after in logic.statetable(cell)]
+        lines += [f'    statetable ("{" ".join(cell_logic.inputs)}", "{" ".join(cell_logic.state)}") {{',
                   '      table : "' + ", \\\n               ".join(table) + '";',
-                  "    }",
-                  f"    pin ({node}) {{", "      direction : internal;", f'      internal_node : "{node}";', "    }"]
+                  "    }"]
+    for node in cell_logic.state:
+        lines += [f"    pin ({node}) {{", "      direction : internal;", f'      internal_node : "{node}";', "    }"]
 
-    # outputs
+    # outputs, each combinational arc with the edges that the logic gives it
+    moves = {}
+    for edge in logic.toggles(cell):
+        if edge.kind == "combinational":
+            moves.setdefault((edge.related, edge.output), set()).add(edge.output_rising)
     for output, function in cell_logic.outputs.items():
         if directions.get(output) != "OUTPUT":
             raise WriterError(f"{cell}: pin {output} is not an output of the Verilog model")
@@ -180,7 +184,14 @@ def cell_lines(cell, figures, area, directions):
             raise WriterError(f"{cell}: output {output} has no timing")
         for entry in sorted(timing, key=lambda t: (logic.TIMING_TYPES.index(t["kind"]), t["related"])):
             tables = [kind for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition") if kind in entry]
-            if entry["kind"] == "combinational" and len(tables) != 4:
+            edges = moves.get((entry["related"], output), set())
+            expected = {kind for rising, pair in ((True, ("cell_rise", "rise_transition")),
+                                                  (False, ("cell_fall", "fall_transition")))
+                        if rising in edges for kind in pair}
+            if entry["kind"] == "combinational" and set(tables) - expected:
+                raise WriterError(f"{cell}: combinational arc {entry['related']} to {output} has an edge "
+                                  f"that the logic does not give it")
+            if entry["kind"] == "combinational" and expected - set(tables):
                 raise WriterError(f"{cell}: combinational arc {entry['related']} to {output} lacks an edge")
             if not tables:
                 raise WriterError(f"{cell}: {entry['kind']} arc {entry['related']} to {output} has no tables")

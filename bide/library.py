@@ -63,7 +63,8 @@ def configured_cells(path="signoff/bf33.toml"):
     config = read_toml(path, "configuration")
     cells = list(config.get("library", {}).get("cells", []))
     cells += [c["name"] for c in config.get("cell", [])]
-    return cells
+    # a [[cell]] may give a library cell its own values, such as a vector list
+    return list(dict.fromkeys(cells))
 
 
 def unlisted_cells(pending, built):

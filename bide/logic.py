@@ -109,18 +109,25 @@ class CellLogic:
     """Inputs, output functions, three-state conditions and internal nodes with their next state.
 
     kind is one of KINDS. A tap or a fill has no pins but its rails, so it has no logic.
+    steer gives inner nets of the schematic their level in each state, as a function of the internal
+    nodes, where the outputs alone do not steer an operating point into the state held.
     """
     inputs: tuple
     outputs: dict
     three_state: dict = field(default_factory=dict)
     state: dict = field(default_factory=dict)
     kind: str = "logic"
+    steer: dict = field(default_factory=dict)
 
     def __post_init__(self):
         if self.kind not in KINDS:
             raise LogicError(f"kind {self.kind!r} is not one of {', '.join(KINDS)}")
         if self.kind != "logic" and (self.inputs or self.outputs or self.three_state or self.state):
             raise LogicError(f"a {self.kind} cell has no inputs, outputs or internal nodes")
+        for net, text in self.steer.items():
+            unknown = [name for name in Expression(text).pins() if name not in self.state]
+            if unknown:
+                raise LogicError(f"the level of {net} names {', '.join(unknown)}, which are not internal nodes")
 
     @property
     def tap(self):
@@ -151,6 +158,12 @@ CELLS = {
     "bf33_inv_1": CellLogic(inputs=("A",), outputs={"Y": "!A"}),
     "bf33_fnand2_1": CellLogic(inputs=("A", "B", "C"), outputs={"Y": "!(A&B)"}, three_state={"Y": "A&B&!C"}),
     "bf33_c2_1": CellLogic(inputs=("A", "B"), outputs={"Y": "IQ"}, state={"IQ": "A&B | (A|B)&IQ"}),
+    "bf33_c2r_1": CellLogic(inputs=("A", "B", "R"), outputs={"Y": "IQ"}, state={"IQ": "!R & (A&B | (A|B)&IQ)"}),
+    # With both requests high, the grant that was not given stays refused. The race of two requests
+    # that rise together has no next state here, because one input moves at a time.
+    "bf33_mutex2_1": CellLogic(inputs=("R1", "R2"), outputs={"G1": "IQ1", "G2": "IQ2"},
+                               state={"IQ1": "R1 & !IQ2", "IQ2": "R2 & !IQ1"},
+                               steer={"o1": "!IQ1", "o2": "!IQ2"}),
     "bf33_tap_1": CellLogic(inputs=(), outputs={}, kind="tap"),
     "bf33_fill_1": CellLogic(inputs=(), outputs={}, kind="fill"),
     "bf33_fill_2": CellLogic(inputs=(), outputs={}, kind="fill"),
@@ -199,18 +212,24 @@ def _check_names(cell, logic_of):
         raise LogicError(f"{cell}: three_state of {', '.join(extra)}, which are not outputs")
 
 
+def next_nodes(logic_of, inputs, nodes):
+    """The internal nodes once they stop moving at these inputs, or None where they race for ever."""
+    # n nodes have 2 ** n states, so a walk that has not stopped by then is a loop
+    for _ in range(2 ** len(nodes) + 1):
+        after = {node: Expression(text)({**inputs, **nodes}) for node, text in logic_of.state.items()}
+        if after == nodes:
+            return nodes
+        nodes = after
+    return None
+
+
 def settle(cell, inputs, previous=None):
     """The cell's state once its inputs have taken these levels, from the previous state."""
     logic_of = cell_logic(cell)
     _check_names(cell, logic_of)
     nodes = dict(previous.nodes) if previous else {node: 0 for node in logic_of.state}
-    # n nodes have 2 ** n states, so a walk that has not stopped by then is a loop
-    for _ in range(2 ** len(nodes) + 1):
-        after = {node: Expression(text)({**inputs, **nodes}) for node, text in logic_of.state.items()}
-        if after == nodes:
-            break
-        nodes = after
-    else:
+    nodes = next_nodes(logic_of, inputs, nodes)
+    if nodes is None:
         raise LogicError(f"{cell}: internal nodes do not settle at {inputs}")
     levels = {**inputs, **nodes}
     outputs, floating = {}, set()
@@ -335,13 +354,28 @@ def when(levels):
     return "&".join(pin if level else f"!{pin}" for pin, level in levels)
 
 
-def statetable(cell, node):
-    """Liberty statetable rows of an internal node: input levels and the next state."""
+def statetable(cell):
+    """Liberty statetable rows of all internal nodes together: input levels, their present levels, next levels.
+
+    A row whose next levels do not hang on the present ones gives "-" for them, and one where no node
+    moves gives N. Otherwise each present state has its own row, with N for a node that keeps its level
+    and X for nodes that race without settling.
+    """
     logic_of = cell_logic(cell)
+    _check_names(cell, logic_of)
+    nodes = list(logic_of.state)
+    level = {0: "L", 1: "H"}
     rows = []
     for levels in states(logic_of.inputs):
-        low = Expression(logic_of.state[node])({**levels, node: 0})
-        high = Expression(logic_of.state[node])({**levels, node: 1})
-        inputs = " ".join("H" if levels[pin] else "L" for pin in logic_of.inputs)
-        rows.append((inputs, {(0, 0): "L", (1, 1): "H", (0, 1): "N", (1, 0): "IN"}[(low, high)]))
+        inputs = " ".join(level[levels[pin]] for pin in logic_of.inputs)
+        present = list(states(nodes))
+        after = [next_nodes(logic_of, levels, dict(now)) for now in present]
+        if None not in after and all(a == after[0] for a in after):
+            rows.append((inputs, " ".join("-" for _ in nodes), " ".join(level[after[0][n]] for n in nodes)))
+        elif all(a == now for a, now in zip(after, present)):
+            rows.append((inputs, " ".join("-" for _ in nodes), " ".join("N" for _ in nodes)))
+        else:
+            for now, then in zip(present, after):
+                moved = ["X" if then is None else "N" if then[n] == now[n] else level[then[n]] for n in nodes]
+                rows.append((inputs, " ".join(level[now[n]] for n in nodes), " ".join(moved)))
     return rows

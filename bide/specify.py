@@ -58,7 +58,7 @@ def arcs(library, name):
                 refuse(group, "has no related_pin")
             tables = {}
             for edge in ("cell_rise", "cell_fall"):
-                if kind == "combinational" or liberty.has_table(group, edge):
+                if liberty.has_table(group, edge) or (kind == "combinational" and edge in needed(name, related, pin.name)):
                     tables[(kind, edge)] = liberty.value_at(liberty.table(group, edge), *TABLE_POINT)
             if not tables:
                 refuse(group, "has neither cell_rise nor cell_fall")
@@ -68,12 +68,24 @@ def arcs(library, name):
                     raise SpecifyError(f"{group.where()}: {cell.name} has two {kind} arcs from {source} to {pin.name}")
                 held.update(tables)
         for source, held in delays.items():
+            # An arc of a state-holding cell can move its output one way only, as a mutex's
+            # request falling grants the other side. The edge that never happens takes the other's delay.
             if all(kind == "combinational" for kind, _ in held):
-                found.append((source, pin.name, (held[("combinational", "cell_rise")],
-                                                 held[("combinational", "cell_fall")])))
+                rise = held.get(("combinational", "cell_rise"), held.get(("combinational", "cell_fall")))
+                fall = held.get(("combinational", "cell_fall"), rise)
+                found.append((source, pin.name, (rise, fall)))
                 continue
             found.append((source, pin.name, six_delays(held)))
     return found
+
+
+def needed(cell, related, output):
+    """Delay tables that a combinational arc must hold: both, or only the edges that the cell's logic gives it."""
+    if cell not in logic.CELLS:
+        return {"cell_rise", "cell_fall"}
+    edges = {edge.output_rising for edge in logic.toggles(cell)
+             if edge.kind == "combinational" and edge.related in related and edge.output == output}
+    return {"cell_rise" if rising else "cell_fall" for rising in edges} or {"cell_rise", "cell_fall"}
 
 
 def six_delays(held):

@@ -188,6 +188,12 @@ def test_row_cells_leave_out_blocks():
     assert block.row_cells(config) == ["bf33_inv_1", "bf33_c2_1"]
 
 
+def test_library_cell_with_its_own_values_is_one_row_cell():
+    config = {"library": {"cells": ["bf33_inv_1", "bf33_mutex2_1"]},
+              "cell": [{"name": "bf33_mutex2_1", "vectors": ["R1=1"]}, {"name": "bf33_frz16", "row": False}]}
+    assert block.row_cells(config) == ["bf33_inv_1", "bf33_mutex2_1"]
+
+
 def test_lef_paths_from_the_library_patterns():
     config = {"library": {"lef": ["lef/{cell}.lef", "lef/bf33_site.lef"]}}
     assert block.lef_paths(config, "bf33_inv_1") == ("lef/bf33_inv_1.lef", "lef/bf33_site.lef")

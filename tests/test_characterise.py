@@ -315,13 +315,36 @@ def test_run_deck_holds_the_ramp_and_the_load(tmp_path):
     assert deck.startswith("* bf33_inv_1 Ar_Y at typ_3p3V_25C\n")
     assert "xdut a y vdd vss bf33_inv_1" in deck
     assert "alter cload = 2.34e-14" in deck
-    # 0.174 ns from 20% to 80% is a ramp of 0.29 ns
-    assert "alter @vpin_a[pwl] = [ 0 0 2e-11 0 3.1e-10 3.3 " in deck
+    # 0.174 ns from 20% to 80% is a ramp of 0.29 ns, cut into twentieths by collinear corners
+    assert "alter @vpin_a[pwl] = [ 0 0 2e-11 0 3.45e-11 0.165 4.9e-11 0.33 " in deck
+    assert " 2.955e-10 3.135 3.1e-10 3.3 " in deck
     assert "tran " in deck and "wrdata point0.txt v(y) i(vvdd) v(a) i(vpin_a)" in deck
     # the transient runs to the end of the second edge, not the first
     (_, first), (_, second) = characterise.edges(inverter_run(), Point(2, 1), 1, "tt")
     (tran,) = [line for line in deck.splitlines() if line.startswith("tran ")]
     assert tran.split()[2] == f"{second.stop:.12g}" and second.stop > first.stop
+
+
+def test_only_measured_ramps_hold_the_time_step():
+    # the C-element's last edge is measured, the three before it only walk to its start state
+    run = next(r for r in characterise.plan_runs("bf33_c2_1")[0] if r.name == "Af_Y_B0")
+    timed = characterise.edges(run, Point(0, 6), 1, "tt")
+    walk = characterise.pin_pwl("B", timed, 0, 3.3)
+    measured = characterise.pin_pwl("A", timed, 0, 3.3)
+    print(walk, measured, sep="\n")
+    assert [(step.pin, step.toggle is None) for step, _ in timed] == [("A", True), ("B", True), ("B", True),
+                                                                       ("A", False)]
+    # a start level, then two corners a walking edge and twenty-one a measured one, two numbers each
+    assert len(walk.split()) - 2 == 2 + 2 * 2 * 2
+    assert len(measured.split()) - 2 == 2 + 2 * 2 + 2 * (characterise.STEPS_PER_RAMP + 1)
+
+
+def test_time_step_follows_the_output_not_the_ramp():
+    # a fast ramp into the largest load would otherwise hold a twentieth of 31 ps over the whole run
+    point = Point(0, 6)
+    step = characterise.max_step("bf33_inv_1", "Y", point, "tt")
+    assert step == characterise.time_constant("bf33_inv_1", "Y", point, "tt") / characterise.STEPS_PER_RAMP
+    assert step > 10 * point.ramp / characterise.STEPS_PER_RAMP
 
 
 # F-NAND2 and C-element runs
@@ -535,6 +558,17 @@ def test_held_leakage_deck_steers_the_operating_point(tmp_path):
                                      (inputs, outputs))
     print(deck)
     assert ".nodeset v(y)=3.3" in deck and deck.count("\nop\n") == 1
+
+
+def test_held_leakage_deck_steers_the_latch_inside_a_mutex(tmp_path):
+    corner = characterise.corners()[0]
+    held = [key for key in characterise.held_states("bf33_mutex2_1") if dict(key[1]) == {"G1": 0, "G2": 1}]
+    both = [key for key in held if dict(key[0]) == {"R1": 1, "R2": 1}]
+    deck = characterise.leakage_deck("bf33_mutex2_1", corner, tmp_path / "x.spice",
+                                     ("R1", "R2", "G1", "G2", "VDD", "VSS"), both[0])
+    print(deck)
+    for line in (".nodeset v(g1)=0", ".nodeset v(g2)=3.3", ".nodeset v(xdut.o1)=3.3", ".nodeset v(xdut.o2)=0"):
+        assert line in deck
 
 
 def test_grid_is_the_kits():

@@ -270,11 +270,58 @@ def test_combinational_arc_without_both_edges_fails():
         liberty_writer.cell_lines("bf33_fnand2_1", cell, 21.168, FNAND2_PINS)
 
 
+def test_combinational_arc_with_an_edge_the_logic_lacks_fails():
+    # R2 falling grants G1, and no edge of R2 takes G1 low
+    table = (GRID / 100 + 0.01).tolist()
+    both = {"cell_rise": table, "rise_transition": table, "cell_fall": table, "fall_transition": table}
+    cell = mutex_results(both)
+    with pytest.raises(WriterError, match="combinational arc R2 to G1 has an edge that the logic does not give it"):
+        liberty_writer.cell_lines("bf33_mutex2_1", cell, 30.0, MUTEX_PINS)
+
+
+def test_one_way_arc_of_a_state_holding_cell_is_written(tmp_path):
+    table = (GRID / 100 + 0.01).tolist()
+    rise = {"cell_rise": table, "rise_transition": table}
+    lines = liberty_writer.cell_lines("bf33_mutex2_1", mutex_results(rise), 30.0, MUTEX_PINS)
+    text = "\n".join(liberty_writer.header(results()["corner"], "bf33_typ_3p3V_25C") + lines + ["}", ""])
+    path = tmp_path / "mutex.lib"
+    path.write_text(text)
+    found = liberty.cell(liberty.read(path), "bf33_mutex2_1")
+    (group,) = [g for g in liberty.timing(liberty.pin(found, "G2")) if liberty.related_pins(g) == ["R1"]]
+    assert liberty.has_table(group, "cell_rise") and not liberty.has_table(group, "cell_fall")
+    (statetable,) = found.children("statetable")
+    assert statetable.names == ["R1 R2", "IQ1 IQ2"]
+    assert statetable.get("table").split(",")[3].split() == ["H", "H", ":", "L", "L", ":", "X", "X"]
+    assert [liberty.pin(found, node).get("direction") for node in ("IQ1", "IQ2")] == ["internal", "internal"]
+
+
+def test_one_way_arc_without_its_edge_fails():
+    cell = mutex_results({})
+    with pytest.raises(WriterError, match="combinational arc R2 to G1 lacks an edge"):
+        liberty_writer.cell_lines("bf33_mutex2_1", cell, 30.0, MUTEX_PINS)
+
+
 def test_three_state_arc_without_tables_fails():
     cell = fnand2_results()
     cell["timing"][-1] = {"related": "C", "output": "Y", "kind": "three_state_disable", "sense": "negative_unate"}
     with pytest.raises(WriterError, match="three_state_disable arc C to Y has no tables"):
         liberty_writer.cell_lines("bf33_fnand2_1", cell, 21.168, FNAND2_PINS)
+
+
+MUTEX_PINS = {"R1": "INPUT", "R2": "INPUT", "G1": "OUTPUT", "G2": "OUTPUT"}
+
+
+def mutex_results(granting):
+    """Figures of bf33_mutex2_1 with these tables on the arcs from a falling request to the other grant."""
+    table = (GRID / 100 + 0.01).tolist()
+    both = {"cell_rise": table, "rise_transition": table, "cell_fall": table, "fall_transition": table}
+    own = [{"related": f"R{k}", "output": f"G{k}", "kind": "combinational", "sense": "positive_unate", **both}
+           for k in (1, 2)]
+    other = [{"related": f"R{k}", "output": f"G{3 - k}", "kind": "combinational", "sense": "negative_unate",
+              **granting} for k in (1, 2)]
+    return {"leakage": [{"when": "!R1&!R2&!G1&!G2", "value": 1.0}],
+            "pins": {pin: {"rise_capacitance": 0.009, "fall_capacitance": 0.009} for pin in ("R1", "R2")},
+            "timing": own + other, "power": []}
 
 
 def test_c_element_has_a_statetable_and_an_internal_node(tmp_path):

@@ -214,7 +214,53 @@ def test_c_element_holds_while_its_inputs_differ():
 
 
 def test_c_element_statetable():
-    assert logic.statetable("bf33_c2_1", "IQ") == [("L L", "L"), ("L H", "N"), ("H L", "N"), ("H H", "H")]
+    assert logic.statetable("bf33_c2_1") == [("L L", "-", "L"), ("L H", "-", "N"), ("H L", "-", "N"), ("H H", "-", "H")]
+
+
+def test_reset_clears_the_c_element_whatever_its_inputs():
+    rows = logic.statetable("bf33_c2r_1")
+    assert [row for row in rows if row[0].endswith("H")] == [(f"{a} {b} H", "-", "L") for a in "LH" for b in "LH"]
+    assert ("H H L", "-", "H") in rows and ("L H L", "-", "N") in rows
+
+
+def test_c_element_with_reset_takes_agreeing_inputs_once_reset_falls():
+    state = logic.power_up("bf33_c2r_1")
+    for pin in ("R", "A", "B"):
+        state = logic.toggle("bf33_c2r_1", state, pin)
+    assert state.output("Y") == 0
+    assert logic.toggle("bf33_c2r_1", state, "R").output("Y") == 1
+
+
+def test_mutex_statetable_leaves_a_tie_unknown_and_holds_a_grant():
+    assert logic.statetable("bf33_mutex2_1") == [
+        ("L L", "- -", "L L"), ("L H", "- -", "L H"), ("H L", "- -", "H L"),
+        ("H H", "L L", "X X"), ("H H", "L H", "N N"), ("H H", "H L", "N N"), ("H H", "H H", "X X")]
+
+
+def test_mutex_grants_the_waiting_request_when_the_other_falls():
+    state = logic.power_up("bf33_mutex2_1")
+    for pin in ("R1", "R2"):
+        state = logic.toggle("bf33_mutex2_1", state, pin)
+    assert (state.output("G1"), state.output("G2")) == (1, 0)
+    state = logic.toggle("bf33_mutex2_1", state, "R1")
+    assert (state.output("G1"), state.output("G2")) == (0, 1)
+
+
+def test_mutex_arcs_that_move_one_way_only():
+    found = {(e.related, e.output, e.output_rising) for e in logic.toggles("bf33_mutex2_1")}
+    assert found == {("R1", "G1", True), ("R1", "G1", False), ("R1", "G2", True),
+                     ("R2", "G2", True), ("R2", "G2", False), ("R2", "G1", True)}
+
+
+def test_racing_nodes_have_no_next_state():
+    assert logic.next_nodes(logic.cell_logic("bf33_mutex2_1"), {"R1": 1, "R2": 1}, {"IQ1": 0, "IQ2": 0}) is None
+    assert logic.next_nodes(logic.cell_logic("bf33_mutex2_1"), {"R1": 1, "R2": 1}, {"IQ1": 1, "IQ2": 0}) == \
+        {"IQ1": 1, "IQ2": 0}
+
+
+def test_steered_net_must_follow_internal_nodes():
+    with pytest.raises(LogicError, match="the level of o1 names R1, which are not internal nodes"):
+        CellLogic(inputs=("R1",), outputs={"G1": "IQ1"}, state={"IQ1": "R1"}, steer={"o1": "!R1"})
 
 
 def test_unreachable_state_fails():

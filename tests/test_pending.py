@@ -40,3 +40,10 @@ def test_garbled_pending_fails(case):
 def test_missing_pending_fails(tmp_path):
     with pytest.raises(library.PendingError):
         library.read_pending(tmp_path / "pending")
+
+
+def test_library_cell_with_its_own_values_is_listed_once(tmp_path):
+    config = tmp_path / "bf33.toml"
+    config.write_text('[library]\ncells = ["bf33_inv_1", "bf33_mutex2_1"]\n\n'
+                      '[[cell]]\nname = "bf33_mutex2_1"\nvectors = ["R1=1"]\n\n[[cell]]\nname = "bf33_frz16"\n')
+    assert library.configured_cells(config) == ["bf33_inv_1", "bf33_mutex2_1", "bf33_frz16"]

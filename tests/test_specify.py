@@ -225,3 +225,19 @@ def test_transition_that_a_pin_cannot_cause_takes_its_largest_delay(enable, disa
     delays = specify.six_delays(held)
     # 01, 10, 0z, z1, 1z, z0
     assert delays == (0.3, enable, disable, 0.3, disable, enable)
+
+
+# one-way arcs of a state-holding cell
+
+def test_arc_that_moves_its_output_one_way_needs_only_that_table():
+    assert specify.needed("bf33_mutex2_1", ["R1"], "G2") == {"cell_rise"}
+    assert specify.needed("bf33_mutex2_1", ["R1"], "G1") == {"cell_rise", "cell_fall"}
+    assert specify.needed("nokit_cell", ["A"], "Y") == {"cell_rise", "cell_fall"}
+
+
+def test_one_way_arc_takes_its_delay_for_both_edges(tmp_path):
+    status, out = run(tmp_path, "bf33_mutex2_1", lib=CASES / "specify_mutex.lib")
+    assert status == 0
+    text = (out / "bf33_mutex2_1.v").read_text()
+    print(text)
+    assert "(R1 => G2) = (0.310, 0.310);" in text and "(R1 => G1) = (0.200, 0.150);" in text
