@@ -107,7 +107,7 @@ The generator reads each device's width and length from the schematic, so layout
 | leakage | power from every source in a DC operating point, for each input state (and each held output level of a state-holding cell), and their mean |
 | energy | supply energy of a rising and a falling output at each point, less leakage and the load's CV^2, split evenly between rise_power and fall_power |
 
-The edges to measure come from the cell's logic in bide/logic.py: its functions, the three_state condition of an F-Gate output, and the next-state function of an internal node such as the C-element's. Every state that can be reached from power-up (all inputs low, internal nodes at 0) is visited, and each input edge that moves an output is sorted into one of three kinds.
+The edges to measure come from the cell's logic in bide/logic.py: its functions, the three_state condition of an F-Gate output, and the next-state function of an internal node such as the C-element's. The nodes of one cell share one `statetable`. Where the nodes race without settling, as the two grants of bf33_mutex2_1 do when both requests rise from idle, the next state is X. One input moves at a time, so no measured edge starts such a race. An edge that moves an output one way only, as R1 falling grants G2, gives a timing group with the rise tables alone, and its specify path takes that delay for both edges. Every state that can be reached from power-up (all inputs low, internal nodes at 0) is visited, and each input edge that moves an output is sorted into one of three kinds.
 
 | kind | the output | Liberty timing_type |
 |---|---|---|
@@ -117,9 +117,9 @@ The edges to measure come from the cell's logic in bide/logic.py: its functions,
 
 One ngspice process runs one input sequence at one corner and loops over the 49 grid points, with `set num_threads=1`. A sequence starts at power-up, walks the shortest path of input edges to the state that the measured edge needs, takes that edge, and takes the same input back where that also moves the output. The walking edges use the fastest ramp of the grid, and their output must settle like a measured one. An inverter therefore needs one sequence, and a C-element one for each of its four edges. An enable edge starts at its input levels with its floating output set to the opposite rail by `.ic`, because an output that floated through an input edge starts coupled past its rail (0.24 V below VSS after C fell, in a run on the schematic of bf33_fnand2_1 at typ_3p3V_25C on 2026-12-19). Each process has its own run folder under build/char, and a pool runs one process for each core. A run that exits with an error, prints an error or leaves a waveform that cannot be read stops the build with a message that names the deck.
 
-A disable edge is measured apart, at the 7 input slews only, with the output held 10% of vdd off the rail that it was driven to. Its delay runs from the input's 50% point until the current into the output has fallen to 10% of its value before the edge. It does not depend on the load, so each row of its table repeats one value, and its transition table repeats the delay, as the kit's own three-state cells do. The capacitance of a three-state output is charge over swing while a ramp source moves it with every driver off. A state-holding cell gets one leakage operating point for each level that its output can hold in each input state, steered there by `.nodeset`. The build stops if the output settles more than 10% of vdd from that level.
+A disable edge is measured apart, at the 7 input slews only, with the output held 10% of vdd off the rail that it was driven to. Its delay runs from the input's 50% point until the current into the output has fallen to 10% of its value before the edge. It does not depend on the load, so each row of its table repeats one value, and its transition table repeats the delay, as the kit's own three-state cells do. The capacitance of a three-state output is charge over swing while a ramp source moves it with every driver off. A state-holding cell gets one leakage operating point for each level that its output can hold in each input state, steered there by `.nodeset`. The outputs of bf33_mutex2_1 lie behind its filter and two inverters, so they do not steer its latch, and the cell's logic also names the latch nets o1 and o2 with their levels in each state (`steer` in bide/logic.py). The build stops if the output settles more than 10% of vdd from that level.
 
-Each edge gets a window of the input ramp plus eight output time constants, estimated from the drive of the output devices in the schematic and the load. The maximum time step is a twentieth of the shorter of the ramp and that time constant. An output has settled when it lies within 1% of vdd of its rail at the end of its window. A point that has not settled is run again with its windows doubled, and a point that still has not settled after 3 retries fails the build.
+Each edge gets a window of the input ramp plus eight output time constants, estimated from the drive of the output devices in the schematic and the load. The maximum time step is a twentieth of that time constant. A measured ramp is also cut into twentieths by collinear corners of its PWL source, which ngspice takes as breakpoints, so the step is finer there while the input moves. Before this split, a fast ramp held a step of 1.55 ps over every edge of its sequence, and a point with 0.3 pF took over 70,000 time points. Characterising bf33_inv_1, bf33_fnand2_1 and bf33_c2_1 both ways on 2026-12-20 (4 workers, `python -m bide.characterise`) moved no delay or slew by more than 0.62% (or 2 ps), no energy by more than 1.25% and no capacitance by more than 0.04%, and took 2.04 core-minutes in place of the 4.46 to 10.67 of the runs below. An output has settled when it lies within 1% of vdd of its rail at the end of its window. A point that has not settled is run again with its windows doubled, and a point that still has not settled after 3 retries fails the build.
 
 Energy is written for each input and side state whose edges move the output both ways. The two edges of one C-element input have different side states (B high for the rise of A, B low for its fall), so they form one group with no `when`. An F-Gate's enable edges carry no energy table, because the opposite edge of the same input only leaves the output floating.
 
