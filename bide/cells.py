@@ -3,9 +3,9 @@
 from dataclasses import dataclass
 
 from bide import schematic
-from bide.layout import (Cell, LayoutError, contact_span, crowded, diffusion_strip, line_up, place_strip,
-                         poly_contact, stepped_strip, tie, snap_up)
-from bide.tech import GRID, RULES, WIDE_METAL1
+from bide.layout import (Break, Cell, LayoutError, contact_span, crowded, diffusion_strip, line_up, place_strip,
+                         poly_contact, side_nets, stepped_strip, tie, snap_up)
+from bide.tech import AREAS, GRID, RULES, WIDE_METAL1
 from bide.template import ROW
 
 # tie heights in bf33_tap_1, nm
@@ -14,12 +14,28 @@ NTAP_HEIGHT = 480
 
 
 @dataclass(frozen=True)
+class Wire:
+    """One net's Metal1 line on a level, joining only the ends it names.
+
+    gates, n and p give the indices, left to right, of the net's gate columns and of its contacted
+    terminals in the n and p strips. None takes every gate column, and a terminal that no Wire names
+    runs to the lowest level of its net from the n strip or to the highest from the p strip.
+    """
+    net: str
+    gates: tuple = None
+    n: tuple = ()
+    p: tuple = ()
+
+
+@dataclass(frozen=True)
 class Plan:
     """Columns of a gate drawn as one n strip and one p strip, and the Metal2 track of each signal pin.
 
-    n and p list terminal and gate nets left to right, as diffusion_strip takes them.
+    n and p list terminal and gate nets left to right, as diffusion_strip takes them, with a Break
+    where a strip leaves a gap between two pieces of Activ.
     pins gives each signal net the index k of its track at x = 0.24 + 0.48 k um.
-    levels lists, bottom to top, the nets of the Metal1 lines that draw_routed runs between the strips.
+    levels lists, bottom to top, the Metal1 lines that draw_routed runs between the strips. A level is
+    a net, or a tuple of nets and Wires that lie side by side on it.
     """
     n: tuple
     p: tuple
@@ -38,6 +54,26 @@ PLANS = {
         p=("p2", "B", "VDD", "A", "p2", "Y", "X", "A", None, "B", "VDD", "X", "Y"),
         pins={"B": 1, "A": 3, "Y": 10},
         levels=("X", "B", "A", "Y", "X"),
+    ),
+    "bf33_c2r_1": Plan(
+        n=("n2", "B", "VSS", "A", "n2", "Y", "X", "A", None, "B", "VSS", "X", "Y", "R", "VSS"),
+        p=("p2", "B", "VDD", "A", "p2", "Y", "X", "A", None, "B", "VDD", "X", None, "R", "Y"),
+        pins={"B": 1, "A": 3, "R": 13, "Y": 12},
+        levels=("X", ("B", "R"), "A", "Y", "X"),
+    ),
+    "bf33_mutex2_1": Plan(
+        n=("G2", "h2", "VSS", "f2", Break("h2", "f2"), "o2", Break("VSS", "o2"), "o1", None, "R2", "VSS", "R1", None,
+           "o2", Break("o1", "VSS"), "o1", Break("f1", "h1"), "f1", "VSS", "h1", "G1"),
+        p=("G2", "h2", "VDD", "f2", Break("h2", "f2"), "o2", Break("o1", "VDD"), "o1", "o2", "R2", "VDD", "R1", "o1",
+           "o2", Break("VDD", "o2"), "o1", Break("f1", "h1"), "f1", "VDD", "h1", "G1"),
+        pins={"G2": 0, "R2": 9, "R1": 13, "G1": 22},
+        levels=(
+            ("h2", Wire("o2", (0, 1), n=(0,)), Wire("o1", (1,), n=(0,)), "h1"),
+            ("G2", "f2", "R2", "R1", "f1", "G1"),
+            (Wire("o1", (0, 1), p=(1,)),),
+            (Wire("o2", (0,), p=(0,)),),
+            ("h2", Wire("o1", (0,), p=(0,)), Wire("o2", (1,), p=(1,)), "h1"),
+        ),
     ),
 }
 
@@ -318,7 +354,8 @@ def strip_devices(name, sub, items, is_n):
     # gates between named terminals, then the rest
     for named_only in (True, False):
         for index, device in enumerate(found):
-            left, gate, right = items[2 * index:2 * index + 3]
+            left, right = side_nets(items, index)
+            gate = items[2 * index + 1]
             if device is not None or (named_only and None in (left, right)):
                 continue
             match = next((d for d in free if fits(d, left, gate, right)), None)
@@ -335,7 +372,7 @@ def strip_devices(name, sub, items, is_n):
         if items[2 * index] is not None:
             continue
         left, right = found[index - 1], found[index]
-        outer = (items[2 * index - 2], items[2 * index + 2])
+        outer = (side_nets(items, index - 1)[0], side_nets(items, index)[1])
         if None in outer:
             raise LayoutError(f"{name}: two uncontacted nodes in a row in the {kind} strip")
         left_net = left.source if left.drain == outer[0] else left.drain
@@ -394,11 +431,19 @@ def draw_routed(name, template=ROW):
         elif net in ("VSS", "VDD"):
             raise LayoutError(f"{name}: {net} in the {'n' if is_n else 'p'} strip is not drawn")
 
+    # each level as its Wires, and the levels of each net
+    levels = [tuple(segment if isinstance(segment, Wire) else Wire(segment)
+                    for segment in ((level,) if isinstance(level, str) else level)) for level in plan.levels]
+    level_nets = {}
+    for index, level in enumerate(levels):
+        for wire in level:
+            level_nets.setdefault(wire.net, []).append(index)
+
     # strap each net of one strip alone beside that strip, clear of the other pads
     wires = []
     for net in dict.fromkeys(pad[0] for pad in pads):
         own = [pad for pad in pads if pad[0] == net]
-        if net in ("VSS", "VDD") or net in plan.levels:
+        if net in ("VSS", "VDD") or net in level_nets:
             continue
         if len({is_n for _, is_n, _ in own}) > 1 or len(own) < 2:
             raise LayoutError(f"{name}: {net} needs a level between the strips")
@@ -423,15 +468,17 @@ def draw_routed(name, template=ROW):
     p_pads = [box for _, is_n, box in pads if not is_n]
     low = max(max(box[3] for box in n_pads) + RULES["M1.b"], nstrip.y1 + RULES["Cnt.e"])
     heights, pins, pin_levels = [], {}, {}
-    for index, net in enumerate(plan.levels):
+    for index, level in enumerate(levels):
         top = low + line
-        if net in tracks and net not in pins:
+        placed = [wire.net for wire in level if wire.net in tracks and wire.net not in pins]
+        if placed:
             low = max(low, t.n_activ_high)
             top = low + pin_height
-            pins[net] = (tracks[net] - half_via, low, tracks[net] + half_via, top)
-            pin_levels[net] = index
+            for net in placed:
+                pins[net] = (tracks[net] - half_via, low, tracks[net] + half_via, top)
+                pin_levels[net] = index
             if top > t.p_activ_low:
-                raise LayoutError(f"{name}: pin {net} reaches {top}, above the pin band")
+                raise LayoutError(f"{name}: pin {placed[0]} reaches {top}, above the pin band")
         heights.append(low)
         low = top + RULES["M1.b"]
     ceiling = min(min(box[1] for box in p_pads) - RULES["M1.b"], pstrip.y0 - RULES["Cnt.e"])
@@ -449,38 +496,91 @@ def draw_routed(name, template=ROW):
             if column[0] != net:
                 raise LayoutError(f"{name}: gates {column[0]} and {net} share a column")
             column[1].append(rows)
-    first = {net: plan.levels.index(net) for net in plan.levels}
-    last = {net: len(plan.levels) - 1 - plan.levels[::-1].index(net) for net in plan.levels}
+    ordinal = {}
+    for place, (net, _) in sorted(columns.items()):
+        ordinal[place] = sum(1 for other in ordinal if columns[other][0] == net)
+
+    # the level of every contact, and of every terminal's pad
+    contacts = {}
+    for index, level in enumerate(levels):
+        for segment, wire in enumerate(level):
+            for place, (net, _) in columns.items():
+                if net == wire.net and (wire.gates is None or ordinal[place] in wire.gates):
+                    contacts.setdefault(place, []).append((index, segment))
+    reach = {}
+    for side, is_n in (("n", True), ("p", False)):
+        seen = {}
+        for pad in pads:
+            net, pad_is_n, _ = pad
+            if pad_is_n != is_n or net in ("VSS", "VDD") or net not in level_nets:
+                continue
+            number = seen[net] = seen.get(net, -1) + 1
+            named = [(index, segment) for index, level in enumerate(levels)
+                     for segment, wire in enumerate(level) if wire.net == net and number in getattr(wire, side)]
+            if not named:
+                index = level_nets[net][0] if is_n else level_nets[net][-1]
+                named = [(index, segment) for segment, wire in enumerate(levels[index])
+                         if wire.net == net and not wire.n and not wire.p][:1]
+                if not named:
+                    raise LayoutError(f"{name}: {side} terminal {number} of {net} reaches no level")
+            reach[id(pad)] = named
+
     pad_half = RULES["Cnt.a"] // 2 + RULES["Cnt.d"]
     for (left, right_edge), (net, rows) in columns.items():
-        if net not in first:
+        if net not in level_nets:
             raise LayoutError(f"{name}: gate {net} has no level")
-        contacts = [heights[index] + line // 2 for index, level in enumerate(plan.levels) if level == net]
-        low = min([row[0] - RULES["Gat.c"] for row in rows] + [y - pad_half for y in contacts])
-        high = max([row[1] + RULES["Gat.c"] for row in rows] + [y + pad_half for y in contacts])
+        ys = [heights[index] + line // 2 for index, _ in contacts.get((left, right_edge), [])]
+        low = min([row[0] - RULES["Gat.c"] for row in rows] + [y - pad_half for y in ys])
+        high = max([row[1] + RULES["Gat.c"] for row in rows] + [y + pad_half for y in ys])
         cell.add("GatPoly.drawing", left, low, right_edge, high)
 
     # each level joins its gates, its terminals and its pin
     # A line is only as tall as a contact, so the contacts on it take their M1.c1 endcaps along the line.
-    for index, (net, low) in enumerate(zip(plan.levels, heights)):
-        ends = []
-        for (left, right_edge), (gate, _) in columns.items():
-            if gate == net:
-                x = (left + right_edge) // 2
-                poly_contact(cell, x, low + line // 2)
-                ends += [x - RULES["Cnt.a"] // 2 - RULES["M1.c1"], x + RULES["Cnt.a"] // 2 + RULES["M1.c1"]]
-        for pad_net, is_n, box in pads:
-            if pad_net == net and index == (first[net] if is_n else last[net]):
-                box[1], box[3] = min(box[1], low), max(box[3], low + line)
-                ends += [box[0], box[2]]
-        if pin_levels.get(net) == index:
-            ends += [pins[net][0], pins[net][2]]
-        if len(ends) < 4:
-            raise LayoutError(f"{name}: level {index} of {net} joins nothing")
-        wires.append((net, (min(ends), low, max(ends), low + line)))
-    gate_nets = {net for net, _ in columns.values()}
-    for net in first:
-        if first[net] != last[net] and net not in gate_nets:
+    for index, (level, low) in enumerate(zip(levels, heights)):
+        for segment, wire in enumerate(level):
+            net, ends = wire.net, []
+            for place, (gate, _) in columns.items():
+                if (index, segment) in contacts.get(place, []):
+                    x = (place[0] + place[1]) // 2
+                    poly_contact(cell, x, low + line // 2)
+                    ends += [x - RULES["Cnt.a"] // 2 - RULES["M1.c1"], x + RULES["Cnt.a"] // 2 + RULES["M1.c1"]]
+            for pad in pads:
+                if (index, segment) in reach.get(id(pad), []):
+                    box = pad[2]
+                    box[1], box[3] = min(box[1], low), max(box[3], low + line)
+                    ends += [box[0], box[2]]
+            if pin_levels.get(net) == index and all(other.net != net for other in level[:segment]):
+                ends += [pins[net][0], pins[net][2]]
+            if len(ends) < 4:
+                raise LayoutError(f"{name}: level {index} of {net} joins nothing")
+
+            # lengthen a short line, such as a pin beside its one contact, to the least Metal1 area
+            # It grows towards the middle of the cell, so that no metal comes nearer a neighbour.
+            left, right_edge = min(ends), max(ends)
+            least = snap_up(-(-round(AREAS["M1.d"] * 1e6) // line))
+            if right_edge - left < least:
+                if left + right_edge < width:
+                    right_edge = left + least
+                else:
+                    left = right_edge - least
+            wires.append((net, (left, low, right_edge, low + line)))
+
+    # the lines of each net must meet through gate columns or terminals
+    joins = {}
+    for parts in list(contacts.values()) + list(reach.values()):
+        for part in parts[1:]:
+            joins.setdefault(parts[0], set()).add(part)
+            joins.setdefault(part, set()).add(parts[0])
+    for net, indices in level_nets.items():
+        parts = [(index, segment) for index in dict.fromkeys(indices)
+                 for segment, wire in enumerate(levels[index]) if wire.net == net]
+        reached, todo = {parts[0]}, [parts[0]]
+        while todo:
+            for other in joins.get(todo.pop(), ()):
+                if other not in reached:
+                    reached.add(other)
+                    todo.append(other)
+        if set(parts) - reached:
             raise LayoutError(f"{name}: the levels of {net} are joined by no gate column")
 
     finish(cell, name, width, wires + [(net, tuple(box)) for net, _, box in pads], pins, t)
@@ -532,6 +632,8 @@ DRAWERS = {
     "bf33_inv_1": draw_inv,
     "bf33_fnand2_1": draw_gate,
     "bf33_c2_1": draw_routed,
+    "bf33_c2r_1": draw_routed,
+    "bf33_mutex2_1": draw_routed,
     "bf33_tap_1": draw_tap,
     "bf33_fill_1": draw_fill,
     "bf33_fill_2": draw_fill,

@@ -129,6 +129,54 @@ def contact_line(cell, centre, low, high, vertical):
     return start, end
 
 
+@dataclass(frozen=True)
+class Break:
+    """A diffusion break, standing in a strip where a terminal would.
+
+    The Activ piece on its left ends on net left and the next one starts on net right. Its least span
+    holds both end terminals with Act.b between the pieces, so gates keep their places in line_up.
+    """
+    left: str
+    right: str
+
+
+def end_span():
+    return RULES["Cnt.c"] + RULES["Cnt.a"] + RULES["Cnt.f"]
+
+
+def side_nets(items, index):
+    """The terminal nets left and right of gate index of a strip, as its device sees them."""
+    left, right = items[2 * index], items[2 * index + 2]
+    if isinstance(left, Break):
+        left = left.right
+    if isinstance(right, Break):
+        right = right.left
+    return left, right
+
+
+def split_pieces(items, spans, widths, length):
+    """Split a strip at its breaks into its Activ pieces, as (offset, items, spans, widths).
+
+    offset is the left edge of a piece from that of the strip. Each end terminal of a break keeps
+    its least span, and the rest of the break's span lies between the pieces.
+    """
+    found = []
+    start, offset, x = 0, 0, 0
+    items, spans = list(items), list(spans)
+    for index in range(0, len(items), 2):
+        item, span = items[index], spans[index // 2]
+        if isinstance(item, Break):
+            found.append((offset, items[start:index] + [item.left], spans[start // 2:index // 2] + [end_span()],
+                          widths[start // 2:index // 2]))
+            offset = x + span - end_span()
+            start = index
+            items[index] = item.right
+            spans[index // 2] = end_span()
+        x += span + length
+    found.append((offset, items[start:], spans[start // 2:], widths[start // 2:]))
+    return found
+
+
 @dataclass
 class Strip:
     """One diffusion strip: contacted terminals and gates, left to right.
@@ -165,7 +213,11 @@ def least_spans(items, widths=None):
     spans = []
     for index in range(0, len(items), 2):
         step = index not in (0, last) and widths[index // 2 - 1] != widths[index // 2]
-        if index in (0, last):
+        if isinstance(items[index], Break):
+            if index in (0, last):
+                raise LayoutError(f"strip {items}: a break must stand between two gates")
+            spans.append(2 * end + RULES["Act.b"])
+        elif index in (0, last):
             spans.append(end)
         elif items[index] is None:
             spans.append(max(RULES["Gat.b1"], RULES["Gat.d"] + RULES["Act.c"]) if step else RULES["Gat.b1"])
@@ -179,7 +231,8 @@ def place_strip(x0, items, length, spans=None, widths=None):
 
     Returns the terminals as (net, left, right, contact x), the gates as (net, left, right)
     and the right edge of the strip. The contact of a node between gates of different widths
-    is placed next to the wider gate.
+    is placed next to the wider gate. A break gives two terminals, the end of one piece and the
+    start of the next.
     """
     least = least_spans(items, widths)
     widths = widths or [None] * (len(items) // 2)
@@ -189,6 +242,16 @@ def place_strip(x0, items, length, spans=None, widths=None):
     for span, need in zip(spans, least):
         if span < need:
             raise LayoutError(f"strip {items}: terminal span {span} is under the least {need}")
+
+    # place each piece of a broken strip on its own
+    if any(isinstance(item, Break) for item in items):
+        terminals, gates = [], []
+        for offset, piece, piece_spans, piece_widths in split_pieces(items, spans, widths, length):
+            found = place_strip(x0 + offset, piece, length, piece_spans, piece_widths)
+            terminals += found[0]
+            gates += found[1]
+            right = found[2]
+        return terminals, gates, right
 
     half = RULES["Cnt.a"] // 2
     last = len(items) - 1
@@ -233,6 +296,16 @@ def stepped_strip(cell, x0, base, widths, items, length, spans=None, down=False)
     with down set. At a step the narrower piece runs across the whole node and the wider one
     stops Gat.d short of the narrower gate. The contacts of a node fill the wider piece.
     """
+    if any(isinstance(item, Break) for item in items):
+        spans = least_spans(items, widths) if spans is None else list(spans)
+        place_strip(x0, items, length, spans, widths)
+        parts = [stepped_strip(cell, x0 + offset, base, piece_widths, piece, length, piece_spans, down)
+                 for offset, piece, piece_spans, piece_widths in split_pieces(items, spans, widths, length)]
+        return Strip(x0, min(part.y0 for part in parts), max(part.y1 for part in parts),
+                     [terminal for part in parts for terminal in part.terminals],
+                     [gate for part in parts for gate in part.gates],
+                     [rows for part in parts for rows in part.heights],
+                     [rows for part in parts for rows in part.gate_heights])
     terminals, gates, right = place_strip(x0, items, length, spans, widths)
 
     def rows(width):

@@ -3,15 +3,16 @@
 import pytest
 
 from bide import cells, schematic
-from bide.cells import Plan, draw, strip_devices
-from bide.layout import (Cell, LayoutError, Rect, contact_count, crowded, diffusion_strip, least_spans, line_up,
-                         stepped_strip, via1)
+from bide.cells import Plan, Wire, draw, strip_devices
+from bide.layout import (Break, Cell, LayoutError, Rect, contact_count, crowded, diffusion_strip, least_spans,
+                         line_up, place_strip, side_nets, stepped_strip, via1)
 from bide.tech import GRID, RULES, WIDE_METAL1
 from bide.template import ROW, check
 from geometry import gap, groups, holds, inside, overlap
 
 SUPPLIES = {"VDD", "VSS"}
-SIGNAL_PINS = {"bf33_inv_1": {"A", "Y"}, "bf33_fnand2_1": {"A", "B", "C", "Y"}, "bf33_c2_1": {"A", "B", "Y"}}
+SIGNAL_PINS = {"bf33_inv_1": {"A", "Y"}, "bf33_fnand2_1": {"A", "B", "C", "Y"}, "bf33_c2_1": {"A", "B", "Y"},
+               "bf33_c2r_1": {"A", "B", "R", "Y"}, "bf33_mutex2_1": {"R1", "R2", "G1", "G2"}}
 FNAND2_N = ["Y", "C", None, "A", None, "B", "VSS"]
 FNAND2_P = ["VDD", "A", "Y", "B", "VDD"]
 C2_WIDTHS_N = [300, 300, 300, 1000, 1000, 1000]
@@ -32,12 +33,13 @@ def pin_boxes(cell):
     return found
 
 
-@pytest.fixture(scope="module", params=["bf33_inv_1", "bf33_fnand2_1", "bf33_c2_1", "bf33_tap_1"])
+@pytest.fixture(scope="module", params=["bf33_inv_1", "bf33_fnand2_1", "bf33_c2_1", "bf33_c2r_1", "bf33_mutex2_1",
+                                        "bf33_tap_1"])
 def cell(request):
     return draw(request.param)
 
 
-@pytest.fixture(scope="module", params=["bf33_inv_1", "bf33_fnand2_1", "bf33_c2_1"])
+@pytest.fixture(scope="module", params=["bf33_inv_1", "bf33_fnand2_1", "bf33_c2_1", "bf33_c2r_1", "bf33_mutex2_1"])
 def signal_cell(request):
     return draw(request.param)
 
@@ -55,6 +57,16 @@ def fnand2():
 @pytest.fixture(scope="module")
 def c2():
     return draw("bf33_c2_1")
+
+
+@pytest.fixture(scope="module")
+def c2r():
+    return draw("bf33_c2r_1")
+
+
+@pytest.fixture(scope="module")
+def mutex():
+    return draw("bf33_mutex2_1")
 
 
 # drawn cells
@@ -527,3 +539,157 @@ def test_strip_of_even_items_is_refused():
 def test_rect_off_grid_is_refused():
     with pytest.raises(LayoutError, match="grid"):
         Rect("Activ.drawing", 0, 0, 152, 300)
+
+
+# diffusion breaks
+
+END = RULES["Cnt.c"] + RULES["Cnt.a"] + RULES["Cnt.f"]
+BROKEN = ["G", "A", Break("H", "F"), "B", "VSS"]
+
+
+def test_break_span_holds_two_ends_and_activ_space():
+    spans = least_spans(BROKEN)
+    print(f"spans {spans}")
+    assert spans == [END, 2 * END + RULES["Act.b"], END]
+
+
+def test_break_at_a_strip_end_is_refused():
+    with pytest.raises(LayoutError, match="break must stand between two gates"):
+        least_spans([Break("A", "B"), "A", "VSS"])
+    with pytest.raises(LayoutError, match="break must stand between two gates"):
+        least_spans(["VSS", "A", Break("A", "B")])
+
+
+def test_break_sides():
+    items = ["G", "A", Break("H", "F"), "B", "VSS"]
+    assert side_nets(items, 0) == ("G", "H")
+    assert side_nets(items, 1) == ("F", "VSS")
+
+
+def test_broken_strip_draws_two_pieces_activ_space_apart():
+    cell = Cell("strip", 4800, 6300)
+    strip = stepped_strip(cell, 155, 400, [1000, 1000], ["G", "A", Break("H", "F"), "B", "VSS"], 450)
+    pieces = sorted(boxes(cell, "Activ.drawing"))
+    print(f"pieces {pieces}, terminals {strip.terminals}")
+    assert pieces == [(155, 400, 155 + 2 * END + 450, 1400),
+                      (155 + 2 * END + 450 + RULES["Act.b"], 400, 155 + 4 * END + RULES["Act.b"] + 900, 1400)]
+    assert [terminal[0] for terminal in strip.terminals] == ["G", "H", "F", "VSS"]
+    assert len(strip.heights) == 4 and len(boxes(cell, "Cont.drawing")) == 4 * 3
+
+
+def test_widened_break_leaves_its_ends_at_their_least():
+    # line_up widens the break; the pieces keep their end spans and move apart
+    cell = Cell("strip", 6000, 6300)
+    stepped_strip(cell, 155, 400, [1000, 1000], ["G", "A", Break("H", "F"), "B", "VSS"], 450, [END, 1200, END])
+    pieces = sorted(boxes(cell, "Activ.drawing"))
+    assert pieces[1][0] - pieces[0][2] == 1200 - 2 * END
+
+
+def test_break_span_under_the_least_is_refused():
+    with pytest.raises(LayoutError, match="under the least"):
+        place_strip(155, ["G", "A", Break("H", "F"), "B", "VSS"], 450, [END, 2 * END + RULES["Act.b"] - GRID, END])
+    with pytest.raises(LayoutError, match="under the least"):
+        stepped_strip(Cell("strip", 4800, 6300), 155, 400, [1000, 1000], ["G", "A", Break("H", "F"), "B", "VSS"],
+                      450, [END, 2 * END + RULES["Act.b"] - GRID, END])
+
+
+def test_line_up_keeps_columns_across_a_break():
+    # the break in one strip widens the contacted node of the other
+    strips = [["G", "A", Break("H", "F"), "B", "VSS"], ["G", "A", "VDD", "B", "VDD"]]
+    (n_x0, n_spans), (p_x0, p_spans) = line_up(strips, 450, 155)
+    print(f"n at {n_x0} spans {n_spans}, p at {p_x0} spans {p_spans}")
+    assert n_x0 == p_x0 and n_spans == least_spans(strips[0])
+    assert p_spans == [END, 2 * END + RULES["Act.b"], END]
+
+
+def test_devices_match_across_a_break():
+    sub = schematic.load("bf33_mutex2_1")
+    found = strip_devices("bf33_mutex2_1", sub, cells.PLANS["bf33_mutex2_1"].n, True)
+    print(f"n devices {[d.name for d in found]}")
+    assert [d.name for d in found] == ["XMNG2", "XMNB2", "XMNF2", "XMNL2", "XMNR2", "XMNR1", "XMNL1", "XMNF1",
+                                       "XMNB1", "XMNG1"]
+
+
+def test_break_with_a_wrong_end_is_refused():
+    sub = schematic.load("bf33_mutex2_1")
+    items = list(cells.PLANS["bf33_mutex2_1"].n)
+    items[4] = Break("h2", "o2")
+    with pytest.raises(LayoutError, match="no n device on gate o2 between o2 and VSS"):
+        strip_devices("bf33_mutex2_1", sub, items, True)
+
+
+# several nets on one level
+
+def test_c2r_b_and_r_share_a_level(c2r):
+    pins = pin_boxes(c2r)
+    print(f"pins {pins}")
+    assert (pins["B"][1], pins["B"][3]) == (pins["R"][1], pins["R"][3])
+    assert len({(box[1], box[3]) for net, box in pins.items() if net not in SUPPLIES}) == 3
+    assert all(ROW.n_activ_high <= box[1] and box[3] <= ROW.p_activ_low
+               for net, box in pins.items() if net not in SUPPLIES)
+
+
+def test_c2r_nets_side_by_side_keep_metal1_space(monkeypatch):
+    # R's pin one track left lands within M1.b of B's line on their shared level
+    plan = cells.PLANS["bf33_c2r_1"]
+    monkeypatch.setitem(cells.PLANS, "bf33_c2r_1", Plan(plan.n, plan.p, {**plan.pins, "R": 5}, plan.levels))
+    with pytest.raises(LayoutError, match="Metal1 of B .* and R .* are closer than M1.b"):
+        draw("bf33_c2r_1")
+
+
+def test_c2r_pin_beside_an_output_pad_is_refused(monkeypatch):
+    # on track 11, R's pin comes within M1.b of the n pad of Y rising through R's level
+    plan = cells.PLANS["bf33_c2r_1"]
+    monkeypatch.setitem(cells.PLANS, "bf33_c2r_1", Plan(plan.n, plan.p, {**plan.pins, "R": 11}, plan.levels))
+    with pytest.raises(LayoutError, match="Metal1 of .* closer than M1.b"):
+        draw("bf33_c2r_1")
+
+
+def test_c2r_pins_on_one_level_too_many_are_refused(monkeypatch):
+    # Y's line across B's on one level
+    plan = cells.PLANS["bf33_c2r_1"]
+    monkeypatch.setitem(cells.PLANS, "bf33_c2r_1", Plan(plan.n, plan.p, plan.pins,
+                                                        ("X", ("B", "R"), ("A", "Y"), "X")))
+    with pytest.raises(LayoutError, match="closer than M1.b"):
+        draw("bf33_c2r_1")
+
+
+def test_mutex_terminal_named_by_no_wire_is_refused(monkeypatch):
+    # the lowest o1 line names its n terminal; without it that terminal has nowhere to go
+    plan = cells.PLANS["bf33_mutex2_1"]
+    levels = list(plan.levels)
+    levels[0] = ("h2", Wire("o2", (0, 1), n=(0,)), Wire("o1", (1,), p=(1,)), "h1")
+    monkeypatch.setitem(cells.PLANS, "bf33_mutex2_1", Plan(plan.n, plan.p, plan.pins, tuple(levels)))
+    with pytest.raises(LayoutError, match="n terminal 0 of o1 reaches no level"):
+        draw("bf33_mutex2_1")
+
+
+def test_mutex_lines_joined_by_no_column_are_refused(monkeypatch):
+    # o2's highest line contacts only its second column, which no other o2 line reaches
+    plan = cells.PLANS["bf33_mutex2_1"]
+    levels = list(plan.levels)
+    levels[0] = ("h2", Wire("o2", (0,), n=(0,)), Wire("o1", (1,), n=(0,)), "h1")
+    monkeypatch.setitem(cells.PLANS, "bf33_mutex2_1", Plan(plan.n, plan.p, plan.pins, tuple(levels)))
+    with pytest.raises(LayoutError, match="the levels of o2 are joined by no gate column"):
+        draw("bf33_mutex2_1")
+
+
+def test_mutex_cross_coupled_nets_meet_only_their_own_columns(mutex):
+    # each poly contact lies under Metal1 of the net of its column
+    activ = boxes(mutex, "Activ.drawing")
+    poly_contacts = [c for c in boxes(mutex, "Cont.drawing") if not any(overlap(c, a) for a in activ)]
+    assert len(poly_contacts) == 16
+    columns = [poly for poly in boxes(mutex, "GatPoly.drawing") if poly[2] - poly[0] == 450]
+    assert len(columns) == 10
+    for contact in poly_contacts:
+        assert sum(1 for poly in columns if inside(contact, poly)) == 1, contact
+
+
+def test_mutex_strips_hold_five_pieces_each(mutex):
+    activ = boxes(mutex, "Activ.drawing")
+    n_pieces = sorted(box for box in activ if box[1] < ROW.well_edge)
+    p_pieces = sorted(box for box in activ if box[1] > ROW.well_edge)
+    print(f"n {n_pieces}, p {p_pieces}")
+    assert len(n_pieces) == len(p_pieces) == 5
+    for pieces in (n_pieces, p_pieces):
+        assert all(b[0] - a[2] >= RULES["Act.b"] for a, b in zip(pieces, pieces[1:]))
