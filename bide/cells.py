@@ -611,6 +611,10 @@ def draw_tap(name, template=ROW):
     strip = RULES["pSD.a"]
     cell.add("pSD.drawing", 0, t.psd_edge, strip, t.height)
     cell.add("pSD.drawing", width - strip, t.psd_edge, width, t.height)
+
+    # Close the pSD across the top edge above the NWell tie. Two taps of flipped neighbouring rows
+    # that are offset sideways would otherwise meet at the rail with a neck of pSD under pSD.a.
+    cell.add("pSD.drawing", 0, n_y1 + RULES["pSD.d1"], width, t.height)
     return cell
 
 

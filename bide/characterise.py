@@ -787,11 +787,11 @@ def slowest(options):
     return {point: max((o[point] for o in options), key=lambda f: f.delay) for point in points[0]}
 
 
-def timing_groups(edge_figures):
-    """Timing groups by related pin, output and kind, each with its rise and fall edges."""
+def timing_groups(edge_figures, by_side=False):
+    """Timing groups by related pin, output, kind and, with by_side, side state, each with its rise and fall edges."""
     groups = {}
     for edge in edge_figures:
-        groups.setdefault((edge.related, edge.output, edge.kind), []).append(edge)
+        groups.setdefault((edge.related, edge.output, edge.kind, edge.side if by_side else None), []).append(edge)
     return groups
 
 
@@ -824,8 +824,11 @@ def cell_figures(cell, run_results, leakage_states, vdd, disable_results=(), cap
 
     # delay and slew at the slowest side state
     measured = {**transient, **disabled}
-    for (related, output, kind), group in timing_groups(measured).items():
-        entry = {"related": related, "output": output, "kind": kind, "sense": logic.timing_sense(group)}
+    # Where internal nodes can race, a group without a when would also stand for the side states that
+    # only a race reaches, such as both requests of a mutex rising together, so each side state gets its own.
+    for (related, output, kind, side), group in timing_groups(measured, logic.races(cell)).items():
+        entry = {"related": related, "output": output, "kind": kind, "sense": logic.timing_sense(group),
+                 "when": logic.when(side) if side else ""}
         for rising, delay, slew in ((True, "cell_rise", "rise_transition"), (False, "cell_fall", "fall_transition")):
             options = [measured[edge] for edge in group if edge.output_rising == rising]
             if not options:

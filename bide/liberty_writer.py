@@ -164,9 +164,11 @@ def cell_lines(cell, figures, area, directions):
 
     # outputs, each combinational arc with the edges that the logic gives it
     moves = {}
+    split = logic.races(cell)
     for edge in logic.toggles(cell):
         if edge.kind == "combinational":
-            moves.setdefault((edge.related, edge.output), set()).add(edge.output_rising)
+            key = (edge.related, edge.output, edge.when() if split else "")
+            moves.setdefault(key, set()).add(edge.output_rising)
     for output, function in cell_logic.outputs.items():
         if directions.get(output) != "OUTPUT":
             raise WriterError(f"{cell}: pin {output} is not an output of the Verilog model")
@@ -182,9 +184,9 @@ def cell_lines(cell, figures, area, directions):
         timing = [t for t in figures["timing"] if t["output"] == output]
         if not timing:
             raise WriterError(f"{cell}: output {output} has no timing")
-        for entry in sorted(timing, key=lambda t: (logic.TIMING_TYPES.index(t["kind"]), t["related"])):
+        for entry in sorted(timing, key=lambda t: (logic.TIMING_TYPES.index(t["kind"]), t["related"], t.get("when", ""))):
             tables = [kind for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition") if kind in entry]
-            edges = moves.get((entry["related"], output), set())
+            edges = moves.get((entry["related"], output, entry.get("when", "")), set())
             expected = {kind for rising, pair in ((True, ("cell_rise", "rise_transition")),
                                                   (False, ("cell_fall", "fall_transition")))
                         if rising in edges for kind in pair}
@@ -197,6 +199,8 @@ def cell_lines(cell, figures, area, directions):
                 raise WriterError(f"{cell}: {entry['kind']} arc {entry['related']} to {output} has no tables")
             lines += ["      timing () {", f'        related_pin : "{entry["related"]}";',
                       f"        timing_sense : {entry['sense']};", f"        timing_type : {entry['kind']};"]
+            if entry.get("when"):
+                lines.append(f'        when : "{entry["when"]}";')
             for kind in tables:
                 lines += _table(kind, "delay_7x7", entry[kind], 8)
             lines.append("      }")

@@ -23,7 +23,8 @@ FIRST_RELEASE = {
     "bf33_dly_1": "delay element, rising edge delayed",
 }
 
-KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*./-]+)*$")
+# an item may name a when condition, as in delay/R1-G1@!R2/rise
+KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*./@!-]+)*$")
 
 
 class PendingError(ValueError):

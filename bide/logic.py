@@ -354,6 +354,11 @@ def when(levels):
     return "&".join(pin if level else f"!{pin}" for pin, level in levels)
 
 
+def races(cell):
+    """True for a cell whose internal nodes can race without settling, as a mutex's grants do."""
+    return bool(cell_logic(cell).state) and any("X" in after for _, _, after in statetable(cell))
+
+
 def statetable(cell):
     """Liberty statetable rows of all internal nodes together: input levels, their present levels, next levels.
 

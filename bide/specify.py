@@ -51,22 +51,26 @@ def arcs(library, name):
             kind = liberty.timing_type(group)
             if kind not in logic.TIMING_TYPES:
                 refuse(group, f"is {kind}, and its specify path is not written yet")
-            if "when" in group.attributes:
+            conditional = "when" in group.attributes
+            if conditional and not (name in logic.CELLS and logic.races(name)):
                 refuse(group, "has a when condition, and its specify path is not written yet")
             related = liberty.related_pins(group)
             if not related:
                 refuse(group, "has no related_pin")
             tables = {}
             for edge in ("cell_rise", "cell_fall"):
-                if liberty.has_table(group, edge) or (kind == "combinational" and edge in needed(name, related, pin.name)):
+                if liberty.has_table(group, edge) or (kind == "combinational" and
+                                                      edge in needed(name, related, pin.name, group.get("when", ""))):
                     tables[(kind, edge)] = liberty.value_at(liberty.table(group, edge), *TABLE_POINT)
             if not tables:
                 refuse(group, "has neither cell_rise nor cell_fall")
+            # The side states of a racing cell each have their own group, and the path takes the slowest.
             for source in related:
                 held = delays.setdefault(source, {})
-                if any(key in held for key in tables):
+                if any(key in held for key in tables) and not conditional:
                     raise SpecifyError(f"{group.where()}: {cell.name} has two {kind} arcs from {source} to {pin.name}")
-                held.update(tables)
+                for key, value in tables.items():
+                    held[key] = max(held.get(key, value), value)
         for source, held in delays.items():
             # An arc of a state-holding cell can move its output one way only, as a mutex's
             # request falling grants the other side. The edge that never happens takes the other's delay.
@@ -79,12 +83,14 @@ def arcs(library, name):
     return found
 
 
-def needed(cell, related, output):
-    """Delay tables that a combinational arc must hold: both, or only the edges that the cell's logic gives it."""
+def needed(cell, related, output, when=""):
+    """Delay tables that a combinational arc must hold: both, or only the edges that the cell's logic gives it
+    in the side state of its when condition."""
     if cell not in logic.CELLS:
         return {"cell_rise", "cell_fall"}
     edges = {edge.output_rising for edge in logic.toggles(cell)
-             if edge.kind == "combinational" and edge.related in related and edge.output == output}
+             if edge.kind == "combinational" and edge.related in related and edge.output == output
+             and (not when or edge.when() == when)}
     return {"cell_rise" if rising else "cell_fall" for rising in edges} or {"cell_rise", "cell_fall"}
 
 

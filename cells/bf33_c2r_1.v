@@ -1,4 +1,5 @@
 // bf33_c2r_1
+// Specify delays are written by make verilog from lib/bf33_typ_3p3V_25C.lib at input slew 0.174 ns and load 0.0234 pF
 `timescale 1ns/1ps
 `celldefine
 module bf33_c2r_1 (A, B, R, Y);
@@ -14,5 +15,11 @@ module bf33_c2r_1 (A, B, R, Y);
     if (R) state = 1'b0;
     else if (A == B) state = A;
   buf (Y, state);
+
+  specify
+    (A => Y) = (0.378, 0.302);
+    (B => Y) = (0.350, 0.286);
+    (R => Y) = (0.288, 0.146);
+  endspecify
 endmodule
 `endcelldefine

@@ -1,4 +1,5 @@
 // bf33_mutex2_1
+// Specify delays are written by make verilog from lib/bf33_typ_3p3V_25C.lib at input slew 0.174 ns and load 0.0234 pF
 `timescale 1ns/1ps
 `celldefine
 module bf33_mutex2_1 (R1, R2, G1, G2);
@@ -23,5 +24,12 @@ module bf33_mutex2_1 (R1, R2, G1, G2);
   end
   buf (G1, grant1);
   buf (G2, grant2);
+
+  specify
+    (R1 => G1) = (0.435, 0.411);
+    (R2 => G1) = (0.657, 0.657);
+    (R1 => G2) = (0.657, 0.657);
+    (R2 => G2) = (0.437, 0.413);
+  endspecify
 endmodule
 `endcelldefine

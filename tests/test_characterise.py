@@ -571,6 +571,19 @@ def test_held_leakage_deck_steers_the_latch_inside_a_mutex(tmp_path):
         assert line in deck
 
 
+def test_racing_cell_groups_its_edges_by_side_state():
+    edges = [e for e in logic.toggles("bf33_mutex2_1") if e.related == "R1" and e.output == "G1"]
+    together = characteriser_groups(edges, False)
+    apart = characteriser_groups(edges, True)
+    assert list(together) == [("R1", "G1", "combinational", None)]
+    assert sorted(key[3] for key in apart) == [(("R2", 0),), (("R2", 1),)]
+    assert sorted(len(group) for group in apart.values()) == [1, 2]
+
+
+def characteriser_groups(edges, by_side):
+    return characterise.timing_groups({edge: {} for edge in edges}, by_side)
+
+
 def test_grid_is_the_kits():
     kit = liberty.read(KIT_TYP)
     group = liberty.timing(liberty.pin(liberty.cell(kit, "sg13g2_inv_1"), "Y"), "A")[0]

@@ -693,3 +693,20 @@ def test_mutex_strips_hold_five_pieces_each(mutex):
     assert len(n_pieces) == len(p_pieces) == 5
     for pieces in (n_pieces, p_pieces):
         assert all(b[0] - a[2] >= RULES["Act.b"] for a, b in zip(pieces, pieces[1:]))
+
+
+# tap pSD at the VDD rail
+
+def test_tap_psd_closes_across_the_top_edge():
+    # two taps of flipped neighbouring rows, offset sideways, then meet pSD to pSD along the rail
+    tap = draw("bf33_tap_1")
+    top = [box for box in boxes(tap, "pSD.drawing") if box[3] == ROW.height]
+    assert any(box[0] == 0 and box[2] == tap.width and box[3] - box[1] >= RULES["pSD.a"] for box in top)
+
+
+def test_tap_psd_keeps_clear_of_the_nwell_tie():
+    tap = draw("bf33_tap_1")
+    ntap = [box for box in boxes(tap, "Activ.drawing") if box[1] > ROW.well_edge]
+    assert len(ntap) == 1
+    for box in boxes(tap, "pSD.drawing"):
+        assert not overlap(box, ntap[0]) and gap(box, ntap[0]) >= RULES["pSD.d1"]

@@ -289,6 +289,9 @@ def test_one_way_arc_of_a_state_holding_cell_is_written(tmp_path):
     found = liberty.cell(liberty.read(path), "bf33_mutex2_1")
     (group,) = [g for g in liberty.timing(liberty.pin(found, "G2")) if liberty.related_pins(g) == ["R1"]]
     assert liberty.has_table(group, "cell_rise") and not liberty.has_table(group, "cell_fall")
+    assert group.get("when") == "R2"
+    own = [g.get("when") for g in liberty.timing(liberty.pin(found, "G1")) if liberty.related_pins(g) == ["R1"]]
+    assert own == ["!R2", "R2"]
     (statetable,) = found.children("statetable")
     assert statetable.names == ["R1 R2", "IQ1 IQ2"]
     assert statetable.get("table").split(",")[3].split() == ["H", "H", ":", "L", "L", ":", "X", "X"]
@@ -312,16 +315,20 @@ MUTEX_PINS = {"R1": "INPUT", "R2": "INPUT", "G1": "OUTPUT", "G2": "OUTPUT"}
 
 
 def mutex_results(granting):
-    """Figures of bf33_mutex2_1 with these tables on the arcs from a falling request to the other grant."""
+    """Figures of bf33_mutex2_1, a group for each side state, with these tables where a falling request
+    grants the other side."""
     table = (GRID / 100 + 0.01).tolist()
     both = {"cell_rise": table, "rise_transition": table, "cell_fall": table, "fall_transition": table}
-    own = [{"related": f"R{k}", "output": f"G{k}", "kind": "combinational", "sense": "positive_unate", **both}
-           for k in (1, 2)]
-    other = [{"related": f"R{k}", "output": f"G{3 - k}", "kind": "combinational", "sense": "negative_unate",
-              **granting} for k in (1, 2)]
+    fall = {"cell_fall": table, "fall_transition": table}
+    timing = []
+    for k, other in ((1, 2), (2, 1)):
+        arc = {"related": f"R{k}", "kind": "combinational"}
+        timing += [{**arc, "output": f"G{k}", "sense": "positive_unate", "when": f"!R{other}", **both},
+                   {**arc, "output": f"G{k}", "sense": "positive_unate", "when": f"R{other}", **fall},
+                   {**arc, "output": f"G{other}", "sense": "negative_unate", "when": f"R{other}", **granting}]
     return {"leakage": [{"when": "!R1&!R2&!G1&!G2", "value": 1.0}],
             "pins": {pin: {"rise_capacitance": 0.009, "fall_capacitance": 0.009} for pin in ("R1", "R2")},
-            "timing": own + other, "power": []}
+            "timing": timing, "power": []}
 
 
 def test_c_element_has_a_statetable_and_an_internal_node(tmp_path):

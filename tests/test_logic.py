@@ -252,6 +252,12 @@ def test_mutex_arcs_that_move_one_way_only():
                      ("R2", "G2", True), ("R2", "G2", False), ("R2", "G1", True)}
 
 
+@pytest.mark.parametrize("cell, racing", [("bf33_mutex2_1", True), ("bf33_c2_1", False), ("bf33_c2r_1", False),
+                                          ("bf33_inv_1", False)])
+def test_only_the_mutex_races(cell, racing):
+    assert logic.races(cell) == racing
+
+
 def test_racing_nodes_have_no_next_state():
     assert logic.next_nodes(logic.cell_logic("bf33_mutex2_1"), {"R1": 1, "R2": 1}, {"IQ1": 0, "IQ2": 0}) is None
     assert logic.next_nodes(logic.cell_logic("bf33_mutex2_1"), {"R1": 1, "R2": 1}, {"IQ1": 1, "IQ2": 0}) == \

@@ -47,3 +47,16 @@ def test_library_cell_with_its_own_values_is_listed_once(tmp_path):
     config.write_text('[library]\ncells = ["bf33_inv_1", "bf33_mutex2_1"]\n\n'
                       '[[cell]]\nname = "bf33_mutex2_1"\nvectors = ["R1=1"]\n\n[[cell]]\nname = "bf33_frz16"\n')
     assert library.configured_cells(config) == ["bf33_inv_1", "bf33_mutex2_1", "bf33_frz16"]
+
+
+def test_item_that_names_a_when_condition_is_read(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("bf33:arcs:bf33_mutex2_1/*/delay/R1-G1@!R2/rise   tool: a reason\n")
+    assert list(library.read_pending(path)) == ["bf33:arcs:bf33_mutex2_1/*/delay/R1-G1@!R2/rise"]
+
+
+def test_when_condition_outside_an_item_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("bf33@!R2:arcs   a reason\n")
+    with pytest.raises(library.PendingError):
+        library.read_pending(path)

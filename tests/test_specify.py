@@ -235,9 +235,16 @@ def test_arc_that_moves_its_output_one_way_needs_only_that_table():
     assert specify.needed("nokit_cell", ["A"], "Y") == {"cell_rise", "cell_fall"}
 
 
+def test_side_state_of_a_when_condition_limits_the_tables_needed():
+    assert specify.needed("bf33_mutex2_1", ["R1"], "G1", "R2") == {"cell_fall"}
+    assert specify.needed("bf33_mutex2_1", ["R1"], "G1", "!R2") == {"cell_rise", "cell_fall"}
+
+
 def test_one_way_arc_takes_its_delay_for_both_edges(tmp_path):
     status, out = run(tmp_path, "bf33_mutex2_1", lib=CASES / "specify_mutex.lib")
     assert status == 0
     text = (out / "bf33_mutex2_1.v").read_text()
     print(text)
-    assert "(R1 => G2) = (0.310, 0.310);" in text and "(R1 => G1) = (0.200, 0.150);" in text
+    assert "(R1 => G2) = (0.310, 0.310);" in text
+    # R1 falling takes G1 low in both side states, and the slower one stands
+    assert "(R1 => G1) = (0.200, 0.180);" in text

@@ -1,4 +1,4 @@
-/* mutex: a falling request grants the other side, an arc with a rise table alone */
+/* mutex: a group for each side state, and arcs where a falling request grants the other side */
 library (cases_typ_3p3V_25C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -20,7 +20,7 @@ library (cases_typ_3p3V_25C) {
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (bf33_mutex2_1) {
-    area : 30.24;
+    area : 69.552;
     pin (R1) {
       direction : input;
       capacitance : 0.005;
@@ -36,6 +36,7 @@ library (cases_typ_3p3V_25C) {
         related_pin : "R1";
         timing_sense : positive_unate;
         timing_type : combinational;
+        when : "!R2";
         cell_rise (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
@@ -90,9 +91,42 @@ library (cases_typ_3p3V_25C) {
         }
       }
       timing () {
+        related_pin : "R1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "R2";
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.18, 0.18, 0.18, 0.18, 0.18, 0.18, 0.18", \
+            "0.18, 0.18, 0.18, 0.18, 0.18, 0.18, 0.18", \
+            "0.18, 0.18, 0.18, 0.18, 0.18, 0.18, 0.18", \
+            "0.18, 0.18, 0.18, 0.18, 0.18, 0.18, 0.18", \
+            "0.18, 0.18, 0.18, 0.18, 0.18, 0.18, 0.18", \
+            "0.18, 0.18, 0.18, 0.18, 0.18, 0.18, 0.18", \
+            "0.18, 0.18, 0.18, 0.18, 0.18, 0.18, 0.18" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1", \
+            "0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1", \
+            "0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1", \
+            "0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1", \
+            "0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1", \
+            "0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1", \
+            "0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1" \
+          );
+        }
+      }
+      timing () {
         related_pin : "R2";
         timing_sense : negative_unate;
         timing_type : combinational;
+        when : "R1";
         cell_rise (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
@@ -128,6 +162,7 @@ library (cases_typ_3p3V_25C) {
         related_pin : "R2";
         timing_sense : positive_unate;
         timing_type : combinational;
+        when : "!R1";
         cell_rise (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
@@ -182,9 +217,42 @@ library (cases_typ_3p3V_25C) {
         }
       }
       timing () {
+        related_pin : "R2";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "R1";
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.18, 0.18, 0.18, 0.18, 0.18, 0.18, 0.18", \
+            "0.18, 0.18, 0.18, 0.18, 0.18, 0.18, 0.18", \
+            "0.18, 0.18, 0.18, 0.18, 0.18, 0.18, 0.18", \
+            "0.18, 0.18, 0.18, 0.18, 0.18, 0.18, 0.18", \
+            "0.18, 0.18, 0.18, 0.18, 0.18, 0.18, 0.18", \
+            "0.18, 0.18, 0.18, 0.18, 0.18, 0.18, 0.18", \
+            "0.18, 0.18, 0.18, 0.18, 0.18, 0.18, 0.18" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1", \
+            "0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1", \
+            "0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1", \
+            "0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1", \
+            "0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1", \
+            "0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1", \
+            "0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1" \
+          );
+        }
+      }
+      timing () {
         related_pin : "R1";
         timing_sense : negative_unate;
         timing_type : combinational;
+        when : "R2";
         cell_rise (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
