@@ -24,6 +24,8 @@ Other targets: `make gds`, `make lef`, `make extract`, `make lib`, `make verilog
 | bf33_inv_1 | Y = !A | 1.44 x 6.30 | 9.072 | sg13g2_inv_1, 5.44 |
 | bf33_fnand2_1 | Y = !(A & B), floats while A & B & !C | 3.36 x 6.30 | 21.168 | sg13g2_nand2_1, 7.26 |
 | bf33_c2_1 | Muller C-element: Y follows A and B once they agree, and holds while they differ | 5.76 x 6.30 | 36.288 | none |
+| bf33_c2r_1 | C-element with reset: as bf33_c2_1, and R = 1 forces Y = 0 | 6.72 x 6.30 | 42.336 | none |
+| bf33_mutex2_1 | mutual exclusion element: G1 and G2 grant R1 and R2, never both | 11.04 x 6.30 | 69.552 | none |
 | bf33_tap_1 | well and substrate ties | 1.92 x 6.30 | 12.096 | none (the kit's cells carry their own ties) |
 | bf33_fill_1 | fill: rails, wells, pSD and ThickGateOx over one site | 0.48 x 6.30 | 3.024 | sg13g2_fill_1, 1.81 |
 | bf33_fill_2 | fill: rails, wells, pSD and ThickGateOx over two sites | 0.96 x 6.30 | 6.048 | sg13g2_fill_2, 3.63 |
@@ -31,6 +33,10 @@ Other targets: `make gds`, `make lef`, `make extract`, `make lib`, `make verilog
 The areas are the `CELL.area_um2` figures of `signoff run signoff/bf33.toml` on 2026-12-20. bf33_inv_1 has the width of sg13g2_inv_1 and a row 1.67 times as tall, which is the price of the thick-oxide devices and their well rules at 3.3 V.
 
 bf33_fnand2_1 is the F-Gate. Its footer (gate C) sits in series with the pull-down, next to the output, so a floating-high output shares no charge with the stack below it. Its pull-down is 1.5 times as wide as the inverter's NMOS. While C is low and A and B are high, its output floats, and Liberty describes this with a `three_state` condition, enable and disable arcs from A, B and C, and a capacitance of Y taken with every driver off. Its Verilog model drives 1'bz in that state. bf33_c2_1 is the static symmetric C-element, chosen over the weak-feedback form by the comparison in doc/c2.rst. Liberty describes it by a `statetable` with the internal node IQ.
+
+bf33_c2r_1 is bf33_c2_1 with its output inverter made a NOR of the inner node X and R. While R is high, Y is held low and X still follows A and B, so when R falls Y takes their level if they agree and stays low if they differ. R rising takes Y low from every state in which it was high, and R falling raises it when A and B are both high. Y rises through two PMOS in series, so at the table point of the specify block its rise from A takes 378 ps against 257 ps for bf33_c2_1. In bf33_frz16 the cell holds done_n, and rst clears it. The signoff liberty check asked for no recovery, removal or pulse width on R, which Liberty describes as an input of the `statetable` like A and B.
+
+bf33_mutex2_1 is a Seitz arbiter. Two cross-coupled NAND gates (o1, o2) form the latch, and each grant has a metastability filter: f1 is pulled up from o2 through a PMOS whose gate is o1 and pulled down by an NMOS on o1, so it rises only once o1 lies a threshold below o2, never while the latch sits at its middle level. Two inverters buffer each grant. A grant falls with its own request, and a request that waits is granted once the other grant has fallen. Liberty describes the cell by one `statetable` of IQ1 and IQ2. From idle, both requests high has no single answer, so that row gives X for both nodes, and each timing group carries a `when` for its side state (R1 to G1 has one group under !R2 with both edges and one under R2 with the fall alone). The Verilog model grants R1 when both requests rise in the same time step. The signoff logic check runs the cell on the vector list of its [[cell]] entry in signoff/bf33.toml, in which the two ties are not judged.
 
 | device | W (um) | L (um) |
 |---|---|---|
@@ -41,10 +47,15 @@ bf33_fnand2_1 is the F-Gate. Its footer (gate C) sits in series with the pull-do
 | bf33_c2_1 hold branch (NMOS and PMOS on A, B and Y) | 0.30 | 0.45 |
 | bf33_c2_1 stack NMOS (A, B) and output NMOS | 1.00 | 0.45 |
 | bf33_c2_1 stack PMOS (A, B) and output PMOS | 2.00 | 0.45 |
+| bf33_c2r_1 as bf33_c2_1, with the output NMOS on X and R in parallel | 1.00 | 0.45 |
+| bf33_c2r_1 output PMOS on X and R in series | 2.00 | 0.45 |
+| bf33_mutex2_1 latch NMOS (o2 over R1, o1 over R2) and PMOS, filter NMOS and PMOS | 1.00 | 0.45 |
+| bf33_mutex2_1 grant inverters NMOS | 1.00 | 0.45 |
+| bf33_mutex2_1 grant inverters PMOS | 2.00 | 0.45 |
 
 The delays, slews, input capacitance, leakage and energy of each cell at both corners stand in doc/datasheet.rst, beside the kit's nearest cell where it has one.
 
-The other cells of the first release (buffers, NAND2, tie, bf33_fnor2_1, bf33_faoi21_1, bf33_c2r_1, MUTEX2 and the delay element) are not drawn yet. Each stands in signoff/pending under `brief:cell:`.
+The other cells of the first release (buffers, NAND2, tie, bf33_fnor2_1, bf33_faoi21_1 and the delay element) are not drawn yet. Each stands in signoff/pending under `brief:cell:`.
 
 ### Planted faults
 
@@ -74,7 +85,7 @@ Cells sit on the site bf33_site, 0.48 by 6.30 um, which is one Metal2 pitch wide
 | signal pins | Metal1 between 1.90 and 3.14, each holding a Via1 on a Metal2 track at x = 0.24 + 0.48 k | V1.c, V1.c1 |
 | Activ to a side edge | at least 0.155 | Act.b |
 
-Signal cells carry no ties. bf33_tap_1 is four sites wide and ties the substrate to VSS and the NWell to VDD. Its ties keep 0.62 um from its side edges (NW.e1) and 0.27 um from the cell box (TGO.a), and pSD runs down both side edges over the p band, so that a neighbour's p Activ keeps its 0.18 um pSD enclosure (pSD.c). Every row must start and end with bf33_tap_1, and taps must be placed at most 30 um apart (LU.a, LU.b).
+Signal cells carry no ties. bf33_tap_1 is four sites wide and ties the substrate to VSS and the NWell to VDD. Its ties keep 0.62 um from its side edges (NW.e1) and 0.27 um from the cell box (TGO.a), and pSD runs down both side edges over the p band, so that a neighbour's p Activ keeps its 0.18 um pSD enclosure (pSD.c). A band of pSD also runs across the whole top edge, 0.03 um above the NWell tie (pSD.d1). Without it, two taps of flipped neighbouring rows that were offset sideways met at the VDD rail with a 0.14 um neck of pSD (pSD.a), which the signoff abutment check found once bf33_mutex2_1 joined the library. Every row must start and end with bf33_tap_1, and taps must be placed at most 30 um apart (LU.a, LU.b).
 
 bf33_fill_1 and bf33_fill_2 are one and two sites wide and hold the frame of a signal cell alone: the rails, ThickGateOx over the whole box, and NWell and pSD from 2.52 um to the top across the whole width, with no Activ, GatPoly or Cont. They carry the wells, pSD and ThickGateOx across a gap in a row. Alone, the NWell of bf33_fill_1 is 0.48 um wide, under the 0.62 um of NW.a; in a row it merges with its neighbours', as in the signoff drc check, which places every row cell between taps. Their LEF class is CORE SPACER and their Liberty cells carry dont_use, dont_touch and is_filler_cell, as the kit's sg13g2_fill cells do.
 
@@ -91,7 +102,7 @@ bf33_fill_1 and bf33_fill_2 are one and two sites wide and hold the frame of a s
 | Verilog specify delays | the typical Liberty | `make verilog`, then `make views` | yes, cells/NAME.v |
 | datasheet | the Liberty files and the kit's typ_1p20V_25C Liberty | `make datasheet` | yes, doc/datasheet.rst |
 
-The generator reads each device's width and length from the schematic, so layout and schematic cannot disagree on a size. The LEF writer takes the pins from the labelled Metal1 in the GDS and puts every other piece of metal under OBS. Its CLASS follows each cell's kind in bide/logic.py: CORE WELLTAP for bf33_tap_1, CORE SPACER for the fills and CORE for the logic cells.
+The generator reads each device's width and length from the schematic, so layout and schematic cannot disagree on a size. Each cell's plan in bide/cells.py lists the nets of its n strip and its p strip from left to right, the Metal2 track of each pin, and the Metal1 lines (levels) that run between the strips. A strip can be broken into Activ pieces Act.b apart where its devices form no single path, as in bf33_mutex2_1, whose strips have five pieces each. A level can hold several nets side by side, as the pins B and R of bf33_c2r_1 share one. The plans of bf33_c2_1, bf33_c2r_1 and bf33_mutex2_1 are written by hand and are not derived from an Euler path of the networks. Cells keep Metal2 free, so all their wiring is Metal1 and GatPoly. The LEF writer takes the pins from the labelled Metal1 in the GDS and puts every other piece of metal under OBS. Its CLASS follows each cell's kind in bide/logic.py: CORE WELLTAP for bf33_tap_1, CORE SPACER for the fills and CORE for the logic cells.
 
 ## Characterisation
 
