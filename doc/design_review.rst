@@ -45,7 +45,7 @@ First review
      - With frz high during reset, done = 0 gave C = !G1 = 0 for the whole reset, and fack told the sender to launch.
      - high
      - bf33_c2r_1 holds done_n and rst clears it. C = !(G1 & done_n) is then high during reset whatever the mutex grants.
-     - Reset case of frz16_timing (rst raised while frz is high, C high and fack low required). Not built yet, listed in signoff/pending as brief:bench:frz16_timing, brief:cell:bf33_c2r_1 and brief:macro:bf33_frz16.
+     - Reset case of frz16_timing (rst raised while frz is high, C high and fack low required). bf33_c2r_1 is built, and the signoff logic check at both corners takes its extracted netlist through every input state, R high among them, against its Verilog model and Liberty ``statetable`` (R high gives Y = 0 whatever A and B hold). The bench case is not built yet, listed in signoff/pending as brief:bench:frz16_timing and brief:macro:bf33_frz16.
    * - 6
      - The channel router could not reach both rows of a flipped pair.
      - Two rows that share a VDD rail face different channels, so a net between them has no route.
@@ -75,7 +75,7 @@ First review
      - Plain 40 ns transients at 49 grid points for 28 arcs at 2 corners cost about 80 core-minutes, and every fault ran whole checks again.
      - high
      - Characterisation gets a budget of 20 core-minutes, with each transient sized from its own arc. Faults run only the item they name, the macro benches run a fixed number of cycles, and the budget has a column for 2 cores.
-     - Step times in the CI log, and the core-minutes that ``make lib`` prints. The characteriser sizes each transient from its arc and took 0.12 core-minutes for bf33_inv_1 and bf33_tap_1 at both corners in ``.ci/run`` on a clean clone on 2026-12-19, which projects to 3.4 core-minutes for about 28 arcs at two corners. The three-state and statetable arcs, the macro and the block are not built yet and are listed in signoff/pending as brief:characteriser, brief:macro:bf33_frz16 and brief:block. The budget counts two corners and must be worked out again when brief:corner:fast is added. The frozen run of frz16_timing grows from 64 to 240 cycles (second review, case 2), and the macro step must still fit.
+     - Step times in the CI log, and the core-minutes that ``make lib`` prints. The characteriser sizes each transient from its arc and took 0.12 core-minutes for bf33_inv_1 and bf33_tap_1 at both corners in ``.ci/run`` on a clean clone on 2026-12-19, which projects to 3.4 core-minutes for about 28 arcs at two corners. The three-state and statetable arcs and the block are built since. A fast input ramp held a step of 1.55 ps over every edge of its sequence, so the step now follows the output's time constant and is held to a twentieth of the ramp only along a measured ramp. ``make lib`` then took 8.56 core-minutes for bf33_inv_1, bf33_fnand2_1, bf33_c2_1, bf33_c2r_1, bf33_mutex2_1, the tap and the fills at both corners (64 edges, 87 s on 8 workers, 2026-12-20), where the two new cells alone had taken 23.9 core-minutes with the old step on their schematics. The macro is not built yet (brief:macro:bf33_frz16). The budget counts two corners and must be worked out again when brief:corner:fast is added. The frozen run of frz16_timing grows from 64 to 240 cycles (second review, case 2), and the macro step must still fit.
    * - 11
      - freeze_margin and release_margin measured the sender, not the macro.
      - With the delay started from fack, a sender that launched 1.2 ns late saw C released in the middle of a glitch, and one that launched at once had only 28 to 44 ps of freeze margin.
