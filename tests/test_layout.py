@@ -6,7 +6,7 @@ from bide import cells, schematic
 from bide.cells import Plan, Wire, draw, strip_devices
 from bide.layout import (Break, Cell, LayoutError, Rect, contact_count, crowded, diffusion_strip, least_spans,
                          line_up, place_strip, side_nets, stepped_strip, via1)
-from bide.tech import GRID, RULES, WIDE_METAL1
+from bide.tech import GRID, METAL1_PITCH, RULES, WIDE_METAL1
 from bide.template import ROW, check
 from geometry import gap, groups, holds, inside, overlap
 
@@ -182,6 +182,13 @@ def test_via1_primitive_enclosures():
 def test_activ_side_margin(signal_cell):
     for box in boxes(signal_cell, "Activ.drawing"):
         assert box[0] >= ROW.side_margin and signal_cell.width - box[2] >= ROW.side_margin, box
+
+
+def test_metal1_keeps_half_a_space_from_the_side_edges(cell):
+    # the rails run edge to edge; every other shape leaves room for an abutting cell's metal
+    for box in boxes(cell, "Metal1.drawing") + boxes(cell, "Metal1.pin"):
+        if (box[0], box[2]) != (0, cell.width):
+            assert box[0] >= RULES["M1.b"] // 2 and cell.width - box[2] >= RULES["M1.b"] // 2, box
 
 
 def test_no_metal2_in_cells(cell):
@@ -652,6 +659,33 @@ def test_c2r_pins_on_one_level_too_many_are_refused(monkeypatch):
                                                         ("X", ("B", "R"), ("A", "Y"), "X")))
     with pytest.raises(LayoutError, match="closer than M1.b"):
         draw("bf33_c2r_1")
+
+
+def test_line_that_holds_only_its_pin_is_refused(monkeypatch):
+    # R's line contacts no gate column, so it holds its pin alone
+    plan = cells.PLANS["bf33_c2r_1"]
+    levels = ("X", ("B", Wire("R", ())), "A", "Y", "X")
+    monkeypatch.setitem(cells.PLANS, "bf33_c2r_1", Plan(plan.n, plan.p, plan.pins, levels))
+    with pytest.raises(LayoutError, match="level 1 of R joins nothing"):
+        draw("bf33_c2r_1")
+
+
+def test_lines_that_meet_only_through_a_higher_line_are_drawn(monkeypatch):
+    # On a row two tracks taller, Y takes three lines. The lowest holds the pin and Y's gate column, the middle
+    # one both of Y's pads, and the highest the column again and the p pad, so only the highest meets the others.
+    plan = cells.PLANS["bf33_c2r_1"]
+    levels = ("X", ("B", "R"), "A", (Wire("Y", (0,)),), (Wire("Y", (), n=(0,), p=(0,)),),
+              (Wire("Y", (0,), p=(0,)),), "X")
+    monkeypatch.setitem(cells.PLANS, "bf33_c2r_1", Plan(plan.n, plan.p, plan.pins, levels))
+    taller = 2 * METAL1_PITCH
+    tall = check(ROW.with_values(height=ROW.height + taller, well_edge=ROW.well_edge + taller,
+                                 psd_edge=ROW.psd_edge + taller, p_activ_low=ROW.p_activ_low + taller,
+                                 p_activ_high=ROW.p_activ_high + taller))
+    cell = cells.draw_routed("bf33_c2r_1", tall)
+    line = max(RULES["M1.a"], RULES["Cnt.a"])
+    y_lines = [box for box in metal1_net(cell, "Y") if box[3] - box[1] == line and box[2] - box[0] > line]
+    print(f"Y lines {y_lines}")
+    assert len(y_lines) == 3
 
 
 def test_mutex_terminal_named_by_no_wire_is_refused(monkeypatch):

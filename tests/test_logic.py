@@ -237,6 +237,13 @@ def test_mutex_statetable_leaves_a_tie_unknown_and_holds_a_grant():
         ("H H", "L L", "X X"), ("H H", "L H", "N N"), ("H H", "H L", "N N"), ("H H", "H H", "X X")]
 
 
+def test_nodes_that_all_hold_share_one_row(monkeypatch):
+    cells = dict(logic.CELLS)
+    cells["test_two_latches"] = CellLogic(inputs=("A",), outputs={"Y": "P"}, state={"P": "A | P", "Q": "A | Q"})
+    monkeypatch.setattr(logic, "CELLS", cells)
+    assert logic.statetable("test_two_latches") == [("L", "- -", "N N"), ("H", "- -", "H H")]
+
+
 def test_mutex_grants_the_waiting_request_when_the_other_falls():
     state = logic.power_up("bf33_mutex2_1")
     for pin in ("R1", "R2"):

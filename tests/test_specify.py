@@ -240,6 +240,16 @@ def test_side_state_of_a_when_condition_limits_the_tables_needed():
     assert specify.needed("bf33_mutex2_1", ["R1"], "G1", "!R2") == {"cell_rise", "cell_fall"}
 
 
+def test_one_way_arc_without_a_when_condition_needs_only_its_own_table():
+    # R2 to G1 loses its when, so the edges of every side state count, and R2 only ever raises G1
+    text = (CASES / "specify_mutex.lib").read_text()
+    grant = 'when : "R1";\n        cell_rise'
+    assert text.count(grant) == 1
+    library = liberty.parse(text.replace(grant, "cell_rise"), "specify_mutex_without_when.lib")
+    paths = {(source, output): delays for source, output, delays in specify.arcs(library, "bf33_mutex2_1")}
+    assert paths[("R2", "G1")] == (0.31, 0.31)
+
+
 def test_one_way_arc_takes_its_delay_for_both_edges(tmp_path):
     status, out = run(tmp_path, "bf33_mutex2_1", lib=CASES / "specify_mutex.lib")
     assert status == 0
