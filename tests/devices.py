@@ -39,7 +39,8 @@ def extracted(path):
         words = line.split()
         if words and words[0].startswith("X"):
             values = dict(word.split("=") for word in words[6:])
-            devices.append({"nodes": words[1:5], "type": words[5][-4], **{k: si(v) for k, v in values.items()}})
+            devices.append({"name": words[0], "nodes": words[1:5], "type": words[5][-4],
+                            **{k: si(v) for k, v in values.items()}})
         elif words and words[0].startswith("C"):
             capacitors.append((words[1], words[2], si(words[3])))
     return devices, capacitors

@@ -160,6 +160,33 @@ tests/test_frozen.py compares each figure once at each corner with a second calc
 
 The restored level at slow_3p0V_125C misses its bound. It stays in the tests as a listed miss (tests/misses), which runs and is reported at the end of `make test` without failing it.
 
+## Arbitration race
+
+The bench mutex_race (benches/mutex_race.sp) races R1 against R2 of bf33_mutex2_1 and gives the rows mutex_runt and mutex_resolve their figures. Each grant drives one bf33_inv_1 input. Both requests rise as straight ramps at each of the 7 input slews of the Liberty grid, the later one by 1, 2, 5, 10 or 20 ps, once with R1 first and once with R2 first. The 70 cases run in one transient, and in each the requests stay high until 11 ns and then fall together.
+
+| figure | definition |
+|---|---|
+| resolve_ns | the longest time over all cases from the later request's 50% point to the given grant's last rise through 90% of vdd before the requests fall |
+| runt_pct | the largest excursion of the refused grant from VSS over all cases and the whole run, the requests' fall included, in % of vdd |
+
+The later request is the one whose 50% point comes second in the waveform, whichever grant is given. Nothing is contested before it arrives, so the time from it is the arbiter's own decision time, and timing from the earlier request would only add the skew (at most 20 ps). A case is accepted when, 0.1 ns before the requests fall, one grant is above 90% of vdd and the other below 10%, and at a skew of 2 ps or more the grant must go to the earlier request. At 1 ps either request may win. If any case fails these checks or any of its measures fails, the deck prints no figure, so the run fails. The deck also prints each case's given grant, resolve time and runt (given_a43, resolve_a43 and runt_a43 are R1 first at the fourth slew and the third skew), and no row judges them.
+
+| corner | runt_pct | resolve_ns | slowest case |
+|---|---|---|---|
+| typ_3p3V_25C | 0.0708 | 0.713 | 1 ps at a slew of 0.6408 ns |
+| slow_3p0V_125C | 0.0722 | 1.186 | 1 ps at a slew of 1.263 ns |
+
+These figures are from `signoff sim signoff/bf33.toml mutex_race --corner CORNER --schematic` on the schematic netlist on 2026-12-20, because bf33_mutex2_1 has no layout yet. The largest runt is at the fastest slew and 1 ps at both corners, and the two orders give equal figures on the schematic.
+
+tests/test_mutex_race.py runs the deck on stand-ins for the cell (tests/cases/mutex_standin.spice), whose grants have known timing and runts, to test its measures and refusals. It compares two figures on the extracted netlist with a second calculation at both corners:
+
+| figure | compared with | bound |
+|---|---|---|
+| slope of the grant time from the earlier request against ln(1/skew), at the fastest slew and averaged over both orders | C / (gm - gds) of the latch at its metastable point, with gm and gds of o1 from a DC run with R1 and R2 high and o1 tied to o2, and C the charge that o1 takes when o1 and o2 move apart, from each device's capacitances at that point and the extracted wires | 0.8 to 1.25 |
+| runt_pct | the same bench on the schematic netlist, with 0.1% of vdd added to both runts | 0.8 to 1.25 |
+
+The added 0.1% of vdd is a hundredth of the row's limit. It keeps a change of a few millivolts from failing the comparison, and a factor of 2 still fails it for any runt above 0.033% of vdd. A third test runs the bench on a copy of the extracted netlist with G1 and G2 exchanged, which the order check must refuse.
+
 ## Routed block
 
 The signoff routed check needs a block that places and routes every row cell as it is now drawn, and passes the kit's DRC and LVS. `make block` builds one in build/block with OpenROAD, one Tcl file a step, each run as `openroad -threads 1 -exit` on the database of the step before.
