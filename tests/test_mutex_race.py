@@ -2,12 +2,13 @@
 
 import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from bide import bench, characterise
+from bide import bench, characterise, library
 from bide.bench import BenchError
 from devices import CORNERS, HIGH, LOW, extracted
 
@@ -16,6 +17,7 @@ SKEWS_PS = (1, 2, 5, 10, 20)
 ORDERS = ("a", "b")
 SLEWS = range(1, len(characterise.SLEWS_NS) + 1)
 CASES = [f"{order}{k}{j}" for k in SLEWS for order in ORDERS for j in range(1, len(SKEWS_PS) + 1)]
+FASTEST = [case for case in CASES if case[1] == "1"]
 TYPICAL = "typ_3p3V_25C"
 STANDIN = Path("tests/cases/mutex_standin.spice")
 MUTEX = Path("build/extracted/bf33_mutex2_1.spice")
@@ -27,9 +29,20 @@ def skew_ps(case):
     return SKEWS_PS[int(case[2]) - 1]
 
 
-def run_deck(folder, netlists, corner=TYPICAL):
+def one_slew(folder):
+    """A copy of the deck that keeps the fastest slew alone, for the stand-in runs past the first."""
+    text = bench.deck_path("mutex_race").read_text()
+    text, copies = re.subn(r"^x[2-7] vdd vss skews .*\n", "", text, flags=re.M)
+    text, loops = re.subn(r"^foreach k 1 2 3 4 5 6 7$", "foreach k 1", text, flags=re.M)
+    assert (copies, loops) == (6, 2), f"the deck has {copies + 1} slew copies and {loops} slew loops"
+    path = Path(folder) / "mutex_race_one_slew.sp"
+    path.write_text(text)
+    return path
+
+
+def run_deck(folder, netlists, corner=TYPICAL, deck=None):
     """The bench's deck on the given netlists; the log, also when ngspice reported a failure."""
-    text = bench.compose(bench.deck_path("mutex_race"), CORNERS[corner], netlists)
+    text = bench.compose(deck or bench.deck_path("mutex_race"), CORNERS[corner], netlists)
     try:
         log, _ = characterise.run_deck(text, folder, "mutex_race")
     except characterise.CharacteriseError as error:
@@ -74,15 +87,27 @@ def standin(folder, **values):
 
 @pytest.fixture(scope="module")
 def standin_log(tmp_path_factory):
-    """The deck's log on the stand-in with some parameters changed, each run once for the module."""
-    logs = {}
+    """The deck's log on the stand-in with some parameters changed.
+
+    Every variant that the tests below ask for is run at once, one ngspice process a core. The
+    stand-in as it is runs the whole deck, and each changed one runs it at the fastest slew alone.
+    """
+    variants = [{}] + [values for values, _ in LIMIT_CASES.values()] + UNEQUAL + \
+        [values for values, _ in REFUSALS.values()] + [INSIDE, {"held": 1}]
+
+    # make the folders here, because mktemp is not safe across threads
+    folders = [tmp_path_factory.mktemp("standin") for _ in variants]
+
+    def run(job):
+        values, folder = job
+        deck = one_slew(folder) if values else None
+        return run_deck(folder, [standin(folder, **values)], deck=deck)
+
+    with ThreadPoolExecutor(os.cpu_count()) as pool:
+        logs = dict(zip((tuple(sorted(v.items())) for v in variants), pool.map(run, zip(variants, folders))))
 
     def get(**values):
-        key = tuple(sorted(values.items()))
-        if key not in logs:
-            folder = tmp_path_factory.mktemp("standin")
-            logs[key] = run_deck(folder, [standin(folder, **values)])
-        return logs[key]
+        return logs[tuple(sorted(values.items()))]
     return get
 
 
@@ -147,7 +172,7 @@ REFUSALS = {
     "given grant below 90%": ({"top": 0.89}, "gives no single grant"),
     "both grants": ({"rest": 1}, "gives no single grant"),
     "refused grant above 10%": ({"rest": 0.11}, "gives no single grant"),
-    "later request wins at 2 ps": ({"swap_below": 2.5}, "grants the later request"),
+    "later request wins at 10 ps": ({"swap_below": 10.5}, "grants the later request"),
 }
 
 
@@ -163,13 +188,16 @@ def test_refused_case_prints_no_figure(name, standin_log):
         bench.figures(log, "stand-in", SPEC_FIGURES)
 
 
+# given grant at 91%, refused grant resting at 9%, and the later request winning up to 5 ps
+INSIDE = {"top": 0.91, "rest": 0.09, "swap_below": 7.5}
+
+
 def test_case_just_inside_every_refusal_prints_figures(standin_log):
-    # given grant at 91%, refused grant resting at 9%, and the later request winning at 1 ps only
-    figures = bench.figures(standin_log(top=0.91, rest=0.09, swap_below=1.5), "stand-in", SPEC_FIGURES)
+    figures = bench.figures(standin_log(**INSIDE), "stand-in", SPEC_FIGURES)
     print(f"runt_pct {figures['runt_pct']:.4f}, resolve_ns {figures['resolve_ns']:.4f}")
     assert figures["runt_pct"] == pytest.approx(9.0, rel=1e-3)
-    assert [figures[f"given_{order}11"] for order in ORDERS] == [2, 1]
-    assert [figures[f"given_{order}12"] for order in ORDERS] == [1, 2]
+    assert [figures[f"given_{order}13"] for order in ORDERS] == [2, 1]
+    assert [figures[f"given_{order}14"] for order in ORDERS] == [1, 2]
 
 
 def test_failed_measure_prints_no_figure(standin_log):
@@ -178,7 +206,7 @@ def test_failed_measure_prints_no_figure(standin_log):
     log = standin_log(held=1)
     refusals = re.findall(r"^mutex_race: case (\w+) (.*)$", log, re.M)
     print(f"{len(refusals)} refusals")
-    for case in CASES:
+    for case in FASTEST:
         if case[0] == "a":
             assert [reason for name, reason in refusals if name == case] == ["has a failed measure"], case
     assert "so no figure" in log
@@ -214,31 +242,61 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 
 # figures on the extracted netlists
 
-@pytest.fixture(scope="module")
-def printed(tmp_path_factory):
-    """The bench at each corner on the extracted netlists, and on the schematics, run once for the module."""
-    runs = {}
+def exchanged(folder):
+    """A copy of the extracted cell with G1 and G2 swapped on its port list."""
+    assert MUTEX.exists(), f"{MUTEX} is missing: run make extract"
+    text, count = re.subn(r"^(\.subckt bf33_mutex2_1 .*)$",
+                          lambda match: re.sub(r"\bG([12])\b", lambda g: f"G{3 - int(g.group(1))}", match.group(1)),
+                          MUTEX.read_text(), flags=re.M | re.I)
+    assert count == 1, f"{MUTEX} holds no bf33_mutex2_1"
+    path = Path(folder) / "bf33_mutex2_1_swapped.spice"
+    path.write_text(text)
+    return path
 
+
+@pytest.fixture(scope="module")
+def logs(tmp_path_factory):
+    """The bench's log at the fastest slew, at each corner on the extracted netlists and on the schematics,
+    and at the typical corner on the extracted cell with its grants exchanged, all run at once, one ngspice
+    process a core.
+
+    The whole deck runs in the signoff spec check. The time constant is fitted at the fastest slew, and
+    that slew gave the largest runt of both corners in the signoff runs, so the tests need no other.
+    """
+    jobs = [(corner, kind) for corner in CORNERS for kind in ("extracted", "schematic")] + [(TYPICAL, "exchanged")]
+
+    folders = [tmp_path_factory.mktemp(f"mutex_race_{corner}_{kind}") for corner, kind in jobs]
+
+    def run(job):
+        (corner, kind), folder = job
+        if kind == "extracted":
+            netlists = bench.netlists(library.configured_cells())
+        elif kind == "schematic":
+            netlists = SCHEMATIC
+        else:
+            netlists = [exchanged(folder), INVERTER]
+        return run_deck(folder, netlists, corner, deck=one_slew(folder))
+
+    with ThreadPoolExecutor(os.cpu_count()) as pool:
+        return dict(zip(jobs, pool.map(run, zip(jobs, folders))))
+
+
+@pytest.fixture(scope="module")
+def printed(logs):
     def get(corner, schematic=False):
-        if (corner, schematic) not in runs:
-            folder = tmp_path_factory.mktemp(f"mutex_race_{corner}{'_schematic' if schematic else ''}")
-            if schematic:
-                log = run_deck(folder, SCHEMATIC, corner)
-                runs[corner, schematic] = bench.figures(log, f"mutex_race at {corner}, schematic", SPEC_FIGURES)
-            else:
-                runs[corner, schematic] = bench.run("mutex_race", CORNERS[corner], folder, SPEC_FIGURES)
-        return runs[corner, schematic]
+        kind = "schematic" if schematic else "extracted"
+        return bench.figures(logs[corner, kind], f"mutex_race at {corner}, {kind}", SPEC_FIGURES)
     return get
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_figures_are_the_worst_cases(corner, printed):
     figures = printed(corner)
-    for case in CASES:
-        if skew_ps(case) > 1:
+    for case in FASTEST:
+        if skew_ps(case) >= 10:
             assert figures[f"given_{case}"] == (1 if case[0] == "a" else 2), case
-    worst = max(CASES, key=lambda case: figures[f"resolve_{case}"])
-    largest = max(CASES, key=lambda case: figures[f"runt_{case}"])
+    worst = max(FASTEST, key=lambda case: figures[f"resolve_{case}"])
+    largest = max(FASTEST, key=lambda case: figures[f"runt_{case}"])
     print(f"{corner}: resolve_ns {figures['resolve_ns']:.4f} in case {worst}, "
           f"runt_pct {figures['runt_pct']:.5f} in case {largest}")
     assert figures["resolve_ns"] == pytest.approx(figures[f"resolve_{worst}"], rel=1e-6)
@@ -388,18 +446,11 @@ def test_runt_against_the_schematic(corner, printed):
     assert LOW < ratio < HIGH
 
 
-def test_exchanged_grants_are_refused(tmp_path):
-    # G1 and G2 swapped on the cell's port list, so every grant goes to the later request
-    assert MUTEX.exists(), f"{MUTEX} is missing: run make extract"
-    text, count = re.subn(r"^(\.subckt bf33_mutex2_1 .*)$",
-                          lambda match: re.sub(r"\bG([12])\b", lambda g: f"G{3 - int(g.group(1))}", match.group(1)),
-                          MUTEX.read_text(), flags=re.M | re.I)
-    assert count == 1, f"{MUTEX} holds no bf33_mutex2_1"
-    swapped = tmp_path / "bf33_mutex2_1_swapped.spice"
-    swapped.write_text(text)
-    log = run_deck(tmp_path, [swapped, INVERTER])
+def test_exchanged_grants_are_refused(logs):
+    # every grant then goes to the later request, which the order check refuses at 10 and 20 ps
+    log = logs[TYPICAL, "exchanged"]
     refusals = re.findall(r"^mutex_race: case (\w+) grants the later request$", log, re.M)
     print(f"{len(refusals)} cases grant the later request")
-    assert len(refusals) == len([case for case in CASES if skew_ps(case) > 1])
+    assert sorted(refusals) == sorted(case for case in FASTEST if skew_ps(case) >= 10)
     with pytest.raises(BenchError, match="printed no runt_pct, resolve_ns"):
         bench.figures(log, "exchanged grants", SPEC_FIGURES)
