@@ -40,6 +40,15 @@ def one_slew(folder):
     return path
 
 
+def in_parallel(run, jobs, folders):
+    """run(job, folder) for every job at once, one ngspice process a core, in the order of the jobs.
+
+    The folders are made by the caller, because mktemp is not safe across threads.
+    """
+    with ThreadPoolExecutor(os.cpu_count()) as pool:
+        return list(pool.map(run, jobs, folders))
+
+
 def run_deck(folder, netlists, corner=TYPICAL, deck=None):
     """The bench's deck on the given netlists; the log, also when ngspice reported a failure."""
     text = bench.compose(deck or bench.deck_path("mutex_race"), CORNERS[corner], netlists)
@@ -95,16 +104,12 @@ def standin_log(tmp_path_factory):
     variants = [{}] + [values for values, _ in LIMIT_CASES.values()] + UNEQUAL + \
         [values for values, _ in REFUSALS.values()] + [INSIDE, {"held": 1}]
 
-    # make the folders here, because mktemp is not safe across threads
-    folders = [tmp_path_factory.mktemp("standin") for _ in variants]
-
-    def run(job):
-        values, folder = job
+    def run(values, folder):
         deck = one_slew(folder) if values else None
         return run_deck(folder, [standin(folder, **values)], deck=deck)
 
-    with ThreadPoolExecutor(os.cpu_count()) as pool:
-        logs = dict(zip((tuple(sorted(v.items())) for v in variants), pool.map(run, zip(variants, folders))))
+    found = in_parallel(run, variants, [tmp_path_factory.mktemp("standin") for _ in variants])
+    logs = {tuple(sorted(values.items())): log for values, log in zip(variants, found)}
 
     def get(**values):
         return logs[tuple(sorted(values.items()))]
@@ -265,10 +270,8 @@ def logs(tmp_path_factory):
     """
     jobs = [(corner, kind) for corner in CORNERS for kind in ("extracted", "schematic")] + [(TYPICAL, "exchanged")]
 
-    folders = [tmp_path_factory.mktemp(f"mutex_race_{corner}_{kind}") for corner, kind in jobs]
-
-    def run(job):
-        (corner, kind), folder = job
+    def run(job, folder):
+        corner, kind = job
         if kind == "extracted":
             netlists = bench.netlists(library.configured_cells())
         elif kind == "schematic":
@@ -277,8 +280,8 @@ def logs(tmp_path_factory):
             netlists = [exchanged(folder), INVERTER]
         return run_deck(folder, netlists, corner, deck=one_slew(folder))
 
-    with ThreadPoolExecutor(os.cpu_count()) as pool:
-        return dict(zip(jobs, pool.map(run, zip(jobs, folders))))
+    folders = [tmp_path_factory.mktemp(f"mutex_race_{corner}_{kind}") for corner, kind in jobs]
+    return dict(zip(jobs, in_parallel(run, jobs, folders)))
 
 
 @pytest.fixture(scope="module")
