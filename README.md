@@ -138,7 +138,7 @@ The energy is split evenly because the PMOS gate returns its charge to VDD while
 
 The specify block of each Verilog model holds the cell_rise and cell_fall of the typical Liberty at an input slew of 0.174 ns and a load of 0.0234 pF (about four bf33_inv_1 inputs). doc/datasheet.rst gives the same point for both corners beside sg13g2_inv_1 at typ_1p20V_25C.
 
-The characterisation of bf33_inv_1, bf33_fnand2_1, bf33_c2_1 and bf33_tap_1 at both corners took 4.46 core-minutes in `.ci/run` on a clean clone on 2026-12-19 (26 sequences and disable edges, 32 measured edges, 51 s on 8 workers, no retry). The same characterisation with the two fills took 10.67 core-minutes (117 s on 8 workers, no retry) in `.ci/run` on a clean clone on 2026-12-20, with the same edges and 0.00 core-minutes for the fills, and no change to the characteriser. The cause of the slower run was not found. bf33_c2_1 took 2.81 of the 4.46 core-minutes, because each of its four sequences walks up to three input edges before the measured one, and the time step that the measured edge needs, a twentieth of the shorter of its ramp and output time constant, holds over the whole sequence. The plan's budget for the whole library is 20 core-minutes. A one-off run on 2026-12-19 with a step ten times finer and reltol 1e-6, not kept in the repository, moved no delay of bf33_inv_1 by more than 0.07%, no slew by more than 0.7% and no energy by more than 1.4%. The tests compare each kind of figure that the signoff arcs check does not simulate with a second calculation at both corners (tests/test_crosscheck.py):
+The characterisation of all eight cells at both corners took 11.39 core-minutes in `.ci/run` on a clean clone on 2026-12-20 (commit aaf3e56; 52 sequences, 64 measured edges, 111 s on 8 workers), with the time step described above. Each of the twelve sequences of bf33_mutex2_1 ran 1 to 7 of its 49 points again with doubled windows, because its first window is sized from the output inverter alone and the latch and filter add their own delay before it. No other cell needed a retry. Before that step, the characterisation of bf33_inv_1, bf33_fnand2_1, bf33_c2_1 and bf33_tap_1 at both corners took 4.46 core-minutes in `.ci/run` on a clean clone on 2026-12-19 (26 sequences and disable edges, 32 measured edges, 51 s on 8 workers, no retry). The same characterisation with the two fills took 10.67 core-minutes (117 s on 8 workers, no retry) in `.ci/run` on a clean clone on 2026-12-20, with the same edges and 0.00 core-minutes for the fills, and no change to the characteriser. The cause of the slower run was not found. bf33_c2_1 took 2.81 of the 4.46 core-minutes, because each of its four sequences walks up to three input edges before the measured one, and the time step that the measured edge needs, a twentieth of the shorter of its ramp and output time constant, holds over the whole sequence. The plan's budget for the whole library is 20 core-minutes. A one-off run on 2026-12-19 with a step ten times finer and reltol 1e-6, not kept in the repository, moved no delay of bf33_inv_1 by more than 0.07%, no slew by more than 0.7% and no energy by more than 1.4%. The tests compare each kind of figure that the signoff arcs check does not simulate with a second calculation at both corners (tests/test_crosscheck.py):
 
 | figure | compared with | bound |
 |---|---|---|
@@ -222,7 +222,7 @@ The netlist holds six copies of every cell with signal pins, in the order of the
 
 tapcell places the taps in a checkerboard. The end rows take a tap at every distance, and the rows between take one at every second distance, staggered against their neighbours. Its distance is therefore half of the row template's 30 um, which tapcell rounds down to whole sites, so the taps of a row lie at most 28.8 um apart.
 
-In `.ci/run` on a clean clone on 2026-12-20 the block had three rows of 92 sites in a die of 57.275 by 34.935 um (2000.9 um2), 81 instances (six each of bf33_inv_1, bf33_fnand2_1 and bf33_c2_1, 13 bf33_tap_1, 42 bf33_fill_2 and 8 bf33_fill_1) and 444 um of signal wire with 102 vias, from the detailed router's last report. The flow took 8 s, and the routed check passed (the kit's DRC with no violation, LVS with 114 devices matching). The taps of the middle row lie 28.8 um apart, and one of them meets a tap of the row below at a corner, which the kit's DRC passed.
+In `.ci/run` on a clean clone on 2026-12-20 (commit aaf3e56) the block had five rows of 151 sites in a die of 85.760 by 49.180 um (4217.7 um2), 212 instances (six each of bf33_inv_1, bf33_fnand2_1, bf33_c2_1, bf33_c2r_1 and bf33_mutex2_1, 26 bf33_tap_1, 141 bf33_fill_2 and 15 bf33_fill_1) and 940 um of signal wire with 200 vias, from the detailed router's last report. The flow took 9 s, and the routed check passed (the kit's DRC with no violation, LVS with 318 devices matching).
 
 ## Repository
 
