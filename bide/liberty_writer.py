@@ -163,12 +163,7 @@ def cell_lines(cell, figures, area, directions):
         lines += [f"    pin ({node}) {{", "      direction : internal;", f'      internal_node : "{node}";', "    }"]
 
     # outputs, each combinational arc with the edges that the logic gives it
-    moves = {}
-    split = logic.races(cell)
-    for edge in logic.toggles(cell):
-        if edge.kind == "combinational":
-            key = (edge.related, edge.output, edge.when() if split else "")
-            moves.setdefault(key, set()).add(edge.output_rising)
+    moves = logic.arc_edges(cell)
     for output, function in cell_logic.outputs.items():
         if directions.get(output) != "OUTPUT":
             raise WriterError(f"{cell}: pin {output} is not an output of the Verilog model")

@@ -354,6 +354,17 @@ def when(levels):
     return "&".join(pin if level else f"!{pin}" for pin, level in levels)
 
 
+def arc_edges(cell):
+    """Output directions (True for rising) that each combinational arc of the cell takes, keyed by
+    related pin, output and when condition. Only a racing cell splits its arcs by side state."""
+    split = races(cell)
+    found = {}
+    for edge in toggles(cell):
+        if edge.kind == "combinational":
+            found.setdefault((edge.related, edge.output, edge.when() if split else ""), set()).add(edge.output_rising)
+    return found
+
+
 def races(cell):
     """True for a cell whose internal nodes can race without settling, as a mutex's grants do."""
     return bool(cell_logic(cell).state) and any("X" in after for _, _, after in statetable(cell))

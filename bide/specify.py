@@ -88,9 +88,8 @@ def needed(cell, related, output, when=""):
     in the side state of its when condition."""
     if cell not in logic.CELLS:
         return {"cell_rise", "cell_fall"}
-    edges = {edge.output_rising for edge in logic.toggles(cell)
-             if edge.kind == "combinational" and edge.related in related and edge.output == output
-             and (not when or edge.when() == when)}
+    edges = {rising for (source, pin, condition), found in logic.arc_edges(cell).items()
+             if source in related and pin == output and (not when or condition == when) for rising in found}
     return {"cell_rise" if rising else "cell_fall" for rising in edges} or {"cell_rise", "cell_fall"}
 
 

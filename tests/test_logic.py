@@ -327,3 +327,11 @@ def test_two_nodes_that_take_three_steps_settle(node_cells):
 def test_three_nodes_that_take_seven_steps_settle(node_cells):
     state = logic.power_up("test_three_nodes")
     assert dict(state.nodes) == {"P": 1, "Q": 1, "R": 1}
+
+
+def test_arc_edges_split_by_side_state_only_where_nodes_race():
+    assert logic.arc_edges("bf33_c2_1") == {("A", "Y", ""): {True, False}, ("B", "Y", ""): {True, False}}
+    mutex = logic.arc_edges("bf33_mutex2_1")
+    assert mutex[("R1", "G1", "!R2")] == {True, False}
+    assert mutex[("R1", "G1", "R2")] == {False}
+    assert mutex[("R1", "G2", "R2")] == {True}
