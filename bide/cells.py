@@ -1,8 +1,9 @@
 """bf33 cell descriptions and their drawing."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from bide import schematic
+from bide.euler import euler_strips
 from bide.layout import (Break, Cell, LayoutError, contact_span, crowded, diffusion_strip, line_up, place_strip,
                          poly_contact, side_nets, stepped_strip, tie, snap_up)
 from bide.tech import AREAS, GRID, RULES, WIDE_METAL1
@@ -32,15 +33,16 @@ class Plan:
     """Columns of a gate drawn as one n strip and one p strip, and the Metal2 track of each signal pin.
 
     n and p list terminal and gate nets left to right, as diffusion_strip takes them, with a Break
-    where a strip leaves a gap between two pieces of Activ.
+    where a strip leaves a gap between two pieces of Activ. Left out, both are Euler paths of the
+    schematic's devices.
     pins gives each signal net the index k of its track at x = 0.24 + 0.48 k um.
     levels lists, bottom to top, the Metal1 lines that draw_routed runs between the strips. A level is
     a net, or a tuple of nets and Wires that lie side by side on it.
     """
-    n: tuple
-    p: tuple
     pins: dict
     levels: tuple = ()
+    n: tuple = None
+    p: tuple = None
 
 
 PLANS = {
@@ -49,6 +51,7 @@ PLANS = {
         p=("VDD", "A", "Y", "B", "VDD"),
         pins={"Y": 1, "C": 2, "A": 3, "B": 5},
     ),
+    "bf33_nand2_1": Plan(pins={"Y": 2, "A": 1, "B": 3}),
     "bf33_c2_1": Plan(
         n=("n2", "B", "VSS", "A", "n2", "Y", "X", "A", None, "B", "VSS", "X", "Y"),
         p=("p2", "B", "VDD", "A", "p2", "Y", "X", "A", None, "B", "VDD", "X", "Y"),
@@ -76,6 +79,19 @@ PLANS = {
         ),
     ),
 }
+
+
+def plan_of(name, sub):
+    """The cell's plan, with its strips ordered by Euler paths where the plan leaves them out."""
+    if name not in PLANS:
+        raise LayoutError(f"{name}: no plan")
+    plan = PLANS[name]
+    if plan.n is None and plan.p is None:
+        n, p = euler_strips(sub)
+        plan = replace(plan, n=n, p=p)
+    elif plan.n is None or plan.p is None:
+        raise LayoutError(f"{name}: a plan gives both strips or neither")
+    return plan
 
 
 def frame(name, sites, template=ROW):
@@ -248,8 +264,8 @@ def finish(cell, name, width, wires, pins, template=ROW):
 def draw_gate(name, template=ROW):
     """A static gate of one n strip and one p strip, its shared gates on straight GatPoly columns."""
     t = template
-    plan = PLANS[name]
     sub = schematic.load(name)
+    plan = plan_of(name, sub)
     wn, n_length = strip_size(name, sub, plan.n, True)
     wp, p_length = strip_size(name, sub, plan.p, False)
     if n_length != p_length:
@@ -392,8 +408,8 @@ def draw_routed(name, template=ROW):
     down to the highest, and a net found in one strip alone is strapped beside it.
     """
     t = template
-    plan = PLANS[name]
     sub = schematic.load(name)
+    plan = plan_of(name, sub)
     n_devices = strip_devices(name, sub, plan.n, True)
     p_devices = strip_devices(name, sub, plan.p, False)
     lengths = {d.l for d in n_devices + p_devices}
@@ -635,6 +651,7 @@ def draw_fill(name, template=ROW):
 DRAWERS = {
     "bf33_inv_1": draw_inv,
     "bf33_fnand2_1": draw_gate,
+    "bf33_nand2_1": draw_gate,
     "bf33_c2_1": draw_routed,
     "bf33_c2r_1": draw_routed,
     "bf33_mutex2_1": draw_routed,

@@ -156,6 +156,7 @@ TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
 # Logic of the built cells, with functions in Liberty syntax
 CELLS = {
     "bf33_inv_1": CellLogic(inputs=("A",), outputs={"Y": "!A"}),
+    "bf33_nand2_1": CellLogic(inputs=("A", "B"), outputs={"Y": "!(A&B)"}),
     "bf33_fnand2_1": CellLogic(inputs=("A", "B", "C"), outputs={"Y": "!(A&B)"}, three_state={"Y": "A&B&!C"}),
     "bf33_c2_1": CellLogic(inputs=("A", "B"), outputs={"Y": "IQ"}, state={"IQ": "A&B | (A|B)&IQ"}),
     "bf33_c2r_1": CellLogic(inputs=("A", "B", "R"), outputs={"Y": "IQ"}, state={"IQ": "!R & (A&B | (A|B)&IQ)"}),
