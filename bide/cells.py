@@ -1,6 +1,6 @@
 """bf33 cell descriptions and their drawing."""
 
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 
 from bide import schematic
 from bide.euler import euler_strips
@@ -21,11 +21,15 @@ class Wire:
     gates, n and p give the indices, left to right, of the net's gate columns and of its contacted
     terminals in the n and p strips. None takes every gate column, and a terminal that no Wire names
     runs to the lowest level of its net from the n strip or to the highest from the p strip.
+    With bar set, a GatPoly bar on the line's level joins every gate column of the net, and only the
+    columns in gates take a contact. Fingers of one device are joined so, because a Metal1 line
+    across them would cut the output between the fingers.
     """
     net: str
     gates: tuple = None
     n: tuple = ()
     p: tuple = ()
+    bar: bool = False
 
 
 @dataclass(frozen=True)
@@ -39,10 +43,10 @@ class Plan:
     levels lists, bottom to top, the Metal1 lines that draw_routed runs between the strips. A level is
     a net, or a tuple of nets and Wires that lie side by side on it.
     """
-    pins: dict
-    levels: tuple = ()
     n: tuple = None
     p: tuple = None
+    pins: dict = field(default_factory=dict)
+    levels: tuple = ()
 
 
 PLANS = {
@@ -52,6 +56,10 @@ PLANS = {
         pins={"Y": 1, "C": 2, "A": 3, "B": 5},
     ),
     "bf33_nand2_1": Plan(pins={"Y": 2, "A": 1, "B": 3}),
+    "bf33_buf_1": Plan(pins={"A": 1, "Y": 4}, levels=("A", "X", "Y")),
+    "bf33_buf_4": Plan(pins={"A": 1, "Y": 5}, levels=("A", (Wire("X", gates=(0,), bar=True),), "Y")),
+    "bf33_fnor2_1": Plan(pins={"A": 0, "B": 2, "C": 4, "Y": 5}, levels=(("A", "B", "C"), "Y")),
+    "bf33_faoi21_1": Plan(pins={"A1": 0, "A2": 2, "B": 4, "C": 7, "Y": 8}, levels=("Y", ("A1", "A2", "B", "C"))),
     "bf33_c2_1": Plan(
         n=("n2", "B", "VSS", "A", "n2", "Y", "X", "A", None, "B", "VSS", "X", "Y"),
         p=("p2", "B", "VDD", "A", "p2", "Y", "X", "A", None, "B", "VDD", "X", "Y"),
@@ -129,7 +137,7 @@ def nearest_track(template, width, x):
 def draw_inv(name, template=ROW):
     """Y = !A: one NMOS and one PMOS on a shared gate line."""
     t = template
-    sub = schematic.load(name)
+    sub = schematic.fingers(schematic.load(name))
     n = next(d for d in sub.devices if d.is_n)
     p = next(d for d in sub.devices if not d.is_n)
     if n.l != p.l:
@@ -264,7 +272,7 @@ def finish(cell, name, width, wires, pins, template=ROW):
 def draw_gate(name, template=ROW):
     """A static gate of one n strip and one p strip, its shared gates on straight GatPoly columns."""
     t = template
-    sub = schematic.load(name)
+    sub = schematic.fingers(schematic.load(name))
     plan = plan_of(name, sub)
     wn, n_length = strip_size(name, sub, plan.n, True)
     wp, p_length = strip_size(name, sub, plan.p, False)
@@ -408,7 +416,7 @@ def draw_routed(name, template=ROW):
     down to the highest, and a net found in one strip alone is strapped beside it.
     """
     t = template
-    sub = schematic.load(name)
+    sub = schematic.fingers(schematic.load(name))
     plan = plan_of(name, sub)
     n_devices = strip_devices(name, sub, plan.n, True)
     p_devices = strip_devices(name, sub, plan.p, False)
@@ -517,12 +525,17 @@ def draw_routed(name, template=ROW):
         ordinal[place] = sum(1 for other in ordinal if columns[other][0] == net)
 
     # the level of every contact, and of every terminal's pad
-    contacts = {}
+    # A column under a bar meets the level through the bar, with or without its own contact.
+    contacts, joined = {}, {}
     for index, level in enumerate(levels):
         for segment, wire in enumerate(level):
             for place, (net, _) in columns.items():
-                if net == wire.net and (wire.gates is None or ordinal[place] in wire.gates):
+                if net != wire.net:
+                    continue
+                if wire.gates is None or ordinal[place] in wire.gates:
                     contacts.setdefault(place, []).append((index, segment))
+                if wire.bar or wire.gates is None or ordinal[place] in wire.gates:
+                    joined.setdefault(place, []).append((index, segment))
     reach = {}
     for side, is_n in (("n", True), ("p", False)):
         seen = {}
@@ -545,10 +558,25 @@ def draw_routed(name, template=ROW):
     for (left, right_edge), (net, rows) in columns.items():
         if net not in level_nets:
             raise LayoutError(f"{name}: gate {net} has no level")
-        ys = [heights[index] + line // 2 for index, _ in contacts.get((left, right_edge), [])]
+        ys = [heights[index] + line // 2 for index, _ in joined.get((left, right_edge), [])]
         low = min([row[0] - RULES["Gat.c"] for row in rows] + [y - pad_half for y in ys])
         high = max([row[1] + RULES["Gat.c"] for row in rows] + [y + pad_half for y in ys])
         cell.add("GatPoly.drawing", left, low, right_edge, high)
+
+    # poly bars across the fingers of a net
+    for index, level in enumerate(levels):
+        for segment, wire in enumerate(level):
+            if not wire.bar:
+                continue
+            places = sorted(place for place in joined if (index, segment) in joined[place])
+            if len(places) < 2:
+                raise LayoutError(f"{name}: the bar of {wire.net} on level {index} joins fewer than two columns")
+            crossed = [net for place, (net, _) in columns.items()
+                       if net != wire.net and places[0][0] < place[0] < places[-1][0]]
+            if crossed:
+                raise LayoutError(f"{name}: the bar of {wire.net} crosses the gate of {crossed[0]}")
+            y = heights[index] + line // 2
+            cell.add("GatPoly.drawing", places[0][0], y - pad_half, places[-1][1], y + pad_half)
 
     # each level joins its gates, its terminals and its pin
     # A line is only as tall as a contact, so the contacts on it take their M1.c1 endcaps along the line.
@@ -583,7 +611,7 @@ def draw_routed(name, template=ROW):
 
     # the lines of each net must meet through gate columns or terminals
     joins = {}
-    for parts in list(contacts.values()) + list(reach.values()):
+    for parts in list(joined.values()) + list(reach.values()):
         for part in parts[1:]:
             joins.setdefault(parts[0], set()).add(part)
             joins.setdefault(part, set()).add(parts[0])
@@ -652,6 +680,10 @@ DRAWERS = {
     "bf33_inv_1": draw_inv,
     "bf33_fnand2_1": draw_gate,
     "bf33_nand2_1": draw_gate,
+    "bf33_buf_1": draw_routed,
+    "bf33_buf_4": draw_routed,
+    "bf33_fnor2_1": draw_routed,
+    "bf33_faoi21_1": draw_routed,
     "bf33_c2_1": draw_routed,
     "bf33_c2r_1": draw_routed,
     "bf33_mutex2_1": draw_routed,

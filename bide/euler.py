@@ -64,7 +64,7 @@ def uncontacted(items, other, ports, gates):
     result = list(items)
     for index in range(2, len(items) - 2, 2):
         net = items[index]
-        if isinstance(net, Break) or net in ports or net in gates:
+        if isinstance(net, Break) or net in ports or net in gates or net in ("VDD", "VSS"):
             continue
         if terminals.count(net) == 1:
             result[index] = None

@@ -156,6 +156,11 @@ TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
 # Logic of the built cells, with functions in Liberty syntax
 CELLS = {
     "bf33_inv_1": CellLogic(inputs=("A",), outputs={"Y": "!A"}),
+    "bf33_buf_1": CellLogic(inputs=("A",), outputs={"Y": "A"}),
+    "bf33_buf_4": CellLogic(inputs=("A",), outputs={"Y": "A"}),
+    "bf33_fnor2_1": CellLogic(inputs=("A", "B", "C"), outputs={"Y": "!(A|B)"}, three_state={"Y": "(A|B)&!C"}),
+    "bf33_faoi21_1": CellLogic(inputs=("A1", "A2", "B", "C"), outputs={"Y": "!(A1&A2 | B)"},
+                               three_state={"Y": "(A1&A2 | B)&!C"}),
     "bf33_nand2_1": CellLogic(inputs=("A", "B"), outputs={"Y": "!(A&B)"}),
     "bf33_fnand2_1": CellLogic(inputs=("A", "B", "C"), outputs={"Y": "!(A&B)"}, three_state={"Y": "A&B&!C"}),
     "bf33_c2_1": CellLogic(inputs=("A", "B"), outputs={"Y": "IQ"}, state={"IQ": "A&B | (A|B)&IQ"}),

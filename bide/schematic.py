@@ -1,8 +1,10 @@
 """Reader of the cells' SPICE schematics."""
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
+
+from bide.tech import GRID
 
 MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3, "p": 1e-12}
@@ -22,10 +24,15 @@ class Device:
     model: str
     w: int
     l: int
+    ng: int = 1
 
     @property
     def is_n(self):
         return self.model == "sg13_hv_nmos"
+
+    @property
+    def finger(self):
+        return self.w // self.ng
 
 
 @dataclass(frozen=True)
@@ -95,15 +102,36 @@ def parse(text, source="<text>"):
             where = f"{source}: {words[0]}"
             if "w" not in params or "l" not in params:
                 raise SchematicError(f"{where}: w and l are needed")
-            if params.get("m", "1") != "1" or params.get("ng", "1") != "1":
-                raise SchematicError(f"{where}: m and ng other than 1 are not drawn")
-            current[2].append(Device(words[0], *nodes[:4], nodes[4],
-                                     _length_nm(params["w"], where), _length_nm(params["l"], where)))
+            if params.get("m", "1") != "1":
+                raise SchematicError(f"{where}: m other than 1 is not drawn")
+            fingers = params.get("ng", "1")
+            if not fingers.isdigit() or int(fingers) < 1:
+                raise SchematicError(f"{where}: ng must be a whole number of gates, got {fingers!r}")
+            width = _length_nm(params["w"], where)
+            if width % (int(fingers) * GRID):
+                raise SchematicError(f"{where}: w {width} nm does not split into {fingers} fingers on the {GRID} nm grid")
+            current[2].append(Device(words[0], *nodes[:4], nodes[4], width, _length_nm(params["l"], where),
+                                     int(fingers)))
         else:
             raise SchematicError(f"{source}: cannot read line {line!r}")
     if current is not None:
         raise SchematicError(f"{source}: .subckt {current[0]} has no .ends")
     return subckts
+
+
+def fingers(sub):
+    """The subcircuit with each device of ng gates split into ng devices of one gate, as they are drawn.
+
+    Like the kit's devices, w is the total width of all fingers.
+    """
+    devices = []
+    for device in sub.devices:
+        if device.ng == 1:
+            devices.append(device)
+            continue
+        for index in range(device.ng):
+            devices.append(replace(device, name=f"{device.name}.{index + 1}", w=device.finger, ng=1))
+    return replace(sub, devices=tuple(devices))
 
 
 def load(cell, folder="cells"):

@@ -12,7 +12,10 @@ from geometry import gap, groups, holds, inside, overlap
 
 SUPPLIES = {"VDD", "VSS"}
 SIGNAL_PINS = {"bf33_inv_1": {"A", "Y"}, "bf33_fnand2_1": {"A", "B", "C", "Y"}, "bf33_c2_1": {"A", "B", "Y"},
-               "bf33_c2r_1": {"A", "B", "R", "Y"}, "bf33_mutex2_1": {"R1", "R2", "G1", "G2"}}
+               "bf33_c2r_1": {"A", "B", "R", "Y"}, "bf33_mutex2_1": {"R1", "R2", "G1", "G2"},
+               "bf33_buf_1": {"A", "Y"}, "bf33_buf_4": {"A", "Y"}, "bf33_nand2_1": {"A", "B", "Y"},
+               "bf33_fnor2_1": {"A", "B", "C", "Y"}, "bf33_faoi21_1": {"A1", "A2", "B", "C", "Y"}}
+NEW_CELLS = ["bf33_buf_1", "bf33_buf_4", "bf33_nand2_1", "bf33_fnor2_1", "bf33_faoi21_1"]
 FNAND2_N = ["Y", "C", None, "A", None, "B", "VSS"]
 FNAND2_P = ["VDD", "A", "Y", "B", "VDD"]
 C2_WIDTHS_N = [300, 300, 300, 1000, 1000, 1000]
@@ -34,12 +37,13 @@ def pin_boxes(cell):
 
 
 @pytest.fixture(scope="module", params=["bf33_inv_1", "bf33_fnand2_1", "bf33_c2_1", "bf33_c2r_1", "bf33_mutex2_1",
-                                        "bf33_tap_1"])
+                                        "bf33_tap_1", *NEW_CELLS])
 def cell(request):
     return draw(request.param)
 
 
-@pytest.fixture(scope="module", params=["bf33_inv_1", "bf33_fnand2_1", "bf33_c2_1", "bf33_c2r_1", "bf33_mutex2_1"])
+@pytest.fixture(scope="module", params=["bf33_inv_1", "bf33_fnand2_1", "bf33_c2_1", "bf33_c2r_1", "bf33_mutex2_1",
+                                        *NEW_CELLS])
 def signal_cell(request):
     return draw(request.param)
 
@@ -744,3 +748,51 @@ def test_tap_psd_keeps_clear_of_the_nwell_tie():
     assert len(ntap) == 1
     for box in boxes(tap, "pSD.drawing"):
         assert not overlap(box, ntap[0]) and gap(box, ntap[0]) >= RULES["pSD.d1"]
+
+
+# fingers joined by a poly bar
+
+def test_buf_4_fingers_share_one_poly_bar():
+    buffer = draw("bf33_buf_4")
+    plan = cells.plan_of("bf33_buf_4", schematic.fingers(schematic.load("bf33_buf_4")))
+    assert plan.n[1::2] == ("A", "X", "X", "X", "X")
+    bars = [box for box in boxes(buffer, "GatPoly.drawing") if box[2] - box[0] > 3 * 450]
+    assert len(bars) == 1
+    # one poly contact for A and one for the four X fingers
+    poly = boxes(buffer, "GatPoly.drawing")
+    contacts = [box for box in boxes(buffer, "Cont.drawing") if any(inside(box, other) for other in poly)]
+    assert len(contacts) == 2
+
+
+def test_bar_across_another_gate_is_refused(monkeypatch):
+    # X's bar would cross the A column if it also joined the first stage
+    monkeypatch.setitem(cells.PLANS, "bf33_buf_4", Plan(None, None, {"A": 1, "Y": 5},
+                                                        ((Wire("A", bar=True),), (Wire("X", (0,), bar=True),), "Y")))
+    with pytest.raises(LayoutError, match="bar of A on level 0 joins fewer than two columns"):
+        draw("bf33_buf_4")
+
+
+def test_bar_that_crosses_a_gate_of_another_net_is_refused(monkeypatch):
+    # in the C-element the bar of A would pass over B's columns
+    plan = cells.PLANS["bf33_c2_1"]
+    levels = ("X", "B", (Wire("A", bar=True),), "Y", "X")
+    monkeypatch.setitem(cells.PLANS, "bf33_c2_1", Plan(plan.n, plan.p, plan.pins, levels))
+    with pytest.raises(LayoutError, match="bar of A crosses the gate of"):
+        draw("bf33_c2_1")
+
+
+def test_plan_with_one_strip_is_refused(monkeypatch):
+    plan = cells.PLANS["bf33_fnand2_1"]
+    monkeypatch.setitem(cells.PLANS, "bf33_fnand2_1", Plan(plan.n, None, plan.pins))
+    with pytest.raises(LayoutError, match="both strips or neither"):
+        draw("bf33_fnand2_1")
+    monkeypatch.setitem(cells.PLANS, "bf33_fnand2_1", Plan(None, plan.p, plan.pins))
+    with pytest.raises(LayoutError, match="both strips or neither"):
+        draw("bf33_fnand2_1")
+
+
+@pytest.mark.parametrize("name", ["bf33_fnor2_1", "bf33_faoi21_1"])
+def test_new_fgate_footer_next_to_output(name):
+    plan = cells.plan_of(name, schematic.load(name))
+    index = plan.n.index("C")
+    assert "Y" in (plan.n[index - 1], plan.n[index + 1])

@@ -99,8 +99,8 @@ def test_every_kind_has_a_class():
 
 
 def test_cell_without_logic_has_no_class():
-    with pytest.raises(LefError, match="bf33_buf_1: no logic description"):
-        lef.macro_class("bf33_buf_1")
+    with pytest.raises(LefError, match="bf33_nocell_1: no logic description"):
+        lef.macro_class("bf33_nocell_1")
 
 
 def test_kind_without_a_class_is_refused(monkeypatch):

@@ -173,8 +173,8 @@ def test_missing_liberty_is_refused(tmp_path, capsys):
 
 
 def test_one_failing_cell_writes_nothing(tmp_path, capsys):
-    # bf33_buf_1 has neither a model nor a cell in the case Liberty
-    status, out = run(tmp_path, "bf33_inv_1", "bf33_buf_1")
+    # bf33_nocell_1 has neither a model nor a cell in the case Liberty
+    status, out = run(tmp_path, "bf33_inv_1", "bf33_nocell_1")
     print(capsys.readouterr().err)
     assert status == 1
     assert not out.exists()

@@ -1,0 +1,15 @@
+// bf33_buf_4
+// Specify delays are written by make verilog from lib/bf33_typ_3p3V_25C.lib at input slew 0.174 ns and load 0.0234 pF
+`timescale 1ns/1ps
+`celldefine
+module bf33_buf_4 (A, Y);
+  input A;
+  output Y;
+
+  buf (Y, A);
+
+  specify
+    (A => Y) = (0.199, 0.227);
+  endspecify
+endmodule
+`endcelldefine
