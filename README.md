@@ -59,7 +59,7 @@ The other cells of the first release (buffers, NAND2, tie, bf33_fnor2_1, bf33_fa
 
 ### Planted faults
 
-signoff/bf33.toml lists four faults of bf33_fnand2_1. Each is planted in a copy of the project by `signoff run`, and each must fail the check item that it names.
+signoff/bf33.toml lists eight faults of three cells: four of bf33_fnand2_1 and two each of bf33_fnor2_1 and bf33_faoi21_1. Each is planted in a copy of the project by `signoff run`, and each must fail the check item that it names.
 
 | fault | planted by | must fail |
 |---|---|---|
@@ -67,8 +67,12 @@ signoff/bf33.toml lists four faults of bf33_fnand2_1. Each is planted in a copy 
 | c_swapped_layout | tests/faults/c_swapped_layout.py exchanges the A and C labels in the built GDS | lvs:bf33_fnand2_1 |
 | footer_removed_schematic | tests/faults/footer_removed_schematic.patch removes the footer from the cell's plan and schematic | logic:bf33_fnand2_1 |
 | c_swapped_schematic | tests/faults/c_swapped_schematic.patch exchanges C and A in the plan and the schematic | logic:bf33_fnand2_1 |
+| fnor2_footer_removed_layout | tests/faults/footer_removed_layout.py deletes the footer's GatPoly from the built GDS | lvs:bf33_fnor2_1 |
+| fnor2_footer_removed_schematic | tests/faults/bf33_fnor2_1_footer_removed_schematic.patch removes the footer from the schematic and leaves pin C on no gate | logic:bf33_fnor2_1 |
+| faoi21_footer_removed_layout | tests/faults/footer_removed_layout.py deletes the footer's GatPoly from the built GDS | lvs:bf33_faoi21_1 |
+| faoi21_footer_removed_schematic | tests/faults/bf33_faoi21_1_footer_removed_schematic.patch removes the footer from the schematic and leaves pin C on no gate | logic:bf33_faoi21_1 |
 
-The layout faults damage the built file because the generator reads the schematic, so a patch to the layout description alone would be redrawn or refused.
+The layout faults damage the built file because the generator reads the schematic, so a patch to the layout description alone would be redrawn or refused. footer_removed_layout.py takes the cell's name from KLayout's variable cell (`klayout -zz -rd cell=bf33_fnor2_1 -r tests/faults/footer_removed_layout.py`) and stops with an error without it. The routed drawer refuses a pin that joins nothing, so the two patches of bf33_fnor2_1 and bf33_faoi21_1 also let it draw such a pin as its pin box alone. Pin C then stays a port of the layout, the extraction still matches the schematic, and the logic check simulates the cell without its footer.
 
 ## Row template
 
