@@ -71,8 +71,9 @@ $(BLOCK)/6_final.gds: $(BLOCK)/6_final.odb $(GDS) flow/stream.py
 	klayout -zz -r flow/stream.py -rd def=$(BLOCK)/6_final.def -rd out=$@ \
 		-rd lefs="$(TECH_LEF) lef/bf33_site.lef $(CELLS:%=lef/%.lef)" -rd gds='build/gds/{cell}.gds'
 
-datasheet: $(VENV)/done
-	$(PY) -m bide.datasheet $(patsubst %,--lib %,$(LIBS)) --kit $(KIT_LIB) --out doc/datasheet.rst
+# datasheet from the committed Liberty, with a picture of each cell from its GDS in doc/layout
+datasheet: $(VENV)/done $(GDS)
+	$(PY) -m bide.datasheet $(patsubst %,--lib %,$(LIBS)) --kit $(KIT_LIB) --gds build/gds --out doc/datasheet.rst
 
 # copy the built views over the committed ones, then the files made from them
 views: lef lib

@@ -3,26 +3,42 @@
 import argparse
 import os
 import sys
+import textwrap
 from pathlib import Path
 from typing import NamedTuple
 
-from bide import liberty, logic
+from bide import liberty, logic, picture
 from bide.characterise import DISABLE_LEVEL, FORCE_OFFSET
-from bide.liberty import TABLE_POINT, LibertyError
+from bide.liberty import TABLE_POINT, LibertyError, Point
 
-# kit's nearest cell, with the bf33 pins whose kit pin has another name
+
+class Kit(NamedTuple):
+    cell: str
+    renamed: dict = {}
+    point: Point = TABLE_POINT
+
+
+# kit's nearest cells, with the bf33 pins whose kit pin has another name
 NEAREST = {
-    "bf33_inv_1": ("sg13g2_inv_1", {}),
-    "bf33_buf_1": ("sg13g2_buf_1", {"Y": "X"}),
-    "bf33_buf_4": ("sg13g2_buf_4", {"Y": "X"}),
-    "bf33_nand2_1": ("sg13g2_nand2_1", {}),
-    "bf33_fnand2_1": ("sg13g2_nand2_1", {}),
-    "bf33_fnor2_1": ("sg13g2_nor2_1", {}),
-    "bf33_faoi21_1": ("sg13g2_a21oi_1", {"B": "B1"}),
-    "bf33_tie_1": ("sg13g2_tiehi", {"HI": "L_HI"}),
-    "bf33_fill_1": ("sg13g2_fill_1", {}),
-    "bf33_fill_2": ("sg13g2_fill_2", {}),
+    "bf33_inv_1": (Kit("sg13g2_inv_1"),),
+    "bf33_buf_1": (Kit("sg13g2_buf_1", {"Y": "X"}),),
+    # The loads of the kit's sg13g2_buf_4 tables run from 0.001 to 1.2 pF, so 0.001 pF is the one
+    # load that they share with the bf33 grid. Compare there, on both grids, rather than interpolate.
+    "bf33_buf_4": (Kit("sg13g2_buf_4", {"Y": "X"}, Point(0.174, 0.001)),),
+    "bf33_nand2_1": (Kit("sg13g2_nand2_1"),),
+    "bf33_fnand2_1": (Kit("sg13g2_nand2_1"),),
+    "bf33_fnor2_1": (Kit("sg13g2_nor2_1"),),
+    "bf33_faoi21_1": (Kit("sg13g2_a21oi_1", {"B": "B1"}),),
+    # one bf33_tie_1 gives both levels
+    "bf33_tie_1": (Kit("sg13g2_tiehi", {"HI": "L_HI"}), Kit("sg13g2_tielo", {"LO": "L_LO"})),
+    "bf33_fill_1": (Kit("sg13g2_fill_1"),),
+    "bf33_fill_2": (Kit("sg13g2_fill_2"),),
 }
+
+# layout pictures, beside the datasheet
+PICTURES = "layout"
+WIDTH = 96
+COMMAND = "make datasheet (python -m bide.datasheet)"
 
 DELAYS = (("delay", "cell_rise", "rise"), ("delay", "cell_fall", "fall"),
           ("output slew", "rise_transition", "rise"), ("output slew", "fall_transition", "fall"))
@@ -100,21 +116,21 @@ def arc_pairs(cell):
     return timing, energy
 
 
-def delay(cell, source, output, kind, timing_type="combinational"):
-    """A timing table at TABLE_POINT in ps, the greatest over the arc's groups that have it."""
+def delay(cell, source, output, kind, timing_type="combinational", point=TABLE_POINT):
+    """A timing table at a grid point in ps, the greatest over the arc's groups that have it."""
     pin = [p for p in liberty.pins(cell) if output in p.names]
     groups = liberty.timing(pin[0], source, timing_type) if pin else []
-    return greatest([1000 * liberty.value_at(liberty.table(g, kind), *TABLE_POINT)
+    return greatest([1000 * liberty.value_at(liberty.table(g, kind), *point)
                      for g in groups if liberty.has_table(g, kind)])
 
 
-def energy(cell, source, output):
-    """rise_power plus fall_power at TABLE_POINT in fJ, the greatest over the arc's groups."""
+def energy(cell, source, output, point=TABLE_POINT):
+    """rise_power plus fall_power at a grid point in fJ, the greatest over the arc's groups."""
     pin = [p for p in liberty.pins(cell) if output in p.names]
     groups = liberty.internal_power(pin[0], source) if pin else []
     return greatest([
-        1000 * (liberty.value_at(liberty.table(g, "rise_power"), *TABLE_POINT)
-                + liberty.value_at(liberty.table(g, "fall_power"), *TABLE_POINT))
+        1000 * (liberty.value_at(liberty.table(g, "rise_power"), *point)
+                + liberty.value_at(liberty.table(g, "fall_power"), *point))
         for g in groups
     ])
 
@@ -140,38 +156,83 @@ def pairs(items):
     return ", ".join(item if isinstance(item, str) else f"{item[0]} to {item[1]}" for item in items) or "none"
 
 
-def rows(name, corners, kit):
-    """Figures of one cell at every bf33 corner and in the kit cell, if it has one."""
-    cells = [liberty.cell(c.library, name) for c in corners]
-    kit_name, renamed = NEAREST.get(name, (None, {}))
+def at(point):
+    return f"at {point.slew:g} ns, {point.load:g} pF"
 
-    # a cell the kit lacks gets every figure and no ratio
-    kit_cell = liberty.cell(kit.library, kit_name) if kit_name else None
-    area = Row("area (um2)", tuple(c.number("area") for c in cells),
-               kit_cell.number("area") if kit_cell is not None else None, exact=True)
+
+def shared_rows(kits, kit_cells, areas, leakages):
+    """Area and leakage beside each of several kit cells and beside their sum."""
+    found = []
+    for figure, values, attribute, exact in (("area (um2)", areas, "area", True),
+                                             ("leakage (pW)", leakages, "cell_leakage_power", False)):
+        kit_values = [c.number(attribute) for c in kit_cells]
+        for entry, kit_value in zip(kits, kit_values):
+            found.append(Row(f"{figure} beside {entry.cell}", values, kit_value, exact))
+        found.append(Row(f"{figure} beside both together", values, sum(kit_values), exact))
+    return found
+
+
+def rows(name, corners, kit):
+    """Figures of one cell at every bf33 corner and in its kit cells, if it has any."""
+    cells = [liberty.cell(c.library, name) for c in corners]
+    kits = NEAREST.get(name, ())
+    kit_cells = [liberty.cell(kit.library, entry.cell) for entry in kits]
+    areas = tuple(c.number("area") for c in cells)
     timing, energies = arc_pairs(cells[0])
-    if kit_cell is None and not timing:
-        return [area]
+
+    # a cell with neither kit cell nor arc gets its area alone
+    if not kits and not timing:
+        return [Row("area (um2)", areas, None, exact=True)]
 
     # check the renamed kit pins and the corners
-    if kit_cell is not None:
-        for ours, theirs in renamed.items():
-            if ours in [p.name for p in liberty.pins(cells[0])]:
+    ours = [p.name for p in liberty.pins(cells[0])]
+    for entry, kit_cell in zip(kits, kit_cells):
+        for pin, theirs in entry.renamed.items():
+            if pin in ours:
                 liberty.pin(kit_cell, theirs)
     same_arcs(cells, corners)
+    leakages = tuple(c.number("cell_leakage_power") for c in cells)
 
-    def kit_figure(measure, *arguments):
-        return measure(kit_cell, *arguments) if kit_cell is not None else None
+    # a cell that does the work of several kit cells has no pin to compare
+    if len(kits) > 1:
+        if timing or energies or liberty.pins(cells[0], "input"):
+            raise DatasheetError(
+                f"{corners[0].path}: {name} has inputs or arcs, and the datasheet compares a cell with"
+                f" several kit cells ({', '.join(entry.cell for entry in kits)}) by area and leakage alone"
+            )
+        return shared_rows(kits, kit_cells, areas, leakages)
+
+    entry = kits[0] if kits else None
+    kit_cell = kit_cells[0] if kits else None
+    moved = entry is not None and entry.point != TABLE_POINT
+
+    def kit_figure(measure, *arguments, **options):
+        return measure(kit_cell, *arguments, **options) if kit_cell is not None else None
 
     def kit_pin(pin):
-        return renamed.get(pin, pin)
+        return entry.renamed.get(pin, pin) if entry is not None else pin
 
-    found = [area]
+    def compared(kit_value, what):
+        if kit_value is None:
+            raise DatasheetError(f"{kit.path}: {entry.cell} has no {what} to compare with {name} {at(entry.point)}")
+        return kit_value
+
+    found = [Row("area (um2)", areas, kit_cell.number("area") if kit_cell is not None else None, exact=True)]
     for source, output, timing_type in timing:
         for figure, kind, edge in DELAYS:
             values = tuple(delay(c, source, output, kind, timing_type) for c in cells)
             if timing_type == "combinational":
                 label = f"{figure} {source} to {output}, {edge} (ps)"
+                if moved:
+                    # the kit's figure stands in a second row at the point that both grids hold
+                    found.append(Row(label, values, None))
+                    found.append(Row(
+                        f"{label} {at(entry.point)}",
+                        tuple(delay(c, source, output, kind, point=entry.point) for c in cells),
+                        compared(kit_figure(delay, kit_pin(source), kit_pin(output), kind, point=entry.point),
+                                 f"{kind} from {kit_pin(source)} to {kit_pin(output)}"),
+                    ))
+                    continue
                 kit_value = kit_figure(delay, kit_pin(source), kit_pin(output), kind)
             else:
                 if values[0] is None:
@@ -191,17 +252,21 @@ def rows(name, corners, kit):
         if pin.get("three_state") is not None:
             found.append(Row(f"capacitance {pin.name}, driver off (fF)",
                              tuple(capacitance(c, pin.name) for c in cells), None))
-    found.append(Row(
-        "leakage (pW)",
-        tuple(c.number("cell_leakage_power") for c in cells),
-        kit_cell.number("cell_leakage_power") if kit_cell is not None else None,
-    ))
+    found.append(Row("leakage (pW)", leakages,
+                     kit_cell.number("cell_leakage_power") if kit_cell is not None else None))
     for source, output in energies:
-        found.append(Row(
-            f"energy {source} to {output} (fJ)",
-            tuple(energy(c, source, output) for c in cells),
-            kit_figure(energy, kit_pin(source), kit_pin(output)),
-        ))
+        label = f"energy {source} to {output} (fJ)"
+        values = tuple(energy(c, source, output) for c in cells)
+        if moved:
+            found.append(Row(label, values, None))
+            found.append(Row(
+                f"{label} {at(entry.point)}",
+                tuple(energy(c, source, output, entry.point) for c in cells),
+                compared(kit_figure(energy, kit_pin(source), kit_pin(output), entry.point),
+                         f"internal_power from {kit_pin(source)} to {kit_pin(output)}"),
+            ))
+            continue
+        found.append(Row(label, values, kit_figure(energy, kit_pin(source), kit_pin(output))))
     return found
 
 
@@ -239,8 +304,36 @@ def heading(text, mark):
     return [text, mark * len(text), ""]
 
 
-def render(corners, kit):
-    """The datasheet text for bf33 corners (first one leading) and the kit."""
+def introduction(name):
+    """The paragraph that opens the section of one cell, as lines."""
+    kits = NEAREST.get(name, ())
+    if not kits:
+        return []
+    if len(kits) > 1:
+        pins = ", and ".join(f"{ours} stands for {theirs} of {entry.cell}"
+                             for entry in kits for ours, theirs in entry.renamed.items())
+        sentences = [
+            f"One {name} does the work of the kit's {' and '.join(entry.cell for entry in kits)} together,",
+            "so its area and leakage stand beside each of them and beside their sum.",
+            "Where a design needs both levels, the ratio to the sum is the one to read.",
+            f"{pins}.",
+        ]
+        return textwrap.wrap(" ".join(sentences), WIDTH)
+    entry = kits[0]
+    sentences = [f"You can compare {name} with the kit's {entry.cell}."]
+    if entry.point != TABLE_POINT:
+        sentences += [
+            f"The tables of {entry.cell} have no entry at {TABLE_POINT.load:g} pF,",
+            f"so its delays, slews and energy stand in the rows marked {at(entry.point)},",
+            f"a point that both grids hold, and the rows at {TABLE_POINT.load:g} pF have no kit figure.",
+            f"At {entry.point.load:g} pF the output is nearly unloaded,",
+            "so those rows compare the cells' own delay, not their drive.",
+        ]
+    return textwrap.wrap(" ".join(sentences), WIDTH)
+
+
+def render(corners, kit, gds):
+    """The datasheet text for bf33 corners (first one leading), the kit and the cells' GDS folder."""
     labels = [c.label for c in corners]
     if len(set(labels)) != len(labels):
         raise DatasheetError(f"two bf33 Liberty files are at the same conditions ({', '.join(labels)})")
@@ -257,6 +350,7 @@ def render(corners, kit):
     text = [
         ".. Generated by make datasheet (python -m bide.datasheet) from",
         *[f"   {path}" for path in sources],
+        f"   and the cells' GDS in {gds}, which give the pictures in {PICTURES}/.",
         "   Edit bide/datasheet.py or the Liberty files, not this file.",
         "",
     ]
@@ -274,11 +368,12 @@ def render(corners, kit):
     )
     text += [""]
 
+    layers = [style.layer.split(".")[0] for style in picture.STYLES]
     text += heading("Reading the tables", "-")
     text += [
         f"Every delay, output slew and energy is read at an input slew of {TABLE_POINT.slew:g} ns and an",
         f"output load of {TABLE_POINT.load:g} pF (about four bf33_inv_1 inputs). That point is on the grid",
-        "of every table, so no figure is interpolated.",
+        "of every bf33 table, so no figure is interpolated.",
         "",
         "Delay is cell_rise and cell_fall, output slew is rise_transition and fall_transition, and",
         "capacitance is the capacitance attribute of the input pin. Leakage is cell_leakage_power.",
@@ -286,14 +381,23 @@ def render(corners, kit):
         "rising and one falling output. Where a cell has several groups for one arc, each under its",
         "own when condition, the table gives the greatest of them.",
         "",
-        "Each ratio is the bf33 figure divided by the kit's figure. A ratio is left blank where the",
-        "kit cell has no such pin or arc, or where its figure is zero. When you read the ratios, note",
+        "Each ratio is the bf33 figure divided by the kit's figure at the same point. A ratio is left",
+        "blank where the kit cell has no such pin or arc, where its figure is zero, or where its tables",
+        "have no entry at the datasheet's point. Such a cell is compared in extra rows at a point that",
+        "both tables hold, and each of those rows names its point. When you read the ratios, note",
         "that the kit's cells are 1.2 V thin-oxide cells, so the ratios show the price of 3.3 V",
         "operation and are not a like-for-like contest.",
         "",
-        "Layout pictures of the cells are not drawn yet.",
-        "",
     ]
+    text += textwrap.wrap(" ".join([
+        f"The picture of each cell is drawn from its GDS in {gds}.",
+        f"It shows the drawing layers alone, which are, from the bottom up, {', '.join(layers[:-1])} and {layers[-1]}.",
+        "Each is a translucent fill in the colour of the kit's layer table.",
+        "VSS runs along the bottom and VDD along the top.",
+        f"Every picture has the same scale of {picture.PIXELS_PER_UM} pixels per um,",
+        "so you can compare the cells' sizes by eye.",
+    ]), WIDTH)
+    text += [""]
     frozen = [name for name in names
               if any(p.get("three_state") is not None for p in liberty.pins(liberty.cell(corners[0].library, name)))]
     if frozen:
@@ -314,15 +418,17 @@ def render(corners, kit):
         ]
 
     text += heading("Cells", "-")
-    text += table(["bf33 cell", "nearest kit cell"], [[name, NEAREST.get(name, ("none",))[0]] for name in names])
+    text += table(["bf33 cell", "nearest kit cell"],
+                  [[name, " and ".join(entry.cell for entry in NEAREST.get(name, ())) or "none"] for name in names])
     text += [""]
 
     for name in names:
         found = rows(name, corners, kit)
         text += heading(name, "~")
-        kit_name = NEAREST.get(name, (None,))[0]
-        if kit_name:
-            text += [f"You can compare {name} with the kit's {kit_name}.", ""]
+        text += [f".. image:: {PICTURES}/{name}.svg", f"   :alt: layout of {name}", ""]
+        opening = introduction(name)
+        if opening:
+            text += opening + [""]
         elif len(found) > 1:
             text += ["The kit has no such cell, so no ratio is given.", ""]
         else:
@@ -338,27 +444,42 @@ def render(corners, kit):
     return "\n".join(text)
 
 
-def build(lib_paths, kit_path):
+def build(lib_paths, kit_path, gds):
+    """The datasheet text and the SVG picture of each cell, by name."""
     if not lib_paths:
         raise DatasheetError("no bf33 Liberty file given")
-    return render([corner(path) for path in lib_paths], corner(kit_path))
+    corners = [corner(path) for path in lib_paths]
+    text = render(corners, corner(kit_path), shown(gds))
+
+    # draw every cell, refusing one whose GDS is missing
+    pictures = {name: picture.svg(shown(Path(gds) / f"{name}.gds"), name, COMMAND)
+                for name in liberty.cells(corners[0].library)}
+    return text, pictures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bide.datasheet", description=__doc__)
     parser.add_argument("--lib", action="append", required=True, help="bf33 Liberty file, the typical one first")
     parser.add_argument("--kit", required=True, help="the kit's typ_1p20V_25C Liberty file")
-    parser.add_argument("--out", required=True)
+    parser.add_argument("--gds", required=True, help="folder of the cells' GDS, one NAME.gds a cell")
+    parser.add_argument("--out", required=True, help="the datasheet; the pictures go in layout/ beside it")
     arguments = parser.parse_args(argv)
     try:
-        text = build(arguments.lib, arguments.kit)
-    except (DatasheetError, LibertyError) as error:
+        text, pictures = build(arguments.lib, arguments.kit, arguments.gds)
+    except (DatasheetError, LibertyError, picture.PictureError) as error:
         print(f"bide.datasheet: {error}", file=sys.stderr)
         return 1
+
+    # write the pictures, then the datasheet that shows them
     out = Path(arguments.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
+    folder = out.parent / PICTURES
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, drawing in pictures.items():
+        path = folder / f"{name}.svg"
+        path.write_text(drawing)
+        print(f"{path}: {len(drawing.encode()) / 1000:.1f} kB")
     out.write_text(text)
-    print(f"{out}: written from {len(arguments.lib)} bf33 Liberty files and {arguments.kit}")
+    print(f"{out}: written from {len(arguments.lib)} bf33 Liberty files, {arguments.kit} and {arguments.gds}")
     return 0
 
 

@@ -2,18 +2,33 @@
 
 import os
 import re
+import shutil
 from pathlib import Path
 
+import gdstk
 import pytest
 
 from bide import datasheet
 from bide.datasheet import DatasheetError
 from bide.liberty import LibertyError
+from bide.tech import LAYERS
 
 CASES = Path("tests/cases")
 TYP = "tests/cases/small_typ.lib"
 SLOW = "tests/cases/small_slow.lib"
 KIT = str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
+GDS = "build/gds"
+
+
+def stand_ins(folder, names):
+    """A GDS file for each cell, holding one Metal1 rectangle, for cells that are not drawn yet."""
+    folder.mkdir(parents=True, exist_ok=True)
+    number, datatype = LAYERS["Metal1.drawing"]
+    for name in names:
+        library = gdstk.Library("bf33", unit=1e-6, precision=1e-9)
+        library.new_cell(name).add(gdstk.rectangle((0, 0), (1.44, 6.3), layer=number, datatype=datatype))
+        library.write_gds(folder / f"{name}.gds")
+    return folder
 
 
 @pytest.fixture(scope="module")
@@ -29,7 +44,7 @@ def corners():
 
 @pytest.fixture(scope="module")
 def text(corners, kit):
-    return datasheet.render(corners, kit)
+    return datasheet.render(corners, kit, GDS)
 
 
 def figures(corners, kit, cell):
@@ -140,7 +155,7 @@ FILL = "tests/cases/datasheet_fill.lib"
 ])
 def test_fill_is_compared_with_the_kit_fill_of_its_width(kit, cell, kit_cell, area, kit_area):
     # a fill has no pin, so it has an area and a leakage alone
-    text = datasheet.render([datasheet.corner(FILL)], kit)
+    text = datasheet.render([datasheet.corner(FILL)], kit, GDS)
     found = figures([datasheet.corner(FILL)], kit, cell)
     print(text.split(f"\n{cell}\n", 1)[1][:600])
     assert list(found) == ["area (um2)", "leakage (pW)"]
@@ -151,43 +166,143 @@ def test_fill_is_compared_with_the_kit_fill_of_its_width(kit, cell, kit_cell, ar
 
 def test_fill_leakage_beside_the_kit_zero_has_no_ratio(kit):
     # the kit's fills leak 0 pW, so no ratio is printed even where the bf33 figure is not zero
-    text = datasheet.render([datasheet.corner(FILL)], kit)
+    text = datasheet.render([datasheet.corner(FILL)], kit, GDS)
     assert printed_row(text, "bf33_fill_1", "leakage (pW)") == ["leakage (pW)", "0", "0"]
     assert printed_row(text, "bf33_fill_2", "leakage (pW)") == ["leakage (pW)", "0.5000", "0"]
 
 
+# bf33_buf_4 beside sg13g2_buf_4, whose tables hold 0.001 pF and not 0.0234 pF
+
+BUFFER = [
+    # figure, bf33 at 0.0234 pF, bf33 at 0.001 pF, kit at 0.001 pF, all at 0.174 ns
+    ("delay A to Y, rise (ps)", 391.2, 328.48, 142.069),
+    ("delay A to Y, fall (ps)", 410.3, 367.74, 124.525),
+    ("output slew A to Y, rise (ps)", 221.5, 129.66, 27.3014),
+    ("output slew A to Y, fall (ps)", 198.8, 140.56, 23.2697),
+    ("energy A to Y (fJ)", 12.1 + 11.7, 12.0552 + 11.6597, 17.9517 + 17.9269),
+]
+
+
+@pytest.mark.parametrize("figure, here, there, kit_value", BUFFER, ids=[row[0] for row in BUFFER])
+def test_buf_4_is_compared_at_the_point_both_grids_hold(kit, figure, here, there, kit_value):
+    found = figures([datasheet.corner(CASES / "datasheet_buf_4.lib")], kit, "bf33_buf_4")
+    moved = found[f"{figure} at 0.174 ns, 0.001 pF"]
+    print(f"{figure}: {found[figure]} and {moved}")
+    assert found[figure].values == pytest.approx((here,), rel=1e-9)
+    assert found[figure].kit is None
+    assert moved.values == pytest.approx((there,), rel=1e-9)
+    assert moved.kit == pytest.approx(kit_value, rel=1e-9)
+
+
+def test_buf_4_rows_name_their_point(kit):
+    text = datasheet.render([datasheet.corner(CASES / "datasheet_buf_4.lib")], kit, GDS)
+    section = text.split("\nbf33_buf_4\n", 1)[1]
+    print(section)
+    # 328.48 ps over 142.069 ps, and 23.7149 fJ over 35.8786 fJ
+    assert printed_row(text, "bf33_buf_4", "delay A to Y, rise (ps) at 0.174 ns, 0.001 pF")[1:] == [
+        "328.5", "142.1", "2.31"]
+    assert printed_row(text, "bf33_buf_4", "energy A to Y (fJ) at 0.174 ns, 0.001 pF")[1:] == [
+        "23.71", "35.88", "0.661"]
+    assert printed_row(text, "bf33_buf_4", "delay A to Y, rise (ps)")[1:] == ["391.2", "none"]
+    # the figures that do not depend on the load keep one row
+    assert printed_row(text, "bf33_buf_4", "capacitance A (fF)")[1:] == ["5.880", "3.702", "1.59"]
+    assert "The tables of sg13g2_buf_4 have no entry at 0.0234 pF" in " ".join(section.split())
+
+
+# bf33_tie_1 beside sg13g2_tiehi and sg13g2_tielo
+
+TIES = [datasheet.corner(CASES / f"datasheet_tie_{c}.lib") for c in ("typ", "slow")]
+
+
+def test_tie_is_compared_with_both_kit_ties_and_their_sum(kit):
+    found = figures(TIES, kit, "bf33_tie_1")
+    print(list(found))
+    assert list(found) == [
+        "area (um2) beside sg13g2_tiehi", "area (um2) beside sg13g2_tielo", "area (um2) beside both together",
+        "leakage (pW) beside sg13g2_tiehi", "leakage (pW) beside sg13g2_tielo", "leakage (pW) beside both together",
+    ]
+    assert found["area (um2) beside sg13g2_tiehi"].values == (6.048, 6.048)
+    assert found["area (um2) beside sg13g2_tiehi"].kit == pytest.approx(7.2576, rel=1e-9)
+    assert found["area (um2) beside both together"].kit == pytest.approx(14.5152, rel=1e-9)
+    assert found["leakage (pW) beside sg13g2_tiehi"].values == (35.2, 1412)
+    assert found["leakage (pW) beside sg13g2_tiehi"].kit == pytest.approx(58.0661, rel=1e-9)
+    assert found["leakage (pW) beside sg13g2_tielo"].kit == pytest.approx(57.848, rel=1e-9)
+    assert found["leakage (pW) beside both together"].kit == pytest.approx(58.0661 + 57.848, rel=1e-9)
+
+
+def test_tie_ratios_by_hand(kit):
+    text = datasheet.render(TIES, kit, GDS)
+    print(text.split("\nbf33_tie_1\n", 1)[1])
+    # 6.048 over 7.2576 and over 14.5152; 35.2 and 1412 pW over 115.9141 pW
+    assert printed_row(text, "bf33_tie_1", "area (um2) beside sg13g2_tielo")[1:] == [
+        "6.048", "6.048", "7.2576", "0.833", "0.833"]
+    assert printed_row(text, "bf33_tie_1", "area (um2) beside both together")[1:] == [
+        "6.048", "6.048", "14.5152", "0.417", "0.417"]
+    assert printed_row(text, "bf33_tie_1", "leakage (pW) beside both together")[1:] == [
+        "35.20", "1412", "115.9", "0.304", "12.2"]
+    assert "sg13g2_tiehi and sg13g2_tielo" in text
+    assert "HI stands for L_HI of sg13g2_tiehi, and LO stands for L_LO of sg13g2_tielo." in " ".join(text.split())
+
+
+@pytest.mark.parametrize("case", ["datasheet_tie_input", "datasheet_tie_timing", "datasheet_tie_power"])
+def test_tie_with_a_pin_to_compare_is_refused(tmp_path, capsys, case):
+    # an input, a timing group or an internal_power group each has no single kit cell to stand beside
+    error = refused(tmp_path, capsys, [CASES / f"{case}.lib"])
+    assert f"tests/cases/{case}.lib: bf33_tie_1 has inputs or arcs" in error
+    assert "several kit cells (sg13g2_tiehi, sg13g2_tielo)" in error
+
+
+def test_kit_tie_without_its_pin_is_refused(tmp_path, capsys):
+    error = refused(tmp_path, capsys, [CASES / "datasheet_tie_typ.lib"], CASES / "nokit_points.lib")
+    assert "tests/cases/nokit_points.lib:" in error
+    assert "has no cell sg13g2_tiehi" in error
+
+
 def test_text(text):
-    head = text.splitlines()[:4]
+    head = text.splitlines()[:5]
     print("\n".join(head))
     assert head[0] == ".. Generated by make datasheet (python -m bide.datasheet) from"
     assert head[1:] == ["   tests/cases/small_typ.lib", "   tests/cases/small_slow.lib",
-                        "   $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"]
+                        "   $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
+                        "   and the cells' GDS in build/gds, which give the pictures in layout/."]
     assert "1.2 V thin-oxide cells" in text
-    assert "Layout pictures of the cells are not drawn yet." in text
+    assert "Every picture has the same scale of 40 pixels per um" in text
     assert "at an input slew of 0.174 ns and an\noutput load of 0.0234 pF" in text
     assert not re.search(r"\b20\d\d\b", text)
 
 
+def test_every_cell_shows_its_picture(text):
+    for cell in ("bf33_inv_1", "bf33_faoi21_1", "bf33_tap_1"):
+        section = text.split(f"\n{cell}\n", 1)[1]
+        assert section.split("\n")[2:5] == [f".. image:: layout/{cell}.svg", f"   :alt: layout of {cell}", ""]
+
+
 def test_output_is_deterministic(tmp_path, capsys):
-    paths = []
+    gds = stand_ins(tmp_path / "gds", ["bf33_inv_1", "bf33_faoi21_1", "bf33_tap_1"])
+    folders = []
     for run in ("first", "second"):
         out = tmp_path / run / "datasheet.rst"
-        assert datasheet.main(["--lib", TYP, "--lib", SLOW, "--kit", KIT, "--out", str(out)]) == 0
-        paths.append(out)
+        assert datasheet.main(["--lib", TYP, "--lib", SLOW, "--kit", KIT, "--gds", str(gds), "--out", str(out)]) == 0
+        folders.append(out.parent)
     print(capsys.readouterr().out)
-    assert paths[0].read_bytes() == paths[1].read_bytes()
+    files = sorted(path.relative_to(folders[0]) for path in folders[0].rglob("*") if path.is_file())
+    assert [str(f) for f in files] == ["datasheet.rst", "layout/bf33_faoi21_1.svg",
+                                       "layout/bf33_inv_1.svg", "layout/bf33_tap_1.svg"]
+    for name in files:
+        assert (folders[0] / name).read_bytes() == (folders[1] / name).read_bytes()
 
 
 # refusals
 
-def refused(tmp_path, capsys, libs, kit=KIT):
+def refused(tmp_path, capsys, libs, kit=KIT, gds=GDS):
     out = tmp_path / "datasheet.rst"
     arguments = [item for lib in libs for item in ("--lib", str(lib))]
-    status = datasheet.main([*arguments, "--kit", str(kit), "--out", str(out)])
+    status = datasheet.main([*arguments, "--kit", str(kit), "--gds", str(gds), "--out", str(out)])
     error = capsys.readouterr().err
     print(error)
     assert status == 1
     assert not out.exists()
+    assert not (tmp_path / "layout").exists()
     return error
 
 
@@ -228,10 +343,32 @@ def test_slow_corner_unlike_the_typical_is_refused(tmp_path, capsys, case, messa
     assert message in error
 
 
-def test_kit_table_without_the_point_is_refused(tmp_path, capsys):
-    error = refused(tmp_path, capsys, [CASES / "datasheet_buf_4.lib"])
-    assert "sg13g2_stdcell_typ_1p20V_25C.lib:" in error
-    assert "sg13g2_buf_4 pin X timing from A cell_rise has no point at load 0.0234 pF" in error
+def test_kit_table_without_the_datasheet_point_is_refused(tmp_path, capsys):
+    error = refused(tmp_path, capsys, [CASES / "datasheet_buf_1.lib"], CASES / "nokit_points.lib")
+    assert "tests/cases/nokit_points.lib:" in error
+    assert "sg13g2_buf_1 pin X timing from A cell_rise has no point at load 0.0234 pF" in error
+
+
+def test_kit_table_without_the_comparison_point_is_refused(tmp_path, capsys):
+    error = refused(tmp_path, capsys, [CASES / "datasheet_buf_4.lib"], CASES / "nokit_points.lib")
+    assert "tests/cases/nokit_points.lib:" in error
+    assert "sg13g2_buf_4 pin X timing from A cell_rise has no point at load 0.001 pF" in error
+
+
+def test_bf33_table_without_the_comparison_point_is_refused(tmp_path, capsys):
+    error = refused(tmp_path, capsys, [CASES / "datasheet_buf_4_no_point.lib"])
+    assert "tests/cases/datasheet_buf_4_no_point.lib:" in error
+    assert "bf33_buf_4 pin Y timing from A cell_rise has no point at load 0.001 pF" in error
+
+
+@pytest.mark.parametrize("case, what", [
+    ("nokit_buf_4_no_timing", "cell_rise from A to X"),
+    ("nokit_buf_4_no_power", "internal_power from A to X"),
+])
+def test_kit_cell_without_the_compared_arc_is_refused(tmp_path, capsys, case, what):
+    # a kit figure at the comparison point is never left blank
+    error = refused(tmp_path, capsys, [CASES / "datasheet_buf_4.lib"], CASES / f"{case}.lib")
+    assert f"tests/cases/{case}.lib: sg13g2_buf_4 has no {what} to compare with bf33_buf_4 at 0.174 ns, 0.001 pF" in error
 
 
 def test_kit_without_a_renamed_pin_is_refused(tmp_path, capsys):
@@ -261,7 +398,20 @@ def test_two_files_at_one_corner_are_refused(tmp_path, capsys):
 
 def test_no_bf33_liberty_is_refused(kit):
     with pytest.raises(DatasheetError, match="no bf33 Liberty file"):
-        datasheet.build([], KIT)
+        datasheet.build([], KIT, GDS)
+
+
+def test_cell_without_gds_is_refused(tmp_path, capsys):
+    gds = stand_ins(tmp_path / "gds", ["bf33_inv_1", "bf33_tap_1"])
+    error = refused(tmp_path, capsys, [TYP, SLOW], gds=gds)
+    assert f"{gds}/bf33_faoi21_1.gds: no GDS file of bf33_faoi21_1 (make gds writes it)" in error
+
+
+def test_garbled_gds_is_refused(tmp_path, capsys):
+    gds = stand_ins(tmp_path / "gds", ["bf33_faoi21_1", "bf33_tap_1"])
+    shutil.copy(CASES / "garbled.gds", gds / "bf33_inv_1.gds")
+    error = refused(tmp_path, capsys, [TYP, SLOW], gds=gds)
+    assert f"{gds}/bf33_inv_1.gds: not a readable GDS file" in error
 
 
 def test_errors_are_value_errors():
@@ -272,12 +422,29 @@ def test_errors_are_value_errors():
 def test_committed_datasheet_matches_the_committed_liberty(tmp_path):
     out = tmp_path / "datasheet.rst"
     libs = ["lib/bf33_typ_3p3V_25C.lib", "lib/bf33_slow_3p0V_125C.lib"]
-    assert datasheet.main([*(item for lib in libs for item in ("--lib", lib)), "--kit", KIT, "--out", str(out)]) == 0
+    arguments = [*(item for lib in libs for item in ("--lib", lib)), "--kit", KIT, "--gds", GDS, "--out", str(out)]
+    assert datasheet.main(arguments) == 0
     assert out.read_text() == Path("doc/datasheet.rst").read_text()
 
 
+def test_committed_pictures_match_the_built_gds(tmp_path):
+    out = tmp_path / "datasheet.rst"
+    libs = ["lib/bf33_typ_3p3V_25C.lib", "lib/bf33_slow_3p0V_125C.lib"]
+    arguments = [*(item for lib in libs for item in ("--lib", lib)), "--kit", KIT, "--gds", GDS, "--out", str(out)]
+    assert datasheet.main(arguments) == 0
+    written = sorted(path.name for path in (tmp_path / "layout").iterdir())
+    committed = sorted(path.name for path in Path("doc/layout").iterdir())
+    print(committed)
+    assert written == committed
+    for name in committed:
+        size = (Path("doc/layout") / name).stat().st_size
+        print(f"{name}: {size} bytes")
+        assert (tmp_path / "layout" / name).read_text() == (Path("doc/layout") / name).read_text()
+        assert size < 100_000
+
+
 def test_one_corner_is_enough(kit):
-    text = datasheet.render([datasheet.corner(TYP)], kit)
+    text = datasheet.render([datasheet.corner(TYP)], kit, GDS)
     row = printed_row(text, "bf33_inv_1", "capacitance A (fF)")
     print(row)
     assert len(row) == 4
@@ -312,5 +479,5 @@ def test_committed_fills_are_compared_with_the_kit_fills():
 
 def test_datasheet_explains_frozen_outputs():
     corners = [datasheet.corner(f"lib/bf33_{c}.lib") for c in ("typ_3p3V_25C", "slow_3p0V_125C")]
-    text = datasheet.render(corners, datasheet.corner(KIT))
+    text = datasheet.render(corners, datasheet.corner(KIT), GDS)
     assert "Frozen outputs" in text and "passes a rising" in text

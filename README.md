@@ -15,7 +15,7 @@ The venv is made by Debian's Python at /usr/bin/python3 (3.13, from the apt pack
 
 The project needs the sign-off command `signoff` on the PATH, with KLayout, Magic, Netgen and ngspice, which it drives, and OpenROAD for the routed block. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every figure not yet met and every part of the plan not yet built. CI (`.ci/run`) runs both commands and prints that list.
 
-Other targets: `make gds`, `make lef`, `make extract`, `make lib`, `make verilog` and `make block` build those views alone. `make views` copies the built LEF and Liberty over the committed files in lef/ and lib/, then writes the specify blocks of cells/*.v and doc/datasheet.rst from the committed Liberty (`make datasheet` writes the datasheet alone).
+Other targets: `make gds`, `make lef`, `make extract`, `make lib`, `make verilog` and `make block` build those views alone. `make views` copies the built LEF and Liberty over the committed files in lef/ and lib/, then writes the specify blocks of cells/*.v and doc/datasheet.rst from the committed Liberty (`make datasheet` writes the datasheet alone, with a picture of each cell's layout drawn from build/gds in doc/layout).
 
 ## Cells
 
@@ -53,7 +53,7 @@ bf33_mutex2_1 is a Seitz arbiter. Two cross-coupled NAND gates (o1, o2) form the
 | bf33_mutex2_1 grant inverters NMOS | 1.00 | 0.45 |
 | bf33_mutex2_1 grant inverters PMOS | 2.00 | 0.45 |
 
-The delays, slews, input capacitance, leakage and energy of each cell at both corners stand in doc/datasheet.rst, beside the kit's nearest cell where it has one.
+The delays, slews, input capacitance, leakage and energy of each cell at both corners stand in doc/datasheet.rst under a picture of its layout, beside the kit's nearest cell where it has one. The kit's sg13g2_buf_4 is characterised on loads from 0.001 to 1.2 pF, so bf33_buf_4 will be compared with it at 0.174 ns and 0.001 pF, the one point that both grids hold, in rows that name that point. No figure of the datasheet is interpolated. bf33_tie_1 will stand beside both sg13g2_tiehi and sg13g2_tielo and beside their sum, because it gives both levels.
 
 The other cells of the first release (buffers, NAND2, tie, bf33_fnor2_1, bf33_faoi21_1 and the delay element) are not drawn yet. Each stands in signoff/pending under `brief:cell:`.
 
@@ -100,7 +100,7 @@ bf33_fill_1 and bf33_fill_2 are one and two sites wide and hold the frame of a s
 | extracted netlist | the GDS | `make extract` (`signoff extract signoff/bf33.toml`) | no, build/extracted |
 | Liberty | ngspice on the extracted netlist | `make lib`, then `make views` | yes, lib/bf33_CORNER.lib |
 | Verilog specify delays | the typical Liberty | `make verilog`, then `make views` | yes, cells/NAME.v |
-| datasheet | the Liberty files and the kit's typ_1p20V_25C Liberty | `make datasheet` | yes, doc/datasheet.rst |
+| datasheet | the Liberty files, the kit's typ_1p20V_25C Liberty and the GDS | `make datasheet` | yes, doc/datasheet.rst and doc/layout/NAME.svg |
 
 The generator reads each device's width and length from the schematic, so layout and schematic cannot disagree on a size. Each cell's plan in bide/cells.py lists the nets of its n strip and its p strip from left to right, the Metal2 track of each pin, and the Metal1 lines (levels) that run between the strips. A strip can be broken into Activ pieces Act.b apart where its devices form no single path, as in bf33_mutex2_1, whose strips have five pieces each. A level can hold several nets side by side, as the pins B and R of bf33_c2r_1 share one. The plans of bf33_c2_1, bf33_c2r_1 and bf33_mutex2_1 are fixed tables, not derived from an Euler path of the networks. Cells keep Metal2 free, so all their wiring is Metal1 and GatPoly. The LEF writer takes the pins from the labelled Metal1 in the GDS and puts every other piece of metal under OBS. Its CLASS follows each cell's kind in bide/logic.py: CORE WELLTAP for bf33_tap_1, CORE SPACER for the fills and CORE for the logic cells.
 
@@ -236,4 +236,4 @@ In `.ci/run` on a clean clone on 2026-12-20 (commit aaf3e56) the block had five 
 | tests/ | pytest; tests/cases/ holds the project's own inputs, tests/misses the failing cases that stay in |
 | benches/ | ngspice decks of the signoff benches, and the C-element comparison |
 | flow/ | OpenROAD Tcl of the routed block, and its KLayout stream script |
-| doc/ | datasheet, frozen outputs, design review, the macro's description |
+| doc/ | datasheet and its layout pictures, frozen outputs, design review, the macro's description |
