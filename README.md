@@ -53,7 +53,7 @@ bf33_mutex2_1 is a Seitz arbiter. Two cross-coupled NAND gates (o1, o2) form the
 | bf33_mutex2_1 grant inverters NMOS | 1.00 | 0.45 |
 | bf33_mutex2_1 grant inverters PMOS | 2.00 | 0.45 |
 
-The delays, slews, input capacitance, leakage and energy of each cell at both corners stand in doc/datasheet.rst under a picture of its layout, beside the kit's nearest cell where it has one. The kit's sg13g2_buf_4 is characterised on loads from 0.001 to 1.2 pF, so bf33_buf_4 will be compared with it at 0.174 ns and 0.001 pF, the one point that both grids hold, in rows that name that point. No figure of the datasheet is interpolated. bf33_tie_1 will stand beside both sg13g2_tiehi and sg13g2_tielo and beside their sum, because it gives both levels.
+The delays, slews, input capacitance, leakage and energy of each cell at both corners stand in doc/datasheet.rst under a picture of its layout, beside the kit's nearest cell where it has one. The kit's sg13g2_buf_4 is characterised on loads from 0.001 to 1.2 pF, so bf33_buf_4 is compared with it at 0.174 ns and 0.001 pF, the one point that both grids hold, in rows that name that point. No figure of the datasheet is interpolated. bf33_tie_1 will stand beside both sg13g2_tiehi and sg13g2_tielo and beside their sum, because it gives both levels.
 
 The other cells of the first release (buffers, NAND2, tie, bf33_fnor2_1, bf33_faoi21_1 and the delay element) are not drawn yet. Each stands in signoff/pending under `brief:cell:`.
 
