@@ -119,3 +119,23 @@ def test_orders_that_cannot_line_up_are_refused():
 def test_bad_cells_are_refused(devices, message):
     with pytest.raises(LayoutError, match=message):
         euler_strips(Subckt("bad", ("A", "Y"), devices))
+
+
+@pytest.mark.parametrize("inner", ["X", "Z"])
+def test_shared_nets_are_kept_above_each_other(inner):
+    # A parallel pair between Y and another port has two orders with as many signal contacts. The p
+    # strip ends on Y, so the n order with Y at its ends is taken. X sorts before Y and Z after it,
+    # so that order is met last in one case and first in the other.
+    cell = Subckt("pair", ("A", "B", inner, "Y", "VDD", "VSS"), (
+        nmos("NA", "Y", "A", inner), nmos("NB", inner, "B", "Y"),
+        pmos("PA", "p1", "A", "VDD"), pmos("PB", "Y", "B", "p1")))
+    assert euler_strips(cell) == (("Y", "A", inner, "B", "Y"), ("VDD", "A", None, "B", "Y"))
+
+
+@pytest.mark.parametrize("ports, gates", [(("A", "B", "Y", "VDD", "VSS"), ("A", "B")),
+                                          (("B", "A", "Y", "VDD", "VSS"), ("B", "A"))])
+def test_gates_follow_the_port_order(ports, gates):
+    nand = Subckt("nand", ports, (nmos("N1", "Y", "A", "n1"), nmos("N2", "n1", "B", "VSS"),
+                                  pmos("P1", "Y", "A", "VDD"), pmos("P2", "Y", "B", "VDD")))
+    n, p = euler_strips(nand)
+    assert n[1::2] == gates and p[1::2] == gates

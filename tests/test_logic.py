@@ -2,7 +2,8 @@
 
 import pytest
 
-from bide import logic
+from bide import logic, schematic
+from bide.library import configured_cells
 from bide.logic import CellLogic, Expression, LogicError
 
 
@@ -335,3 +336,21 @@ def test_arc_edges_split_by_side_state_only_where_nodes_race():
     assert mutex[("R1", "G1", "!R2")] == {True, False}
     assert mutex[("R1", "G1", "R2")] == {False}
     assert mutex[("R1", "G2", "R2")] == {True}
+
+
+@pytest.mark.parametrize("cell", [c for c in configured_cells() if logic.cell_logic(c).kind == "logic"])
+def test_pins_are_the_schematic_ports(cell):
+    described = logic.cell_logic(cell)
+    ports = [p for p in schematic.load(cell).ports if p not in ("VDD", "VSS")]
+    print(f"{cell}: {ports}")
+    assert sorted([*described.inputs, *described.outputs]) == sorted(ports)
+
+
+@pytest.mark.parametrize("cell, edges", [
+    ("bf33_fnor2_1", {("A", "Y"), ("B", "Y"), ("C", "Y")}),
+    ("bf33_faoi21_1", {("A1", "Y"), ("A2", "Y"), ("B", "Y"), ("C", "Y")}),
+])
+def test_new_fgates_float_from_every_input(cell, edges):
+    # every input of the three_state condition moves the output into and out of Z
+    found = {(t.related, t.output) for t in logic.toggles(cell) if t.kind != "combinational"}
+    assert found == edges

@@ -22,7 +22,12 @@ Other targets: `make gds`, `make lef`, `make extract`, `make lib`, `make verilog
 | cell | function | size (um) | area (um2) | kit's nearest cell, area at 1.2 V |
 |---|---|---|---|---|
 | bf33_inv_1 | Y = !A | 1.44 x 6.30 | 9.072 | sg13g2_inv_1, 5.44 |
+| bf33_buf_1 | Y = A | 2.40 x 6.30 | 15.120 | sg13g2_buf_1, 7.26 |
+| bf33_buf_4 | Y = A, four times the drive, for the C net of a cluster | 4.80 x 6.30 | 30.240 | sg13g2_buf_4, 14.52 |
+| bf33_nand2_1 | Y = !(A & B), the reference for the F-Gate delay penalty | 2.40 x 6.30 | 15.120 | sg13g2_nand2_1, 7.26 |
 | bf33_fnand2_1 | Y = !(A & B), floats while A & B & !C | 3.36 x 6.30 | 21.168 | sg13g2_nand2_1, 7.26 |
+| bf33_fnor2_1 | Y = !(A \| B), floats while (A \| B) & !C | 3.36 x 6.30 | 21.168 | sg13g2_nor2_1, 7.26 |
+| bf33_faoi21_1 | Y = !(A1 & A2 \| B), floats while (A1 & A2 \| B) & !C | 4.32 x 6.30 | 27.216 | sg13g2_a21oi_1, 9.07 |
 | bf33_c2_1 | Muller C-element: Y follows A and B once they agree, and holds while they differ | 5.76 x 6.30 | 36.288 | none |
 | bf33_c2r_1 | C-element with reset: as bf33_c2_1, and R = 1 forces Y = 0 | 6.72 x 6.30 | 42.336 | none |
 | bf33_mutex2_1 | mutual exclusion element: G1 and G2 grant R1 and R2, never both | 11.04 x 6.30 | 69.552 | none |
@@ -32,7 +37,7 @@ Other targets: `make gds`, `make lef`, `make extract`, `make lib`, `make verilog
 
 The areas are the `CELL.area_um2` figures of `signoff run signoff/bf33.toml` on 2026-12-20. bf33_inv_1 has the width of sg13g2_inv_1 and a row 1.67 times as tall, which is the price of the thick-oxide devices and their well rules at 3.3 V.
 
-bf33_fnand2_1 is the F-Gate. Its footer (gate C) sits in series with the pull-down, next to the output, so a floating-high output shares no charge with the stack below it. Its pull-down is 1.5 times as wide as the inverter's NMOS. While C is low and A and B are high, its output floats, and Liberty describes this with a `three_state` condition, enable and disable arcs from A, B and C, and a capacitance of Y taken with every driver off. Its Verilog model drives 1'bz in that state. bf33_c2_1 is the static symmetric C-element, chosen over the weak-feedback form by the comparison in doc/c2.rst. Liberty describes it by a `statetable` with the internal node IQ.
+bf33_fnand2_1 is the F-Gate. Its footer (gate C) sits in series with the pull-down, next to the output, so a floating-high output shares no charge with the stack below it. Its pull-down is 1.5 times as wide as that of bf33_nand2_1, as the gate-freezing paper widens its F-NAND (section VI), so the F-NAND2 takes 1.40 times the area of the NAND2 (21.168 against 15.120 um2). bf33_fnor2_1 and bf33_faoi21_1 follow the same pattern: the footer between the output and the pull-down, every NMOS 1.50 um wide, and a three-state output whose `three_state` condition is the pull-down's, with enable and disable arcs from every input in it. While C is low and A and B are high, its output floats, and Liberty describes this with a `three_state` condition, enable and disable arcs from A, B and C, and a capacitance of Y taken with every driver off. Its Verilog model drives 1'bz in that state. bf33_c2_1 is the static symmetric C-element, chosen over the weak-feedback form by the comparison in doc/c2.rst. Liberty describes it by a `statetable` with the internal node IQ.
 
 bf33_c2r_1 is bf33_c2_1 with its output inverter made a NOR of the inner node X and R. While R is high, Y is held low and X still follows A and B, so when R falls Y takes their level if they agree and stays low if they differ. R rising takes Y low from every state in which it was high, and R falling raises it when A and B are both high. Y rises through two PMOS in series, so at the table point of the specify block its rise from A takes 378 ps against 257 ps for bf33_c2_1. In bf33_frz16 the cell holds done_n, and rst clears it. The signoff liberty check asked for no recovery, removal or pulse width on R, which Liberty describes as an input of the `statetable` like A and B.
 
@@ -44,6 +49,16 @@ bf33_mutex2_1 is a Seitz arbiter. Two cross-coupled NAND gates (o1, o2) form the
 | bf33_inv_1 PMOS | 2.00 | 0.45 |
 | bf33_fnand2_1 NMOS (C, A, B in series from Y) | 1.50 | 0.45 |
 | bf33_fnand2_1 PMOS (A, B in parallel) | 2.00 | 0.45 |
+| bf33_buf_1 first stage NMOS and PMOS | 0.50, 1.00 | 0.45 |
+| bf33_buf_1 output NMOS and PMOS | 1.00, 2.00 | 0.45 |
+| bf33_buf_4 first stage NMOS and PMOS | 1.00, 2.00 | 0.45 |
+| bf33_buf_4 output NMOS and PMOS, four fingers each (ng=4) | 4.00, 8.00 in all | 0.45 |
+| bf33_nand2_1 NMOS (A, B in series from Y) | 1.00 | 0.45 |
+| bf33_nand2_1 PMOS (A, B in parallel) | 2.00 | 0.45 |
+| bf33_fnor2_1 NMOS (C from Y, then A and B in parallel) | 1.50 | 0.45 |
+| bf33_fnor2_1 PMOS (A, B in series) | 2.00 | 0.45 |
+| bf33_faoi21_1 NMOS (C from Y, then A1 and A2 in series beside B) | 1.50 | 0.45 |
+| bf33_faoi21_1 PMOS (A1 and A2 in parallel, then B in series to Y) | 2.00 | 0.45 |
 | bf33_c2_1 hold branch (NMOS and PMOS on A, B and Y) | 0.30 | 0.45 |
 | bf33_c2_1 stack NMOS (A, B) and output NMOS | 1.00 | 0.45 |
 | bf33_c2_1 stack PMOS (A, B) and output PMOS | 2.00 | 0.45 |
@@ -55,7 +70,7 @@ bf33_mutex2_1 is a Seitz arbiter. Two cross-coupled NAND gates (o1, o2) form the
 
 The delays, slews, input capacitance, leakage and energy of each cell at both corners stand in doc/datasheet.rst, beside the kit's nearest cell where it has one.
 
-The other cells of the first release (buffers, NAND2, tie, bf33_fnor2_1, bf33_faoi21_1 and the delay element) are not drawn yet. Each stands in signoff/pending under `brief:cell:`.
+The other cells of the first release (the tie cell and the delay element) are not drawn yet. Each stands in signoff/pending under `brief:cell:`.
 
 ### Planted faults
 
@@ -102,7 +117,7 @@ bf33_fill_1 and bf33_fill_2 are one and two sites wide and hold the frame of a s
 | Verilog specify delays | the typical Liberty | `make verilog`, then `make views` | yes, cells/NAME.v |
 | datasheet | the Liberty files and the kit's typ_1p20V_25C Liberty | `make datasheet` | yes, doc/datasheet.rst |
 
-The generator reads each device's width and length from the schematic, so layout and schematic cannot disagree on a size. Each cell's plan in bide/cells.py lists the nets of its n strip and its p strip from left to right, the Metal2 track of each pin, and the Metal1 lines (levels) that run between the strips. A strip can be broken into Activ pieces Act.b apart where its devices form no single path, as in bf33_mutex2_1, whose strips have five pieces each. A level can hold several nets side by side, as the pins B and R of bf33_c2r_1 share one. The plans of bf33_c2_1, bf33_c2r_1 and bf33_mutex2_1 are fixed tables, not derived from an Euler path of the networks. Cells keep Metal2 free, so all their wiring is Metal1 and GatPoly. The LEF writer takes the pins from the labelled Metal1 in the GDS and puts every other piece of metal under OBS. Its CLASS follows each cell's kind in bide/logic.py: CORE WELLTAP for bf33_tap_1, CORE SPACER for the fills and CORE for the logic cells.
+The generator reads each device's width and length from the schematic, so layout and schematic cannot disagree on a size. Each cell's plan in bide/cells.py lists the nets of its n strip and its p strip from left to right, the Metal2 track of each pin, and the Metal1 lines (levels) that run between the strips. A strip can be broken into Activ pieces Act.b apart where its devices form no single path, as in bf33_mutex2_1, whose strips have five pieces each. A level can hold several nets side by side, as the pins B and R of bf33_c2r_1 share one. Where a plan leaves the strips out, they are derived from the schematic (bide/euler.py): each strip is a path through every device of its network, as a multigraph of nets and devices in networkx, with a break wherever the network has no single path. Among the pairs of paths whose shared gates can stand in one column, the narrowest is taken, then the one with the fewest contacts on signal nets, so that a parallel pair shares its supply contact rather than its output. bf33_nand2_1, bf33_fnor2_1, bf33_faoi21_1, bf33_buf_1 and bf33_buf_4 are drawn so. The plans of bf33_fnand2_1, bf33_c2_1, bf33_c2r_1 and bf33_mutex2_1 are fixed tables. The table of bf33_fnand2_1 is the derived order mirrored, as tests/test_euler.py checks. A device with ng gates in the schematic, as in the kit's own netlists, is drawn as ng fingers of w/ng each. The four output fingers of bf33_buf_4 alternate Y and the supply, so a Metal1 line across their gates would cut Y apart. Their gates are joined instead by a GatPoly bar between the strips, with one contact. Cells keep Metal2 free, so all their wiring is Metal1 and GatPoly. The LEF writer takes the pins from the labelled Metal1 in the GDS and puts every other piece of metal under OBS. Its CLASS follows each cell's kind in bide/logic.py: CORE WELLTAP for bf33_tap_1, CORE SPACER for the fills and CORE for the logic cells.
 
 ## Characterisation
 
