@@ -23,7 +23,7 @@ class Point(NamedTuple):
 TABLE_POINT = Point(0.174, 0.0234)
 
 # Grid values are matched to a relative 1e-6, so that 0.174 and 0.1740 are one point.
-# Anything further off is refused, because the tables are never interpolated.
+# Anything further off is refused by value_at, which never interpolates.
 GRID_TOLERANCE = 1e-6
 
 SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
@@ -445,8 +445,8 @@ def grid_position(index, value):
     return int(matches[0]) if len(matches) == 1 else None
 
 
-def value_at(found, slew, load):
-    """The table value at a grid point of input slew (ns) and load (pF), never interpolated."""
+def slew_by_load(found):
+    """Refuse a table that is not indexed by input slew, then load."""
     if found.values.ndim != 2:
         raise LibertyError(f"{found.where}: {found.label} is not a table of input slew by load")
     variables = tuple(found.variables) + (None, None)
@@ -454,6 +454,11 @@ def value_at(found, slew, load):
         raise LibertyError(f"{found.where}: {found.label} has {variables[0]} as index_1, not the input slew")
     if variables[1] not in LOAD_VARIABLES:
         raise LibertyError(f"{found.where}: {found.label} has {variables[1]} as index_2, not the load")
+
+
+def value_at(found, slew, load):
+    """The table value at a grid point of input slew (ns) and load (pF), never interpolated."""
+    slew_by_load(found)
     row = grid_position(found.index_1, slew)
     if row is None:
         raise LibertyError(f"{found.where}: {found.label} has no point at input slew {slew:g} ns")
@@ -461,3 +466,25 @@ def value_at(found, slew, load):
     if column is None:
         raise LibertyError(f"{found.where}: {found.label} has no point at load {load:g} pF")
     return float(found.values[row, column])
+
+
+def bracket(index, value, where, what):
+    """The grid interval that holds a value, and the value's share of the way across it."""
+    if not index[0] <= value <= index[-1]:
+        raise LibertyError(f"{where} has no interval around {what}, which lies outside {index[0]:g} to {index[-1]:g}")
+    if len(index) == 1:
+        return 0, 0, 0.0
+    upper = min(int(np.searchsorted(index, value, side="right")), len(index) - 1)
+    lower = upper - 1
+    return lower, upper, float((value - index[lower]) / (index[upper] - index[lower]))
+
+
+def value_between(found, slew, load):
+    """The table value at any input slew (ns) and load (pF) inside its grid, bilinear as in static timing."""
+    slew_by_load(found)
+    where = f"{found.where}: {found.label}"
+    top, bottom, down = bracket(found.index_1, slew, where, f"input slew {slew:g} ns")
+    left, right, across = bracket(found.index_2, load, where, f"load {load:g} pF")
+    upper = (1 - across) * found.values[top, left] + across * found.values[top, right]
+    lower = (1 - across) * found.values[bottom, left] + across * found.values[bottom, right]
+    return float((1 - down) * upper + down * lower)

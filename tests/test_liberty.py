@@ -325,3 +325,58 @@ def test_table_of_two_slews_by_three_loads_is_read():
     table = liberty.table(inverter_arc(library, "x"), "cell_rise")
     assert table.values.shape == (2, 3)
     assert liberty.value_at(table, *TABLE_POINT) == 5.0
+
+
+# reading between grid points
+
+@pytest.mark.parametrize("slew, load", [(0.0186, 0.001), (0.174, 0.0234), (0.3294, 0.039), (2.5074, 0.3)])
+def test_value_between_grid_points_is_the_grid_value(small, slew, load):
+    table = liberty.table(inverter_arc(small, "bf33_inv_1"), "cell_rise")
+    assert liberty.value_between(table, slew, load) == pytest.approx(liberty.value_at(table, slew, load), rel=1e-12)
+
+
+def test_value_between_two_loads_is_on_their_chord():
+    table = liberty.table(inverter_arc(liberty.parse(NARROW, "demo.lib"), "x"), "cell_rise")
+    load = 0.001 + 0.25 * (0.0234 - 0.001)
+    print(f"at {load} pF: {liberty.value_between(table, 0.174, load)}")
+    assert liberty.value_between(table, 0.174, load) == pytest.approx(4.25)
+    assert liberty.value_between(table, 0.0966, 0.0312) == pytest.approx(2.5)
+
+
+def test_value_between_slews_and_loads_is_bilinear():
+    table = liberty.table(inverter_arc(liberty.parse(NARROW, "demo.lib"), "x"), "cell_rise")
+    slew = 0.0966 + 0.75 * (0.174 - 0.0966)
+    load = 0.0234 + 0.5 * (0.039 - 0.0234)
+    # rows 2.5 and 5.5 at the middle of the second load interval
+    assert liberty.value_between(table, slew, load) == pytest.approx(0.25 * 2.5 + 0.75 * 5.5)
+
+
+@pytest.mark.parametrize("slew, load, message", [
+    (0.0185, 0.0234, "no interval around input slew 0.0185 ns, which lies outside 0.0186 to 2.5074"),
+    (2.6, 0.0234, "no interval around input slew 2.6 ns"),
+    (0.174, 0.0009, "no interval around load 0.0009 pF, which lies outside 0.001 to 0.3"),
+    (0.174, 0.31, "no interval around load 0.31 pF"),
+    (float("nan"), 0.0234, "no interval around input slew nan ns"),
+    (0.174, float("nan"), "no interval around load nan pF"),
+])
+def test_value_outside_the_grid_is_refused(small, slew, load, message):
+    table = liberty.table(inverter_arc(small, "bf33_inv_1"), "cell_rise")
+    with pytest.raises(LibertyError, match=f"bf33_inv_1 pin Y timing from A cell_rise has {message}"):
+        liberty.value_between(table, slew, load)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("table_slew_variable", "has total_output_net_capacitance as index_1, not the input slew"),
+    ("table_load_variable", "has input_net_transition as index_2, not the load"),
+])
+def test_value_between_of_other_variables_is_refused(case, message):
+    library = liberty.read(CASES / f"{case}.lib")
+    table = liberty.table(inverter_arc(library, "bf33_inv_1"), "cell_rise")
+    with pytest.raises(LibertyError, match=message):
+        liberty.value_between(table, 0.174, 0.03)
+
+
+def test_value_between_of_a_one_dimensional_table_is_refused():
+    table = liberty.Table(np.array([0.174]), np.array([]), np.array([1.0]), ("input_net_transition",), "x.lib:1", "t")
+    with pytest.raises(LibertyError, match="not a table of input slew by load"):
+        liberty.value_between(table, 0.174, 0.03)
