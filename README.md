@@ -174,6 +174,38 @@ tests/test_frozen.py compares each figure once at each corner with a second calc
 
 The restored level at slow_3p0V_125C misses its bound. It stays in the tests as a listed miss (tests/misses), which runs and is reported at the end of `make test` without failing it.
 
+## Delay penalty
+
+The bench fgate_delay (benches/fgate_delay.sp) gives the rows delay_penalty_fall and delay_penalty_rise their figures. bf33_fnand2_1 with C held high and bf33_nand2_1 each drive one bf33_inv_1 input. Each input moves in turn while the other is held high, as a straight ramp with the 0.174 ns slew (20% to 80%) of the Liberty grid that the datasheet and the specify blocks also use. It rises at 1 ns and falls at 5 ns. A delay runs from the input's 50% point to the output's last 50% crossing, the fall before the input falls again.
+
+| figure | definition |
+|---|---|
+| penalty_fall_pct | the larger over A and B of 100 (F-NAND2 falling delay / NAND2 falling delay - 1), in % |
+| penalty_rise_pct | the same for the rising output |
+
+The time step is a twentieth of the ramp (14.5 ps). A one-off run with a step ten times finer, not kept in the repository, moved no delay by more than 0.03 ps. If a measure fails, the deck names the input and prints no figure. The deck also prints each delay in ps (fall_fnand2_a is the falling output of bf33_fnand2_1 when A rises) and each input's penalty, and no row judges them.
+
+| corner | input | fall, F-NAND2 / NAND2 (ps) | fall penalty (%) | rise, F-NAND2 / NAND2 (ps) | rise penalty (%) |
+|---|---|---|---|---|---|
+| typ_3p3V_25C | A | 75.22 / 83.12 | -9.50 | 119.96 / 92.85 | 29.20 |
+| typ_3p3V_25C | B | 73.08 / 75.52 | -3.23 | 133.56 / 106.23 | 25.72 |
+| slow_3p0V_125C | A | 116.63 / 117.84 | -1.03 | 150.08 / 116.32 | 29.02 |
+| slow_3p0V_125C | B | 119.20 / 112.51 | 5.95 | 166.01 / 132.60 | 25.19 |
+
+So penalty_fall_pct is -3.23% at typ_3p3V_25C and 5.95% at slow_3p0V_125C, both from B, and penalty_rise_pct is 29.20% and 29.02%, both from A. These figures are from `signoff run signoff/bf33.toml --only spec` on commit 838d3df on 2026-12-20, and the same deck run through bide/bench.py in the tests gave the same values. The rise misses the 20% of "Glitch Power Minimization by Selective Gate Freezing" (section VI) at both corners. Both rows are stretch rows, so the spec check reports them as notes and gates nothing. The three n devices of 1.5 um in the F-NAND2 have the resistance of the NAND2's two of 1.0 um, so the F-NAND2 falls at most 6% later than the NAND2, and from A at typ_3p3V_25C 9.5% sooner. Both cells rise through the same 2.0 um PMOS, but the F-NAND2 output carries more capacitance, because the footer's drain is 1.5 um wide and, while C is high, the footer joins the node between it and the A device to the output. The paper found the opposite pattern, a fall from 239 to 287 ps and a rise from 285 to 300 ps.
+
+tests/test_fgate_delay.py runs the deck through bide/bench.py at both corners and compares its figures with the committed Liberty files. It reads cell_fall and cell_rise of the combinational timing groups from A and B at the deck's slew and at the capacitance of the A pin of bf33_inv_1 (5.953 fF at typ_3p3V_25C, 5.705 fF at slow_3p0V_125C), bilinearly between grid points as static timing does, and takes the larger penalty as the deck does.
+
+| figure | compared with | bound |
+|---|---|---|
+| every delay of the bench | the same table delay | 0.8 to 1.25 |
+| penalty_fall_pct, penalty_rise_pct | the penalty from the table delays, at the same input | 3 points |
+| penalty_fall_pct against the tables' rise penalty, and the reverse | a swapped edge | more than 3 points apart |
+
+The delays agree to within 7.4%. The fall penalties from the tables are -2.69% and 5.69% (from B), so they agree to within 0.6 points. The rise penalties from the tables are 35.84% and 35.61% (from A), 6.6 points above the bench's at both corners, and both cases stand in tests/misses. One bf33_inv_1 input lies between the grid's loads of 1 fF and 23.4 fF, where the rising delay of bf33_nand2_1 from A bends, so the chord reads it short (86.49 ps against 92.85 ps from the bench at typ_3p3V_25C). A timing run that reads these tables at such a load therefore puts the rise penalty 6 to 7 points higher than the bench.
+
+The same module runs the deck on stand-ins for the three cells (tests/cases/fgate_standin.spice), whose outputs follow their inputs by known delays, to test its measures, the choice of the worse input in both orders, two negative penalties, a penalty just past and just inside 20%, and the refusal of an output that never falls or never rises. bide/penalty.py picks the worse input for the tests and refuses a missing input or a delay that is not a positive number, and `liberty.value_between` reads a table between its grid points.
+
 ## Arbitration race
 
 The bench mutex_race (benches/mutex_race.sp) races R1 against R2 of bf33_mutex2_1 and gives the rows mutex_runt and mutex_resolve their figures. Each grant drives one bf33_inv_1 input. Both requests rise as straight ramps at each of the 7 input slews of the Liberty grid, the later one by 1, 2, 5, 10 or 20 ps, once with R1 first and once with R2 first. The 70 cases run in one transient, and in each the requests stay high until 11 ns and then fall together.
@@ -228,7 +260,7 @@ In `.ci/run` on a clean clone on 2026-12-20 (commit aaf3e56) the block had five 
 
 | path | holds |
 |---|---|
-| bide/ | technology data, row template, primitives, cell descriptions, LEF writer, cell logic, characteriser, Liberty reader and writer, specify and datasheet generators, bench runner, the routed block's netlist |
+| bide/ | technology data, row template, primitives, cell descriptions, LEF writer, cell logic, characteriser, Liberty reader and writer, specify and datasheet generators, bench runner, F-Gate delay penalty, the routed block's netlist |
 | cells/ | schematics and Verilog models |
 | lef/ | committed LEF, written by `make lef` |
 | lib/ | committed Liberty at typ_3p3V_25C and slow_3p0V_125C, written by `make lib` |
