@@ -33,13 +33,13 @@ First review
      - On a frozen bf33_fnand2_1 whose output floats low, any input move turns on a pull-up. A 50 ps input pulse at tt left the output at 2.3 V and fully switched the inverter it drives.
      - high
      - frozen_bump and restored_level bound the floating-high state only. The datasheet states that a floating-low output passes a rising glitch ("Glitch Power Minimization by Selective Gate Freezing", section III-A).
-     - frozen_bump bench and the datasheet. The bench raises A and B into the pull-down condition in every order at the 7 input slews of the Liberty grid. At typ_3p3V_25C and slow_3p0V_125C the inverter's output stayed within 1.52% and 2.12% of vdd of VSS (restored_level, at most 10%), and the floating output rose 20.70% and 21.88% of vdd above VDD (frozen_bump, a stretch row of at most 25%), in `signoff run signoff/bf33.toml` on 2026-12-19. doc/datasheet.rst states under Frozen outputs that a floating-low output passes a rising glitch.
+     - frozen_bump bench and the datasheet. The bench raises A and B into the pull-down condition in every order at the 7 input slews of the Liberty grid. At typ_3p3V_25C and slow_3p0V_125C the inverter's output stayed within 1.63% and 2.26% of vdd of VSS (restored_level, at most 10%), and the floating output rose 21.64% and 22.99% of vdd above VDD (frozen_bump, a stretch row of at most 25%), in `signoff run signoff/bf33.toml` in `.ci/run` on 2026-12-20 (commit @@RUN@@), with the PMOS of bf33_fnand2_1 widened from 2.0 to 2.5 um for the rise penalty. With 2.0 um they were 1.52%, 2.12%, 20.70% and 21.88% on 2026-12-19. doc/datasheet.rst states under Frozen outputs that a floating-low output passes a rising glitch.
    * - 4
      - A hold_time of 100 us failed at slow_3p0V_125C with the footer in either place.
      - A floating-low output reached 10% of vdd after 52 to 63 us with the footer next to the output. With the footer at VSS it took 95 to 136 us, but a floating-high output then dropped by 31% when the inputs rose.
      - high
      - The footer is placed next to the output. The self-timed release and rst bound a freeze to nanoseconds, so hold_time asks for 10 us on the floating-low state.
-     - frozen_hold bench and its leakage cross-check. With no load on the output and C falling at the slowest slew of the grid, the output left 10% of vdd after 17.0 us at slow_3p0V_125C and 3292 us at typ_3p3V_25C (hold_time, at least 10 us), in `signoff run signoff/bf33.toml` on 2026-12-19. The sum of C dV / I over a DC sweep of the held output agrees within 2% at both corners (tests/test_frozen.py). The review's 52 to 63 us did not name a load. A one-off run at slow_3p0V_125C with one bf33_inv_1 on the output, not kept in the repository, gave 41.6 us.
+     - frozen_hold bench and its leakage cross-check. With no load on the output and C falling at the slowest slew of the grid, the output left 10% of vdd after 15.2 us at slow_3p0V_125C and 2943 us at typ_3p3V_25C (hold_time, at least 10 us), in `signoff run signoff/bf33.toml` in `.ci/run` on 2026-12-20 (commit @@RUN@@), with the 2.5 um PMOS of bf33_fnand2_1 (17.0 us and 3292 us with 2.0 um on 2026-12-19). The sum of C dV / I over a DC sweep of the held output agrees within 1% at both corners (tests/test_frozen.py). The review's 52 to 63 us did not name a load. A one-off run at slow_3p0V_125C with one bf33_inv_1 on the output and 2.0 um PMOS, not kept in the repository, gave 41.6 us.
    * - 5
      - rst froze the cluster instead of clearing it.
      - With frz high during reset, done = 0 gave C = !G1 = 0 for the whole reset, and fack told the sender to launch.

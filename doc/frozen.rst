@@ -53,21 +53,21 @@ slew of the grid (bench frozen_bump prints every order at every slew).
      - bump_pct
      - restored_pct
    * - typ_3p3V_25C
-     - 0.463
-     - 0.477
-     - 0.683
-     - 20.70
-     - 1.52
+     - 0.499
+     - 0.510
+     - 0.714
+     - 21.64
+     - 1.63
    * - slow_3p0V_125C
-     - 0.424
-     - 0.436
-     - 0.656
-     - 21.88
-     - 2.12
+     - 0.458
+     - 0.468
+     - 0.690
+     - 22.99
+     - 2.26
 
 A rise above VDD cannot switch the inverter. Its output moves only while the F-NAND2 output
 moves, through the inverter's gate-to-drain capacitance, and its pull-down holds it within
-64 mV of VSS.
+68 mV of VSS.
 
 A floating-low output is not bounded by a bench. An input that falls turns a pull-up on, so the
 output passes a rising glitch and then floats at whatever level it reached until C is released
@@ -77,11 +77,12 @@ Floating low
 ------------
 
 The falling C pushes the footer's channel charge into the output, so the output starts below
-VSS: at about -0.86 V after the fastest edge and at -0.15 V after the slowest. The leakage of the two
+VSS: at about -0.85 V after the fastest edge and at -0.15 V after the slowest. The leakage of the two
 pull-ups that A and B hold off then charges it up. The slowest C edge leaves the least
 undershoot and so the shortest hold, and it sets hold_us at both corners. The bench drives no
-load, because a load only adds capacitance. A one-off run on 2026-12-19 at slow_3p0V_125C, not
-kept in the repository, gave 41.6 us with one bf33_inv_1 on the output.
+load, because a load only adds capacitance. A one-off run on 2026-12-19 at slow_3p0V_125C, with
+the earlier 2.0 um PMOS and not kept in the repository, gave 41.6 us with one bf33_inv_1 on the
+output.
 
 .. list-table::
    :header-rows: 1
@@ -90,11 +91,11 @@ kept in the repository, gave 41.6 us with one bf33_inv_1 on the output.
      - hold_us
      - off current from 10% of vdd down to the lowest level
    * - typ_3p3V_25C
-     - 3292
-     - 0.26 to 10.6 pA
+     - 2943
+     - 0.32 to 7.95 pA
    * - slow_3p0V_125C
-     - 17.03
-     - 63 to 349 pA
+     - 15.16
+     - 78 to 312 pA
 
 A freeze lasts from fack to the release, a few nanoseconds, and rst releases every gate. hold_us
 matters only when a freeze lasts far longer, for example when a sender stops between frz and req.
@@ -117,26 +118,31 @@ the bench printed beside it.
      - the charge that the same edge pushes into a source holding the output at VDD, over the
        output's capacitance (the Liberty capacitance of the F-NAND2 output with its drivers off
        plus the bf33_inv_1 input)
-     - 0.854 / 0.893
+     - 0.777 / 0.818
      - 0.8 to 1.25
    * - inverter output in the same case
      - R C dV/dt, with R of the inverter's pull-down from a DC operating point, C its overlaps,
        half its pull-down's channel and the A to Y wire, and dV/dt the output's rise over the
        ramp
-     - 0.888 / 0.788
+     - 0.907 / 0.797
      - 0.8 to 1.25
    * - hold_us
      - the sum of C dV / I from the lowest level to 10% of vdd, with I from a DC sweep of the
        held output and C the Liberty capacitance of the output with its drivers off
-     - 1.018 / 1.017
+     - 1.007 / 1.005
      - 0.8 to 1.25
 
-The restored level at slow_3p0V_125C misses its bound and is listed in tests/misses. Driven by
-the bench's own output waveform instead of its mean slope, and with the inverter output's own
-capacitance added, the same R and C still gave 49.5 mV against the bench's 41.9 mV, so the gap lies in the lumped R and C at that corner and not in the
-shape of the edge. The charge estimate is compared on one edge only, because with both inputs
-rising together the output stops at 0.62 of it (0.683 V against 1.10 V at typ_3p3V_25C). Both
-of these were one-off runs on 2026-12-19, not kept in the repository.
+Two cases miss their bound and are listed in tests/misses: the restored level at
+slow_3p0V_125C and the output above VDD at typ_3p3V_25C. The PMOS of bf33_fnand2_1 were widened
+from 2.0 to 2.5 um to meet the stretch row delay_penalty_rise, and that moved the bump's ratio from 0.854 to 0.777 at typ_3p3V_25C. The charge is taken with the output
+held at VDD, and the cause of the wider gap has not been run down. With the 2.0 um PMOS the
+restored level gave 0.788 at slow_3p0V_125C. Driven by the bench's own output waveform instead
+of its mean slope, and with the inverter output's own capacitance added, the same R and C then
+still gave 49.5 mV against the bench's 41.9 mV, so the gap lies in the lumped R and C at that
+corner and not in the shape of the edge. The charge estimate is compared on one edge only,
+because with both inputs rising together the output stopped at 0.62 of it (0.683 V against
+1.10 V at typ_3p3V_25C, with 2.0 um PMOS). Both of these were one-off runs on 2026-12-19, not
+kept in the repository.
 
 The figures above are from `signoff run signoff/bf33.toml` and `make test` in `.ci/run` on a clean
-clone on 2026-12-19.
+clone on 2026-12-20 (commit @@RUN@@).

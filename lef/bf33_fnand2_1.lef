@@ -13,20 +13,20 @@ MACRO bf33_fnand2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 1.5750 LAYER Metal1 ;
+    ANTENNAGATEAREA 1.8000 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.575 2.390 1.890 2.650 ;
-        RECT 1.575 1.970 1.785 2.980 ;
+        RECT 1.575 1.970 1.785 3.060 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 1.5750 LAYER Metal1 ;
+    ANTENNAGATEAREA 1.8000 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.535 1.970 2.745 2.980 ;
+        RECT 2.535 1.970 2.745 3.060 ;
     END
   END B
   PIN C
@@ -36,19 +36,19 @@ MACRO bf33_fnand2_1
     PORT
       LAYER Metal1 ;
         RECT 1.030 2.390 1.305 2.650 ;
-        RECT 1.095 1.970 1.305 2.980 ;
+        RECT 1.095 1.970 1.305 3.060 ;
     END
   END C
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.2700 LAYER Metal1 ;
+    ANTENNADIFFAREA 1.4600 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.615 1.630 2.305 1.790 ;
-        RECT 0.615 0.510 0.775 2.980 ;
-        RECT 2.145 1.630 2.305 5.120 ;
-        RECT 0.615 1.970 0.825 2.980 ;
+        RECT 0.615 0.510 0.775 3.060 ;
+        RECT 2.145 1.630 2.305 5.540 ;
+        RECT 0.615 1.970 0.825 3.060 ;
     END
   END Y
   PIN VDD
@@ -58,8 +58,8 @@ MACRO bf33_fnand2_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 6.080 3.360 6.520 ;
-        RECT 1.315 3.160 1.475 6.300 ;
-        RECT 2.975 3.160 3.135 6.300 ;
+        RECT 1.315 3.240 1.475 6.300 ;
+        RECT 2.975 3.240 3.135 6.300 ;
     END
   END VDD
   PIN VSS

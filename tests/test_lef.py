@@ -174,8 +174,8 @@ def test_fnand2_antenna_areas_by_hand(gds_folder):
     text = lef.write(gds_folder / "bf33_fnand2_1.gds", "cells/bf33_fnand2_1.v", "cells/bf33_fnand2_1.spice")
     found = {pin: antenna(text, pin, "GATE") for pin in "ABC"}
     print(f"gates {found}, Y drain {antenna(text, 'Y', 'DIFF')}")
-    assert found == pytest.approx({"A": 3.5 * 0.45, "B": 3.5 * 0.45, "C": 1.5 * 0.45}, abs=1e-4)
-    assert antenna(text, "Y", "DIFF") == pytest.approx(1.5 * 0.34 + 2.0 * 0.38, abs=1e-4)
+    assert found == pytest.approx({"A": 4.0 * 0.45, "B": 4.0 * 0.45, "C": 1.5 * 0.45}, abs=1e-4)
+    assert antenna(text, "Y", "DIFF") == pytest.approx(1.5 * 0.34 + 2.5 * 0.38, abs=1e-4)
 
 
 # refused inputs

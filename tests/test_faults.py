@@ -1,0 +1,60 @@
+"""Planted faults: their files and their entries in the sign-off configuration."""
+
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from bide.library import configured_cells
+
+FAULTS = Path("tests/faults")
+CONFIG = Path("signoff/bf33.toml")
+CHECKS = {"lvs", "logic"}
+
+
+def entries():
+    with CONFIG.open("rb") as handle:
+        return tomllib.load(handle).get("fault", [])
+
+
+def named_files(entry):
+    """The files of tests/faults that an entry's patch or build names."""
+    words = [entry.get("patch", "")] + entry.get("build", "").split()
+    return [Path(word) for word in words if word.startswith(str(FAULTS))]
+
+
+@pytest.mark.parametrize("path", sorted(FAULTS.iterdir()), ids=lambda p: p.name)
+def test_every_fault_file_says_it_is_a_test_bug(path):
+    first = path.read_text().splitlines()[0]
+    print(f"{path}: {first}")
+    assert first.startswith("# deliberate test bug")
+
+
+@pytest.mark.parametrize("path", sorted(FAULTS.glob("*.patch")), ids=lambda p: p.name)
+def test_every_patch_applies_to_the_tree(path):
+    run = subprocess.run(["patch", "--dry-run", "--force", "-p1", "-i", str(path)], capture_output=True, text=True)
+    print(run.stdout, run.stderr)
+    assert run.returncode == 0
+    assert "offset" not in run.stdout and "fuzz" not in run.stdout
+
+
+def test_every_fault_file_is_used():
+    used = {path for entry in entries() for path in named_files(entry)}
+    assert used == set(FAULTS.iterdir())
+
+
+@pytest.mark.parametrize("entry", entries(), ids=lambda e: e["name"])
+def test_every_fault_names_an_item_of_a_library_cell(entry):
+    check, cell = entry["fails"].split(":")
+    assert check in CHECKS
+    assert cell in configured_cells()
+    assert named_files(entry)
+    for path in named_files(entry):
+        assert path.exists(), f"{entry['name']}: no {path}"
+
+
+def test_every_new_fgate_has_both_footer_faults():
+    fails = {entry["fails"] for entry in entries() if "footer_removed" in entry["name"]}
+    for cell in ("bf33_fnand2_1", "bf33_fnor2_1", "bf33_faoi21_1"):
+        assert {f"lvs:{cell}", f"logic:{cell}"} <= fails
