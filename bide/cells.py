@@ -648,6 +648,88 @@ def draw_fill(name, template=ROW):
     return signal_frame(name, FILL_SITES[name], template)
 
 
+def draw_tie(name, template=ROW):
+    """HI and LO from a cross-coupled pair, each gate driven by the other device's drain.
+
+    The n strip runs source, gate, drain from the left and the p strip drain, gate, source, so the
+    drain of each device lies on the side away from the other's source. The n gate column rises
+    into the pin band to a poly contact on the HI line, and the p gate column falls to one on the
+    LO line, one above the other.
+    """
+    t = template
+    sub = schematic.load(name)
+    n_devices = [d for d in sub.devices if d.is_n]
+    p_devices = [d for d in sub.devices if not d.is_n]
+    if len(n_devices) != 1 or len(p_devices) != 1:
+        raise LayoutError(f"{name}: a tie needs one NMOS and one PMOS, got {len(n_devices)} and {len(p_devices)}")
+    n, p = n_devices[0], p_devices[0]
+    if (n.source, p.source) != ("VSS", "VDD"):
+        raise LayoutError(f"{name}: the sources must be on VSS and VDD, got {n.source} and {p.source}")
+    if {n.gate, p.gate} & {"VSS", "VDD"}:
+        raise LayoutError(f"{name}: a gate is on a rail")
+    if (n.gate, p.gate) != (p.drain, n.drain):
+        raise LayoutError(f"{name}: each gate must be the other device's drain")
+    if n.l != p.l:
+        raise LayoutError(f"{name}: the gate columns need one length, got {n.l} and {p.l}")
+    if n.w > t.max_wn or p.w > t.max_wp:
+        raise LayoutError(f"{name}: widths {n.w}/{p.w} exceed the template's {t.max_wn}/{t.max_wp}")
+    high, low, length = p.drain, n.drain, n.l
+
+    # devices
+    end = RULES["Cnt.c"] + RULES["Cnt.a"] + RULES["Cnt.f"]
+    right = t.side_margin + 2 * end + length
+    sites = -(-(right + t.side_margin) // t.site_width)
+    cell = signal_frame(name, sites, t)
+    nstrip = diffusion_strip(cell, t.side_margin, t.n_activ_high - n.w, n.w, [n.source, n.gate, n.drain], length)
+    pstrip = diffusion_strip(cell, t.side_margin, t.p_activ_low, p.w, [p.drain, p.gate, p.source], length)
+    _, gate_left, gate_right = nstrip.gates[0]
+    gate_x = (gate_left + gate_right) // 2
+
+    # sources to the rails
+    vss = terminal_metal(nstrip, 0)
+    vdd = terminal_metal(pstrip, 1)
+    wires = [("VSS", (vss[0], 0, vss[2], vss[3])), ("VDD", (vdd[0], vdd[1], vdd[2], t.height))]
+
+    # one line for each output, as tall as a pin, M1.b clear of the source columns
+    pin_height = RULES["V1.a"] + 2 * RULES["V1.c1"]
+    half_via = RULES["V1.a"] // 2 + RULES["V1.c"]
+    high_bottom = vss[3] + RULES["M1.b"]
+    low_top = vdd[1] - RULES["M1.b"]
+    contact_half = RULES["Cnt.a"] // 2
+    high_y = high_bottom + RULES["M1.c1"] + contact_half
+    low_y = low_top - RULES["M1.c1"] - contact_half
+    pad_half = contact_half + RULES["Cnt.d"]
+    if high_y - contact_half < nstrip.y1 + RULES["Cnt.e"] or low_y + contact_half > pstrip.y0 - RULES["Cnt.e"]:
+        raise LayoutError(f"{name}: the poly contacts at {high_y} and {low_y} are too near the Activ")
+    if (low_y - pad_half) - (high_y + pad_half) < RULES["Gat.b1"]:
+        raise LayoutError(f"{name}: the gate columns meet between the poly contacts at {high_y} and {low_y}")
+
+    # gate columns, each from its end cap to its poly contact
+    cell.add("GatPoly.drawing", gate_left, nstrip.y0 - RULES["Gat.c"], gate_right, high_y + pad_half)
+    cell.add("GatPoly.drawing", gate_left, low_y - pad_half, gate_right, pstrip.y1 + RULES["Gat.c"])
+    poly_contact(cell, gate_x, high_y)
+    poly_contact(cell, gate_x, low_y)
+
+    # drains, each run to its line, and the lines to the gate contacts and pins
+    tracks = {high: nearest_track(t, cell.width, pstrip.terminals[0][3]),
+              low: nearest_track(t, cell.width, nstrip.terminals[1][3])}
+    pins = {high: (tracks[high] - half_via, high_bottom, tracks[high] + half_via, high_bottom + pin_height),
+            low: (tracks[low] - half_via, low_top - pin_height, tracks[low] + half_via, low_top)}
+    if pins[high][1] < t.n_activ_high or pins[low][3] > t.p_activ_low:
+        raise LayoutError(f"{name}: the pins at {pins[high][1]} and {pins[low][3]} leave the pin band")
+    high_drain = terminal_metal(pstrip, 0)
+    low_drain = terminal_metal(nstrip, 1)
+    reach = contact_half + RULES["M1.c1"]
+    wires += [
+        (high, (high_drain[0], high_bottom, high_drain[2], high_drain[3])),
+        (high, (pins[high][0], high_bottom, gate_x + reach, high_bottom + pin_height)),
+        (low, (low_drain[0], low_drain[1], low_drain[2], low_top)),
+        (low, (gate_x - reach, low_top - pin_height, pins[low][2], low_top)),
+    ]
+    finish(cell, name, cell.width, wires, pins, t)
+    return cell
+
+
 DRAWERS = {
     "bf33_inv_1": draw_inv,
     "bf33_fnand2_1": draw_gate,
@@ -655,6 +737,7 @@ DRAWERS = {
     "bf33_c2_1": draw_routed,
     "bf33_c2r_1": draw_routed,
     "bf33_mutex2_1": draw_routed,
+    "bf33_tie_1": draw_tie,
     "bf33_tap_1": draw_tap,
     "bf33_fill_1": draw_fill,
     "bf33_fill_2": draw_fill,

@@ -51,6 +51,12 @@ DISABLE_MIN_WINDOW_S = 200e-12
 # A held output must lie this share of vdd from its rail in a leakage operating point
 HELD_TOLERANCE = 0.1
 
+# Static power, in W, below which an operating point resolves nothing. With the outputs of
+# bf33_tie_1 held at their rails by sources, where every device current of the models is zero,
+# ngspice printed -1.1e-18 W at typ_3p3V_25C and 3.9e-17 W at slow_3p0V_125C. A smaller figure
+# is written as zero, and a figure further below zero is a broken deck.
+LEAKAGE_RESOLUTION_W = 1e-15
+
 # Three-state output capacitance: a ramp of the 0.174 ns grid slew, then this long to settle
 CAPACITANCE_POINT = 2
 CAPACITANCE_SETTLE_S = 1e-9
@@ -455,6 +461,22 @@ def capacitance_deck(cell, output, corner, netlist, ports):
     return "\n".join(lines), (rise, fall, stop)
 
 
+def shown_levels(cell, held=None):
+    """Outputs whose levels a leakage deck prints: those held, or every output of a cell with no inputs."""
+    if held:
+        return [pin for pin, _ in held[1]]
+    cell_logic = logic.cell_logic(cell)
+    return list(cell_logic.outputs) if cell_logic.constant else []
+
+
+def check_levels(levels, printed, vdd, source):
+    """Raise where an output's operating point lies more than HELD_TOLERANCE of vdd from its level."""
+    for pin, level in levels:
+        found = printed[f"level_{pin.lower()}"]
+        if abs(found - (vdd if level else 0.0)) > HELD_TOLERANCE * vdd:
+            raise CharacteriseError(f"{source}: {pin} settled at {found:.3g} V, not at the {level} it must hold")
+
+
 def leakage_deck(cell, corner, netlist, ports, held=None):
     """Static power from every source in each input state.
 
@@ -483,7 +505,7 @@ def leakage_deck(cell, corner, netlist, ports, held=None):
         lines += ["op", f"let supply{index} = -{_number(corner.vdd)} * i(vvdd)",
                   f"let total{index} = -({' + '.join(power)})",
                   f"print supply{index} total{index}"]
-        for pin, _ in held[1] if held else ():
+        for pin in shown_levels(cell, held):
             lines += [f"let level_{pin.lower()} = v({pin.lower()})", f"print level_{pin.lower()}"]
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end", ""]
@@ -720,7 +742,13 @@ def characterise_leakage(cell, corner, netlist, ports, folder):
         log_text, cpu = run_deck(leakage_deck(cell, corner, netlist, ports), folder, "leakage")
         count = 2 ** len(cell_logic.inputs)
         names = [f"supply{k}" for k in range(count)] + [f"total{k}" for k in range(count)]
-        printed = read_printed(log_text, names, Path(folder) / "leakage.sp")
+        shown = shown_levels(cell)
+        printed = read_printed(log_text, names + [f"level_{pin.lower()}" for pin in shown],
+                               Path(folder) / "leakage.sp")
+
+        # a cell with no inputs must find its fixed levels unaided
+        levels = [(pin, cell_logic.function(pin)({})) for pin in shown]
+        check_levels(levels, printed, corner.vdd, Path(folder) / "leakage.sp")
         found = []
         for index, state in enumerate(logic.states(cell_logic.inputs)):
             found.append({"state": state, "held": {}, "supply_w": printed[f"supply{index}"],
@@ -735,10 +763,7 @@ def characterise_leakage(cell, corner, netlist, ports, folder):
         printed = read_printed(log_text, ["supply0", "total0"] + levels, Path(folder) / f"{name}.sp")
 
         # The operating point of a bistable cell can land in the other state despite .nodeset
-        for pin, level in outputs:
-            if abs(printed[f"level_{pin.lower()}"] - (corner.vdd if level else 0.0)) > HELD_TOLERANCE * corner.vdd:
-                raise CharacteriseError(f"{Path(folder) / name}.sp: {pin} settled at "
-                                        f"{printed[f'level_{pin.lower()}']:.3g} V, not at the {level} it must hold")
+        check_levels(outputs, printed, corner.vdd, Path(folder) / f"{name}.sp")
         found.append({"state": dict(inputs), "held": dict(outputs), "supply_w": printed["supply0"],
                       "total_w": printed["total0"]})
     return found, cpu
@@ -795,13 +820,22 @@ def timing_groups(edge_figures, by_side=False):
     return groups
 
 
+def resolved_power(cell, levels, watts):
+    """Static power in pW, zero where the operating point cannot resolve it."""
+    if watts <= -LEAKAGE_RESOLUTION_W:
+        state = logic.when(levels) or "of no inputs"
+        raise CharacteriseError(f"{cell}: static power of {watts:.3g} W in the state {state} is below zero")
+    return watts * 1e12 if watts >= LEAKAGE_RESOLUTION_W else 0.0
+
+
 def cell_figures(cell, run_results, leakage_states, vdd, disable_results=(), capacitances=None):
     """Liberty figures of one cell at one corner, in ns, pF, pW and pJ."""
     cell_logic = logic.cell_logic(cell)
     figures = {"leakage": [], "pins": {}, "timing": [], "power": []}
     for entry in leakage_states:
         levels = list(entry["state"].items()) + list(entry.get("held", {}).items())
-        figures["leakage"].append({"when": logic.when(levels), "value": entry["total_w"] * 1e12})
+        value = resolved_power(cell, levels, entry["total_w"])
+        figures["leakage"].append({"when": logic.when(levels), "value": value})
     transient = _edge_map(run_results)
     disabled = _edge_map(disable_results)
 

@@ -134,6 +134,8 @@ def cell_lines(cell, figures, area, directions):
         if state["when"]:
             lines += ["    leakage_power () {", f"      value : {_number(state['value'])};",
                       f'      when : "{state["when"]}";', "    }"]
+        elif cell_logic.constant:
+            lines += ["    leakage_power () {", f"      value : {_number(state['value'])};", "    }"]
 
     # inputs
     for pin in cell_logic.inputs:
@@ -168,6 +170,13 @@ def cell_lines(cell, figures, area, directions):
         if directions.get(output) != "OUTPUT":
             raise WriterError(f"{cell}: pin {output} is not an output of the Verilog model")
         lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{function}";']
+
+        # a fixed level has no arc, so it has no table for a load limit to bound
+        if cell_logic.constant:
+            if any(entry["output"] == output for entry in figures["timing"] + figures["power"]):
+                raise WriterError(f"{cell}: output {output} has no inputs but has arcs")
+            lines.append("    }")
+            continue
         if output in cell_logic.three_state:
             capacitance = figures["pins"][output]
             rise, fall = capacitance["rise_capacitance"], capacitance["fall_capacitance"]

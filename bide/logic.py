@@ -108,7 +108,8 @@ KINDS = ("logic", "tap", "fill")
 class CellLogic:
     """Inputs, output functions, three-state conditions and internal nodes with their next state.
 
-    kind is one of KINDS. A tap or a fill has no pins but its rails, so it has no logic.
+    kind is one of KINDS. A tap or a fill has no pins but its rails, so it has no logic. A logic cell
+    with no inputs, such as a tie, has fixed output levels and neither internal nodes nor three-state outputs.
     steer gives inner nets of the schematic their level in each state, as a function of the internal
     nodes, where the outputs alone do not steer an operating point into the state held.
     """
@@ -124,6 +125,10 @@ class CellLogic:
             raise LogicError(f"kind {self.kind!r} is not one of {', '.join(KINDS)}")
         if self.kind != "logic" and (self.inputs or self.outputs or self.three_state or self.state):
             raise LogicError(f"a {self.kind} cell has no inputs, outputs or internal nodes")
+        if self.kind == "logic" and not self.inputs and self.state:
+            raise LogicError("a cell with no inputs has no internal nodes")
+        if self.kind == "logic" and not self.inputs and self.three_state:
+            raise LogicError("a cell with no inputs has no three-state outputs")
         for net, text in self.steer.items():
             unknown = [name for name in Expression(text).pins() if name not in self.state]
             if unknown:
@@ -136,6 +141,11 @@ class CellLogic:
     @property
     def fill(self):
         return self.kind == "fill"
+
+    @property
+    def constant(self):
+        """True for a logic cell with no inputs, whose outputs are fixed levels, such as a tie."""
+        return self.kind == "logic" and not self.inputs
 
     @property
     def physical(self):
@@ -165,6 +175,7 @@ CELLS = {
     "bf33_mutex2_1": CellLogic(inputs=("R1", "R2"), outputs={"G1": "IQ1", "G2": "IQ2"},
                                state={"IQ1": "R1 & !IQ2", "IQ2": "R2 & !IQ1"},
                                steer={"o1": "!IQ1", "o2": "!IQ2"}),
+    "bf33_tie_1": CellLogic(inputs=(), outputs={"HI": "1", "LO": "0"}),
     "bf33_tap_1": CellLogic(inputs=(), outputs={}, kind="tap"),
     "bf33_fill_1": CellLogic(inputs=(), outputs={}, kind="fill"),
     "bf33_fill_2": CellLogic(inputs=(), outputs={}, kind="fill"),

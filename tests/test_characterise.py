@@ -948,3 +948,107 @@ def test_each_measured_pin_takes_its_own_probes(monkeypatch, tmp_path):
     characterise.characterise_run(run, characterise.corners()[0], "x.spice", ("A", "B", "C", "Y", "VDD", "VSS"),
                                   tmp_path, {"A&B&C": 0.0, "!A&B&C": 0.0})
     assert set(seen) == {(True, "v(b)", "i(vpin_b)"), (False, "v(a)", "i(vpin_a)")}
+
+
+# a cell with no inputs
+
+TIE = """\
+* bf33_tie_1, extracted
+.subckt bf33_tie_1 HI LO VDD VSS
+X0 HI LO VDD VDD sg13_hv_pmos w=2u l=0.45u
+X1 LO HI VSS VSS sg13_hv_nmos w=1u l=0.45u
+Cw0 HI LO 1e-16
+.ends bf33_tie_1
+"""
+TIE_PORTS = ("HI", "LO", "VDD", "VSS")
+
+
+def test_tie_netlist_is_read_with_outputs_and_rails_alone(tmp_path):
+    path, ports = characterise.read_netlist("bf33_tie_1", write_netlist(tmp_path, TIE, "bf33_tie_1"))
+    assert ports == TIE_PORTS
+
+
+def test_tie_has_no_runs_and_no_disable_edges():
+    assert characterise.plan_runs("bf33_tie_1") == ([], [])
+
+
+def test_tie_leakage_deck_takes_one_unsteered_operating_point(tmp_path):
+    netlist, ports = characterise.read_netlist("bf33_tie_1", write_netlist(tmp_path, TIE, "bf33_tie_1"))
+    deck = characterise.leakage_deck("bf33_tie_1", characterise.corners()[0], netlist, ports)
+    print(deck)
+    assert deck.count("\nop\n") == 1
+    assert "xdut hi lo vdd vss bf33_tie_1\n" in deck
+    assert "vpin" not in deck and "alter" not in deck and ".nodeset" not in deck
+    assert "let total0 = -(3.3 * i(vvdd))" in deck
+    assert "print level_hi" in deck and "print level_lo" in deck
+
+
+def tie_leakage(monkeypatch, tmp_path, printed):
+    monkeypatch.setattr(characterise, "run_deck", lambda text, folder, name: (printed, 0.1))
+    return characterise.characterise_leakage("bf33_tie_1", characterise.corners()[0], "x.spice", TIE_PORTS, tmp_path)
+
+
+def test_tie_leakage_is_its_one_state(monkeypatch, tmp_path):
+    found, cpu = tie_leakage(monkeypatch, tmp_path, "supply0 = 2e-15\ntotal0 = 2e-15\nlevel_hi = 3.3\nlevel_lo = 0\n")
+    assert found == [{"state": {}, "held": {}, "supply_w": 2e-15, "total_w": 2e-15}]
+    assert cpu == 0.1
+
+
+@pytest.mark.parametrize("hi, lo, passes", [
+    (3.3 * 0.9 + 0.01, 0.0, True),
+    (3.3 * 0.9 - 0.01, 0.0, False),
+    (3.3, 0.33 - 0.01, True),
+    (3.3, 0.33 + 0.01, False),
+], ids=["hi_inside", "hi_past", "lo_inside", "lo_past"])
+def test_tie_output_off_its_level_fails(monkeypatch, tmp_path, hi, lo, passes):
+    printed = f"supply0 = 1e-15\ntotal0 = 1e-15\nlevel_hi = {hi}\nlevel_lo = {lo}\n"
+    if passes:
+        assert len(tie_leakage(monkeypatch, tmp_path, printed)[0]) == 1
+    else:
+        with pytest.raises(CharacteriseError, match="must hold"):
+            tie_leakage(monkeypatch, tmp_path, printed)
+
+
+@pytest.mark.parametrize("missing", ["level_hi", "level_lo"])
+def test_tie_level_not_printed_fails(monkeypatch, tmp_path, missing):
+    printed = "".join(f"{name} = {value}\n" for name, value in
+                      (("supply0", 1e-15), ("total0", 1e-15), ("level_hi", 3.3), ("level_lo", 0.0)) if name != missing)
+    with pytest.raises(CharacteriseError, match=f"printed no {missing}"):
+        tie_leakage(monkeypatch, tmp_path, printed)
+
+
+def test_tie_figures_hold_leakage_alone():
+    states = [{"state": {}, "held": {}, "supply_w": 2e-15, "total_w": 3e-15}]
+    figures = characterise.cell_figures("bf33_tie_1", [], states, 3.3)
+    assert figures == {"leakage": [{"when": "", "value": pytest.approx(3e-3)}], "pins": {}, "timing": [], "power": []}
+
+
+def test_whole_run_of_a_tie_takes_one_deck(monkeypatch, tmp_path, capsys):
+    states = [{"state": {}, "held": {}, "supply_w": 2e-15, "total_w": 2e-15}]
+    monkeypatch.setattr(characterise, "read_netlist", lambda cell, folder: ("x.spice", TIE_PORTS))
+    monkeypatch.setattr(characterise, "characterise_leakage", lambda *arguments: (states, 0.5))
+    corners = characterise.corners()
+    characterise.characterise(["bf33_tie_1"], corners, "unused", tmp_path, 2)
+    print(capsys.readouterr().out)
+    for corner in corners:
+        entry = json.loads((tmp_path / f"{corner.name}.json").read_text())["cells"]["bf33_tie_1"]
+        assert (entry["decks"], entry["timing"], entry["power"], entry["pins"]) == (1, [], [], {})
+        assert entry["leakage"] == [{"when": "", "value": pytest.approx(2e-3)}]
+
+
+@pytest.mark.parametrize("scale, written", [(0.99, 0.0), (1.01, 1.01e-3), (-0.99, 0.0)])
+def test_static_power_under_the_resolution_is_zero(scale, written):
+    watts = scale * characterise.LEAKAGE_RESOLUTION_W
+    assert characterise.resolved_power("bf33_tie_1", (), watts) == pytest.approx(written)
+
+
+@pytest.mark.parametrize("cell, levels, state", [("bf33_tie_1", (), "of no inputs"), ("bf33_inv_1", (("A", 1),), "A")])
+def test_static_power_below_zero_past_the_resolution_fails(cell, levels, state):
+    message = f"{cell}: static power of -1.01e-15 W in the state {state} is below zero"
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.resolved_power(cell, levels, -1.01 * characterise.LEAKAGE_RESOLUTION_W)
+
+
+def test_tie_noise_is_written_as_zero():
+    states = [{"state": {}, "held": {}, "supply_w": -4.3e-18, "total_w": -4.3e-18}]
+    assert characterise.cell_figures("bf33_tie_1", [], states, 3.3)["leakage"] == [{"when": "", "value": 0.0}]

@@ -182,3 +182,62 @@ def test_held_leakage_against_a_forced_output(corner, a, b, y, tmp_path):
     states = {g.get("when"): g.number("value") for g in cell.children("leakage_power")}
     print(f"{corner}: {when} Liberty {states[when]:.4g} pW, output held by a source {forced * 1e12:.4g} pW")
     assert states[when] == pytest.approx(forced * 1e12, rel=0.02)
+
+
+# bf33_tie_1, whose devices sit with no voltage across them
+
+TIE = Path("build/extracted/bf33_tie_1.spice")
+RESOLUTION_PW = characterise.LEAKAGE_RESOLUTION_W * 1e12
+
+FORCED_DECK = """\
+{head}vhi hi 0 {hi}
+vlo lo 0 {lo}
+xdut hi lo vdd vss bf33_tie_1
+.control
+op
+let power = -(v(vdd) * i(vvdd) + v(hi) * i(vhi) + v(lo) * i(vlo))
+print power
+quit
+.endc
+.end
+"""
+
+
+def forced_power(spec, hi, lo, folder):
+    assert TIE.exists(), f"{TIE} is missing: run make extract"
+    text = deck("bf33_tie_1 static power with its outputs held by sources", FORCED_DECK, spec, TIE,
+                hi=hi * spec.vdd, lo=lo * spec.vdd)
+    printed = run_ngspice(folder, "forced.sp", text)
+    (power,) = [float(v) for v in re.findall(r"^power\s*=\s*([-+0-9.e]+)\s*$", printed, re.M)]
+    return power * 1e12
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_tie_leakage_against_its_outputs_held_at_their_levels(corner, tmp_path):
+    # Held at HI = 1 and LO = 0, neither device has a voltage across it, and the kit's hv models
+    # carry no gate current (iginvlw and igovw are 0), so the static power is zero to within what
+    # the operating point resolves.
+    spec = CORNERS[corner]
+    for device in ("n", "p"):
+        assert model_parameter(device, "iginvlw") == 0 and model_parameter(device, "igovw") == 0
+    held = forced_power(spec, 1, 0, tmp_path)
+    cell = liberty.cell(liberty.read(Path(spec.lib)), "bf33_tie_1")
+    (group,) = cell.children("leakage_power")
+    least = min(g.number("value") for g in inverter(spec).children("leakage_power"))
+    print(f"{corner}: Liberty {cell.number('cell_leakage_power'):.3g} pW, outputs held {held:.3g} pW, "
+          f"resolution {RESOLUTION_PW:.3g} pW, inverter's smaller state {least:.4g} pW")
+    assert cell.number("cell_leakage_power") == group.number("value") == 0
+    assert abs(held) < RESOLUTION_PW < least / 100
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_tie_held_in_the_wrong_state_leaks_as_both_inverter_states(corner, tmp_path):
+    # HI = 0 and LO = 1 turn both devices off with vdd across them, the NMOS as in the inverter
+    # with A low and the PMOS as with A high, so a lost state or a lost device shows here
+    spec = CORNERS[corner]
+    wrong = forced_power(spec, 0, 1, tmp_path)
+    states = [g.number("value") for g in inverter(spec).children("leakage_power")]
+    print(f"{corner}: tie held wrong {wrong:.4g} pW, inverter's two states {states} pW, "
+          f"ratio {wrong / sum(states):.3f}")
+    assert wrong > 100 * RESOLUTION_PW
+    assert LOW < wrong / sum(states) < HIGH

@@ -12,7 +12,7 @@ from geometry import gap, groups, holds, inside, overlap
 
 SUPPLIES = {"VDD", "VSS"}
 SIGNAL_PINS = {"bf33_inv_1": {"A", "Y"}, "bf33_fnand2_1": {"A", "B", "C", "Y"}, "bf33_c2_1": {"A", "B", "Y"},
-               "bf33_c2r_1": {"A", "B", "R", "Y"}, "bf33_mutex2_1": {"R1", "R2", "G1", "G2"}}
+               "bf33_c2r_1": {"A", "B", "R", "Y"}, "bf33_mutex2_1": {"R1", "R2", "G1", "G2"}, "bf33_tie_1": {"HI", "LO"}}
 FNAND2_N = ["Y", "C", None, "A", None, "B", "VSS"]
 FNAND2_P = ["VDD", "A", "Y", "B", "VDD"]
 C2_WIDTHS_N = [300, 300, 300, 1000, 1000, 1000]
@@ -34,12 +34,13 @@ def pin_boxes(cell):
 
 
 @pytest.fixture(scope="module", params=["bf33_inv_1", "bf33_fnand2_1", "bf33_c2_1", "bf33_c2r_1", "bf33_mutex2_1",
-                                        "bf33_tap_1"])
+                                        "bf33_tie_1", "bf33_tap_1"])
 def cell(request):
     return draw(request.param)
 
 
-@pytest.fixture(scope="module", params=["bf33_inv_1", "bf33_fnand2_1", "bf33_c2_1", "bf33_c2r_1", "bf33_mutex2_1"])
+@pytest.fixture(scope="module", params=["bf33_inv_1", "bf33_fnand2_1", "bf33_c2_1", "bf33_c2r_1", "bf33_mutex2_1",
+                                        "bf33_tie_1"])
 def signal_cell(request):
     return draw(request.param)
 
@@ -392,6 +393,136 @@ def test_gate_pin_and_column_wider_than_wide_metal1_are_refused(monkeypatch, sid
     monkeypatch.setitem(cells.PLANS, "bf33_inv_1", INV_GATE_PLANS[side])
     with pytest.raises(LayoutError, match=f"pin Y and its column span more than {WIDE_METAL1}"):
         cells.draw_gate("bf33_inv_1", check(ROW.with_values(side_margin=205 + GRID)))
+
+
+# bf33_tie_1
+
+RAILS = {"VDD", "VSS"}
+
+
+@pytest.fixture(scope="module")
+def tie_cell():
+    return draw("bf33_tie_1")
+
+
+def metal1_nets(cell):
+    """Each piece of touching Metal1 with the one label that names it."""
+    found = []
+    for group in groups(boxes(cell, "Metal1.drawing")):
+        names = {label.text for label in cell.labels
+                 if label.layer == "Metal1.text" and any(holds(box, label.x, label.y) for box in group)}
+        assert len(names) == 1, f"{cell.name}: a piece of Metal1 holds the labels {sorted(names)}"
+        found.append((names.pop(), group))
+    return found
+
+
+def net_on(nets, contact):
+    (net,) = [net for net, group in nets if any(inside(contact, box) for box in group)]
+    return net
+
+
+def drawn_devices(cell):
+    """Each device as (n or p, net left of the gate, gate net, net right of it), read from the drawing."""
+    nets = metal1_nets(cell)
+    activ = boxes(cell, "Activ.drawing")
+    contacts = boxes(cell, "Cont.drawing")
+    poly_contacts = [c for c in contacts if not any(overlap(c, a) for a in activ)]
+    found = []
+    for strip in activ:
+        poly = [group for group in groups(boxes(cell, "GatPoly.drawing")) if any(overlap(p, strip) for p in group)]
+        assert len(poly) == 1, f"{cell.name}: Activ {strip} is crossed by {len(poly)} gates"
+        gate = next(p for p in poly[0] if overlap(p, strip))
+        on_gate = {net_on(nets, c) for c in poly_contacts if any(inside(c, p) for p in poly[0])}
+        assert len(on_gate) == 1, f"{cell.name}: the gate over {strip} is on {sorted(on_gate)}"
+        left = {net_on(nets, c) for c in contacts if inside(c, strip) and c[2] <= gate[0]}
+        right = {net_on(nets, c) for c in contacts if inside(c, strip) and c[0] >= gate[2]}
+        assert len(left) == len(right) == 1, (strip, left, right)
+        found.append(("p" if strip[1] > ROW.well_edge else "n", left.pop(), on_gate.pop(), right.pop()))
+    return sorted(found)
+
+
+def test_tie_is_as_narrow_as_the_inverter(tie_cell, inverter):
+    assert (tie_cell.width, tie_cell.height) == (inverter.width, inverter.height) == (1440, ROW.height)
+
+
+def test_tie_drawing_holds_the_schematic_devices(tie_cell):
+    devices = drawn_devices(tie_cell)
+    print(devices)
+    sub = schematic.load("bf33_tie_1")
+    expected = sorted(("n" if d.is_n else "p", d.gate, frozenset((d.source, d.drain))) for d in sub.devices)
+    assert sorted((kind, gate, frozenset((left, right))) for kind, left, gate, right in devices) == expected
+    assert devices == [("n", "VSS", "HI", "LO"), ("p", "HI", "LO", "VDD")]
+
+
+def test_tie_has_no_gate_contact_on_a_rail(tie_cell):
+    nets = metal1_nets(tie_cell)
+    activ = boxes(tie_cell, "Activ.drawing")
+    on_poly = [net_on(nets, c) for c in boxes(tie_cell, "Cont.drawing") if not any(overlap(c, a) for a in activ)]
+    print(f"poly contacts on {on_poly}")
+    assert sorted(on_poly) == ["HI", "LO"]
+
+
+def test_tie_outputs_reach_only_drains_and_gates(tie_cell):
+    # each output meets the Activ of one device alone, on the side away from that device's rail
+    for kind, left, gate, right in drawn_devices(tie_cell):
+        assert gate not in RAILS
+        assert {left, right} & RAILS and {left, right} - RAILS, (kind, left, gate, right)
+    drains = sorted(net for _, left, _, right in drawn_devices(tie_cell) for net in (left, right) if net not in RAILS)
+    assert drains == ["HI", "LO"]
+    assert [net for net, _ in metal1_nets(tie_cell)].count("HI") == 1
+    assert [net for net, _ in metal1_nets(tie_cell)].count("LO") == 1
+
+
+def test_tie_output_strapped_to_a_rail_is_found():
+    # a strap from the LO line up to the VDD column puts both labels on one piece of Metal1
+    cell = draw("bf33_tie_1")
+    lo_line = max((box for box in boxes(cell, "Metal1.drawing") if box[3] < ROW.p_activ_low), key=lambda box: box[3])
+    vdd_column = min((box for box in boxes(cell, "Metal1.drawing") if box[1] > ROW.p_activ_low and box[3] == ROW.height),
+                     key=lambda box: box[1])
+    cell.add("Metal1.drawing", vdd_column[0], lo_line[1], vdd_column[2], vdd_column[1])
+    with pytest.raises(AssertionError, match="holds the labels"):
+        metal1_nets(cell)
+
+
+def test_tie_schematic_drives_no_gate_from_a_rail():
+    sub = schematic.load("bf33_tie_1")
+    assert not {d.gate for d in sub.devices} & RAILS
+    for output in ("HI", "LO"):
+        drivers = [d for d in sub.devices if output in (d.drain, d.source)]
+        assert len(drivers) == 1 and drivers[0].source in RAILS and drivers[0].drain == output
+
+
+TIE = """\
+.subckt bf33_tie_1 HI LO VDD VSS
+XMP {p} sg13_hv_pmos w={wp} l={lp}
+XMN {n} sg13_hv_nmos w=1.0u l=0.45u
+.ends bf33_tie_1
+"""
+
+
+@pytest.mark.parametrize("p, n, wp, lp, message", [
+    ("HI LO VDD VDD", "LO VDD VSS VSS", "2.0u", "0.45u", "a gate is on a rail"),
+    ("HI VSS VDD VDD", "LO HI VSS VSS", "2.0u", "0.45u", "a gate is on a rail"),
+    ("HI LO VDD VDD", "LO LO VSS VSS", "2.0u", "0.45u", "each gate must be the other device's drain"),
+    ("HI HI VDD VDD", "LO HI VSS VSS", "2.0u", "0.45u", "each gate must be the other device's drain"),
+    ("HI LO VDD VDD", "VSS HI LO VSS", "2.0u", "0.45u", "sources must be on VSS and VDD"),
+    ("VDD LO HI VDD", "LO HI VSS VSS", "2.0u", "0.45u", "sources must be on VSS and VDD"),
+    ("HI LO VDD VDD", "LO HI VSS VSS", "2.0u", "0.5u", "one length"),
+    ("HI LO VDD VDD", "LO HI VSS VSS", "2.6u", "0.45u", "exceed the template"),
+], ids=["n_gate_on_vdd", "p_gate_on_vss", "n_gate_not_hi", "p_gate_not_lo", "n_source_off_vss", "p_source_off_vdd",
+        "lengths_differ", "too_wide"])
+def test_tie_schematic_that_the_drawing_cannot_take_is_refused(monkeypatch, p, n, wp, lp, message):
+    text = TIE.format(p=p, n=n, wp=wp, lp=lp)
+    monkeypatch.setattr(schematic, "load", lambda name, folder="cells": schematic.parse(text)[name])
+    with pytest.raises(LayoutError, match=message):
+        draw("bf33_tie_1")
+
+
+def test_tie_of_two_nmos_is_refused(monkeypatch):
+    text = TIE.format(p="HI LO VDD VDD", n="LO HI VSS VSS", wp="2.0u", lp="0.45u").replace("sg13_hv_pmos", "sg13_hv_nmos")
+    monkeypatch.setattr(schematic, "load", lambda name, folder="cells": schematic.parse(text)[name])
+    with pytest.raises(LayoutError, match="one NMOS and one PMOS, got 2 and 0"):
+        draw("bf33_tie_1")
 
 
 # fills

@@ -349,3 +349,78 @@ def test_c_element_has_a_statetable_and_an_internal_node(tmp_path):
     assert statetable.get("table").split(",")[1].split() == ["L", "H", ":", "-", ":", "N"]
     assert liberty.pin(found, "IQ").get("direction") == "internal"
     assert liberty.pin(found, "Y").get("function") == "IQ"
+
+
+# a cell with no inputs
+
+TIE_PINS = {"HI": "OUTPUT", "LO": "OUTPUT"}
+
+
+def tie_results(**changes):
+    cell = {"leakage": [{"when": "", "value": 0.002}], "pins": {}, "timing": [], "power": []}
+    cell.update(changes)
+    return cell
+
+
+def test_tie_is_written_with_fixed_functions_and_no_arcs():
+    lines = liberty_writer.cell_lines("bf33_tie_1", tie_results(), 9.072, TIE_PINS)
+    print("\n".join(lines))
+    assert lines == [
+        "  cell (bf33_tie_1) {",
+        "    area : 9.072;",
+        "    cell_leakage_power : 0.002;",
+        "    leakage_power () {",
+        "      value : 0.002;",
+        "    }",
+        "    pin (HI) {",
+        "      direction : output;",
+        '      function : "1";',
+        "    }",
+        "    pin (LO) {",
+        "      direction : output;",
+        '      function : "0";',
+        "    }",
+        "  }",
+    ]
+
+
+def test_written_tie_reads_back(tmp_path, lef_folder):
+    (lef_folder / "bf33_tie_1.lef").write_text("MACRO bf33_tie_1\n  SIZE 1.440 BY 6.300 ;\nEND bf33_tie_1\n")
+    data = results()
+    data["cells"]["bf33_tie_1"] = tie_results()
+    name, text = write(tmp_path, lef_folder, data, ("bf33_inv_1", "bf33_tie_1"))
+    found = liberty.cell(liberty.parse(text, f"{name}.lib"), "bf33_tie_1")
+    assert found.number("area") == pytest.approx(9.072)
+    assert found.number("cell_leakage_power") == pytest.approx(0.002)
+    (leakage,) = found.children("leakage_power")
+    assert leakage.number("value") == pytest.approx(0.002) and leakage.get("when") is None
+    assert [(pin.name, pin.get("direction"), pin.get("function")) for pin in liberty.pins(found)] == [
+        ("HI", "output", "1"), ("LO", "output", "0")]
+    for pin in liberty.pins(found):
+        assert liberty.timing(pin) == [] and liberty.internal_power(pin) == []
+    assert found.get("dont_use") is None and found.get("dont_touch") is None
+
+
+def test_tie_output_with_a_timing_arc_fails():
+    table = (GRID / 100 + 0.01).tolist()
+    timing = [{"related": "HI", "output": "LO", "kind": "combinational", "sense": "negative_unate",
+               "cell_fall": table, "fall_transition": table}]
+    with pytest.raises(WriterError, match="output LO has no inputs but has arcs"):
+        liberty_writer.cell_lines("bf33_tie_1", tie_results(timing=timing), 9.072, TIE_PINS)
+
+
+def test_tie_output_with_internal_power_fails():
+    power = [{"related": "LO", "output": "HI", "when": "", "rise_power": (GRID * 0).tolist(),
+              "fall_power": (GRID * 0).tolist()}]
+    with pytest.raises(WriterError, match="output HI has no inputs but has arcs"):
+        liberty_writer.cell_lines("bf33_tie_1", tie_results(power=power), 9.072, TIE_PINS)
+
+
+def test_tie_output_that_the_model_lacks_fails():
+    with pytest.raises(WriterError, match="pin LO is not an output"):
+        liberty_writer.cell_lines("bf33_tie_1", tie_results(), 9.072, {"HI": "OUTPUT"})
+
+
+def test_tie_without_leakage_fails():
+    with pytest.raises(WriterError, match="bf33_tie_1: no leakage"):
+        liberty_writer.cell_lines("bf33_tie_1", tie_results(leakage=[]), 9.072, TIE_PINS)

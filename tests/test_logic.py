@@ -62,6 +62,7 @@ def test_fill_has_no_edges(cell):
 @pytest.mark.parametrize("cell, kind, tap, fill, physical", [
     ("bf33_inv_1", "logic", False, False, False),
     ("bf33_c2_1", "logic", False, False, False),
+    ("bf33_tie_1", "logic", False, False, False),
     ("bf33_tap_1", "tap", True, False, True),
     ("bf33_fill_1", "fill", False, True, True),
     ("bf33_fill_2", "fill", False, True, True),
@@ -90,6 +91,45 @@ def test_unknown_kind_is_refused():
 def test_tap_or_fill_with_logic_is_refused(kind, pins):
     with pytest.raises(LogicError, match=f"a {kind} cell has no inputs, outputs or internal nodes"):
         CellLogic(**pins, kind=kind)
+
+
+# cells with no inputs
+
+def test_tie_holds_its_levels_in_its_one_state():
+    state = logic.power_up("bf33_tie_1")
+    print(state)
+    assert state == logic.CellState(inputs=(), outputs=(("HI", 1), ("LO", 0)))
+    assert list(logic.reachable("bf33_tie_1")) == [state]
+
+
+def test_tie_has_no_edges_or_arcs():
+    assert logic.toggles("bf33_tie_1") == []
+    assert logic.arc_edges("bf33_tie_1") == {}
+    assert not logic.races("bf33_tie_1")
+
+
+@pytest.mark.parametrize("cell, constant", [("bf33_tie_1", True), ("bf33_inv_1", False), ("bf33_tap_1", False),
+                                            ("bf33_fill_1", False)])
+def test_only_the_tie_is_constant(cell, constant):
+    assert logic.cell_logic(cell).constant == constant
+
+
+def test_cell_with_no_inputs_and_an_internal_node_is_refused():
+    with pytest.raises(LogicError, match="no inputs has no internal nodes"):
+        CellLogic(inputs=(), outputs={"Y": "IQ"}, state={"IQ": "IQ"})
+
+
+def test_cell_with_no_inputs_and_a_three_state_output_is_refused():
+    with pytest.raises(LogicError, match="no inputs has no three-state outputs"):
+        CellLogic(inputs=(), outputs={"Y": "1"}, three_state={"Y": "1"})
+
+
+def test_fixed_output_that_names_a_pin_fails(monkeypatch):
+    cells = dict(logic.CELLS)
+    cells["test_tie"] = CellLogic(inputs=(), outputs={"HI": "A"})
+    monkeypatch.setattr(logic, "CELLS", cells)
+    with pytest.raises(LogicError, match="function of HI names A"):
+        logic.power_up("test_tie")
 
 
 def test_unknown_cell_fails():

@@ -258,3 +258,14 @@ def test_one_way_arc_takes_its_delay_for_both_edges(tmp_path):
     assert "(R1 => G2) = (0.310, 0.310);" in text
     # R1 falling takes G1 low in both side states, and the slower one stands
     assert "(R1 => G1) = (0.200, 0.180);" in text
+
+
+def test_tie_model_takes_no_specify_block(tmp_path):
+    status, out = run(tmp_path, "bf33_tie_1", lib="lib/bf33_typ_3p3V_25C.lib")
+    text = (out / "bf33_tie_1.v").read_text()
+    print(text)
+    assert status == 0
+    assert specify.arcs(liberty.read("lib/bf33_typ_3p3V_25C.lib"), "bf33_tie_1") == []
+    assert "has no timing arcs for bf33_tie_1, so there is no specify block" in text.splitlines()[1]
+    assert "endspecify" not in text
+    assert text == Path("cells/bf33_tie_1.v").read_text()

@@ -26,6 +26,7 @@ Other targets: `make gds`, `make lef`, `make extract`, `make lib`, `make verilog
 | bf33_c2_1 | Muller C-element: Y follows A and B once they agree, and holds while they differ | 5.76 x 6.30 | 36.288 | none |
 | bf33_c2r_1 | C-element with reset: as bf33_c2_1, and R = 1 forces Y = 0 | 6.72 x 6.30 | 42.336 | none |
 | bf33_mutex2_1 | mutual exclusion element: G1 and G2 grant R1 and R2, never both | 11.04 x 6.30 | 69.552 | none |
+| bf33_tie_1 | HI = 1, LO = 0 | 1.44 x 6.30 | 9.072 | sg13g2_tiehi and sg13g2_tielo, 7.26 each |
 | bf33_tap_1 | well and substrate ties | 1.92 x 6.30 | 12.096 | none (the kit's cells carry their own ties) |
 | bf33_fill_1 | fill: rails, wells, pSD and ThickGateOx over one site | 0.48 x 6.30 | 3.024 | sg13g2_fill_1, 1.81 |
 | bf33_fill_2 | fill: rails, wells, pSD and ThickGateOx over two sites | 0.96 x 6.30 | 6.048 | sg13g2_fill_2, 3.63 |
@@ -37,6 +38,8 @@ bf33_fnand2_1 is the F-Gate. Its footer (gate C) sits in series with the pull-do
 bf33_c2r_1 is bf33_c2_1 with its output inverter made a NOR of the inner node X and R. While R is high, Y is held low and X still follows A and B, so when R falls Y takes their level if they agree and stays low if they differ. R rising takes Y low from every state in which it was high, and R falling raises it when A and B are both high. Y rises through two PMOS in series, so at the table point of the specify block its rise from A takes 378 ps against 257 ps for bf33_c2_1. In bf33_frz16 the cell holds done_n, and rst clears it. The signoff liberty check asked for no recovery, removal or pulse width on R, which Liberty describes as an input of the `statetable` like A and B.
 
 bf33_mutex2_1 is a Seitz arbiter. Two cross-coupled NAND gates (o1, o2) form the latch, and each grant has a metastability filter: f1 is pulled up from o2 through a PMOS whose gate is o1 and pulled down by an NMOS on o1, so it rises only once o1 lies a threshold below o2, never while the latch sits at its middle level. Two inverters buffer each grant. A grant falls with its own request, and a request that waits is granted once the other grant has fallen. Liberty describes the cell by one `statetable` of IQ1 and IQ2. From idle, both requests high has no single answer, so that row gives X for both nodes, and each timing group carries a `when` for its side state (R1 to G1 has one group under !R2 with both edges and one under R2 with the fall alone). The Verilog model grants R1 when both requests rise in the same time step. The signoff logic check runs the cell on the vector list of its [[cell]] entry in signoff/bf33.toml, in which the two ties are not judged.
+
+bf33_tie_1 gives both constants from two devices. The PMOS drives HI from VDD and its gate is LO, and the NMOS drives LO to VSS and its gate is HI. No gate meets a rail, so an input tied through the cell sees the rails only through a channel. The only DC solution is HI = VDD and LO = VSS, because each output node carries nothing but one drain and one gate, so its driver settles with no voltage across it. The kit's sg13g2_tiehi and sg13g2_tielo use four devices for each output, with a diode-connected device at the start of the chain. The cross-coupled pair needs neither that device nor a second cell, and it fits the width of bf33_inv_1. Its devices have the inverter's sizes, so each output is held as firmly as the inverter's. Liberty gives each output its function ("1" and "0") and no arc, and the Verilog model has no specify block. At its operating point neither device has a voltage across it and the kit's hv models carry no gate current, so its leakage is zero (see the characterisation below). In the drawing the n gate column rises into the pin band to a poly contact on the HI line and the p gate column falls to one on the LO line, so HI and LO reach the Activ only at the drains.
 
 | device | W (um) | L (um) |
 |---|---|---|
@@ -52,10 +55,12 @@ bf33_mutex2_1 is a Seitz arbiter. Two cross-coupled NAND gates (o1, o2) form the
 | bf33_mutex2_1 latch NMOS (o2 over R1, o1 over R2) and PMOS, filter NMOS and PMOS | 1.00 | 0.45 |
 | bf33_mutex2_1 grant inverters NMOS | 1.00 | 0.45 |
 | bf33_mutex2_1 grant inverters PMOS | 2.00 | 0.45 |
+| bf33_tie_1 NMOS (drives LO, gate HI) | 1.00 | 0.45 |
+| bf33_tie_1 PMOS (drives HI, gate LO) | 2.00 | 0.45 |
 
 The delays, slews, input capacitance, leakage and energy of each cell at both corners stand in doc/datasheet.rst, beside the kit's nearest cell where it has one.
 
-The other cells of the first release (buffers, NAND2, tie, bf33_fnor2_1, bf33_faoi21_1 and the delay element) are not drawn yet. Each stands in signoff/pending under `brief:cell:`.
+The other cells of the first release (buffers, NAND2, bf33_fnor2_1, bf33_faoi21_1 and the delay element) are not drawn yet. Each stands in signoff/pending under `brief:cell:`.
 
 ### Planted faults
 
@@ -130,6 +135,8 @@ One ngspice process runs one input sequence at one corner and loops over the 49 
 
 A disable edge is measured apart, at the 7 input slews only, with the output held 10% of vdd off the rail that it was driven to. Its delay runs from the input's 50% point until the current into the output has fallen to 10% of its value before the edge. It does not depend on the load, so each row of its table repeats one value, and its transition table repeats the delay, as the kit's own three-state cells do. The capacitance of a three-state output is charge over swing while a ramp source moves it with every driver off. A state-holding cell gets one leakage operating point for each level that its output can hold in each input state, steered there by `.nodeset`. The outputs of bf33_mutex2_1 lie behind its filter and two inverters, so they do not steer its latch, and the cell's logic also names the latch nets o1 and o2 with their levels in each state (`steer` in bide/logic.py). The build stops if the output settles more than 10% of vdd from that level.
 
+A cell with no inputs, such as bf33_tie_1, has one state, no sequence and no disable edge. Its leakage deck takes one operating point with nothing steered, and the build stops if an output settles more than 10% of vdd from its fixed level. A static power below 1e-15 W (0.001 pW) is written as zero, because an operating point resolves nothing smaller. With the outputs of bf33_tie_1 held at their rails by sources, where every device current of the models is zero, ngspice printed -1.1e-18 W at typ_3p3V_25C and 3.9e-17 W at slow_3p0V_125C (tests/test_crosscheck.py, 2026-12-20), and the cell's own leakage decks gave -4.3e-18 W and 1.2e-17 W (make lib, 2026-12-20). A static power below -1e-15 W stops the build. No other cell lies near that bound, so its Liberty figures are unchanged.
+
 Each edge gets a window of the input ramp plus eight output time constants, estimated from the drive of the output devices in the schematic and the load. The maximum time step is a twentieth of that time constant. A measured ramp is also cut into twentieths by collinear corners of its PWL source, which ngspice takes as breakpoints, so the step is finer there while the input moves. Before this split, a fast ramp held a step of 1.55 ps over every edge of its sequence, and a point with 0.3 pF took over 70,000 time points. Characterising bf33_inv_1, bf33_fnand2_1 and bf33_c2_1 both ways on 2026-12-20 (4 workers, `python -m bide.characterise`) moved no delay or slew by more than 0.62% (or 2 ps), no energy by more than 1.25% and no capacitance by more than 0.04%, and took 2.04 core-minutes in place of the 4.46 to 10.67 of the runs below. An output has settled when it lies within 1% of vdd of its rail at the end of its window. A point that has not settled is run again with its windows doubled, and a point that still has not settled after 3 retries fails the build.
 
 Energy is written for each input and side state whose edges move the output both ways. The two edges of one C-element input have different side states (B high for the rise of A, B low for its fall), so they form one group with no `when`. An F-Gate's enable edges carry no energy table, because the opposite edge of the same input only leaves the output floating.
@@ -148,6 +155,8 @@ The characterisation of all eight cells at both corners took 11.39 core-minutes 
 | capacitance of the bf33_fnand2_1 output with its drivers off | its junctions at zero bias, gate overlaps and wires | 0.8 to 1.25 |
 | disable delay of bf33_fnand2_1 from C at the slowest slew | the ramp's time down to the level of C at which a DC sweep gives a tenth of the footer's current | 0.8 to 1.25 |
 | leakage of bf33_c2_1 holding either level with A low and B high | an operating point with Y held by a source | 2% |
+| leakage of bf33_tie_1, written as zero | an operating point with HI and LO held at their levels by sources, and the models' gate current parameters (iginvlw, igovw), which are zero | under 1e-15 W |
+| static power of bf33_tie_1 held in the wrong state (HI low, LO high) | the sum of the two leakage states of bf33_inv_1, whose off devices are the same | 0.8 to 1.25 |
 | delay from R1 to G1 of bf33_mutex2_1 under !R2, at five grid points (tests/test_mutex_arcs.py) | ngspice on the extracted netlist with R2 held low | 5% or 2 ps |
 
 The last row stands in for the signoff arcs check on that one table, which is listed in signoff/pending. That check raises R2 in the same ramp as R1, so it times the race of two requests that rise together, which has no single answer.
