@@ -35,6 +35,11 @@ class Macro:
     def signal(self):
         return bool(self.inputs or self.outputs)
 
+    @property
+    def constant(self):
+        """True for a cell with outputs and no inputs, such as a tie."""
+        return bool(self.outputs) and not self.inputs
+
 
 def read_macro(path, name):
     """Class, width and signal pins of one cell from its LEF."""
@@ -101,7 +106,8 @@ def netlist(macros, copies=COPIES, inputs=DATA_INPUTS, design=DESIGN):
 
     Each input takes the oldest net that nothing reads yet, or else the nets in turn, so the
     instances form chains and every net is read. Every F-Gate's C is the block input c.
-    The nets that are still unread at the end leave as block outputs.
+    The nets that are still unread at the end leave as block outputs, except the outputs of a
+    tie, which are there to tie inputs and are left open.
     """
     logic_cells = [m for m in macros if m.signal]
     if not logic_cells:
@@ -112,7 +118,7 @@ def netlist(macros, copies=COPIES, inputs=DATA_INPUTS, design=DESIGN):
     data = [f"d{index}" for index in range(inputs)]
     nets, unread = list(data), list(data)
     turn = 0
-    instances, control = [], False
+    instances, control, fixed = [], False, set()
     for copy in range(copies):
         for macro in logic_cells:
             pins = {}
@@ -130,9 +136,13 @@ def netlist(macros, copies=COPIES, inputs=DATA_INPUTS, design=DESIGN):
                 pins[pin] = net
                 nets.append(net)
                 unread.append(net)
+                if macro.constant:
+                    fixed.add(net)
             instances.append((macro.name, f"u{len(instances)}", pins))
 
-    # ports
+    # ports, with the tie outputs that nothing reads left open
+    left_open = {net for net in unread if net in fixed}
+    unread = [net for net in unread if net not in left_open]
     outputs = [f"q{index}" for index in range(len(unread))]
     rename = dict(zip(unread, outputs))
     ports = (["c"] if control else []) + data + outputs
@@ -140,12 +150,13 @@ def netlist(macros, copies=COPIES, inputs=DATA_INPUTS, design=DESIGN):
              f"module {design} ({', '.join(ports)});"]
     lines += [f"  input {port};" for port in (["c"] if control else []) + data]
     lines += [f"  output {port};" for port in outputs]
-    wires = [net for net in nets[len(data):] if net not in rename]
+    wires = [net for net in nets[len(data):] if net not in rename and net not in left_open]
     lines += [f"  wire {net};" for net in wires]
 
     # instances
     for cell, instance, pins in instances:
-        connections = ", ".join(f".{pin}({rename.get(net, net)})" for pin, net in pins.items())
+        connections = ", ".join(f".{pin}({'' if net in left_open else rename.get(net, net)})"
+                                for pin, net in pins.items())
         lines.append(f"  {cell} {instance} ({connections});")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"

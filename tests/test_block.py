@@ -21,7 +21,7 @@ def parse(verilog):
     ports = {kind: re.findall(rf"^\s*{kind}\s+(\w+);", verilog, re.M) for kind in ("input", "output")}
     instances = []
     for cell, name, body in re.findall(r"^\s*(bf33_\w+)\s+(\w+)\s*\((.*)\);", verilog, re.M):
-        instances.append((cell, name, dict(re.findall(r"\.(\w+)\((\w+)\)", body))))
+        instances.append((cell, name, dict(re.findall(r"\.(\w+)\((\w*)\)", body))))
     return ports, instances
 
 
@@ -104,6 +104,40 @@ def test_every_inner_net_is_a_wire():
     nets = {net for _, _, connections in instances for net in connections.values()}
     print(f"{len(wires)} wires, {len(nets)} nets")
     assert sorted(wires) == sorted(nets - set(ports["input"]) - set(ports["output"]))
+
+
+def test_every_tie_output_ties_an_input_and_none_leaves_the_block():
+    _, macros = configured()
+    ports, instances = parse(block.netlist(macros))
+    pins = {m.name: m for m in macros}
+    read = {connections[pin] for cell, _, connections in instances for pin in pins[cell].inputs}
+    ties = [connections for cell, _, connections in instances if cell == "bf33_tie_1"]
+    print(f"tie outputs {ties}")
+    assert len(ties) == block.COPIES
+    for connections in ties:
+        assert set(connections) == {"HI", "LO"}
+        assert all(net in read and net not in ports["output"] for net in connections.values())
+
+
+@pytest.mark.parametrize("name, inputs, outputs, constant", [
+    ("bf33_tie_1", [], ["HI", "LO"], True),
+    ("bf33_inv_1", ["A"], ["Y"], False),
+    ("bf33_tap_1", [], [], False),
+])
+def test_only_a_cell_with_outputs_alone_is_constant(name, inputs, outputs, constant):
+    assert macro(name, inputs, outputs).constant == constant
+
+
+def test_unread_tie_outputs_are_left_open():
+    # the first copy's HI ties the second inverter; every other tie output is read by nothing
+    verilog = block.netlist([macro("bf33_tie_1", [], ["HI", "LO"]), macro("bf33_inv_1", ["A"], ["Y"])],
+                            copies=2, inputs=1)
+    print(verilog)
+    ports, instances = parse(verilog)
+    assert ports == {"input": ["d0"], "output": ["q0", "q1"]}
+    assert instances == [("bf33_tie_1", "u0", {"HI": "n0", "LO": ""}), ("bf33_inv_1", "u1", {"A": "d0", "Y": "q0"}),
+                         ("bf33_tie_1", "u2", {"HI": "", "LO": ""}), ("bf33_inv_1", "u3", {"A": "n0", "Y": "q1"})]
+    assert re.findall(r"^\s*wire\s+(\w+);", verilog, re.M) == ["n0"]
 
 
 # netlist refusals

@@ -227,7 +227,7 @@ The signoff routed check needs a block that places and routes every row cell as 
 
 The fixed settings of the flow are in flow/config.tcl. settings.tcl takes the site, the tap and fill cells, the track grid and the rail width from the library and the row template, so the flow follows the cell list. Read bf33_site.lef before any cell LEF, because tapcell in OpenROAD 26Q2 crashes when a cell's LEF comes before the site that it names.
 
-The netlist holds six copies of every cell with signal pins, in the order of the cell list. Each input takes the oldest net that nothing reads yet, or else the nets in turn, and only nets made before it, so every input is driven and the instances form chains without loops. The C input of every F-Gate is the block input c, never a rail. Nets that are still unread at the end leave as block outputs. Cells without signal pins are placed by the flow: the tap by tapcell and every cell of class CORE SPACER by filler_placement.
+The netlist holds six copies of every cell with signal pins, in the order of the cell list. Each input takes the oldest net that nothing reads yet, or else the nets in turn, and only nets made before it, so every input is driven and the instances form chains without loops. The C input of every F-Gate is the block input c, never a rail. Nets that are still unread at the end leave as block outputs. A tie's outputs are nets like any other, so each ties inputs of the cells after it, which is how a block uses a tie. A tie output that nothing reads is left open rather than made a block output, because a fixed level is there to tie inputs. In the configured block the tie follows bf33_nand2_1, and every one of its outputs ties an input. Cells without signal pins are placed by the flow: the tap by tapcell and every cell of class CORE SPACER by filler_placement.
 
 tapcell places the taps in a checkerboard. The end rows take a tap at every distance, and the rows between take one at every second distance, staggered against their neighbours. Its distance is therefore half of the row template's 30 um, which tapcell rounds down to whole sites, so the taps of a row lie at most 28.8 um apart.
 
