@@ -15,14 +15,19 @@ The venv is made by Debian's Python at /usr/bin/python3 (3.13, from the apt pack
 
 The project needs the sign-off command `signoff` on the PATH, with KLayout, Magic, Netgen and ngspice, which it drives, and OpenROAD for the routed block. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every figure not yet met and every part of the plan not yet built. CI (`.ci/run`) runs both commands and prints that list.
 
-Other targets: `make gds`, `make lef`, `make extract`, `make lib`, `make verilog` and `make block` build those views alone. `make views` copies the built LEF and Liberty over the committed files in lef/ and lib/, then writes the specify blocks of cells/*.v and doc/datasheet.rst from the committed Liberty (`make datasheet` writes the datasheet alone).
+Other targets: `make gds`, `make lef`, `make extract`, `make lib`, `make verilog` and `make block` build those views alone. `make views` copies the built LEF and Liberty over the committed files in lef/ and lib/, then writes the specify blocks of cells/*.v and doc/datasheet.rst from the committed Liberty (`make datasheet` writes the datasheet alone, with a picture of each cell's layout drawn from build/gds in doc/layout).
 
 ## Cells
 
 | cell | function | size (um) | area (um2) | kit's nearest cell, area at 1.2 V |
 |---|---|---|---|---|
 | bf33_inv_1 | Y = !A | 1.44 x 6.30 | 9.072 | sg13g2_inv_1, 5.44 |
+| bf33_buf_1 | Y = A | 2.40 x 6.30 | 15.120 | sg13g2_buf_1, 7.26 |
+| bf33_buf_4 | Y = A, four times the drive, for the C net of a cluster | 4.80 x 6.30 | 30.240 | sg13g2_buf_4, 14.52 |
+| bf33_nand2_1 | Y = !(A & B), the reference for the F-Gate delay penalty | 2.40 x 6.30 | 15.120 | sg13g2_nand2_1, 7.26 |
 | bf33_fnand2_1 | Y = !(A & B), floats while A & B & !C | 3.36 x 6.30 | 21.168 | sg13g2_nand2_1, 7.26 |
+| bf33_fnor2_1 | Y = !(A \| B), floats while (A \| B) & !C | 3.36 x 6.30 | 21.168 | sg13g2_nor2_1, 7.26 |
+| bf33_faoi21_1 | Y = !(A1 & A2 \| B), floats while (A1 & A2 \| B) & !C | 4.32 x 6.30 | 27.216 | sg13g2_a21oi_1, 9.07 |
 | bf33_c2_1 | Muller C-element: Y follows A and B once they agree, and holds while they differ | 5.76 x 6.30 | 36.288 | none |
 | bf33_c2r_1 | C-element with reset: as bf33_c2_1, and R = 1 forces Y = 0 | 6.72 x 6.30 | 42.336 | none |
 | bf33_mutex2_1 | mutual exclusion element: G1 and G2 grant R1 and R2, never both | 11.04 x 6.30 | 69.552 | none |
@@ -33,7 +38,7 @@ Other targets: `make gds`, `make lef`, `make extract`, `make lib`, `make verilog
 
 The areas are the `CELL.area_um2` figures of `signoff run signoff/bf33.toml` on 2026-12-20. bf33_inv_1 has the width of sg13g2_inv_1 and a row 1.67 times as tall, which is the price of the thick-oxide devices and their well rules at 3.3 V.
 
-bf33_fnand2_1 is the F-Gate. Its footer (gate C) sits in series with the pull-down, next to the output, so a floating-high output shares no charge with the stack below it. Its pull-down is 1.5 times as wide as the inverter's NMOS. While C is low and A and B are high, its output floats, and Liberty describes this with a `three_state` condition, enable and disable arcs from A, B and C, and a capacitance of Y taken with every driver off. Its Verilog model drives 1'bz in that state. bf33_c2_1 is the static symmetric C-element, chosen over the weak-feedback form by the comparison in doc/c2.rst. Liberty describes it by a `statetable` with the internal node IQ.
+bf33_fnand2_1 is the F-Gate. Its footer (gate C) sits in series with the pull-down, next to the output, so a floating-high output shares no charge with the stack below it. Its pull-down is 1.5 times as wide as that of bf33_nand2_1, as the gate-freezing paper widens its F-NAND (section VI), so the F-NAND2 takes 1.40 times the area of the NAND2 (21.168 against 15.120 um2). bf33_fnor2_1 and bf33_faoi21_1 follow the same pattern: the footer between the output and the pull-down, every NMOS 1.50 um wide, and a three-state output whose `three_state` condition is the pull-down's, with enable and disable arcs from every input in it. While C is low and A and B are high, its output floats, and Liberty describes this with a `three_state` condition, enable and disable arcs from A, B and C, and a capacitance of Y taken with every driver off. Its Verilog model drives 1'bz in that state. bf33_c2_1 is the static symmetric C-element, chosen over the weak-feedback form by the comparison in doc/c2.rst. Liberty describes it by a `statetable` with the internal node IQ.
 
 bf33_c2r_1 is bf33_c2_1 with its output inverter made a NOR of the inner node X and R. While R is high, Y is held low and X still follows A and B, so when R falls Y takes their level if they agree and stays low if they differ. R rising takes Y low from every state in which it was high, and R falling raises it when A and B are both high. Y rises through two PMOS in series, so at the table point of the specify block its rise from A takes 378 ps against 257 ps for bf33_c2_1. In bf33_frz16 the cell holds done_n, and rst clears it. The signoff liberty check asked for no recovery, removal or pulse width on R, which Liberty describes as an input of the `statetable` like A and B.
 
@@ -47,6 +52,16 @@ bf33_tie_1 gives both constants from two devices. The PMOS drives HI from VDD an
 | bf33_inv_1 PMOS | 2.00 | 0.45 |
 | bf33_fnand2_1 NMOS (C, A, B in series from Y) | 1.50 | 0.45 |
 | bf33_fnand2_1 PMOS (A, B in parallel) | 2.00 | 0.45 |
+| bf33_buf_1 first stage NMOS and PMOS | 0.50, 1.00 | 0.45 |
+| bf33_buf_1 output NMOS and PMOS | 1.00, 2.00 | 0.45 |
+| bf33_buf_4 first stage NMOS and PMOS | 1.00, 2.00 | 0.45 |
+| bf33_buf_4 output NMOS and PMOS, four fingers each (ng=4) | 4.00, 8.00 in all | 0.45 |
+| bf33_nand2_1 NMOS (A, B in series from Y) | 1.00 | 0.45 |
+| bf33_nand2_1 PMOS (A, B in parallel) | 2.00 | 0.45 |
+| bf33_fnor2_1 NMOS (C from Y, then A and B in parallel) | 1.50 | 0.45 |
+| bf33_fnor2_1 PMOS (A, B in series) | 2.00 | 0.45 |
+| bf33_faoi21_1 NMOS (C from Y, then A1 and A2 in series beside B) | 1.50 | 0.45 |
+| bf33_faoi21_1 PMOS (A1 and A2 in parallel, then B in series to Y) | 2.00 | 0.45 |
 | bf33_c2_1 hold branch (NMOS and PMOS on A, B and Y) | 0.30 | 0.45 |
 | bf33_c2_1 stack NMOS (A, B) and output NMOS | 1.00 | 0.45 |
 | bf33_c2_1 stack PMOS (A, B) and output PMOS | 2.00 | 0.45 |
@@ -58,9 +73,9 @@ bf33_tie_1 gives both constants from two devices. The PMOS drives HI from VDD an
 | bf33_tie_1 NMOS (drives LO, gate HI) | 1.00 | 0.45 |
 | bf33_tie_1 PMOS (drives HI, gate LO) | 2.00 | 0.45 |
 
-The delays, slews, input capacitance, leakage and energy of each cell at both corners stand in doc/datasheet.rst, beside the kit's nearest cell where it has one.
+The delays, slews, input capacitance, leakage and energy of each cell at both corners stand in doc/datasheet.rst under a picture of its layout, beside the kit's nearest cell where it has one. The kit's sg13g2_buf_4 is characterised on loads from 0.001 to 1.2 pF, so bf33_buf_4 is compared with it at 0.174 ns and 0.001 pF, the one point that both grids hold, in rows that name that point. No figure of the datasheet is interpolated. bf33_tie_1 will stand beside both sg13g2_tiehi and sg13g2_tielo and beside their sum, because it gives both levels.
 
-The other cells of the first release (buffers, NAND2, bf33_fnor2_1, bf33_faoi21_1 and the delay element) are not drawn yet. Each stands in signoff/pending under `brief:cell:`.
+The delay element, the last cell of the first release, is not drawn yet. It stands in signoff/pending under `brief:cell:`.
 
 ### Planted faults
 
@@ -105,9 +120,9 @@ bf33_fill_1 and bf33_fill_2 are one and two sites wide and hold the frame of a s
 | extracted netlist | the GDS | `make extract` (`signoff extract signoff/bf33.toml`) | no, build/extracted |
 | Liberty | ngspice on the extracted netlist | `make lib`, then `make views` | yes, lib/bf33_CORNER.lib |
 | Verilog specify delays | the typical Liberty | `make verilog`, then `make views` | yes, cells/NAME.v |
-| datasheet | the Liberty files and the kit's typ_1p20V_25C Liberty | `make datasheet` | yes, doc/datasheet.rst |
+| datasheet | the Liberty files, the kit's typ_1p20V_25C Liberty and the GDS | `make datasheet` | yes, doc/datasheet.rst and doc/layout/NAME.svg |
 
-The generator reads each device's width and length from the schematic, so layout and schematic cannot disagree on a size. Each cell's plan in bide/cells.py lists the nets of its n strip and its p strip from left to right, the Metal2 track of each pin, and the Metal1 lines (levels) that run between the strips. A strip can be broken into Activ pieces Act.b apart where its devices form no single path, as in bf33_mutex2_1, whose strips have five pieces each. A level can hold several nets side by side, as the pins B and R of bf33_c2r_1 share one. The plans of bf33_c2_1, bf33_c2r_1 and bf33_mutex2_1 are fixed tables, not derived from an Euler path of the networks. Cells keep Metal2 free, so all their wiring is Metal1 and GatPoly. The LEF writer takes the pins from the labelled Metal1 in the GDS and puts every other piece of metal under OBS. Its CLASS follows each cell's kind in bide/logic.py: CORE WELLTAP for bf33_tap_1, CORE SPACER for the fills and CORE for the logic cells.
+The generator reads each device's width and length from the schematic, so layout and schematic cannot disagree on a size. Each cell's plan in bide/cells.py lists the nets of its n strip and its p strip from left to right, the Metal2 track of each pin, and the Metal1 lines (levels) that run between the strips. A strip can be broken into Activ pieces Act.b apart where its devices form no single path, as in bf33_mutex2_1, whose strips have five pieces each. A level can hold several nets side by side, as the pins B and R of bf33_c2r_1 share one. Where a plan leaves the strips out, they are derived from the schematic (bide/euler.py): each strip is a path through every device of its network, as a multigraph of nets and devices in networkx, with a break wherever the network has no single path. Among the pairs of paths whose shared gates can stand in one column, the narrowest is taken, then the one with the fewest contacts on signal nets, so that a parallel pair shares its supply contact rather than its output. bf33_nand2_1, bf33_fnor2_1, bf33_faoi21_1, bf33_buf_1 and bf33_buf_4 are drawn so. The plans of bf33_fnand2_1, bf33_c2_1, bf33_c2r_1 and bf33_mutex2_1 are fixed tables. The table of bf33_fnand2_1 is the derived order mirrored, as tests/test_euler.py checks. A device with ng gates in the schematic, as in the kit's own netlists, is drawn as ng fingers of w/ng each. The four output fingers of bf33_buf_4 alternate Y and the supply, so a Metal1 line across their gates would cut Y apart. Their gates are joined instead by a GatPoly bar between the strips, with one contact. Cells keep Metal2 free, so all their wiring is Metal1 and GatPoly. The LEF writer takes the pins from the labelled Metal1 in the GDS and puts every other piece of metal under OBS. Its CLASS follows each cell's kind in bide/logic.py: CORE WELLTAP for bf33_tap_1, CORE SPACER for the fills and CORE for the logic cells.
 
 ## Characterisation
 
@@ -183,6 +198,38 @@ tests/test_frozen.py compares each figure once at each corner with a second calc
 
 The restored level at slow_3p0V_125C misses its bound. It stays in the tests as a listed miss (tests/misses), which runs and is reported at the end of `make test` without failing it.
 
+## Delay penalty
+
+The bench fgate_delay (benches/fgate_delay.sp) gives the rows delay_penalty_fall and delay_penalty_rise their figures. bf33_fnand2_1 with C held high and bf33_nand2_1 each drive one bf33_inv_1 input. Each input moves in turn while the other is held high, as a straight ramp with the 0.174 ns slew (20% to 80%) of the Liberty grid that the datasheet and the specify blocks also use. It rises at 1 ns and falls at 5 ns. A delay runs from the input's 50% point to the output's last 50% crossing, the fall before the input falls again.
+
+| figure | definition |
+|---|---|
+| penalty_fall_pct | the larger over A and B of 100 (F-NAND2 falling delay / NAND2 falling delay - 1), in % |
+| penalty_rise_pct | the same for the rising output |
+
+The time step is a twentieth of the ramp (14.5 ps). A one-off run with a step ten times finer, not kept in the repository, moved no delay by more than 0.03 ps. If a measure fails, the deck names the input and prints no figure. The deck also prints each delay in ps (fall_fnand2_a is the falling output of bf33_fnand2_1 when A rises) and each input's penalty, and no row judges them.
+
+| corner | input | fall, F-NAND2 / NAND2 (ps) | fall penalty (%) | rise, F-NAND2 / NAND2 (ps) | rise penalty (%) |
+|---|---|---|---|---|---|
+| typ_3p3V_25C | A | 75.22 / 83.12 | -9.50 | 119.96 / 92.85 | 29.20 |
+| typ_3p3V_25C | B | 73.08 / 75.52 | -3.23 | 133.56 / 106.23 | 25.72 |
+| slow_3p0V_125C | A | 116.63 / 117.84 | -1.03 | 150.08 / 116.32 | 29.02 |
+| slow_3p0V_125C | B | 119.20 / 112.51 | 5.95 | 166.01 / 132.60 | 25.19 |
+
+So penalty_fall_pct is -3.23% at typ_3p3V_25C and 5.95% at slow_3p0V_125C, both from B, and penalty_rise_pct is 29.20% and 29.02%, both from A. These figures are from `signoff run signoff/bf33.toml --only spec` on commit 838d3df on 2026-12-20, and the same deck run through bide/bench.py in the tests gave the same values. The rise misses the 20% of "Glitch Power Minimization by Selective Gate Freezing" (section VI) at both corners. Both rows are stretch rows, so the spec check reports them as notes and gates nothing. The three n devices of 1.5 um in the F-NAND2 have the resistance of the NAND2's two of 1.0 um, so the F-NAND2 falls at most 6% later than the NAND2, and from A at typ_3p3V_25C 9.5% sooner. Both cells rise through the same 2.0 um PMOS, but the F-NAND2 output carries more capacitance, because the footer's drain is 1.5 um wide and, while C is high, the footer joins the node between it and the A device to the output. The paper found the opposite pattern, a fall from 239 to 287 ps and a rise from 285 to 300 ps.
+
+tests/test_fgate_delay.py runs the deck through bide/bench.py at both corners and compares its figures with the committed Liberty files. It reads cell_fall and cell_rise of the combinational timing groups from A and B at the deck's slew and at the capacitance of the A pin of bf33_inv_1 (5.953 fF at typ_3p3V_25C, 5.705 fF at slow_3p0V_125C), bilinearly between grid points as static timing does, and takes the larger penalty as the deck does.
+
+| figure | compared with | bound |
+|---|---|---|
+| every delay of the bench | the same table delay | 0.8 to 1.25 |
+| penalty_fall_pct, penalty_rise_pct | the penalty from the table delays, at the same input | 3 points |
+| penalty_fall_pct against the tables' rise penalty, and the reverse | a swapped edge | more than 3 points apart |
+
+The delays agree to within 7.4%. The fall penalties from the tables are -2.69% and 5.69% (from B), so they agree to within 0.6 points. The rise penalties from the tables are 35.84% and 35.61% (from A), 6.6 points above the bench's at both corners, and both cases stand in tests/misses. One bf33_inv_1 input lies between the grid's loads of 1 fF and 23.4 fF, where the rising delay of bf33_nand2_1 from A bends, so the chord reads it short (86.49 ps against 92.85 ps from the bench at typ_3p3V_25C). A timing run that reads these tables at such a load therefore puts the rise penalty 6 to 7 points higher than the bench.
+
+The same module runs the deck on stand-ins for the three cells (tests/cases/fgate_standin.spice), whose outputs follow their inputs by known delays, to test its measures, the choice of the worse input in both orders, two negative penalties, a penalty just past and just inside 20%, and the refusal of an output that never falls or never rises. bide/penalty.py picks the worse input for the tests and refuses a missing input or a delay that is not a positive number, and `liberty.value_between` reads a table between its grid points.
+
 ## Arbitration race
 
 The bench mutex_race (benches/mutex_race.sp) races R1 against R2 of bf33_mutex2_1 and gives the rows mutex_runt and mutex_resolve their figures. Each grant drives one bf33_inv_1 input. Both requests rise as straight ramps at each of the 7 input slews of the Liberty grid, the later one by 1, 2, 5, 10 or 20 ps, once with R1 first and once with R2 first. The 70 cases run in one transient, and in each the requests stay high until 11 ns and then fall together.
@@ -233,11 +280,13 @@ tapcell places the taps in a checkerboard. The end rows take a tap at every dist
 
 In `.ci/run` on a clean clone on 2026-12-20 (commit aaf3e56) the block had five rows of 151 sites in a die of 85.760 by 49.180 um (4217.7 um2), 212 instances (six each of bf33_inv_1, bf33_fnand2_1, bf33_c2_1, bf33_c2r_1 and bf33_mutex2_1, 26 bf33_tap_1, 141 bf33_fill_2 and 15 bf33_fill_1) and 940 um of signal wire with 200 vias, from the detailed router's last report. The flow took 9 s, and the routed check passed (the kit's DRC with no violation, LVS with 318 devices matching).
 
+With bf33_tie_1 and the cells that came after that run, `make block` and `signoff run signoff/bf33.toml --only routed` on 2026-12-20 gave a die of 106.890 by 59.745 um with 426 instances (six of each of the eleven signal cells, 41 bf33_tap_1, 294 bf33_fill_2 and 25 bf33_fill_1), 1386 um of signal wire with 399 vias, and a routed check that passed (no DRC violation, LVS with 474 devices matching).
+
 ## Repository
 
 | path | holds |
 |---|---|
-| bide/ | technology data, row template, primitives, cell descriptions, LEF writer, cell logic, characteriser, Liberty reader and writer, specify and datasheet generators, bench runner, the routed block's netlist |
+| bide/ | technology data, row template, primitives, cell descriptions, LEF writer, cell logic, characteriser, Liberty reader and writer, specify and datasheet generators, bench runner, F-Gate delay penalty, the routed block's netlist |
 | cells/ | schematics and Verilog models |
 | lef/ | committed LEF, written by `make lef` |
 | lib/ | committed Liberty at typ_3p3V_25C and slow_3p0V_125C, written by `make lib` |
@@ -245,4 +294,4 @@ In `.ci/run` on a clean clone on 2026-12-20 (commit aaf3e56) the block had five 
 | tests/ | pytest; tests/cases/ holds the project's own inputs, tests/misses the failing cases that stay in |
 | benches/ | ngspice decks of the signoff benches, and the C-element comparison |
 | flow/ | OpenROAD Tcl of the routed block, and its KLayout stream script |
-| doc/ | datasheet, frozen outputs, design review, the macro's description |
+| doc/ | datasheet and its layout pictures, frozen outputs, design review, the macro's description |
