@@ -164,7 +164,7 @@ The energy is split evenly because the PMOS gate returns its charge to VDD while
 
 The specify block of each Verilog model holds the cell_rise and cell_fall of the typical Liberty at an input slew of 0.174 ns and a load of 0.0234 pF (about four bf33_inv_1 inputs). doc/datasheet.rst gives the same point for both corners beside sg13g2_inv_1 at typ_1p20V_25C.
 
-The characterisation of all eight cells at both corners took 11.39 core-minutes in `.ci/run` on a clean clone on 2026-12-20 (commit aaf3e56; 52 sequences, 64 measured edges, 111 s on 8 workers), with the time step described above. Each of the twelve sequences of bf33_mutex2_1 ran 1 to 7 of its 49 points again with doubled windows, because its first window is sized from the output inverter alone and the latch and filter add their own delay before it. No other cell needed a retry. Before that step, the characterisation of bf33_inv_1, bf33_fnand2_1, bf33_c2_1 and bf33_tap_1 at both corners took 4.46 core-minutes in `.ci/run` on a clean clone on 2026-12-19 (26 sequences and disable edges, 32 measured edges, 51 s on 8 workers, no retry). The same characterisation with the two fills took 10.67 core-minutes (117 s on 8 workers, no retry) in `.ci/run` on a clean clone on 2026-12-20, with the same edges and 0.00 core-minutes for the fills, and no change to the characteriser. The cause of the slower run was not found. bf33_c2_1 took 2.81 of the 4.46 core-minutes, because each of its four sequences walks up to three input edges before the measured one, and the time step that the measured edge needs, a twentieth of the shorter of its ramp and output time constant, holds over the whole sequence. The plan's budget for the whole library is 20 core-minutes. A one-off run on 2026-12-19 with a step ten times finer and reltol 1e-6, not kept in the repository, moved no delay of bf33_inv_1 by more than 0.07%, no slew by more than 0.7% and no energy by more than 1.4%. The tests compare each kind of figure that the signoff arcs check does not simulate with a second calculation at both corners (tests/test_crosscheck.py):
+The characterisation of the fourteen cells at both corners took @@CHAR@@ core-minutes in `.ci/run` on a clean clone on 2026-12-20 (commit @@RUN@@; 134 sequences, 168 measured edges, @@SEC@@ s on 8 workers), against the plan's budget of 20 core-minutes for the whole library. bf33_mutex2_1 and bf33_c2r_1 take more than half of it. Each of the twelve sequences of bf33_mutex2_1 runs some of its 49 points again with doubled windows, because its first window is sized from the output inverter alone and the latch and filter add their own delay before it. No other cell needs a retry. The cells with no device (tap and fills) take no time, and bf33_tie_1 takes one operating point. Earlier, four cells took 4.46 core-minutes with the former time step (`.ci/run` on 2026-12-19), and eight cells took 11.39 core-minutes (`.ci/run` at commit aaf3e56). A one-off run on 2026-12-19 with a step ten times finer and reltol 1e-6, not kept in the repository, moved no delay of bf33_inv_1 by more than 0.07%, no slew by more than 0.7% and no energy by more than 1.4%. The tests compare each kind of figure that the signoff arcs check does not simulate with a second calculation at both corners (tests/test_crosscheck.py):
 
 | figure | compared with | bound |
 |---|---|---|
