@@ -1,7 +1,7 @@
 Design review
 =============
 
-The tables below hold every finding raised against the plan of the bf33 library and its macro bf33_frz16: the case that fails, its severity, the fix or the reason for none, and the test or run that will check it. Every cell of the first release but bf33_dly_1 is built so far: bf33_inv_1, bf33_buf_1, bf33_buf_4, bf33_nand2_1, bf33_tie_1, bf33_fnand2_1, bf33_fnor2_1, bf33_faoi21_1, bf33_c2_1, bf33_c2r_1, bf33_mutex2_1, bf33_tap_1, bf33_fill_1 and bf33_fill_2. They pass the signoff drc, abutment, lvs, pex, lef, original, logic, liberty, rebuilt and faults checks at both corners, and the routed check on a block of all fourteen (`.ci/run` on a clean clone, 2026-12-20, commit @@RUN@@). The arcs check passes for every table but one of bf33_mutex2_1 (R1 to G1 under !R2, rising), which stands in signoff/pending with a second simulation in its place. The benches frozen_bump, frozen_hold, mutex_race and fgate_delay have been run on the extracted netlists at both corners, and no other bench is written yet. Where a test does not exist yet, the table gives the key under which signoff/pending lists it. The figures of the first review come from its schematic-level ngspice runs of sg13_hv devices without extraction. The cases of the second review were worked out from the controller equations and by arithmetic. Only case 1 was simulated, on a behavioural Icarus Verilog model of the controller equations that is not kept in the repository, because the cells it needs are not drawn yet.
+The tables below hold every finding raised against the plan of the bf33 library and its macro bf33_frz16: the case that fails, its severity, the fix or the reason for none, and the test or run that will check it. Every cell of the first release but bf33_dly_1 is built so far: bf33_inv_1, bf33_buf_1, bf33_buf_4, bf33_nand2_1, bf33_tie_1, bf33_fnand2_1, bf33_fnor2_1, bf33_faoi21_1, bf33_c2_1, bf33_c2r_1, bf33_mutex2_1, bf33_tap_1, bf33_fill_1 and bf33_fill_2. They pass the signoff drc, abutment, lvs, pex, lef, original, logic, liberty, rebuilt and faults checks at both corners, and the routed check on a block of all fourteen (`.ci/run` on a clean clone, 2026-12-20, commit 72302a3). The arcs check passes for every table but one of bf33_mutex2_1 (R1 to G1 under !R2, rising), which stands in signoff/pending with a second simulation in its place. The benches frozen_bump, frozen_hold, mutex_race and fgate_delay have been run on the extracted netlists at both corners, and no other bench is written yet. Where a test does not exist yet, the table gives the key under which signoff/pending lists it. The figures of the first review come from its schematic-level ngspice runs of sg13_hv devices without extraction. The cases of the second review were worked out from the controller equations and by arithmetic. Only case 1 was simulated, on a behavioural Icarus Verilog model of the controller equations that is not kept in the repository, because the cells it needs are not drawn yet.
 
 First review
 ------------
@@ -21,25 +21,25 @@ First review
      - While C is low on bf33_fnand2_1, A and B move Y into and out of Z, and the signoff liberty check reports those arcs as missing.
      - high
      - Every input that appears in ``three_state`` gets a ``three_state_enable`` and a ``three_state_disable`` arc. The arcs are characterised and carried into the Verilog specify block.
-     - signoff liberty and arcs on every F-Gate. They pass on bf33_fnand2_1, whose Liberty holds both arcs from A, B and C and whose specify block gives Verilog's six delays for each. signoff does not simulate three_state_disable, so tests/test_crosscheck.py holds the disable delay of C against a DC sweep. bf33_fnor2_1 and bf33_faoi21_1 carry the same arcs from every input of their ``three_state`` conditions (A, B and C, and A1, A2, B and C), and pass liberty and arcs at both corners in `.ci/run` on a clean clone on 2026-12-20 (commit @@RUN@@).
+     - signoff liberty and arcs on every F-Gate. They pass on bf33_fnand2_1, whose Liberty holds both arcs from A, B and C and whose specify block gives Verilog's six delays for each. signoff does not simulate three_state_disable, so tests/test_crosscheck.py holds the disable delay of C against a DC sweep. bf33_fnor2_1 and bf33_faoi21_1 carry the same arcs from every input of their ``three_state`` conditions (A, B and C, and A1, A2, B and C), and pass liberty and arcs at both corners in `.ci/run` on a clean clone on 2026-12-20 (commit 72302a3).
    * - 2
      - The routed block needed every cell, but CI runs it second.
      - A block made from the bf33_frz16 netlist cannot exist before bf33_fnor2_1, bf33_faoi21_1, bf33_mutex2_1, bf33_dly_1 and the macro are built.
      - high
      - The block's netlist is generated from the cell list and grows with it. Once bf33_frz16 exists, the block is the macro plus one instance of each row cell that the macro does not use.
-     - signoff routed on every landing. bide/block.py writes the block's netlist from the cell list, with six copies of every cell with signal pins, and the flow places the tap and fill cells. tests/test_block.py holds that every row cell of the configuration is instantiated or placed by the flow and that no input floats. In `.ci/run` on a clean clone on 2026-12-20 (commit @@RUN@@) the block of all fourteen cells passed the routed check. The macro is not built yet, so the block is not made from its netlist (brief:macro:bf33_frz16).
+     - signoff routed on every landing. bide/block.py writes the block's netlist from the cell list, with six copies of every cell with signal pins, and the flow places the tap and fill cells. tests/test_block.py holds that every row cell of the configuration is instantiated or placed by the flow and that no input floats. In `.ci/run` on a clean clone on 2026-12-20 (commit 72302a3) the block of all fourteen cells passed the routed check. The macro is not built yet, so the block is not made from its netlist (brief:macro:bf33_frz16).
    * - 3
      - restored_level could not pass on a floating-low output.
      - On a frozen bf33_fnand2_1 whose output floats low, any input move turns on a pull-up. A 50 ps input pulse at tt left the output at 2.3 V and fully switched the inverter it drives.
      - high
      - frozen_bump and restored_level bound the floating-high state only. The datasheet states that a floating-low output passes a rising glitch ("Glitch Power Minimization by Selective Gate Freezing", section III-A).
-     - frozen_bump bench and the datasheet. The bench raises A and B into the pull-down condition in every order at the 7 input slews of the Liberty grid. At typ_3p3V_25C and slow_3p0V_125C the inverter's output stayed within 1.63% and 2.26% of vdd of VSS (restored_level, at most 10%), and the floating output rose 21.64% and 22.99% of vdd above VDD (frozen_bump, a stretch row of at most 25%), in `signoff run signoff/bf33.toml` in `.ci/run` on 2026-12-20 (commit @@RUN@@), with the PMOS of bf33_fnand2_1 widened from 2.0 to 2.5 um for the rise penalty. With 2.0 um they were 1.52%, 2.12%, 20.70% and 21.88% on 2026-12-19. doc/datasheet.rst states under Frozen outputs that a floating-low output passes a rising glitch.
+     - frozen_bump bench and the datasheet. The bench raises A and B into the pull-down condition in every order at the 7 input slews of the Liberty grid. At typ_3p3V_25C and slow_3p0V_125C the inverter's output stayed within 1.63% and 2.26% of vdd of VSS (restored_level, at most 10%), and the floating output rose 21.64% and 22.99% of vdd above VDD (frozen_bump, a stretch row of at most 25%), in `signoff run signoff/bf33.toml` in `.ci/run` on 2026-12-20 (commit 72302a3), with the PMOS of bf33_fnand2_1 widened from 2.0 to 2.5 um for the rise penalty. With 2.0 um they were 1.52%, 2.12%, 20.70% and 21.88% on 2026-12-19. doc/datasheet.rst states under Frozen outputs that a floating-low output passes a rising glitch.
    * - 4
      - A hold_time of 100 us failed at slow_3p0V_125C with the footer in either place.
      - A floating-low output reached 10% of vdd after 52 to 63 us with the footer next to the output. With the footer at VSS it took 95 to 136 us, but a floating-high output then dropped by 31% when the inputs rose.
      - high
      - The footer is placed next to the output. The self-timed release and rst bound a freeze to nanoseconds, so hold_time asks for 10 us on the floating-low state.
-     - frozen_hold bench and its leakage cross-check. With no load on the output and C falling at the slowest slew of the grid, the output left 10% of vdd after 15.2 us at slow_3p0V_125C and 2943 us at typ_3p3V_25C (hold_time, at least 10 us), in `signoff run signoff/bf33.toml` in `.ci/run` on 2026-12-20 (commit @@RUN@@), with the 2.5 um PMOS of bf33_fnand2_1 (17.0 us and 3292 us with 2.0 um on 2026-12-19). The sum of C dV / I over a DC sweep of the held output agrees within 1% at both corners (tests/test_frozen.py). The review's 52 to 63 us did not name a load. A one-off run at slow_3p0V_125C with one bf33_inv_1 on the output and 2.0 um PMOS, not kept in the repository, gave 41.6 us.
+     - frozen_hold bench and its leakage cross-check. With no load on the output and C falling at the slowest slew of the grid, the output left 10% of vdd after 15.2 us at slow_3p0V_125C and 2943 us at typ_3p3V_25C (hold_time, at least 10 us), in `signoff run signoff/bf33.toml` in `.ci/run` on 2026-12-20 (commit 72302a3), with the 2.5 um PMOS of bf33_fnand2_1 (17.0 us and 3292 us with 2.0 um on 2026-12-19). The sum of C dV / I over a DC sweep of the held output agrees within 1% at both corners (tests/test_frozen.py). The review's 52 to 63 us did not name a load. A one-off run at slow_3p0V_125C with one bf33_inv_1 on the output and 2.0 um PMOS, not kept in the repository, gave 41.6 us.
    * - 5
      - rst froze the cluster instead of clearing it.
      - With frz high during reset, done = 0 gave C = !G1 = 0 for the whole reset, and fack told the sender to launch.
@@ -75,7 +75,7 @@ First review
      - Plain 40 ns transients at 49 grid points for 28 arcs at 2 corners cost about 80 core-minutes, and every fault ran whole checks again.
      - high
      - Characterisation gets a budget of 20 core-minutes, with each transient sized from its own arc. Faults run only the item they name, the macro benches run a fixed number of cycles, and the budget has a column for 2 cores.
-     - Step times in the CI log, and the core-minutes that ``make lib`` prints. The characteriser sizes each transient from its arc and took 0.12 core-minutes for bf33_inv_1 and bf33_tap_1 at both corners in ``.ci/run`` on a clean clone on 2026-12-19, which projects to 3.4 core-minutes for about 28 arcs at two corners. The three-state and statetable arcs and the block are built since. A fast input ramp held a step of 1.55 ps over every edge of its sequence, so the step now follows the output's time constant and is held to a twentieth of the ramp only along a measured ramp. The characterisation of bf33_inv_1, bf33_fnand2_1, bf33_c2_1, bf33_c2r_1, bf33_mutex2_1, the tap and the fills at both corners then took 11.39 core-minutes in ``.ci/run`` on a clean clone on 2026-12-20 (commit aaf3e56, 64 edges, 111 s on 8 workers), where the two new cells alone had taken 23.9 core-minutes with the old step on their schematics in a run on 3 workers the same day. With bf33_buf_1, bf33_buf_4, bf33_nand2_1, bf33_tie_1, bf33_fnor2_1 and bf33_faoi21_1 added, the whole library took @@CHAR@@ core-minutes in ``.ci/run`` on a clean clone on 2026-12-20 (commit @@RUN@@). The macro is not built yet (brief:macro:bf33_frz16). The budget counts two corners and must be worked out again when brief:corner:fast is added. The frozen run of frz16_timing grows from 64 to 240 cycles (second review, case 2), and the macro step must still fit.
+     - Step times in the CI log, and the core-minutes that ``make lib`` prints. The characteriser sizes each transient from its arc and took 0.12 core-minutes for bf33_inv_1 and bf33_tap_1 at both corners in ``.ci/run`` on a clean clone on 2026-12-19, which projects to 3.4 core-minutes for about 28 arcs at two corners. The three-state and statetable arcs and the block are built since. A fast input ramp held a step of 1.55 ps over every edge of its sequence, so the step now follows the output's time constant and is held to a twentieth of the ramp only along a measured ramp. The characterisation of bf33_inv_1, bf33_fnand2_1, bf33_c2_1, bf33_c2r_1, bf33_mutex2_1, the tap and the fills at both corners then took 11.39 core-minutes in ``.ci/run`` on a clean clone on 2026-12-20 (commit aaf3e56, 64 edges, 111 s on 8 workers), where the two new cells alone had taken 23.9 core-minutes with the old step on their schematics in a run on 3 workers the same day. With bf33_buf_1, bf33_buf_4, bf33_nand2_1, bf33_tie_1, bf33_fnor2_1 and bf33_faoi21_1 added, the whole library took 10.45 core-minutes in ``.ci/run`` on a clean clone on 2026-12-20 (commit 72302a3). The macro is not built yet (brief:macro:bf33_frz16). The budget counts two corners and must be worked out again when brief:corner:fast is added. The frozen run of frz16_timing grows from 64 to 240 cycles (second review, case 2), and the macro step must still fit.
    * - 11
      - freeze_margin and release_margin measured the sender, not the macro.
      - With the delay started from fack, a sender that launched 1.2 ns late saw C released in the middle of a glitch, and one that launched at once had only 28 to 44 ps of freeze margin.

@@ -145,4 +145,4 @@ because with both inputs rising together the output stopped at 0.62 of it (0.683
 kept in the repository.
 
 The figures above are from `signoff run signoff/bf33.toml` and `make test` in `.ci/run` on a clean
-clone on 2026-12-20 (commit @@RUN@@).
+clone on 2026-12-20 (commit 72302a3).

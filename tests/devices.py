@@ -6,7 +6,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from bide import characterise
+from bide import bench, characterise
 
 KIT = Path(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice"))
 PARAMETERS = KIT / "models" / "sg13g2_moshv_parm.lib"
@@ -75,3 +75,17 @@ def deck(title, body, spec, netlist, **values):
     head = (f".lib {models()} mos_{spec.process}\n.include {netlist.resolve()}\n.temp {spec.temp}\n"
             f".option gmin=1e-15\nvvdd vdd 0 {spec.vdd}\nvvss vss 0 0\n")
     return f"* {title}\n" + body.format(head=head, vdd=spec.vdd, **values)
+
+
+def bench_log(deck_path, corner, netlists, folder, name):
+    """A bench deck's log on the given netlists, also when ngspice reported a failed measure."""
+    text = bench.compose(deck_path, corner, netlists)
+    try:
+        log, _ = characterise.run_deck(text, folder, name)
+    except characterise.CharacteriseError as error:
+        log_path = Path(folder) / f"{name}.log"
+        if not log_path.exists():
+            raise
+        print(f"ngspice: {error}")
+        log = log_path.read_text()
+    return log

@@ -9,7 +9,7 @@ import pytest
 from bide import bench, characterise, liberty, penalty
 from bide.bench import BenchError
 from bide.penalty import PenaltyError
-from devices import CORNERS, HIGH, LOW
+from devices import CORNERS, HIGH, LOW, bench_log
 
 SPEC_FIGURES = ["penalty_fall_pct", "penalty_rise_pct"]
 GATES = {"fnand2": "bf33_fnand2_1", "nand2": "bf33_nand2_1"}
@@ -77,16 +77,8 @@ def standin(folder, fnand2=None, nand2=None):
 
 def run_standin(folder, fnand2=None, nand2=None):
     """The deck's log on the stand-ins, also when ngspice reported a failed measure."""
-    text = bench.compose(bench.deck_path("fgate_delay"), CORNERS[TYPICAL], [standin(folder, fnand2, nand2)])
-    try:
-        log, _ = characterise.run_deck(text, folder, "fgate_delay")
-    except characterise.CharacteriseError as error:
-        log_path = Path(folder) / "fgate_delay.log"
-        if not log_path.exists():
-            raise
-        print(f"ngspice: {error}")
-        log = log_path.read_text()
-    return log
+    return bench_log(bench.deck_path("fgate_delay"), CORNERS[TYPICAL], [standin(folder, fnand2, nand2)], folder,
+                     "fgate_delay")
 
 
 # plain gate delays in ns, and F-Gate delays whose larger penalty falls on either input

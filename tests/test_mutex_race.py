@@ -10,7 +10,7 @@ import pytest
 
 from bide import bench, characterise, library
 from bide.bench import BenchError
-from devices import CORNERS, HIGH, LOW, extracted
+from devices import CORNERS, HIGH, LOW, bench_log, extracted
 
 SPEC_FIGURES = ["runt_pct", "resolve_ns"]
 SKEWS_PS = (1, 2, 5, 10, 20)
@@ -51,16 +51,7 @@ def in_parallel(run, jobs, folders):
 
 def run_deck(folder, netlists, corner=TYPICAL, deck=None):
     """The bench's deck on the given netlists; the log, also when ngspice reported a failure."""
-    text = bench.compose(deck or bench.deck_path("mutex_race"), CORNERS[corner], netlists)
-    try:
-        log, _ = characterise.run_deck(text, folder, "mutex_race")
-    except characterise.CharacteriseError as error:
-        log_path = Path(folder) / "mutex_race.log"
-        if not log_path.exists():
-            raise
-        print(f"ngspice: {error}")
-        log = log_path.read_text()
-    return log
+    return bench_log(deck or bench.deck_path("mutex_race"), CORNERS[corner], netlists, folder, "mutex_race")
 
 
 # the deck

@@ -164,7 +164,7 @@ The energy is split evenly because the PMOS gate returns its charge to VDD while
 
 The specify block of each Verilog model holds the cell_rise and cell_fall of the typical Liberty at an input slew of 0.174 ns and a load of 0.0234 pF (about four bf33_inv_1 inputs). doc/datasheet.rst gives the same point for both corners beside sg13g2_inv_1 at typ_1p20V_25C.
 
-The characterisation of the fourteen cells at both corners took @@CHAR@@ core-minutes in `.ci/run` on a clean clone on 2026-12-20 (commit @@RUN@@; 134 sequences, 168 measured edges, @@SEC@@ s on 8 workers), against the plan's budget of 20 core-minutes for the whole library. bf33_mutex2_1 and bf33_c2r_1 take more than half of it. Each of the twelve sequences of bf33_mutex2_1 runs some of its 49 points again with doubled windows, because its first window is sized from the output inverter alone and the latch and filter add their own delay before it. No other cell needs a retry. The cells with no device (tap and fills) take no time, and bf33_tie_1 takes one operating point. Earlier, four cells took 4.46 core-minutes with the former time step (`.ci/run` on 2026-12-19), and eight cells took 11.39 core-minutes (`.ci/run` at commit aaf3e56). A one-off run on 2026-12-19 with a step ten times finer and reltol 1e-6, not kept in the repository, moved no delay of bf33_inv_1 by more than 0.07%, no slew by more than 0.7% and no energy by more than 1.4%. The tests compare each kind of figure that the signoff arcs check does not simulate with a second calculation at both corners (tests/test_crosscheck.py):
+The characterisation of the fourteen cells at both corners took 10.45 core-minutes in `.ci/run` on a clean clone on 2026-12-20 (commit 72302a3; 134 sequences, 168 measured edges, 91 s on 8 workers), against the plan's budget of 20 core-minutes for the whole library. bf33_mutex2_1 and bf33_c2r_1 take more than half of it. Each of the twelve sequences of bf33_mutex2_1 runs some of its 49 points again with doubled windows, because its first window is sized from the output inverter alone and the latch and filter add their own delay before it. No other cell needs a retry. The cells with no device (tap and fills) take no time, and bf33_tie_1 takes one operating point. Earlier, four cells took 4.46 core-minutes with the former time step (`.ci/run` on 2026-12-19), and eight cells took 11.39 core-minutes (`.ci/run` at commit aaf3e56). A one-off run on 2026-12-19 with a step ten times finer and reltol 1e-6, not kept in the repository, moved no delay of bf33_inv_1 by more than 0.07%, no slew by more than 0.7% and no energy by more than 1.4%. The tests compare each kind of figure that the signoff arcs check does not simulate with a second calculation at both corners (tests/test_crosscheck.py):
 
 | figure | compared with | bound |
 |---|---|---|
@@ -190,7 +190,7 @@ While C is low, bf33_fnand2_1 cannot pull its output down, so its output floats.
 | frozen_bump (stretch) | frozen_bump.bump_pct | 21.64 | 22.99 | at most 25% of vdd |
 | hold_time | frozen_hold.hold_us | 2943 | 15.16 | at least 10 us |
 
-The figures are from `signoff run signoff/bf33.toml` in `.ci/run` on a clean clone on 2026-12-20 (commit @@RUN@@), with the 2.5 um PMOS of bf33_fnand2_1. With the earlier 2.0 um PMOS they were 1.52 / 2.12, 20.70 / 21.88 and 3292 / 17.03 (`.ci/run` on 2026-12-19). A floating-high output rises above VDD when its inputs rise, by the charge of the pull-up that the last input turns off. A floating-low output starts below VSS after C falls and is charged up by the leakage of the off pull-ups. It drives no load in the bench, which is the worst case.
+The figures are from `signoff run signoff/bf33.toml` in `.ci/run` on a clean clone on 2026-12-20 (commit 72302a3), with the 2.5 um PMOS of bf33_fnand2_1. With the earlier 2.0 um PMOS they were 1.52 / 2.12, 20.70 / 21.88 and 3292 / 17.03 (`.ci/run` on 2026-12-19). A floating-high output rises above VDD when its inputs rise, by the charge of the pull-up that the last input turns off. A floating-low output starts below VSS after C falls and is charged up by the leakage of the off pull-ups. It drives no load in the bench, which is the worst case.
 
 tests/test_frozen.py compares each figure once at each corner with a second calculation. It runs the benches through bide/bench.py, which puts the corner's models, temperature, vdd and extracted cells in front of a deck, as signoff does, and reads the figures that it prints. A failed measure, an ngspice error or a missing figure fails the test.
 
@@ -220,7 +220,7 @@ The time step is a twentieth of the ramp (14.5 ps). A one-off run with a step te
 | slow_3p0V_125C | A | 121.47 / 117.84 | 3.08 | 134.12 / 116.33 | 15.29 |
 | slow_3p0V_125C | B | 123.33 / 112.52 | 9.61 | 147.18 / 132.61 | 10.99 |
 
-So penalty_fall_pct is 1.71% at typ_3p3V_25C and 9.61% at slow_3p0V_125C, both from B, and penalty_rise_pct is 15.06% and 15.29%, both from A, inside the 20% of "Glitch Power Minimization by Selective Gate Freezing" (section VI) at both corners. These figures are from `signoff run signoff/bf33.toml` in `.ci/run` on a clean clone on 2026-12-20 (commit @@RUN@@), and the same deck run through bide/bench.py in the tests gave the same values. Both rows are stretch rows, so the spec check reports them as notes and gates nothing. The three n devices of 1.5 um in the F-NAND2 have the resistance of the NAND2's two of 1.0 um, so the F-NAND2 falls at most 10% later than the NAND2. Its output carries more capacitance, because the footer's drain is 1.5 um wide and, while C is high, the footer joins the node between it and the A device to the output. With the same 2.0 um PMOS as the NAND2, the F-NAND2 rose 29.20% and 29.02% later from A (`signoff run signoff/bf33.toml --only spec` on commit 838d3df), so its PMOS were widened to 2.5 um, which the p band holds in the same cell. That also moved the frozen figures (section Frozen outputs) and the input capacitance of A and B. The paper found the opposite pattern, a fall from 239 to 287 ps and a rise from 285 to 300 ps.
+So penalty_fall_pct is 1.71% at typ_3p3V_25C and 9.61% at slow_3p0V_125C, both from B, and penalty_rise_pct is 15.06% and 15.29%, both from A, inside the 20% of "Glitch Power Minimization by Selective Gate Freezing" (section VI) at both corners. These figures are from `signoff run signoff/bf33.toml` in `.ci/run` on a clean clone on 2026-12-20 (commit 72302a3), and the same deck run through bide/bench.py in the tests gave the same values. Both rows are stretch rows, so the spec check reports them as notes and gates nothing. The three n devices of 1.5 um in the F-NAND2 have the resistance of the NAND2's two of 1.0 um, so the F-NAND2 falls at most 10% later than the NAND2. Its output carries more capacitance, because the footer's drain is 1.5 um wide and, while C is high, the footer joins the node between it and the A device to the output. With the same 2.0 um PMOS as the NAND2, the F-NAND2 rose 29.20% and 29.02% later from A (`signoff run signoff/bf33.toml --only spec` on commit 838d3df), so its PMOS were widened to 2.5 um, which the p band holds in the same cell. That also moved the frozen figures (section Frozen outputs) and the input capacitance of A and B. The paper found the opposite pattern, a fall from 239 to 287 ps and a rise from 285 to 300 ps.
 
 tests/test_fgate_delay.py runs the deck through bide/bench.py at both corners and compares its figures with the committed Liberty files. It reads cell_fall and cell_rise of the combinational timing groups from A and B at the deck's slew and at the capacitance of the A pin of bf33_inv_1 (5.953 fF at typ_3p3V_25C, 5.705 fF at slow_3p0V_125C), bilinearly between grid points as static timing does, and takes the larger penalty as the deck does.
 
@@ -282,9 +282,7 @@ The netlist holds six copies of every cell with signal pins, in the order of the
 
 tapcell places the taps in a checkerboard. The end rows take a tap at every distance, and the rows between take one at every second distance, staggered against their neighbours. Its distance is therefore half of the row template's 30 um, which tapcell rounds down to whole sites, so the taps of a row lie at most 28.8 um apart.
 
-In `.ci/run` on a clean clone on 2026-12-20 (commit aaf3e56) the block had five rows of 151 sites in a die of 85.760 by 49.180 um (4217.7 um2), 212 instances (six each of bf33_inv_1, bf33_fnand2_1, bf33_c2_1, bf33_c2r_1 and bf33_mutex2_1, 26 bf33_tap_1, 141 bf33_fill_2 and 15 bf33_fill_1) and 940 um of signal wire with 200 vias, from the detailed router's last report. The flow took 9 s, and the routed check passed (the kit's DRC with no violation, LVS with 318 devices matching).
-
-With bf33_tie_1 and the cells that came after that run, `make block` and `signoff run signoff/bf33.toml --only routed` on 2026-12-20 gave a die of 106.890 by 59.745 um with 426 instances (six of each of the eleven signal cells, 41 bf33_tap_1, 294 bf33_fill_2 and 25 bf33_fill_1), 1386 um of signal wire with 399 vias, and a routed check that passed (no DRC violation, LVS with 474 devices matching).
+In `.ci/run` on a clean clone on 2026-12-20 (commit 72302a3) the block had seven rows of 195 sites in a die of 106.890 by 59.745 um (6386.1 um2), 426 instances (six of each of the eleven signal cells, 41 bf33_tap_1, 294 bf33_fill_2 and 25 bf33_fill_1) and 1393 um of signal wire with 396 vias, from the detailed router's last report. The flow took 6 s, and the routed check passed (the kit's DRC with no violation, LVS with 474 devices matching). Before this release's new cells, at commit aaf3e56, the block of five signal cells had five rows of 151 sites, 212 instances and 940 um of wire.
 
 ## Repository
 
