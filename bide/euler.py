@@ -81,6 +81,22 @@ def contacts(items, spans, x0, length, widths):
     return found
 
 
+def strip_widths(items, devices):
+    """Each gate's width in a strip, from a device of that gate between the same nets, each device once."""
+    found = []
+    free = list(devices)
+    for index in range(len(items) // 2):
+        left, right = items[2 * index], items[2 * index + 2]
+        left = left.right if isinstance(left, Break) else left
+        right = right.left if isinstance(right, Break) else right
+        match = next((d for d in free if d.gate == items[2 * index + 1] and {d.drain, d.source} == {left, right}), None)
+        if match is None:
+            raise LayoutError(f"no free device on gate {items[2 * index + 1]} between {left} and {right}")
+        free.remove(match)
+        found.append(match.w)
+    return found
+
+
 def euler_strips(sub):
     """The n and p strips of a cell, each an Euler path of its devices, lined up with the fewest breaks.
 
@@ -100,25 +116,12 @@ def euler_strips(sub):
     gates = {d.gate for d in sub.devices}
     order = {net: index for index, net in enumerate(sub.ports)}
 
-    def widths(items, devices):
-        # each gate's width, taken from a device of that gate between the same nets
-        found = []
-        free = list(devices)
-        for index in range(len(items) // 2):
-            left, right = items[2 * index], items[2 * index + 2]
-            left = left.right if isinstance(left, Break) else left
-            right = right.left if isinstance(right, Break) else right
-            match = next(d for d in free if d.gate == items[2 * index + 1] and {d.drain, d.source} == {left, right})
-            free.remove(match)
-            found.append(match.w)
-        return found
-
     best = None
     n_paths = trails(strip_graph(n_devices))
     p_paths = trails(strip_graph(p_devices))
     for n_path in n_paths:
         for p_path in p_paths:
-            n_widths, p_widths = widths(n_path, n_devices), widths(p_path, p_devices)
+            n_widths, p_widths = strip_widths(n_path, n_devices), strip_widths(p_path, p_devices)
             n_items = uncontacted(n_path, p_path, sub.ports, gates)
             p_items = uncontacted(p_path, n_path, sub.ports, gates)
             try:

@@ -96,6 +96,16 @@ def test_copies_repeat_every_signal_cell():
     assert [cell for cell, _, _ in instances] == signal * 3
 
 
+def test_every_instance_line_is_plain_verilog():
+    # one named connection for each pin, the open ones empty, separated by a comma and a space
+    _, macros = configured()
+    lines = [line for line in block.netlist(macros).splitlines() if line.lstrip().startswith("bf33_")]
+    print(f"{len(lines)} instances, first {lines[0].strip()}")
+    connection = r"\.\w+\(\w*\)"
+    for line in lines:
+        assert re.fullmatch(rf"  bf33_\w+ u\d+ \({connection}(, {connection})*\);", line), line
+
+
 def test_every_inner_net_is_a_wire():
     _, macros = configured()
     verilog = block.netlist(macros)

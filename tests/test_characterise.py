@@ -1036,7 +1036,7 @@ def test_whole_run_of_a_tie_takes_one_deck(monkeypatch, tmp_path, capsys):
         assert entry["leakage"] == [{"when": "", "value": pytest.approx(2e-3)}]
 
 
-@pytest.mark.parametrize("scale, written", [(0.99, 0.0), (1.01, 1.01e-3), (-0.99, 0.0)])
+@pytest.mark.parametrize("scale, written", [(0.99, 0.0), (1.0, 1e-3), (1.01, 1.01e-3), (-0.99, 0.0)])
 def test_static_power_under_the_resolution_is_zero(scale, written):
     watts = scale * characterise.LEAKAGE_RESOLUTION_W
     assert characterise.resolved_power("bf33_tie_1", (), watts) == pytest.approx(written)
@@ -1047,6 +1047,11 @@ def test_static_power_below_zero_past_the_resolution_fails(cell, levels, state):
     message = f"{cell}: static power of -1.01e-15 W in the state {state} is below zero"
     with pytest.raises(CharacteriseError, match=message):
         characterise.resolved_power(cell, levels, -1.01 * characterise.LEAKAGE_RESOLUTION_W)
+
+
+def test_static_power_at_minus_the_resolution_fails():
+    with pytest.raises(CharacteriseError, match="below zero"):
+        characterise.resolved_power("bf33_tie_1", (), -characterise.LEAKAGE_RESOLUTION_W)
 
 
 def test_tie_noise_is_written_as_zero():

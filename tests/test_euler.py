@@ -3,7 +3,7 @@
 import pytest
 
 from bide import schematic
-from bide.euler import euler_strips, least_trails, strip_graph, trails, uncontacted
+from bide.euler import euler_strips, least_trails, strip_graph, strip_widths, trails, uncontacted
 from bide.layout import Break, LayoutError
 from bide.schematic import Device, Subckt
 
@@ -139,3 +139,14 @@ def test_gates_follow_the_port_order(ports, gates):
                                   pmos("P1", "Y", "A", "VDD"), pmos("P2", "Y", "B", "VDD")))
     n, p = euler_strips(nand)
     assert n[1::2] == gates and p[1::2] == gates
+
+
+def test_parallel_devices_of_one_gate_keep_their_own_widths():
+    devices = [nmos("N1", "Y", "A", "VSS", 1000), nmos("N2", "VSS", "A", "Y", 500)]
+    assert strip_widths(("Y", "A", "VSS", "A", "Y"), devices) == [1000, 500]
+    assert strip_widths(("Y", "A", "VSS", "A", "Y"), devices[::-1]) == [500, 1000]
+
+
+def test_gate_with_no_device_left_is_refused():
+    with pytest.raises(LayoutError, match="no free device on gate A between VSS and Y"):
+        strip_widths(("Y", "A", "VSS", "A", "Y"), [nmos("N1", "Y", "A", "VSS")])
