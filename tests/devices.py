@@ -89,3 +89,18 @@ def bench_log(deck_path, corner, netlists, folder, name):
         print(f"ngspice: {error}")
         log = log_path.read_text()
     return log
+
+
+def with_parameters(source, changes, folder):
+    """A copy of a stand-in netlist in folder, with parameters of its subcircuits changed.
+
+    changes maps each subcircuit to the parameters to set on its .subckt line.
+    """
+    text = Path(source).read_text()
+    for cell, values in changes.items():
+        for name, value in values.items():
+            text, count = re.subn(rf"^(\.subckt {cell} .*\b{name})=\S+", rf"\g<1>={value}", text, flags=re.M)
+            assert count == 1, f"the {cell} stand-in has no parameter {name}"
+    path = Path(folder) / "standin.spice"
+    path.write_text(text)
+    return path

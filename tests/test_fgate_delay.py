@@ -9,7 +9,7 @@ import pytest
 from bide import bench, characterise, liberty, penalty
 from bide.bench import BenchError
 from bide.penalty import PenaltyError
-from devices import CORNERS, HIGH, LOW, bench_log
+from devices import CORNERS, HIGH, LOW, bench_log, with_parameters
 
 SPEC_FIGURES = ["penalty_fall_pct", "penalty_rise_pct"]
 GATES = {"fnand2": "bf33_fnand2_1", "nand2": "bf33_nand2_1"}
@@ -65,14 +65,7 @@ def test_deck_holds_each_input_of_both_gates():
 
 def standin(folder, fnand2=None, nand2=None):
     """The stand-in netlist with some parameters of its gates changed."""
-    text = STANDIN.read_text()
-    for gate, values in (("fnand2", fnand2 or {}), ("nand2", nand2 or {})):
-        for name, value in values.items():
-            text, count = re.subn(rf"^(\.subckt {GATES[gate]} .*\b{name})=\S+", rf"\g<1>={value}", text, flags=re.M)
-            assert count == 1, f"the {gate} stand-in has no parameter {name}"
-    path = Path(folder) / "standin.spice"
-    path.write_text(text)
-    return path
+    return with_parameters(STANDIN, {GATES["fnand2"]: fnand2 or {}, GATES["nand2"]: nand2 or {}}, folder)
 
 
 def run_standin(folder, fnand2=None, nand2=None):

@@ -10,7 +10,7 @@ import pytest
 
 from bide import bench, characterise, library
 from bide.bench import BenchError
-from devices import CORNERS, HIGH, LOW, bench_log, extracted
+from devices import CORNERS, HIGH, LOW, bench_log, extracted, with_parameters
 
 SPEC_FIGURES = ["runt_pct", "resolve_ns"]
 SKEWS_PS = (1, 2, 5, 10, 20)
@@ -76,13 +76,7 @@ def test_deck_sweeps_each_skew_in_both_orders():
 
 def standin(folder, **values):
     """The stand-in netlist with some parameters of its bf33_mutex2_1 changed."""
-    text = STANDIN.read_text()
-    for name, value in values.items():
-        text, count = re.subn(rf"^(\.subckt bf33_mutex2_1 .*\b{name})=\S+", rf"\g<1>={value}", text, flags=re.M)
-        assert count == 1, f"the stand-in has no parameter {name}"
-    path = Path(folder) / "standin.spice"
-    path.write_text(text)
-    return path
+    return with_parameters(STANDIN, {"bf33_mutex2_1": values}, folder)
 
 
 @pytest.fixture(scope="module")
