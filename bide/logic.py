@@ -168,6 +168,7 @@ CELLS = {
     "bf33_inv_1": CellLogic(inputs=("A",), outputs={"Y": "!A"}),
     "bf33_buf_1": CellLogic(inputs=("A",), outputs={"Y": "A"}),
     "bf33_buf_4": CellLogic(inputs=("A",), outputs={"Y": "A"}),
+    "bf33_dly_1": CellLogic(inputs=("A",), outputs={"Y": "A"}),
     "bf33_fnor2_1": CellLogic(inputs=("A", "B", "C"), outputs={"Y": "!(A|B)"}, three_state={"Y": "(A|B)&!C"}),
     "bf33_faoi21_1": CellLogic(inputs=("A1", "A2", "B", "C"), outputs={"Y": "!(A1&A2 | B)"},
                                three_state={"Y": "(A1&A2 | B)&!C"}),
