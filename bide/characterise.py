@@ -31,7 +31,11 @@ DRIVE_KOHM_UM = {"tt": {"n": 4.7, "p": 12.0}, "ss": {"n": 6.7, "p": 18.5}}
 SELF_LOAD_F = 3e-15
 SELF_LOAD_F_PER_UM = 1e-15
 
-# Window of each edge: the ramp, then this many output time constants
+# Gate capacitance of an sg13_hv device a um2, again for window sizing only
+GATE_F_PER_UM2 = 4.5e-15
+
+# Window of each edge: the ramp, then the longer of the inner stages' time constants and this many
+# output time constants
 SETTLE_TIME_CONSTANTS = 8
 EDGE_MARGIN_S = 20e-12
 STEPS_PER_RAMP = 20
@@ -140,8 +144,12 @@ def read_netlist(cell, folder="build/extracted"):
 
 # window sizing
 
-def drive_resistance(cell, output, rising, process):
-    """Worst series resistance from the output to its rail through one network, in ohm."""
+def drive_resistance(cell, output, rising, process, strongest=False):
+    """Worst series resistance from the output to its rail through one network, in ohm.
+
+    With strongest set, the least over the paths, as a net that switches through its main
+    stack and is only held through a weaker one sees it.
+    """
     if process not in DRIVE_KOHM_UM:
         raise CharacteriseError(f"no drive estimate for process {process}")
     sub = schematic.load(cell)
@@ -158,7 +166,8 @@ def drive_resistance(cell, output, rising, process):
     paths = list(nx.all_simple_edge_paths(graph, output, rail))
     if not paths:
         raise CharacteriseError(f"{cell}: no {kind} path from {output} to {rail}")
-    return max(sum(graph.edges[edge]["ohm"] for edge in path) for path in paths)
+    totals = [sum(graph.edges[edge]["ohm"] for edge in path) for path in paths]
+    return min(totals) if strongest else max(totals)
 
 
 def self_load(cell, output):
@@ -202,8 +211,37 @@ def time_constant(cell, output, point, process):
     return resistance * (point.load_f + own_load)
 
 
+@functools.lru_cache(maxsize=None)
+def inner_delay(cell, process):
+    """Sum of the time constants of the inner nets that drive gates, in s.
+
+    Each net takes the strongest path of its slower network into the gates on it and its own
+    load. The long NMOS of bf33_dly_1 makes its slow node X hundreds of times slower than any
+    output, so a window sized from the output alone would retry every point.
+    """
+    sub = schematic.load(cell)
+    ports = set(sub.ports) | set(SUPPLIES)
+    total = 0.0
+    for net in dict.fromkeys(d.gate for d in sub.devices):
+        if net in ports:
+            continue
+        resistances = []
+        for rising in (True, False):
+            try:
+                resistances.append(drive_resistance(cell, net, rising, process, strongest=True))
+            except CharacteriseError as error:
+                if process not in DRIVE_KOHM_UM:
+                    raise error
+        if not resistances:
+            raise CharacteriseError(f"{cell}: inner net {net} has no path to either rail")
+        gates_um2 = sum(d.w * d.l for d in sub.devices if d.gate == net) / 1e6
+        total += max(resistances) * (self_load(cell, net) + GATE_F_PER_UM2 * gates_um2)
+    return total
+
+
 def first_window(cell, output, point, process):
-    window = point.ramp + SETTLE_TIME_CONSTANTS * time_constant(cell, output, point, process) + EDGE_MARGIN_S
+    settle = max(inner_delay(cell, process), SETTLE_TIME_CONSTANTS * time_constant(cell, output, point, process))
+    window = point.ramp + settle + EDGE_MARGIN_S
     return math.ceil(window / WINDOW_GRAIN_S) * WINDOW_GRAIN_S
 
 

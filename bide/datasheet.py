@@ -35,6 +35,20 @@ NEAREST = {
     "bf33_fill_2": (Kit("sg13g2_fill_2"),),
 }
 
+
+
+class Paper(NamedTuple):
+    reference: str
+    ratios: tuple
+
+
+# The paper's delay element against a single inverter, "Glitch Power Minimization by Selective
+# Gate Freezing" (section III-B, Fig. 4): about 16 times the delay, 3 times the power, 4 times the area
+PAPER = {
+    "bf33_dly_1": Paper("bf33_inv_1", (("area", 4), ("rising delay", 16), ("energy", 3))),
+}
+PAPER_TITLE = "Glitch Power Minimization by Selective Gate Freezing"
+
 # layout pictures, beside the datasheet
 PICTURES = "layout"
 WIDTH = 96
@@ -270,6 +284,40 @@ def rows(name, corners, kit):
     return found
 
 
+def single_arc(cell):
+    """The one combinational arc of a cell that the paper's ratios compare, as (related pin, output)."""
+    timing, energies = arc_pairs(cell)
+    arcs = [(source, output) for source, output, kind in timing if kind == "combinational"]
+    if len(arcs) != 1 or energies != arcs:
+        raise DatasheetError(f"{cell.where()}: {cell.name} needs one combinational arc with its energy "
+                             f"to compare with the paper, not {pairs(arcs)}")
+    return arcs[0]
+
+
+def paper_rows(name, corners):
+    """The cell over the paper's reference cell at every corner, beside the paper's ratios."""
+    paper = PAPER[name]
+    found = {figure: [] for figure, _ in paper.ratios}
+    for c in corners:
+        cell = liberty.cell(c.library, name)
+        if paper.reference not in liberty.cells(c.library):
+            raise DatasheetError(f"{c.path}: no {paper.reference}, which {name} is compared with")
+        reference = liberty.cell(c.library, paper.reference)
+        ours, theirs = single_arc(cell), single_arc(reference)
+        measures = {
+            "area": (cell.number("area"), reference.number("area")),
+            "rising delay": (delay(cell, *ours, "cell_rise"), delay(reference, *theirs, "cell_rise")),
+            "energy": (energy(cell, *ours), energy(reference, *theirs)),
+        }
+        for figure, _ in paper.ratios:
+            value, base = measures[figure]
+            if value is None or base is None or base <= 0:
+                raise DatasheetError(f"{c.path}: no {figure} of {name} over {paper.reference}")
+            found[figure].append(value / base)
+    return [Row(f"{figure} over {paper.reference}", tuple(found[figure]), value)
+            for figure, value in paper.ratios]
+
+
 # text
 
 def number(value, exact=False, significant=4):
@@ -441,6 +489,22 @@ def render(corners, kit, gds):
         ]
         text += table(header, body)
         text += [""]
+        if name in PAPER:
+            reference = PAPER[name].reference
+            text += textwrap.wrap(" ".join([
+                f"{name} is the delay element of \"{PAPER_TITLE}\" (section III-B, Fig. 4), whose authors",
+                "give its delay, power and area as about 16, 3 and 4 times those of a single inverter.",
+                f"The table gives the same ratios over {reference} from the Liberty files at the datasheet's",
+                "point. The delays are both rising outputs, and the energies are internal energies, which",
+                "leave out the load's own CV^2. The bench dly_ratio measures the delay and energy ratios",
+                f"at one {reference} input, where the specification judges them.",
+            ]), WIDTH)
+            text += [""]
+            found = paper_rows(name, corners)
+            text += table(["ratio", *labels, "paper"],
+                          [[row.figure, *[number(v, significant=3) for v in row.values], number(row.kit, exact=True)]
+                           for row in found])
+            text += [""]
     return "\n".join(text)
 
 

@@ -112,6 +112,90 @@ def test_window_holds_the_ramp_and_settling():
     assert window("bf33_inv_1", "Y", fast, "tt") % 1e-12 == pytest.approx(0, abs=1e-18)
 
 
+# inner nets
+
+def test_inverter_has_no_inner_net():
+    assert characterise.inner_delay("bf33_inv_1", "tt") == 0.0
+
+
+def test_buffer_inner_net_by_hand():
+    # X: PMOS 1 um against NMOS 0.5 um, own load 3 fF and 1 fF/um of 1.5 um, gates of 3 um by 0.45 um
+    resistance = max(12.0e3 / 1.0, 4.7e3 / 0.5)
+    load = 3e-15 + 1.5e-15 + 4.5e-15 * 3.0 * 0.45
+    assert characterise.inner_delay("bf33_buf_1", "tt") == pytest.approx(resistance * load)
+
+
+def test_delay_element_waits_on_its_long_chain():
+    # X falls through three NMOS of 0.3 um by 3.0 um; B drives the 0.5 um output NMOS
+    chain = 3 * 4.7e3 * (3.0 / 0.45) / 0.3
+    x_load = 3e-15 + 2.3e-15 + 4.5e-15 * (2.0 * 0.45 + 0.8 * 1.0)
+    b_load = 3e-15 + 0.9e-15 + 4.5e-15 * 0.5 * 0.45
+    hand = chain * x_load + max(12.0e3 / 0.6, 4.7e3 / 0.3) * b_load
+    print(f"bf33_dly_1 inner delay {characterise.inner_delay('bf33_dly_1', 'tt') * 1e12:.1f} ps, hand {hand * 1e12:.1f} ps")
+    assert characterise.inner_delay("bf33_dly_1", "tt") == pytest.approx(hand)
+    assert characterise.inner_delay("bf33_dly_1", "ss") > characterise.inner_delay("bf33_dly_1", "tt")
+
+
+def test_window_holds_the_longer_of_inner_delay_and_settling():
+    window = characterise.first_window
+    # the slow node of bf33_dly_1 outlasts the output's settling at the smallest load, not at the largest
+    for point, inner_longer in ((Point(0, 0), True), (Point(0, 6), False)):
+        inner = characterise.inner_delay("bf33_dly_1", "tt")
+        settle = 8 * characterise.time_constant("bf33_dly_1", "Y", point, "tt")
+        print(f"load {point.load_f * 1e15:g} fF: inner {inner * 1e12:.0f} ps, settling {settle * 1e12:.0f} ps")
+        assert (inner > settle) == inner_longer
+        least = point.ramp + max(inner, settle) + characterise.EDGE_MARGIN_S
+        assert least <= window("bf33_dly_1", "Y", point, "tt") < least + 1e-12
+
+
+def test_inverter_window_is_its_settling_alone():
+    point = Point(3, 2)
+    settle = 8 * characterise.time_constant("bf33_inv_1", "Y", point, "tt")
+    assert characterise.first_window("bf33_inv_1", "Y", point, "tt") == pytest.approx(
+        point.ramp + settle + characterise.EDGE_MARGIN_S, abs=1e-12)
+
+
+def fake_schematic(monkeypatch, devices):
+    monkeypatch.setattr(characterise.schematic, "load",
+                        lambda cell: characterise.schematic.Subckt(cell, ("A", "Y", "VDD", "VSS"), devices))
+
+
+def test_strongest_path_is_the_least_resistance(monkeypatch):
+    device = characterise.schematic.Device
+    # X reaches VDD through 2 um and, in either order, through a weak 0.3 um keeper
+    for order in (1, -1):
+        devices = (device("XMS", "X", "A", "VDD", "VDD", "sg13_hv_pmos", 2000, 450),
+                   device("XMW", "X", "Y", "VDD", "VDD", "sg13_hv_pmos", 300, 450))[::order]
+        fake_schematic(monkeypatch, devices)
+        assert characterise.drive_resistance("test_keeper", "X", True, "tt", strongest=True) == pytest.approx(6.0e3)
+        assert characterise.drive_resistance("test_keeper", "X", True, "tt") == pytest.approx(40.0e3)
+
+
+def test_inner_net_with_one_network_takes_it(monkeypatch):
+    device = characterise.schematic.Device
+    # X is pulled down only, through 1 um, and its only gate is 2 um by 0.45 um
+    devices = (device("XMN", "X", "A", "VSS", "VSS", "sg13_hv_nmos", 1000, 450),
+               device("XMP", "Y", "X", "VDD", "VDD", "sg13_hv_pmos", 2000, 450))
+    fake_schematic(monkeypatch, devices)
+    hand = 4.7e3 * (3e-15 + 1e-15 + 4.5e-15 * 2.0 * 0.45)
+    assert characterise.inner_delay.__wrapped__("test_pulled_down", "tt") == pytest.approx(hand)
+
+
+def test_inner_net_that_reaches_no_rail_fails(monkeypatch):
+    device = characterise.schematic.Device
+    # X drives the output but nothing drives X
+    devices = (device("XMN", "Y", "X", "VSS", "VSS", "sg13_hv_nmos", 1000, 450),
+               device("XMP", "Y", "X", "VDD", "VDD", "sg13_hv_pmos", 2000, 450))
+    fake_schematic(monkeypatch, devices)
+    with pytest.raises(CharacteriseError, match="inner net X has no path to either rail"):
+        characterise.inner_delay.__wrapped__("test_undriven", "tt")
+
+
+def test_inner_delay_of_an_unknown_process_fails():
+    with pytest.raises(CharacteriseError, match="nokit"):
+        characterise.inner_delay.__wrapped__("bf33_buf_1", "nokit")
+
+
 def test_ramp_is_the_slew_over_sixty_percent():
     assert Point(2, 0).ramp == pytest.approx(0.174e-9 / 0.6, rel=1e-9, abs=0)
 
@@ -454,6 +538,7 @@ def test_cell_figures_of_a_two_input_cell(monkeypatch):
     cells["test_xor2"] = logic.CellLogic(inputs=("A", "B"), outputs={"Y": "A ^ B"})
     monkeypatch.setattr(logic, "CELLS", cells)
     monkeypatch.setattr(characterise, "output_drive", lambda cell, output, process: (5e3, 3e-15))
+    monkeypatch.setattr(characterise, "inner_delay", lambda cell, process: 0.0)
     delays = {("A", True, (("B", 0),)): 2e-10, ("A", False, (("B", 0),)): 3e-10,
               ("A", True, (("B", 1),)): 1e-10, ("A", False, (("B", 1),)): 4e-10,
               ("B", True, (("A", 0),)): 1.5e-10, ("B", False, (("A", 0),)): 2.5e-10,
@@ -890,6 +975,7 @@ def test_energy_of_a_single_side_state_has_no_condition(monkeypatch):
     cells["test_nand2"] = logic.CellLogic(inputs=("A", "B"), outputs={"Y": "!(A & B)"})
     monkeypatch.setattr(logic, "CELLS", cells)
     monkeypatch.setattr(characterise, "output_drive", lambda cell, output, process: (5e3, 3e-15))
+    monkeypatch.setattr(characterise, "inner_delay", lambda cell, process: 0.0)
     results = fake_results("test_nand2", lambda toggle, point: waveform.EdgeFigures(1e-10, 1e-10, 1e-14, 1e-15,
                                                                                      True, 0))
     leakage = [{"state": s, "total_w": 1e-12} for s in logic.states(("A", "B"))]

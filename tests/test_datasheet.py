@@ -481,3 +481,75 @@ def test_datasheet_explains_frozen_outputs():
     corners = [datasheet.corner(f"lib/bf33_{c}.lib") for c in ("typ_3p3V_25C", "slow_3p0V_125C")]
     text = datasheet.render(corners, datasheet.corner(KIT), GDS)
     assert "Frozen outputs" in text and "passes a rising" in text
+
+
+# bf33_dly_1 beside the paper's delay element
+
+DLY = [CASES / "datasheet_dly_typ.lib", CASES / "datasheet_dly_slow.lib"]
+
+
+def dly_corners(paths):
+    return [datasheet.corner(path) for path in paths]
+
+
+def test_delay_element_ratios_by_hand():
+    # area 45.36 over 9.072; rise 3948.8 over 246.8 ps and 7404 over 370.2 ps; 24.03 over 8.01 fJ and 18.2 over 7.28 fJ
+    found = {row.figure: row for row in datasheet.paper_rows("bf33_dly_1", dly_corners(DLY))}
+    print(found)
+    assert found["area over bf33_inv_1"].values == pytest.approx((5.0, 5.0))
+    assert found["rising delay over bf33_inv_1"].values == pytest.approx((16.0, 20.0))
+    assert found["energy over bf33_inv_1"].values == pytest.approx((3.0, 2.5))
+    assert [row.kit for row in found.values()] == [4, 16, 3]
+
+
+def test_delay_element_table_is_printed_beside_the_paper(kit):
+    text = datasheet.render(dly_corners(DLY), kit, GDS)
+    section = text.split("\nbf33_dly_1\n", 1)[1]
+    print(section)
+    assert "Glitch Power Minimization by Selective Gate Freezing" in section
+    rows = {re.split(r"\s{2,}", line)[0]: re.split(r"\s{2,}", line)[1:] for line in section.splitlines()
+            if line.startswith(("area over", "rising delay over", "energy over"))}
+    assert rows == {"area over bf33_inv_1": ["5.00", "5.00", "4"],
+                    "rising delay over bf33_inv_1": ["16.0", "20.0", "16"],
+                    "energy over bf33_inv_1": ["3.00", "2.50", "3"]}
+
+
+def edited(tmp_path, name, change):
+    """A copy of both delay element cases with one change made to each."""
+    paths = []
+    for path in DLY:
+        text = path.read_text()
+        changed = change(text)
+        assert changed != text
+        paths.append(tmp_path / f"{name}_{path.name}")
+        paths[-1].write_text(changed)
+    return dly_corners(paths)
+
+
+def test_delay_element_without_the_inverter_is_refused(tmp_path):
+    def without_inverter(text):
+        start = text.index("  cell (bf33_inv_1)")
+        return text[:start] + text[text.index("  cell (bf33_dly_1)"):]
+    with pytest.raises(DatasheetError, match="no bf33_inv_1, which bf33_dly_1 is compared with"):
+        datasheet.paper_rows("bf33_dly_1", edited(tmp_path, "no_inv", without_inverter))
+
+
+def test_delay_element_without_its_energy_is_refused(tmp_path):
+    def without_power(text):
+        start = text.index("  cell (bf33_dly_1)")
+        head, tail = text[:start], text[start:]
+        power = tail.index("      internal_power ()")
+        return head + tail[:power] + tail[tail.index("    }\n    pin (A)"):]
+    with pytest.raises(DatasheetError, match="bf33_dly_1 needs one combinational arc with its energy"):
+        datasheet.paper_rows("bf33_dly_1", edited(tmp_path, "no_power", without_power))
+
+
+def test_inverter_with_a_zero_rise_is_refused(tmp_path):
+    def zero_rise(text):
+        start = text.index("  cell (bf33_inv_1)")
+        rise = text.index("cell_rise", start)
+        end = text.index("}", rise)
+        values = re.sub(r"[0-9.]+(?=[,\"])", "0", text[text.index("values", rise):end])
+        return text[:text.index("values", rise)] + values + text[end:]
+    with pytest.raises(DatasheetError, match="no rising delay of bf33_dly_1 over bf33_inv_1"):
+        datasheet.paper_rows("bf33_dly_1", edited(tmp_path, "zero_rise", zero_rise))
