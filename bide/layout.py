@@ -154,8 +154,23 @@ def side_nets(items, index):
     return left, right
 
 
-def split_pieces(items, spans, widths, length):
-    """Split a strip at its breaks into its Activ pieces, as (offset, items, spans, widths).
+def gate_lengths(length, count):
+    """The length of each of count gates, from one length for all or a list with one for each."""
+    lengths = [length] * count if isinstance(length, int) else length
+    if not isinstance(lengths, (list, tuple)):
+        raise LayoutError(f"gate length {length!r} is neither a length nor a list of them")
+    if len(lengths) != count:
+        raise LayoutError(f"{len(lengths)} gate lengths for {count} gates")
+    for value in lengths:
+        if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
+            raise LayoutError(f"gate length {value!r} is not a positive whole number of nm")
+        if value % GRID:
+            raise LayoutError(f"gate length {value} is off the {GRID} nm grid")
+    return list(lengths)
+
+
+def split_pieces(items, spans, widths, lengths):
+    """Split a strip at its breaks into its Activ pieces, as (offset, items, spans, widths, lengths).
 
     offset is the left edge of a piece from that of the strip. Each end terminal of a break keeps
     its least span, and the rest of the break's span lies between the pieces.
@@ -167,13 +182,13 @@ def split_pieces(items, spans, widths, length):
         item, span = items[index], spans[index // 2]
         if isinstance(item, Break):
             found.append((offset, items[start:index] + [item.left], spans[start // 2:index // 2] + [end_span()],
-                          widths[start // 2:index // 2]))
+                          widths[start // 2:index // 2], lengths[start // 2:index // 2]))
             offset = x + span - end_span()
             start = index
             items[index] = item.right
             spans[index // 2] = end_span()
-        x += span + length
-    found.append((offset, items[start:], spans[start // 2:], widths[start // 2:]))
+        x += span + (lengths[index // 2] if index < len(items) - 1 else 0)
+    found.append((offset, items[start:], spans[start // 2:], widths[start // 2:], lengths[start // 2:]))
     return found
 
 
@@ -196,7 +211,8 @@ def least_spans(items, widths=None):
     """Least width of each terminal of a strip, left to right.
 
     A contacted end keeps Cnt.c and Cnt.f around its contact, a contacted inner node Cnt.f
-    on both sides, and an uncontacted inner node (None) only the gate space Gat.b1.
+    on both sides, and an uncontacted inner node (None) only the gate space Gat.b1. An uncontacted
+    end (None) keeps Act.c past its gate, for Activ that another shape joins beyond the strip.
     widths gives each gate's device width where they differ. The Activ of the wider device
     then starts Gat.d from the narrower gate, so a contact between them keeps Cnt.c from that step
     and an uncontacted node keeps Act.c past the wider gate.
@@ -218,7 +234,7 @@ def least_spans(items, widths=None):
                 raise LayoutError(f"strip {items}: a break must stand between two gates")
             spans.append(2 * end + RULES["Act.b"])
         elif index in (0, last):
-            spans.append(end)
+            spans.append(RULES["Act.c"] if items[index] is None else end)
         elif items[index] is None:
             spans.append(max(RULES["Gat.b1"], RULES["Gat.d"] + RULES["Act.c"]) if step else RULES["Gat.b1"])
         else:
@@ -229,12 +245,13 @@ def least_spans(items, widths=None):
 def place_strip(x0, items, length, spans=None, widths=None):
     """The x spans of a strip's terminals and gates, left to right, without drawing them.
 
-    Returns the terminals as (net, left, right, contact x), the gates as (net, left, right)
-    and the right edge of the strip. The contact of a node between gates of different widths
-    is placed next to the wider gate. A break gives two terminals, the end of one piece and the
-    start of the next.
+    length is one gate length for all gates or a list of one for each. Returns the terminals as
+    (net, left, right, contact x), the gates as (net, left, right) and the right edge of the strip.
+    The contact of a node between gates of different widths is placed next to the wider gate.
+    A break gives two terminals, the end of one piece and the start of the next.
     """
     least = least_spans(items, widths)
+    lengths = gate_lengths(length, len(items) // 2)
     widths = widths or [None] * (len(items) // 2)
     spans = least if spans is None else list(spans)
     if len(spans) != len(least):
@@ -246,8 +263,8 @@ def place_strip(x0, items, length, spans=None, widths=None):
     # place each piece of a broken strip on its own
     if any(isinstance(item, Break) for item in items):
         terminals, gates = [], []
-        for offset, piece, piece_spans, piece_widths in split_pieces(items, spans, widths, length):
-            found = place_strip(x0 + offset, piece, length, piece_spans, piece_widths)
+        for offset, piece, piece_spans, piece_widths, piece_lengths in split_pieces(items, spans, widths, lengths):
+            found = place_strip(x0 + offset, piece, piece_lengths, piece_spans, piece_widths)
             terminals += found[0]
             gates += found[1]
             right = found[2]
@@ -259,8 +276,8 @@ def place_strip(x0, items, length, spans=None, widths=None):
     x = x0
     for index, net in enumerate(items):
         if index % 2:
-            gates.append((net, x, x + length))
-            x += length
+            gates.append((net, x, x + lengths[index // 2]))
+            x += lengths[index // 2]
             continue
         span = spans[index // 2]
         if index == 0:
@@ -295,12 +312,15 @@ def stepped_strip(cell, x0, base, widths, items, length, spans=None, down=False)
     Each run of gates of one width gets its own Activ piece, which grows up from base, or down
     with down set. At a step the narrower piece runs across the whole node and the wider one
     stops Gat.d short of the narrower gate. The contacts of a node fill the wider piece.
+    length is one gate length or a list of one for each gate, as place_strip takes it.
     """
     if any(isinstance(item, Break) for item in items):
         spans = least_spans(items, widths) if spans is None else list(spans)
         place_strip(x0, items, length, spans, widths)
-        parts = [stepped_strip(cell, x0 + offset, base, piece_widths, piece, length, piece_spans, down)
-                 for offset, piece, piece_spans, piece_widths in split_pieces(items, spans, widths, length)]
+        lengths = gate_lengths(length, len(items) // 2)
+        parts = [stepped_strip(cell, x0 + offset, base, piece_widths, piece, piece_lengths, piece_spans, down)
+                 for offset, piece, piece_spans, piece_widths, piece_lengths
+                 in split_pieces(items, spans, widths, lengths)]
         return Strip(x0, min(part.y0 for part in parts), max(part.y1 for part in parts),
                      [terminal for part in parts for terminal in part.terminals],
                      [gate for part in parts for gate in part.gates],

@@ -927,3 +927,75 @@ def test_new_fgate_footer_next_to_output(name):
     plan = cells.plan_of(name, schematic.load(name))
     index = plan.n.index("C")
     assert "Y" in (plan.n[index - 1], plan.n[index + 1])
+
+
+# gates of several lengths in one strip
+
+def test_strip_takes_a_length_for_each_gate():
+    terminals, gates, right = place_strip(155, ["VSS", "A", "X", "B", "Y"], [3000, 450])
+    print(f"gates {gates}, right edge {right}")
+    assert gates == [("A", 495, 3495), ("B", 3875, 4325)]
+    assert right == 4325 + END
+
+
+def test_one_length_and_a_list_of_it_place_alike():
+    items = ["VSS", "A", None, "B", Break("Y", "Z"), "C", "VDD"]
+    assert place_strip(155, items, 450) == place_strip(155, items, [450, 450, 450])
+
+
+def test_lengths_follow_the_pieces_of_a_broken_strip():
+    cell = Cell("strip", 9600, 6300)
+    strip = stepped_strip(cell, 155, 400, [300, 1000], ["G", "A", Break("H", "F"), "B", "VSS"], [3000, 450])
+    pieces = sorted(boxes(cell, "Activ.drawing"))
+    print(f"pieces {pieces}, gates {strip.gates}")
+    assert [gate[2] - gate[1] for gate in strip.gates] == [3000, 450]
+    assert pieces[0] == (155, 400, 155 + 2 * END + 3000, 700)
+    assert pieces[1][0] - pieces[0][2] == RULES["Act.b"]
+
+
+@pytest.mark.parametrize("lengths, message", [
+    ([450], "1 gate lengths for 2 gates"),
+    ([450, 450, 450], "3 gate lengths for 2 gates"),
+    ([450, 0], "not a positive whole number"),
+    ([450, -GRID], "not a positive whole number"),
+    ([450, 450 + 1], "off the 5 nm grid"),
+    ([450, GRID - 1], "off the 5 nm grid"),
+    ([450, 450.0], "not a positive whole number"),
+    ([450, True], "not a positive whole number"),
+    ([450, "450"], "not a positive whole number"),
+    ("450", "neither a length nor a list"),
+    (None, "neither a length nor a list"),
+    (450.0, "neither a length nor a list"),
+], ids=["one_short", "one_over", "zero", "negative", "off_grid", "under_a_grid_step", "float_in_list", "bool_in_list",
+        "text_in_list", "text", "missing", "float"])
+def test_gate_lengths_that_cannot_be_placed_are_refused(lengths, message):
+    with pytest.raises(LayoutError, match=message):
+        place_strip(155, ["VSS", "A", "X", "B", "Y"], lengths)
+    with pytest.raises(LayoutError, match=message):
+        stepped_strip(Cell("strip", 9600, 6300), 155, 400, [300, 300], ["VSS", "A", "X", "B", "Y"], lengths)
+
+
+def test_gate_of_one_grid_step_is_placed():
+    _, gates, _ = place_strip(155, ["VSS", "A", "X", "B", "Y"], [450, GRID])
+    assert gates[1][2] - gates[1][1] == GRID
+
+
+# uncontacted strip ends
+
+def test_uncontacted_end_keeps_the_drain_extension():
+    assert least_spans([None, "A", "Y"]) == [RULES["Act.c"], END]
+    assert least_spans(["VSS", "A", None]) == [END, RULES["Act.c"]]
+
+
+def test_uncontacted_end_draws_no_contact():
+    cell = Cell("strip", 4800, 6300)
+    strip = stepped_strip(cell, 155, 400, [300], [None, "A", None], 3000)
+    print(f"activ {boxes(cell, 'Activ.drawing')}")
+    assert boxes(cell, "Activ.drawing") == [(155, 400, 155 + 2 * RULES["Act.c"] + 3000, 700)]
+    assert not boxes(cell, "Cont.drawing")
+    assert strip.gates == [("A", 155 + RULES["Act.c"], 155 + RULES["Act.c"] + 3000)]
+
+
+def test_uncontacted_end_under_the_drain_extension_is_refused():
+    with pytest.raises(LayoutError, match="under the least"):
+        place_strip(155, [None, "A", "Y"], 450, [RULES["Act.c"] - GRID, END])
