@@ -4,8 +4,8 @@ from dataclasses import dataclass, field, replace
 
 from bide import schematic
 from bide.euler import euler_strips
-from bide.layout import (Break, Cell, LayoutError, contact_span, crowded, diffusion_strip, line_up, place_strip,
-                         poly_contact, side_nets, stepped_strip, tie, snap_up)
+from bide.layout import (Break, Cell, LayoutError, contact_span, crowded, diffusion_strip, least_spans, line_up,
+                         place_strip, poly_contact, side_nets, stepped_strip, tie, snap_up)
 from bide.tech import AREAS, GRID, RULES, WIDE_METAL1
 from bide.template import ROW
 
@@ -758,6 +758,314 @@ def draw_tie(name, template=ROW):
     return cell
 
 
+# segments of the long NMOS of a delay cell, one for each row of its fold
+FOLDS = 3
+
+
+@dataclass(frozen=True)
+class DelayDevices:
+    """The devices of a delay cell by their part in it.
+
+    chain holds the long NMOS from the slow node to VSS. The recharge PMOS pulls the slow node up,
+    the capacitor loads it, and the inverse of the input drives the output pull-down.
+    """
+    chain: tuple
+    slow: str
+    input: str
+    inverse: str
+    output: str
+    capacitor: schematic.Device
+    recharge: schematic.Device
+    inverse_n: schematic.Device
+    inverse_p: schematic.Device
+    pull_down: schematic.Device
+    pull_up: schematic.Device
+
+
+def long_chain(name, sub):
+    """The long NMOS of a delay cell, ordered from the slow node to VSS, with that node and their gate net.
+
+    They are the NMOS longer than Gat.a3 whose drain and source differ. The fold draws them under one
+    GatPoly rectangle in rows of one width, so they need one gate net and one size, and their inner
+    nodes stay uncontacted, so no other device and no port may use them.
+    """
+    long = [d for d in sub.devices if d.is_n and d.l > RULES["Gat.a3"] and d.drain != d.source]
+    if not long:
+        raise LayoutError(f"{name}: no NMOS longer than Gat.a3 to fold")
+    gates = sorted({d.gate for d in long})
+    if len(gates) != 1:
+        raise LayoutError(f"{name}: the long devices have the gates {gates}, and one GatPoly holds one net")
+    sizes = sorted({(d.w, d.l) for d in long})
+    if len(sizes) != 1:
+        raise LayoutError(f"{name}: the long devices have the sizes {sizes}, and the rows of the fold take one")
+    if len(long) != FOLDS:
+        raise LayoutError(f"{name}: {len(long)} long devices, and the fold takes {FOLDS}")
+
+    # walk from VSS, one device at each node
+    chain, path, free = [], ["VSS"], list(long)
+    while free:
+        here = [d for d in free if path[-1] in (d.drain, d.source)]
+        if len(here) != 1:
+            raise LayoutError(f"{name}: the long devices do not form one chain from VSS")
+        free.remove(here[0])
+        chain.append(here[0])
+        path.append(here[0].source if here[0].drain == path[-1] else here[0].drain)
+    slow = path[-1]
+    if slow in ("VDD", gates[0]):
+        raise LayoutError(f"{name}: the chain from VSS ends on {slow}, not on a node of its own")
+
+    # keep the inner nodes bare
+    for node in path[1:-1]:
+        users = [d.name for d in sub.devices if d not in chain and node in (d.drain, d.gate, d.source, d.bulk)]
+        if users or node in sub.ports:
+            raise LayoutError(f"{name}: inner node {node} of the chain reaches {users or 'a port'}, "
+                              f"and the fold leaves it uncontacted")
+    return tuple(reversed(chain)), slow, gates[0]
+
+
+def delay_devices(name, sub):
+    """The devices of a delay cell, found by their nets around the long chain."""
+    chain, slow, input_net = long_chain(name, sub)
+    rest = [d for d in sub.devices if d not in chain]
+
+    def take(what, is_n, gate, fits):
+        found = [d for d in rest if d.is_n == is_n and d.gate == gate and fits({d.drain, d.source})]
+        if len(found) != 1:
+            raise LayoutError(f"{name}: needs one {what}, found {len(found)}")
+        rest.remove(found[0])
+        return found[0]
+
+    def other(device, rail):
+        return device.source if device.drain == rail else device.drain
+
+    known = {slow, input_net, "VDD", "VSS"}
+    capacitor = take(f"NMOS capacitor on {slow}", True, slow, lambda ends: ends == {"VSS"})
+    recharge = take(f"PMOS from VDD to {slow} on {input_net}", False, input_net, lambda ends: ends == {slow, "VDD"})
+    inverse_p = take(f"PMOS inverse of {input_net}", False, input_net,
+                     lambda ends: "VDD" in ends and len(ends - known) == 1)
+    inverse = other(inverse_p, "VDD")
+    inverse_n = take(f"NMOS inverse of {input_net}", True, input_net, lambda ends: ends == {inverse, "VSS"})
+    known.add(inverse)
+    pull_up = take(f"output PMOS on {slow}", False, slow, lambda ends: "VDD" in ends and len(ends - known) == 1)
+    output = other(pull_up, "VDD")
+    pull_down = take(f"output NMOS on {inverse}", True, inverse, lambda ends: ends == {output, "VSS"})
+    if rest:
+        raise LayoutError(f"{name}: devices {', '.join(d.name for d in rest)} have no place in the delay cell")
+    if set(sub.ports) != {input_net, output, "VDD", "VSS"}:
+        raise LayoutError(f"{name}: ports {list(sub.ports)}, and the cell has {input_net}, {output} and the rails")
+    return DelayDevices(chain, slow, input_net, inverse, output, capacitor, recharge, inverse_n, inverse_p,
+                        pull_down, pull_up)
+
+
+def contact_pad(strip, index):
+    """Metal1 column over the contacts of one terminal of a stepped strip."""
+    low, high = strip.heights[index]
+    bottom, top = contact_span(low, high)
+    return box_around(strip.terminals[index][3], bottom - RULES["M1.c1"], top + RULES["M1.c1"])
+
+
+def draw_delay(name, template=ROW):
+    """A delay cell: its long NMOS folded across the n band, the other devices beside and above it.
+
+    The segments of the long device lie in three rows under one GatPoly rectangle, joined in series
+    by Activ bridges at alternate ends. The slow node is contacted at the top row's free end, on the
+    left, and VSS where the bottom row leaves the fold on the right. That row runs on under the
+    capacitor to the input inverse's NMOS, whose gate a poly bar below the row joins to the fold.
+    The capacitor's left diffusion drops to the same row and has no contact of its own. The recharge
+    and inverse PMOS take their gates from columns of the fold's poly, and the capacitor's gate rises
+    into the output PMOS.
+    """
+    t = template
+    devices = delay_devices(name, schematic.fingers(schematic.load(name)))
+    chain = devices.chain
+    width, length = chain[0].w, chain[0].l
+    mc, mnb, mny = devices.capacitor, devices.inverse_n, devices.pull_down
+    mpx, mpb, mpy = devices.recharge, devices.inverse_p, devices.pull_up
+    slow, input_net, inverse, output = devices.slow, devices.input, devices.inverse, devices.output
+    for device in (mc, mnb, mny):
+        if device.w > t.max_wn:
+            raise LayoutError(f"{name}: {device.name} is {device.w} wide, over the template's {t.max_wn}")
+    for device in (mpx, mpb, mpy):
+        if device.w > t.max_wp:
+            raise LayoutError(f"{name}: {device.name} is {device.w} wide, over the template's {t.max_wp}")
+    end = RULES["Cnt.c"] + RULES["Cnt.a"] + RULES["Cnt.f"]
+    half = RULES["Cnt.a"] // 2
+    pad_half = half + RULES["Cnt.d"]
+    line = max(RULES["M1.a"], RULES["Cnt.a"])
+    half_via = RULES["V1.a"] // 2 + RULES["V1.c"]
+
+    # The input's pin holds its poly contact alone, so the pins are made tall enough for M1.d.
+    pin_height = max(RULES["V1.a"] + 2 * RULES["V1.c1"], snap_up(-(-round(AREAS["M1.d"] * 1e6) // (2 * half_via))))
+
+    # stack the rows of the fold down from the top of the n band
+    space = max(RULES["Act.b"], RULES["Gat.b1"])
+    top, middle, bottom = [(t.n_activ_high - width - k * (width + space), t.n_activ_high - k * (width + space))
+                           for k in range(FOLDS)]
+    if bottom[0] < t.n_activ_low:
+        raise LayoutError(f"{name}: {FOLDS} rows of {width} need {t.n_activ_high - bottom[0]}, "
+                          f"over the template's {t.max_wn}")
+    if RULES["Act.c"] - RULES["Gat.d"] < RULES["Act.a"]:
+        raise LayoutError(f"{name}: no room for the bridges between Gat.d and Act.c")
+    bar_high = bottom[0] - RULES["Gat.d"]
+    bar_low = bar_high - 2 * pad_half
+    if 2 * bar_low < RULES["Gat.b"]:
+        raise LayoutError(f"{name}: the poly bar at {bar_low} comes within Gat.b of the next row's")
+
+    # hang the capacitor and the output NMOS over the bottom row
+    mc_low = t.n_activ_high - mc.w
+    mny_low = t.n_activ_high - mny.w
+    mnb_high = bottom[0] + mnb.w
+    if mc_low - RULES["Gat.c"] < bottom[1] + RULES["Gat.d"] or mc_low - bottom[1] < RULES["Act.b"]:
+        raise LayoutError(f"{name}: {mc.name} {mc.w} wide comes too near the bottom row of the fold")
+    if mny_low - RULES["Gat.c"] < mnb_high + RULES["Gat.c"] + RULES["Gat.b"]:
+        raise LayoutError(f"{name}: the gates of {mny.name} and {mnb.name} come within Gat.b")
+
+    # place the gates left to right
+    gate_left = t.side_margin + end
+    gate_right = gate_left + length
+    upper_left = gate_right + RULES["Act.c"] + RULES["Act.b"]
+    mc_left = upper_left + RULES["Act.c"]
+    mc_right = mc_left + mc.l
+    mnb_left = mc_right + RULES["Gat.b"]
+    mnb_right = mnb_left + mnb.l
+
+    # The output's contact keeps M1.b from the column of the inverse rising over the output NMOS,
+    # so the node between the capacitor and the output NMOS may be wider than its least span.
+    inverse_x = mnb_right + RULES["Cnt.f"] + half
+    upper_items = [None, slow, "VSS", inverse, output]
+    stepped = least_spans(upper_items, [mc.w, mny.w])[1]
+    output_x = max(inverse_x + RULES["Cnt.a"] + RULES["M1.b"], mc_right + stepped + mny.l + RULES["Cnt.f"] + half)
+    mny_right = output_x - RULES["Cnt.f"] - half
+    mny_left = mny_right - mny.l
+    if not mny_left - pad_half < inverse_x < mny_right + pad_half:
+        raise LayoutError(f"{name}: the poly contact of {inverse} at {inverse_x} misses the gate of {mny.name}")
+
+    # draw the NMOS, to be shifted once the pins have tracks
+    inner = Cell(name, 0, t.height)
+    top_strip = stepped_strip(inner, gate_left - end, top[0], [width], [slow, input_net, None], length)
+    stepped_strip(inner, gate_left - RULES["Act.c"], middle[0], [width], [None, input_net, None], length)
+    bottom_strip = stepped_strip(inner, gate_left - RULES["Act.c"], bottom[0], [width, mnb.w],
+                                 [None, input_net, "VSS", input_net, inverse], [length, mnb.l],
+                                 [RULES["Act.c"], mnb_left - gate_right, end])
+    inner.add("Activ.drawing", gate_right + RULES["Gat.d"], middle[1], gate_right + RULES["Act.c"], top[0])
+    inner.add("Activ.drawing", gate_left - RULES["Act.c"], bottom[1], gate_left - RULES["Gat.d"], middle[0])
+    upper = stepped_strip(inner, upper_left, t.n_activ_high, [mc.w, mny.w], upper_items, [mc.l, mny.l],
+                          [RULES["Act.c"], mny_left - mc_right, end], down=True)
+    inner.add("Activ.drawing", upper_left, bottom[1], mc_left - RULES["Gat.d"], mc_low)
+
+    # draw the PMOS over the fold and over the capacitor
+    p_strip = stepped_strip(inner, gate_left - end, t.p_activ_high, [mpx.w, mpb.w],
+                            [slow, input_net, "VDD", input_net, inverse], [mpx.l, mpb.l], down=True)
+    if p_strip.gates[1][2] > gate_right:
+        raise LayoutError(f"{name}: the gate of {mpb.name} lies past the fold's poly")
+    if mpy.l > mc.l:
+        raise LayoutError(f"{name}: {mpy.name} is longer than {mc.name}, whose gate it continues")
+    pull_up = stepped_strip(inner, mc_right - mpy.l - end, t.p_activ_high, [mpy.w], ["VDD", slow, output], mpy.l,
+                            down=True)
+    if pull_up.terminals[0][1] - p_strip.terminals[-1][2] < RULES["Act.b"]:
+        raise LayoutError(f"{name}: the PMOS strips come within Act.b")
+
+    # stack the lines between the bands, the pins second
+    level0 = t.n_activ_high + RULES["Cnt.e"]
+    pin_low = level0 + line + RULES["M1.b"]
+    pin_high = pin_low + pin_height
+    level2 = pin_high + RULES["M1.b"]
+    level3 = level2 + line + RULES["M1.b"]
+    p_bottom = min(contact_pad(strip, index)[1] for strip in (p_strip, pull_up)
+                   for index in range(len(strip.terminals)))
+    if level3 + line + RULES["M1.b"] > p_bottom:
+        raise LayoutError(f"{name}: the lines between the bands need {level3 + line + RULES['M1.b']}, "
+                          f"above the PMOS contacts at {p_bottom}")
+    if pin_high > t.p_activ_low:
+        raise LayoutError(f"{name}: the pins reach {pin_high}, above the pin band")
+
+    # draw the fold's poly with its PMOS columns and its bar
+    inner.add("GatPoly.drawing", gate_left, bottom[0] - RULES["Gat.c"], gate_right, top[1] + RULES["Gat.c"])
+    for _, left, right_edge in p_strip.gates:
+        inner.add("GatPoly.drawing", left, top[1], right_edge, t.p_activ_high + RULES["Gat.c"])
+    inner.add("GatPoly.drawing", gate_right - 2 * pad_half, bar_low, mnb_right, bar_high)
+    inner.add("GatPoly.drawing", mnb_left, bar_low, mnb_right, mnb_high + RULES["Gat.c"])
+
+    # run the capacitor's gate up into the output PMOS
+    slow_x, contact_y = mc_left + pad_half, level0 + line // 2
+    inner.add("GatPoly.drawing", mc_left, mc_low - RULES["Gat.c"], mc_right,
+              max(t.n_activ_high + RULES["Gat.c"], contact_y + pad_half))
+    poly_contact(inner, slow_x, contact_y)
+    _, left, right_edge = pull_up.gates[0]
+    inner.add("GatPoly.drawing", left, mc_low - RULES["Gat.c"], right_edge, t.p_activ_high + RULES["Gat.c"])
+
+    # contact the output NMOS's gate
+    inner.add("GatPoly.drawing", mny_left, mny_low - RULES["Gat.c"], mny_right, contact_y + pad_half)
+    poly_contact(inner, inverse_x, contact_y)
+
+    # take the supplies to the rails
+    wires = []
+    for strip, index in ((bottom_strip, 1), (upper, 1)):
+        box = contact_pad(strip, index)
+        wires.append(("VSS", (box[0], 0, box[2], box[3])))
+    for strip, index in ((p_strip, 1), (pull_up, 0)):
+        box = contact_pad(strip, index)
+        wires.append(("VDD", (box[0], box[1], box[2], t.height)))
+
+    # join the slow node's drains and its gate contact
+    n_pad, p_pad = contact_pad(top_strip, 0), contact_pad(p_strip, 0)
+    wires.append((slow, (n_pad[0], n_pad[1], n_pad[2], p_pad[3])))
+    wires.append((slow, (n_pad[0], level0, slow_x + half + RULES["M1.c1"], level0 + line)))
+
+    # join the inverse's drains and its gate contact
+    n_pad, p_pad = contact_pad(bottom_strip, 2), contact_pad(p_strip, 2)
+    wires.append((inverse, (n_pad[0], n_pad[1], n_pad[2], level2 + line)))
+    wires.append((inverse, (p_pad[0], level2, p_pad[2], p_pad[3])))
+    wires.append((inverse, (p_pad[0], level2, n_pad[2], level2 + line)))
+
+    # join the output's drains
+    n_pad, p_pad = contact_pad(upper, 2), contact_pad(pull_up, 1)
+    wires.append((output, (n_pad[0], n_pad[1], n_pad[2], level3 + line)))
+    wires.append((output, (p_pad[0], level3, p_pad[2], p_pad[3])))
+    wires.append((output, (p_pad[0], level3, n_pad[2], level3 + line)))
+
+    # size the cell
+    right = max(rect.x1 for rect in inner.on("Activ.drawing"))
+    sites = -(-(right + t.side_margin) // t.site_width)
+    cell_width = sites * t.site_width
+    input_x = (p_strip.gates[1][1] + p_strip.gates[1][2]) // 2
+    inverse_p_left = contact_pad(p_strip, 2)[0]
+
+    # Shift the drawing so that each pin has a track. The output's pad reaches right of its column,
+    # clear of the inverse's column, and the input's pad stays clear of the inverse's PMOS column.
+    def tracks_at(shift):
+        output_track = min(t.tracks(cell_width), key=lambda x: abs(x - output_x - shift))
+        input_track = min(t.tracks(cell_width), key=lambda x: abs(x - input_x - shift))
+        fits = (output_track - half_via >= inverse_x + shift + half + RULES["M1.b"]
+                and output_track + half_via - (output_x + shift - half) <= WIDE_METAL1
+                and input_track + half_via <= inverse_p_left + shift - RULES["M1.b"]
+                and max(input_track + half_via, input_x + shift + half)
+                - min(input_track - half_via, input_x + shift - half) <= WIDE_METAL1)
+        distance = abs(output_track - output_x - shift) + abs(input_track - input_x - shift)
+        return fits, distance, output_track, input_track
+
+    shifts = [shift for shift in range(0, cell_width - t.side_margin - right + 1, GRID) if tracks_at(shift)[0]]
+    if not shifts:
+        raise LayoutError(f"{name}: no shift within {sites} sites gives pins {input_net} and {output} their tracks")
+    shift = min(shifts, key=lambda shift: tracks_at(shift)[1])
+    _, _, output_track, input_track = tracks_at(shift)
+
+    # place the drawing in the frame
+    cell = signal_frame(name, sites, t)
+    for rect in inner.rects:
+        cell.add(rect.layer, rect.x0 + shift, rect.y0, rect.x1 + shift, rect.y1)
+    wires = [(net, (box[0] + shift, box[1], box[2] + shift, box[3])) for net, box in wires]
+
+    # add the pins, the input's on the inverse PMOS's gate column
+    pin_y = (pin_low + pin_high) // 2
+    contact = poly_contact(cell, input_x + shift, pin_y)
+    pins = {input_net: (input_track - half_via, pin_low, input_track + half_via, pin_high),
+            output: (output_track - half_via, pin_low, output_track + half_via, pin_high)}
+    wires.append((input_net, contact))
+    finish(cell, name, cell_width, wires, pins, t)
+    return cell
+
+
 DRAWERS = {
     "bf33_inv_1": draw_inv,
     "bf33_fnand2_1": draw_gate,
@@ -769,6 +1077,7 @@ DRAWERS = {
     "bf33_c2_1": draw_routed,
     "bf33_c2r_1": draw_routed,
     "bf33_mutex2_1": draw_routed,
+    "bf33_dly_1": draw_delay,
     "bf33_tie_1": draw_tie,
     "bf33_tap_1": draw_tap,
     "bf33_fill_1": draw_fill,

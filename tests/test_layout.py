@@ -1,5 +1,7 @@
 """Cell geometry and primitives."""
 
+from pathlib import Path
+
 import pytest
 
 from bide import cells, schematic
@@ -15,7 +17,7 @@ SIGNAL_PINS = {"bf33_inv_1": {"A", "Y"}, "bf33_fnand2_1": {"A", "B", "C", "Y"}, 
                "bf33_c2r_1": {"A", "B", "R", "Y"}, "bf33_mutex2_1": {"R1", "R2", "G1", "G2"},
                "bf33_buf_1": {"A", "Y"}, "bf33_buf_4": {"A", "Y"}, "bf33_nand2_1": {"A", "B", "Y"},
                "bf33_fnor2_1": {"A", "B", "C", "Y"}, "bf33_faoi21_1": {"A1", "A2", "B", "C", "Y"},
-               "bf33_tie_1": {"HI", "LO"}}
+               "bf33_tie_1": {"HI", "LO"}, "bf33_dly_1": {"A", "Y"}}
 NEW_CELLS = ["bf33_buf_1", "bf33_buf_4", "bf33_nand2_1", "bf33_fnor2_1", "bf33_faoi21_1"]
 FNAND2_N = ["Y", "C", None, "A", None, "B", "VSS"]
 FNAND2_P = ["VDD", "A", "Y", "B", "VDD"]
@@ -38,13 +40,13 @@ def pin_boxes(cell):
 
 
 @pytest.fixture(scope="module", params=["bf33_inv_1", "bf33_fnand2_1", "bf33_c2_1", "bf33_c2r_1", "bf33_mutex2_1",
-                                        "bf33_tie_1", "bf33_tap_1", *NEW_CELLS])
+                                        "bf33_tie_1", "bf33_tap_1", "bf33_dly_1", *NEW_CELLS])
 def cell(request):
     return draw(request.param)
 
 
 @pytest.fixture(scope="module", params=["bf33_inv_1", "bf33_fnand2_1", "bf33_c2_1", "bf33_c2r_1", "bf33_mutex2_1",
-                                        "bf33_tie_1", *NEW_CELLS])
+                                        "bf33_tie_1", "bf33_dly_1", *NEW_CELLS])
 def signal_cell(request):
     return draw(request.param)
 
@@ -999,3 +1001,146 @@ def test_uncontacted_end_draws_no_contact():
 def test_uncontacted_end_under_the_drain_extension_is_refused():
     with pytest.raises(LayoutError, match="under the least"):
         place_strip(155, [None, "A", "Y"], 450, [RULES["Act.c"] - GRID, END])
+
+
+# bf33_dly_1
+
+DLY_TEXT = (Path(__file__).resolve().parent.parent / "cells" / "bf33_dly_1.spice").read_text()
+
+
+@pytest.fixture(scope="module")
+def dly():
+    return draw("bf33_dly_1")
+
+
+def dly_schematic(monkeypatch, *edits):
+    """Load bf33_dly_1 from its schematic with each (old, new) text replaced once."""
+    text = DLY_TEXT
+    for old, new in edits:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    monkeypatch.setattr(schematic, "load", lambda name, folder="cells": schematic.parse(text)[name])
+
+
+def fold_gate(cell):
+    """The GatPoly rectangle as long as the chain's devices, and the Activ rows it crosses, bottom up."""
+    (gate,) = [box for box in boxes(cell, "GatPoly.drawing") if box[2] - box[0] == dly_chain()[0].l]
+    rows = sorted((box for box in boxes(cell, "Activ.drawing") if overlap(box, gate)), key=lambda box: box[1])
+    return gate, rows
+
+
+def dly_chain():
+    return cells.long_chain("bf33_dly_1", schematic.load("bf33_dly_1"))[0]
+
+
+def test_dly_is_fourteen_sites(dly):
+    print(f"bf33_dly_1: {dly.width} x {dly.height} nm, {dly.width // ROW.site_width} sites")
+    assert (dly.width, dly.height) == (14 * ROW.site_width, ROW.height)
+
+
+def test_dly_fold_is_one_gate_over_three_rows(dly):
+    gate, rows = fold_gate(dly)
+    print(f"gate {gate}, rows {rows}")
+    assert len(rows) == cells.FOLDS
+    assert all(box[3] - box[1] == dly_chain()[0].w and box[0] < gate[0] and box[2] > gate[2] for box in rows)
+    assert all(upper[1] - lower[3] >= max(RULES["Act.b"], RULES["Gat.b1"]) for lower, upper in zip(rows, rows[1:]))
+    assert ROW.n_activ_low <= rows[0][1] and rows[-1][3] <= ROW.n_activ_high
+
+
+def test_dly_fold_is_contacted_only_at_its_free_ends(dly):
+    # the slow node left of the gate on the top row, VSS right of it on the bottom row
+    gate, (bottom, middle, top) = fold_gate(dly)
+    contacts = boxes(dly, "Cont.drawing")
+    on_top = [c for c in contacts if inside(c, top)]
+    on_bottom = [c for c in contacts if inside(c, bottom)]
+    assert len(on_top) == 1 and on_top[0][2] <= gate[0]
+    assert not [c for c in contacts if inside(c, middle)]
+    assert on_bottom and all(c[0] >= gate[2] for c in on_bottom)
+
+
+def test_dly_devices_by_their_nets():
+    found = cells.delay_devices("bf33_dly_1", schematic.load("bf33_dly_1"))
+    print(found)
+    assert [d.name for d in found.chain] == ["XMNX1", "XMNX2", "XMNX3"]
+    assert (found.slow, found.input, found.inverse, found.output) == ("X", "A", "B", "Y")
+    assert [d.name for d in (found.capacitor, found.recharge, found.inverse_n, found.inverse_p, found.pull_down,
+                             found.pull_up)] == ["XMC", "XMPX", "XMNB", "XMPB", "XMNY", "XMPY"]
+
+
+FOLD_ROW = "XMNX2 n1 A n2 VSS sg13_hv_nmos w=0.3u l=3.0u"
+
+
+@pytest.mark.parametrize("edits, message", [
+    ([("XMNX1 X A n1 VSS sg13_hv_nmos w=0.3u l=3.0u", "XMNX1 X A n1 VSS sg13_hv_nmos w=0.3u l=0.45u"),
+      (FOLD_ROW, "XMNX2 n1 A n2 VSS sg13_hv_nmos w=0.3u l=0.45u"),
+      ("XMNX3 n2 A VSS VSS sg13_hv_nmos w=0.3u l=3.0u", "XMNX3 n2 A VSS VSS sg13_hv_nmos w=0.3u l=0.45u")],
+     "no NMOS longer than Gat.a3"),
+    ([(FOLD_ROW, "XMNX2 n1 B n2 VSS sg13_hv_nmos w=0.3u l=3.0u")], r"gates \['A', 'B'\], and one GatPoly holds one"),
+    ([(FOLD_ROW, "XMNX2 n1 A n2 VSS sg13_hv_nmos w=0.35u l=3.0u")], "the rows of the fold take one"),
+    ([(FOLD_ROW, "XMNX2 n1 A n2 VSS sg13_hv_nmos w=0.3u l=2.5u")], "the rows of the fold take one"),
+    ([(FOLD_ROW, "XMNX2 n1 A VSS VSS sg13_hv_nmos w=0.3u l=3.0u"),
+      ("XMNX3 n2 A VSS VSS sg13_hv_nmos w=0.3u l=3.0u ng=1 m=1\n", "")], "2 long devices, and the fold takes 3"),
+    ([("XMNX3 n2 A VSS VSS sg13_hv_nmos w=0.3u l=3.0u", "XMNX3 n2 A n3 VSS sg13_hv_nmos w=0.3u l=3.0u\n"
+       "XMNX4 n3 A VSS VSS sg13_hv_nmos w=0.3u l=3.0u")], "4 long devices, and the fold takes 3"),
+    ([(FOLD_ROW, "XMNX2 n3 A n2 VSS sg13_hv_nmos w=0.3u l=3.0u")], "do not form one chain from VSS"),
+    ([("XMNX3 n2 A VSS VSS", "XMNX3 n2 A n3 VSS")], "do not form one chain from VSS"),
+    ([("XMNX1 X A n1 VSS", "XMNX1 X A n2 VSS")], "do not form one chain from VSS"),
+    ([("XMNX1 X A n1 VSS", "XMNX1 VDD A n1 VSS")], "ends on VDD, not on a node of its own"),
+    ([("XMNX1 X A n1 VSS", "XMNX1 A A n1 VSS")], "ends on A, not on a node of its own"),
+    ([("XMNB B A VSS VSS", "XMNB B A n1 VSS")], r"inner node n1 of the chain reaches \['XMNB'\]"),
+    ([(".subckt bf33_dly_1 A Y VDD VSS", ".subckt bf33_dly_1 A Y n2 VDD VSS")],
+     "inner node n2 of the chain reaches a port"),
+], ids=["no_long_device", "two_gate_nets", "widths_differ", "lengths_differ", "two_segments", "four_segments",
+        "broken_chain", "no_end_on_vss", "branched_chain", "ends_on_a_rail", "ends_on_its_gate", "inner_node_used",
+        "inner_node_a_port"])
+def test_dly_long_devices_that_do_not_fold_are_refused(monkeypatch, edits, message):
+    dly_schematic(monkeypatch, *edits)
+    with pytest.raises(LayoutError, match=message):
+        draw("bf33_dly_1")
+
+
+@pytest.mark.parametrize("edits, message", [
+    ([("XMC VSS X VSS VSS sg13_hv_nmos w=0.8u l=1.0u ng=1 m=1\n", "")], "needs one NMOS capacitor on X, found 0"),
+    ([("XMPX X A VDD VDD", "XMPX X A Y VDD")], "needs one PMOS from VDD to X on A, found 0"),
+    ([("XMNY Y B VSS VSS", "XMNY Y A VSS VSS")], "needs one output NMOS on B, found 0"),
+    ([("XMNY Y B VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1",
+       "XMNY Y B VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1\nXMNZ Y A VSS VSS sg13_hv_nmos w=0.3u l=0.45u")],
+     "devices XMNZ have no place in the delay cell"),
+    ([(".subckt bf33_dly_1 A Y VDD VSS", ".subckt bf33_dly_1 A Y B VDD VSS")], "ports"),
+    ([("XMC VSS X VSS VSS sg13_hv_nmos w=0.8u l=1.0u ng=1 m=1", "XMC VSS X VSS VSS sg13_hv_nmos w=0.8u l=1.0u ng=2")],
+     "needs one NMOS capacitor on X, found 2"),
+], ids=["no_capacitor", "recharge_off_vdd", "pull_down_on_the_input", "extra_device", "inverse_a_port",
+        "capacitor_in_fingers"])
+def test_dly_devices_out_of_place_are_refused(monkeypatch, edits, message):
+    dly_schematic(monkeypatch, *edits)
+    with pytest.raises(LayoutError, match=message):
+        draw("bf33_dly_1")
+
+
+# Each size is one grid step inside or past the first rule it meets. The rows of the fold fill the band
+# down to the poly bar below them, which keeps half of Gat.b from the cell's lower edge. The capacitor
+# hangs from the top of the band and its poly keeps Gat.d above the bottom row, and the output NMOS
+# keeps Gat.b between its poly and that of the inverse NMOS below it.
+@pytest.mark.parametrize("old, inside, past, message", [
+    ("w=0.3u l=3.0u", "w=0.31u l=3.0u", "w=0.315u l=3.0u", "poly bar at 85 comes within Gat.b"),
+    ("XMC VSS X VSS VSS sg13_hv_nmos w=0.8u", "XMC VSS X VSS VSS sg13_hv_nmos w=0.85u",
+     "XMC VSS X VSS VSS sg13_hv_nmos w=0.855u", "XMC 855 wide comes too near the bottom row"),
+    ("XMNY Y B VSS VSS sg13_hv_nmos w=0.5u", "XMNY Y B VSS VSS sg13_hv_nmos w=0.56u",
+     "XMNY Y B VSS VSS sg13_hv_nmos w=0.565u", "the gates of XMNY and XMNB come within Gat.b"),
+    ("XMPY Y X VDD VDD sg13_hv_pmos w=2.0u l=0.45u", "XMPY Y X VDD VDD sg13_hv_pmos w=2.0u l=1.0u",
+     "XMPY Y X VDD VDD sg13_hv_pmos w=2.0u l=1.005u", "XMPY is longer than XMC"),
+], ids=["fold_rows", "capacitor", "output_nmos", "output_pmos"])
+def test_dly_size_limits(monkeypatch, old, inside, past, message):
+    dly_schematic(monkeypatch, *[(line, line.replace(old, inside)) for line in DLY_TEXT.splitlines() if old in line])
+    cell = draw("bf33_dly_1")
+    print(f"{inside}: {cell.width // ROW.site_width} sites")
+    dly_schematic(monkeypatch, *[(line, line.replace(old, past)) for line in DLY_TEXT.splitlines() if old in line])
+    with pytest.raises(LayoutError, match=message):
+        draw("bf33_dly_1")
+
+
+def test_dly_rows_over_the_band_are_refused(monkeypatch):
+    dly_schematic(monkeypatch, *[(line, line.replace("w=0.3u l=3.0u", "w=0.34u l=3.0u"))
+                                 for line in DLY_TEXT.splitlines() if "w=0.3u l=3.0u" in line])
+    with pytest.raises(LayoutError, match=f"3 rows of 340 need 1520, over the template's {ROW.max_wn}"):
+        draw("bf33_dly_1")
