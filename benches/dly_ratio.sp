@@ -108,13 +108,13 @@ end
 end
 
 * level of the slow node as Y crosses 50%
-let x_switch_v = -1e3
+let x_at_switch = -1e3
 if out_rise_dly > 0
-meas tran x_switch_v find v(xdly.x) at=$&out_rise_dly
+meas tran x_at_switch find v(xdly.x) at=$&out_rise_dly
 end
-if x_switch_v < -100
+if x_at_switch < -100
 let faults = faults + 1
-echo dly_ratio: x_switch_v has a failed measure
+echo dly_ratio: x_at_switch has a failed measure
 end
 
 * delays in ps, energies in fJ, input charges in fC, then both ratios
@@ -128,13 +128,14 @@ let energy_dly_fj = -1e15 * supply * charge_dly
 let energy_inv_fj = -1e15 * supply * charge_inv
 let charge_in_dly_fc = 1e15 * input_dly
 let charge_in_inv_fc = 1e15 * input_inv
+let x_switch_v = x_at_switch
 print rise_dly_ps fall_dly_ps rise_inv_ps fall_inv_ps slew_dly_ps x_switch_v
 print energy_dly_fj energy_inv_fj charge_in_dly_fc charge_in_inv_fc
 let delay_x = rise_dly_ps / rise_inv_ps
 let energy_x = energy_dly_fj / energy_inv_fj
 print delay_x energy_x
 else
-echo dly_ratio: $&faults checks refused, so no figure
+echo dly_ratio: $&faults checks refused so no figure
 end
 .endc
 .end
