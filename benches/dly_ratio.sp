@@ -2,9 +2,11 @@
 .option reltol=1e-4 vntol=1e-6 chgtol=1e-17
 
 * Liberty grid slew of 0.174 ns from 20% to 80% of a straight ramp, and a time step of a twentieth
-* of the ramp, kept over the whole run. The input stays high for 30 ns and low for 20 ns because
-* the slow node of bf33_dly_1 reached 1% of vdd 11.8 ns after the rise on the schematic at
-* slow_3p0V_125C, and the extracted netlist may take a third longer.
+* of the ramp (14.5 ps), kept over the whole run. The input stays high for 30 ns because the slow
+* node of bf33_dly_1 reached 1% of vdd 11.8 ns after the rise on the schematic at slow_3p0V_125C,
+* with 3.0 ns of delay. It stays low for 20 ns. The inner nodes n1 and n2 of the cell are pulled
+* below VSS by the fall and creep back, so the supply still draws about 0.1% of the cycle's charge
+* in the last 10 ns.
 .param slew=0.174n ramp={slew/0.6} rise_at=1n fall_at=31n stop_at=51n
 .csparam step={slew/0.6/20}
 .csparam stop={stop_at}

@@ -98,9 +98,8 @@ LIMIT_CASES = {
     "energy_x just below 3": ({"charge_rise": 27.88, "charge_fall": 8}, {}),
 }
 
-# An output inverted for a while after its edge, or before it, crosses 50% three times, and the
+# An output inverted for 0.4 ns after its edge, or before it, crosses 50% three times, and the
 # deck must take the last crossing in both orders. flip_up acts after the input rises.
-WIDTH = 0.4
 FLIPS = {
     "dly rise, flip before": ({"flip_up": 0.8}, {}, "rise_dly_ps", 1900.0),
     "dly rise, flip after": ({"flip_up": 2.2}, {}, "rise_dly_ps", 2600.0),
@@ -112,8 +111,8 @@ FLIPS = {
     "inv fall, flip after": ({}, {"flip_up": 0.5}, "fall_inv_ps", 900.0),
 }
 
-# one refusal each: an output that never moves in its window, or a node 1.1% of vdd off its rail
-# at one check; the rails at the rise and end checks are those of a low input
+# One refusal each, an output that never moves in its window or a node 1.1% of vdd off its rail
+# at one check. The rails at the rise and end checks are those of a low input.
 OFF = 0.011
 NEVER = {
     "dly never rises": ({"rise": 40}, {}, "out_rise_dly"),
