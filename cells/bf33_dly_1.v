@@ -9,7 +9,7 @@ module bf33_dly_1 (A, Y);
   buf (Y, A);
 
   specify
-    (A => Y) = (0.000, 0.000);
+    (A => Y) = (2.092, 0.301);
   endspecify
 endmodule
 `endcelldefine

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The tables below hold every finding raised against the plan of the bf33 library and its macro bf33_frz16: the case that fails, its severity, the fix or the reason for none, and the test or run that will check it. Every cell of the first release but bf33_dly_1 is built so far: bf33_inv_1, bf33_buf_1, bf33_buf_4, bf33_nand2_1, bf33_tie_1, bf33_fnand2_1, bf33_fnor2_1, bf33_faoi21_1, bf33_c2_1, bf33_c2r_1, bf33_mutex2_1, bf33_tap_1, bf33_fill_1 and bf33_fill_2. They pass the signoff drc, abutment, lvs, pex, lef, original, logic, liberty, rebuilt and faults checks at both corners, and the routed check on a block of all fourteen (`.ci/run` on a clean clone, 2026-12-20, commit 72302a3). The arcs check passes for every table but one of bf33_mutex2_1 (R1 to G1 under !R2, rising), which stands in signoff/pending with a second simulation in its place. The benches frozen_bump, frozen_hold, mutex_race and fgate_delay have been run on the extracted netlists at both corners, and no other bench is written yet. Where a test does not exist yet, the table gives the key under which signoff/pending lists it. The figures of the first review come from its schematic-level ngspice runs of sg13_hv devices without extraction. The cases of the second review were worked out from the controller equations and by arithmetic. Only case 1 was simulated, on a behavioural Icarus Verilog model of the controller equations that is not kept in the repository, because the cells it needs are not drawn yet.
+The tables below hold every finding raised against the plan of the bf33 library and its macro bf33_frz16: the case that fails, its severity, the fix or the reason for none, and the test or run that will check it. Every cell of the first release is built: bf33_inv_1, bf33_buf_1, bf33_buf_4, bf33_nand2_1, bf33_tie_1, bf33_fnand2_1, bf33_fnor2_1, bf33_faoi21_1, bf33_c2_1, bf33_c2r_1, bf33_mutex2_1, bf33_dly_1, bf33_tap_1, bf33_fill_1 and bf33_fill_2. They pass the signoff drc, abutment, lvs, pex, lef, original, logic, liberty, rebuilt and faults checks at both corners, and the routed check on a block of all fifteen (`.ci/run` on a clean clone, 2026-12-20, commit CIRUN). The arcs check passes for every table but one of bf33_mutex2_1 (R1 to G1 under !R2, rising), which stands in signoff/pending with a second simulation in its place. The benches frozen_bump, frozen_hold, mutex_race, fgate_delay and dly_ratio have been run on the extracted netlists at both corners, and the macro's benches are not written yet. Where a test does not exist yet, the table gives the key under which signoff/pending lists it. The figures of the first review come from its schematic-level ngspice runs of sg13_hv devices without extraction. The cases of the second review were worked out from the controller equations and by arithmetic. Only case 1 was simulated, on a behavioural Icarus Verilog model of the controller equations that is not kept in the repository, because the cells it needs are not drawn yet.
 
 First review
 ------------
@@ -81,7 +81,7 @@ First review
      - With the delay started from fack, a sender that launched 1.2 ns late saw C released in the middle of a glitch, and one that launched at once had only 28 to 44 ps of freeze margin.
      - medium
      - bf33_dly_1 starts from req, so the data are bundled with req. freeze_margin is taken with the sender launching as fack crosses 50%. The levels and the set of transitions were changed again by cases 2 and 3 of the second review.
-     - frz16_timing bench. Not built yet, listed in signoff/pending as brief:bench:frz16_timing and brief:cell:bf33_dly_1.
+     - frz16_timing bench. Not built yet, listed in signoff/pending as brief:bench:frz16_timing. bf33_dly_1 is built.
    * - 12
      - glitches_removed had no support in the design.
      - A frozen gate removes only the hazards that pull its output low and back. A 0-1-0 hazard passes through, only delayed.
@@ -93,7 +93,7 @@ First review
      - Five outputs had four restoring inverters, the load of the delay element was not named, and done rose before C was released.
      - low
      - Five bf33_inv_1 restore the outputs, and every ratio is taken at one bf33_inv_1 input. done_n stays internal, and the sender samples only after fack falls. Its buffered copy rdy is now a port that starts the next cycle (second review, case 1).
-     - signoff logic on bf33_frz16 and the dly_ratio bench. Not built yet, listed in signoff/pending as brief:macro:bf33_frz16 and brief:bench:dly_ratio.
+     - signoff logic on bf33_frz16, not built yet and listed in signoff/pending as brief:macro:bf33_frz16, and the dly_ratio bench, whose ratios are taken at one bf33_inv_1 input.
 
 One point of the first review is left as it is. peak_current_ratio may sit near 100%, because the launch spike of the front gates is the same in the frozen and the held run. It stays a stretch row, and the figure is reported as measured.
 

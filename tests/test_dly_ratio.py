@@ -410,6 +410,53 @@ def test_rising_delay_against_the_discharge_of_x(corner, printed, tmp_path):
     assert LOW < measured / hand < HIGH
 
 
+def chain_turn_on(devices, levels, currents):
+    """Elmore delay of the long chain's channel, taken as a uniform RC line that fills from VSS.
+
+    R is the chain's resistance near zero drain voltage, from the slope of the DC sweep below
+    0.1 V, and C its gate capacitance by Cox W L. Until the channel has filled, X gives charge to it
+    and cannot fall.
+    """
+    chain = [d for d in devices if same(d["nodes"][1], "A") and d["type"] == "n" and d["l"] > 1e-6]
+    assert len(chain) == 3, f"{DLY} has {len(chain)} long NMOS on A"
+    low = levels <= 0.1
+    assert np.count_nonzero(low) >= 10, "too few sweep points below 0.1 V"
+    resistance = 1 / np.polyfit(levels[low], currents[low], 1)[0]
+    capacitance = sum(gate(d) for d in chain)
+    return resistance * capacitance / 2, resistance, capacitance
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_rising_delay_against_the_chain_turn_on_and_the_discharge(corner, printed, tmp_path):
+    spec = CORNERS[corner]
+    figures = printed(corner)
+    devices, capacitors = extracted(DLY)
+    capacitance = sum(slow_node_capacitance(devices, capacitors).values())
+    levels, currents = chain_current(spec, tmp_path)
+    turn_on, resistance, channel = chain_turn_on(devices, levels, currents)
+    grid = np.linspace(figures["x_switch_v"], spec.vdd, 2001)
+    discharge = np.trapezoid(capacitance / np.interp(grid, levels, currents), grid)
+    hand = turn_on + discharge
+    measured = figures["rise_dly_ps"] * 1e-12
+    print(f"{corner}: chain R {resistance / 1e3:.1f} kohm, C {channel * 1e15:.3f} fF, RC/2 {turn_on * 1e12:.1f} ps; "
+          f"discharge of X {discharge * 1e12:.1f} ps")
+    print(f"  rise_dly {measured * 1e12:.1f} ps against {hand * 1e12:.1f} ps, ratio {measured / hand:.3f}")
+    assert LOW < measured / hand < HIGH
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_delay_x_against_the_chain_turn_on_the_discharge_and_the_table(corner, printed, tmp_path):
+    spec = CORNERS[corner]
+    figures = printed(corner)
+    _, discharge_ps, inverter_ps = hand_delay_x(corner, figures, tmp_path)
+    levels, currents = chain_current(spec, tmp_path)
+    turn_on_ps = 1e12 * chain_turn_on(extracted(DLY)[0], levels, currents)[0]
+    hand = (turn_on_ps + discharge_ps) / inverter_ps
+    print(f"{corner}: delay_x {figures['delay_x']:.3f}; ({turn_on_ps:.1f} + {discharge_ps:.1f}) ps over the table's "
+          f"{inverter_ps:.2f} ps gives {hand:.3f}, ratio {figures['delay_x'] / hand:.3f}")
+    assert LOW < figures["delay_x"] / hand < HIGH
+
+
 def table_rise_inv_ps(spec):
     """Rising delay of bf33_inv_1 from the committed Liberty at the deck's slew and one bf33_inv_1 input."""
     library = liberty.read(Path(spec.lib))

@@ -31,6 +31,7 @@ Other targets: `make gds`, `make lef`, `make extract`, `make lib`, `make verilog
 | bf33_c2_1 | Muller C-element: Y follows A and B once they agree, and holds while they differ | 5.76 x 6.30 | 36.288 | none |
 | bf33_c2r_1 | C-element with reset: as bf33_c2_1, and R = 1 forces Y = 0 | 6.72 x 6.30 | 42.336 | none |
 | bf33_mutex2_1 | mutual exclusion element: G1 and G2 grant R1 and R2, never both | 11.04 x 6.30 | 69.552 | none |
+| bf33_dly_1 | Y = A, the rising edge delayed by about 19 inverter delays, the falling edge fast | 6.72 x 6.30 | 42.336 | none |
 | bf33_tie_1 | HI = 1, LO = 0 | 1.44 x 6.30 | 9.072 | sg13g2_tiehi and sg13g2_tielo, 7.26 each |
 | bf33_tap_1 | well and substrate ties | 1.92 x 6.30 | 12.096 | none (the kit's cells carry their own ties) |
 | bf33_fill_1 | fill: rails, wells, pSD and ThickGateOx over one site | 0.48 x 6.30 | 3.024 | sg13g2_fill_1, 1.81 |
@@ -43,6 +44,8 @@ bf33_fnand2_1 is the F-Gate. Its footer (gate C) sits in series with the pull-do
 bf33_c2r_1 is bf33_c2_1 with its output inverter made a NOR of the inner node X and R. While R is high, Y is held low and X still follows A and B, so when R falls Y takes their level if they agree and stays low if they differ. R rising takes Y low from every state in which it was high, and R falling raises it when A and B are both high. Y rises through two PMOS in series, so at the table point of the specify block its rise from A takes 378 ps against 257 ps for bf33_c2_1. In bf33_frz16 the cell holds done_n, and rst clears it. The signoff liberty check asked for no recovery, removal or pulse width on R, which Liberty describes as an input of the `statetable` like A and B.
 
 bf33_mutex2_1 is a Seitz arbiter. Two cross-coupled NAND gates (o1, o2) form the latch, and each grant has a metastability filter: f1 is pulled up from o2 through a PMOS whose gate is o1 and pulled down by an NMOS on o1, so it rises only once o1 lies a threshold below o2, never while the latch sits at its middle level. Two inverters buffer each grant. A grant falls with its own request, and a request that waits is granted once the other grant has fallen. Liberty describes the cell by one `statetable` of IQ1 and IQ2. From idle, both requests high has no single answer, so that row gives X for both nodes, and each timing group carries a `when` for its side state (R1 to G1 has one group under !R2 with both edges and one under R2 with the fall alone). The Verilog model grants R1 when both requests rise in the same time step. The signoff logic check runs the cell on the vector list of its [[cell]] entry in signoff/bf33.toml, in which the two ties are not judged.
+
+bf33_dly_1 is the delay element of the gate-freezing paper (section III-B, Fig. 4), which delays req into req_d in bf33_frz16. A rising A discharges the slow node X through one long NMOS, 9 um of channel drawn as three series segments of 3.0 um under one gate line folded across the n band, and a gate capacitor on X. The output pull-up is a PMOS on X, but the output pull-down takes B = !A from a fast inverter, so Y floats low while X falls and the output stage never conducts from rail to rail on the slow edge. With an ordinary inverter on X the cell took 3.9 times the energy of bf33_inv_1 on the schematic, against 2.2 times with the pull-down on B. A falling A raises B, and Y falls within a few inverter delays. doc/dly.rst gives the reasons for each choice, the layout and the bench figures. The long gates make input A 3.1 times as heavy as that of bf33_inv_1 (18.5 against 5.95 fF at typ_3p3V_25C).
 
 bf33_tie_1 gives both constants from two devices. The PMOS drives HI from VDD and its gate is LO, and the NMOS drives LO to VSS and its gate is HI. No gate meets a rail, so an input tied through the cell sees the rails only through a channel. The only DC solution is HI = VDD and LO = VSS, because each output node carries nothing but one drain and one gate, so its driver settles with no voltage across it. The kit's sg13g2_tiehi and sg13g2_tielo use four devices for each output, with a diode-connected device at the start of the chain. The cross-coupled pair needs neither that device nor a second cell, and it fits the width of bf33_inv_1. Its devices have the inverter's sizes, so each output is held as firmly as the inverter's. Liberty gives each output its function ("1" and "0") and no arc, and the Verilog model has no specify block. At its operating point neither device has a voltage across it and the kit's hv models carry no gate current, so its leakage is zero (see the characterisation below). In the drawing the n gate column rises into the pin band to a poly contact on the HI line and the p gate column falls to one on the LO line, so HI and LO reach the Activ only at the drains.
 
@@ -72,10 +75,13 @@ bf33_tie_1 gives both constants from two devices. The PMOS drives HI from VDD an
 | bf33_mutex2_1 grant inverters PMOS | 2.00 | 0.45 |
 | bf33_tie_1 NMOS (drives LO, gate HI) | 1.00 | 0.45 |
 | bf33_tie_1 PMOS (drives HI, gate LO) | 2.00 | 0.45 |
+| bf33_dly_1 long NMOS (A, three in series from X to VSS) | 0.30 | 3.00 each |
+| bf33_dly_1 gate capacitor on X (source and drain on VSS) | 0.80 | 1.00 |
+| bf33_dly_1 PMOS recharging X (A) | 2.00 | 0.45 |
+| bf33_dly_1 inverter of A into B, NMOS and PMOS | 0.30, 0.60 | 0.45 |
+| bf33_dly_1 output PMOS (X) and NMOS (B) | 2.00, 0.50 | 0.45 |
 
-The delays, slews, input capacitance, leakage and energy of each cell at both corners stand in doc/datasheet.rst under a picture of its layout, beside the kit's nearest cell where it has one. The kit's sg13g2_buf_4 is characterised on loads from 0.001 to 1.2 pF, so bf33_buf_4 is compared with it at 0.174 ns and 0.001 pF, the one point that both grids hold, in rows that name that point. No figure of the datasheet is interpolated. bf33_tie_1 will stand beside both sg13g2_tiehi and sg13g2_tielo and beside their sum, because it gives both levels.
-
-The delay element, the last cell of the first release, is not drawn yet. It stands in signoff/pending under `brief:cell:`.
+The delays, slews, input capacitance, leakage and energy of each cell at both corners stand in doc/datasheet.rst under a picture of its layout, beside the kit's nearest cell where it has one. The kit's sg13g2_buf_4 is characterised on loads from 0.001 to 1.2 pF, so bf33_buf_4 is compared with it at 0.174 ns and 0.001 pF, the one point that both grids hold, in rows that name that point. No figure of the datasheet is interpolated. bf33_tie_1 stands beside both sg13g2_tiehi and sg13g2_tielo and beside their sum, because it gives both levels. bf33_dly_1 has no kit cell, and it stands beside bf33_inv_1 in the ratios that the gate-freezing paper gives for its delay element: 4.67 times the area, where the paper has 4.
 
 ### Planted faults
 
@@ -126,7 +132,7 @@ bf33_fill_1 and bf33_fill_2 are one and two sites wide and hold the frame of a s
 | Verilog specify delays | the typical Liberty | `make verilog`, then `make views` | yes, cells/NAME.v |
 | datasheet | the Liberty files, the kit's typ_1p20V_25C Liberty and the GDS | `make datasheet` | yes, doc/datasheet.rst and doc/layout/NAME.svg |
 
-The generator reads each device's width and length from the schematic, so layout and schematic cannot disagree on a size. Each cell's plan in bide/cells.py lists the nets of its n strip and its p strip from left to right, the Metal2 track of each pin, and the Metal1 lines (levels) that run between the strips. A strip can be broken into Activ pieces Act.b apart where its devices form no single path, as in bf33_mutex2_1, whose strips have five pieces each. A level can hold several nets side by side, as the pins B and R of bf33_c2r_1 share one. Where a plan leaves the strips out, they are derived from the schematic (bide/euler.py): each strip is a path through every device of its network, as a multigraph of nets and devices in networkx, with a break wherever the network has no single path. Among the pairs of paths whose shared gates can stand in one column, the narrowest is taken, then the one with the fewest contacts on signal nets, so that a parallel pair shares its supply contact rather than its output. bf33_nand2_1, bf33_fnor2_1, bf33_faoi21_1, bf33_buf_1 and bf33_buf_4 are drawn so. The plans of bf33_fnand2_1, bf33_c2_1, bf33_c2r_1 and bf33_mutex2_1 are fixed tables. The table of bf33_fnand2_1 is the derived order mirrored, as tests/test_euler.py checks. A device with ng gates in the schematic, as in the kit's own netlists, is drawn as ng fingers of w/ng each. The four output fingers of bf33_buf_4 alternate Y and the supply, so a Metal1 line across their gates would cut Y apart. Their gates are joined instead by a GatPoly bar between the strips, with one contact. Cells keep Metal2 free, so all their wiring is Metal1 and GatPoly. The LEF writer takes the pins from the labelled Metal1 in the GDS and puts every other piece of metal under OBS. Its CLASS follows each cell's kind in bide/logic.py: CORE WELLTAP for bf33_tap_1, CORE SPACER for the fills and CORE for the logic cells.
+The generator reads each device's width and length from the schematic, so layout and schematic cannot disagree on a size. Each cell's plan in bide/cells.py lists the nets of its n strip and its p strip from left to right, the Metal2 track of each pin, and the Metal1 lines (levels) that run between the strips. A strip can be broken into Activ pieces Act.b apart where its devices form no single path, as in bf33_mutex2_1, whose strips have five pieces each. A level can hold several nets side by side, as the pins B and R of bf33_c2r_1 share one. Where a plan leaves the strips out, they are derived from the schematic (bide/euler.py): each strip is a path through every device of its network, as a multigraph of nets and devices in networkx, with a break wherever the network has no single path. Among the pairs of paths whose shared gates can stand in one column, the narrowest is taken, then the one with the fewest contacts on signal nets, so that a parallel pair shares its supply contact rather than its output. bf33_nand2_1, bf33_fnor2_1, bf33_faoi21_1, bf33_buf_1 and bf33_buf_4 are drawn so. The plans of bf33_fnand2_1, bf33_c2_1, bf33_c2r_1 and bf33_mutex2_1 are fixed tables. The table of bf33_fnand2_1 is the derived order mirrored, as tests/test_euler.py checks. A device with ng gates in the schematic, as in the kit's own netlists, is drawn as ng fingers of w/ng each. The four output fingers of bf33_buf_4 alternate Y and the supply, so a Metal1 line across their gates would cut Y apart. Their gates are joined instead by a GatPoly bar between the strips, with one contact. bf33_dly_1 has a drawer of its own (draw_delay), because its long NMOS is folded: one GatPoly rectangle crosses three Activ rows of the n band, joined in series by Activ bridges at alternate ends, and a strip beside it holds gates of 1.0 and 0.45 um, which place_strip takes as a length for each gate. The drawer refuses a schematic whose long devices do not form one chain of three equal segments on one gate net. Cells keep Metal2 free, so all their wiring is Metal1 and GatPoly. The LEF writer takes the pins from the labelled Metal1 in the GDS and puts every other piece of metal under OBS. Its CLASS follows each cell's kind in bide/logic.py: CORE WELLTAP for bf33_tap_1, CORE SPACER for the fills and CORE for the logic cells.
 
 ## Characterisation
 
@@ -261,6 +267,22 @@ tests/test_mutex_race.py runs the deck on stand-ins for the cell (tests/cases/mu
 
 The added 0.1% of vdd is a hundredth of the row's limit. It keeps a change of a few millivolts from failing the comparison, and a factor of 2 still fails it for any runt above 0.033% of vdd. A third test runs the bench on a copy of the extracted netlist with G1 and G2 exchanged, whose cases at 10 and 20 ps the order check must refuse. All runs of one test module go at once, one ngspice process a core.
 
+## Delay element
+
+The bench dly_ratio (benches/dly_ratio.sp) gives the rows dly_delay_ratio and dly_energy_ratio their figures. bf33_dly_1 and bf33_inv_1, each on its own supply source, are driven by one ramp with the 0.174 ns slew of the Liberty grid and each drive one bf33_inv_1 input. The input rises at 1 ns and falls at 31 ns, and the run ends at 51 ns. If either output or the slow node X of bf33_dly_1 lies more than 1% of vdd from its rail before an edge or at the end, or a measure fails, the deck prints no figure.
+
+| figure | definition |
+|---|---|
+| delay_x | the rising delay of bf33_dly_1 (A's 50% point to Y's last 50% crossing) over the rising delay of bf33_inv_1 |
+| energy_x | the charge drawn from each cell's own supply over the cycle, times vdd, bf33_dly_1 over bf33_inv_1 |
+
+| corner | delay_x | energy_x | rise of bf33_dly_1 (ps) | rise of bf33_inv_1 (ps) |
+|---|---|---|---|---|
+| typ_3p3V_25C | 19.22 | 2.311 | 1766.1 | 91.90 |
+| slow_3p0V_125C | 25.58 | 2.532 | 2877.1 | 112.48 |
+
+These figures are from `signoff run signoff/bf33.toml` on the extracted netlists on 2026-12-20. Both stretch rows are met at both corners, beside the paper's 16 inverter delays and 3 inverter energies. The input charge comes from the driver and is not in energy_x. The deck prints it too, 62.15 fC against 19.65 fC at typ_3p3V_25C. tests/test_dly_ratio.py compares the rise with the discharge of X from a DC sweep of the long chain, and the energy with the sum of C V^2 over the switched nodes, at both corners. The discharge alone falls short of the bench's rise by factors of 1.35 and 1.29, because the chain's channel must fill before X falls, and those two cases stand in tests/misses. With the chain's RC/2 added the ratios are 0.922 and 0.886. doc/dly.rst gives every cross-check.
+
 ## Routed block
 
 The signoff routed check needs a block that places and routes every row cell as it is now drawn, and passes the kit's DRC and LVS. `make block` builds one in build/block with OpenROAD, one Tcl file a step, each run as `openroad -threads 1 -exit` on the database of the step before.
@@ -296,4 +318,4 @@ In `.ci/run` on a clean clone on 2026-12-20 (commit 72302a3) the block had seven
 | tests/ | pytest; tests/cases/ holds the project's own inputs, tests/misses the failing cases that stay in |
 | benches/ | ngspice decks of the signoff benches, and the C-element comparison |
 | flow/ | OpenROAD Tcl of the routed block, and its KLayout stream script |
-| doc/ | datasheet and its layout pictures, frozen outputs, design review, the macro's description |
+| doc/ | datasheet and its layout pictures, the C-element comparison, the delay element, frozen outputs, design review, the macro's description |
