@@ -181,6 +181,19 @@ def test_inner_net_with_one_network_takes_it(monkeypatch):
     assert characterise.inner_delay.__wrapped__("test_pulled_down", "tt") == pytest.approx(hand)
 
 
+def test_inner_net_takes_its_strongest_path(monkeypatch):
+    device = characterise.schematic.Device
+    # X rises through 2 um and through a 0.3 um keeper, and falls through 1 um
+    devices = (device("XMS", "X", "A", "VDD", "VDD", "sg13_hv_pmos", 2000, 450),
+               device("XMW", "X", "Y", "VDD", "VDD", "sg13_hv_pmos", 300, 450),
+               device("XMN", "X", "A", "VSS", "VSS", "sg13_hv_nmos", 1000, 450),
+               device("XMO", "Y", "X", "VSS", "VSS", "sg13_hv_nmos", 1000, 450))
+    fake_schematic(monkeypatch, devices)
+    load = 3e-15 + 3.3e-15 + 4.5e-15 * 1.0 * 0.45
+    hand = max(12.0e3 / 2.0, 4.7e3 / 1.0) * load
+    assert characterise.inner_delay.__wrapped__("test_keeper", "tt") == pytest.approx(hand)
+
+
 def test_inner_net_that_reaches_no_rail_fails(monkeypatch):
     device = characterise.schematic.Device
     # X drives the output but nothing drives X

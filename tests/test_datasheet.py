@@ -553,3 +553,37 @@ def test_inverter_with_a_zero_rise_is_refused(tmp_path):
         return text[:text.index("values", rise)] + values + text[end:]
     with pytest.raises(DatasheetError, match="no rising delay of bf33_dly_1 over bf33_inv_1"):
         datasheet.paper_rows("bf33_dly_1", edited(tmp_path, "zero_rise", zero_rise))
+
+
+def test_delay_element_with_two_arcs_is_refused(tmp_path):
+    # a second input B with its own timing and energy, so the arcs and energies still agree
+    def second_input(text):
+        start = text.index("  cell (bf33_dly_1)")
+        groups = text.index("      timing () {", start)
+        pin_a = text.index("    }\n    pin (A)", groups)
+        copied = text[groups:pin_a].replace('related_pin : "A"', 'related_pin : "B"')
+        input_end = text.index("    }\n", pin_a + len("    }\n    pin (A)")) + len("    }\n")
+        input_b = text[pin_a + len("    }\n"):input_end].replace("pin (A)", "pin (B)")
+        return text[:pin_a] + copied + text[pin_a:input_end] + input_b + text[input_end:]
+    corners = edited(tmp_path, "two_arcs", second_input)
+    with pytest.raises(DatasheetError, match="needs one combinational arc with its energy to compare with the paper, "
+                                             "not A to Y, B to Y"):
+        datasheet.paper_rows("bf33_dly_1", corners)
+
+
+def without_rise(text, cell):
+    start = text.index(f"  cell ({cell})")
+    rise = text.index("        cell_rise", start)
+    return text[:rise] + text[text.index("        rise_transition", rise):]
+
+
+def test_delay_element_without_its_rise_is_refused(tmp_path):
+    corners = edited(tmp_path, "no_dly_rise", lambda text: without_rise(text, "bf33_dly_1"))
+    with pytest.raises(DatasheetError, match="no rising delay of bf33_dly_1 over bf33_inv_1"):
+        datasheet.paper_rows("bf33_dly_1", corners)
+
+
+def test_inverter_without_its_rise_is_refused(tmp_path):
+    corners = edited(tmp_path, "no_inv_rise", lambda text: without_rise(text, "bf33_inv_1"))
+    with pytest.raises(DatasheetError, match="no rising delay of bf33_dly_1 over bf33_inv_1"):
+        datasheet.paper_rows("bf33_dly_1", corners)
