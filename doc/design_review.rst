@@ -1,7 +1,7 @@
 Design review
 =============
 
-The tables below hold every finding raised against the plan of the bf33 library and its macro bf33_frz16: the case that fails, its severity, the fix or the reason for none, and the test or run that will check it. Every cell of the first release is built: bf33_inv_1, bf33_buf_1, bf33_buf_4, bf33_nand2_1, bf33_tie_1, bf33_fnand2_1, bf33_fnor2_1, bf33_faoi21_1, bf33_c2_1, bf33_c2r_1, bf33_mutex2_1, bf33_dly_1, bf33_tap_1, bf33_fill_1 and bf33_fill_2. They pass the signoff drc, abutment, lvs, pex, lef, original, logic, liberty, rebuilt and faults checks at both corners, and the routed check on a block of all fifteen (`.ci/run` on a clean clone, 2026-12-20, commit CIRUN). The arcs check passes for every table but one of bf33_mutex2_1 (R1 to G1 under !R2, rising), which stands in signoff/pending with a second simulation in its place. The benches frozen_bump, frozen_hold, mutex_race, fgate_delay and dly_ratio have been run on the extracted netlists at both corners, and the macro's benches are not written yet. Where a test does not exist yet, the table gives the key under which signoff/pending lists it. The figures of the first review come from its schematic-level ngspice runs of sg13_hv devices without extraction. The cases of the second review were worked out from the controller equations and by arithmetic. Only case 1 was simulated, on a behavioural Icarus Verilog model of the controller equations that is not kept in the repository, because the cells it needs are not drawn yet.
+The tables below hold every finding raised against the plan of the bf33 library and its macro bf33_frz16: the case that fails, its severity, the fix or the reason for none, and the test or run that will check it. Every cell of the first release is built: bf33_inv_1, bf33_buf_1, bf33_buf_4, bf33_nand2_1, bf33_tie_1, bf33_fnand2_1, bf33_fnor2_1, bf33_faoi21_1, bf33_c2_1, bf33_c2r_1, bf33_mutex2_1, bf33_dly_1, bf33_tap_1, bf33_fill_1 and bf33_fill_2. They pass the signoff drc, abutment, lvs, pex, lef, original, logic, liberty, rebuilt and faults checks at both corners, and the routed check on a block of all fifteen (`.ci/run` on a clean clone, 2026-12-20, commit 6b56fab). The arcs check passes for every table but one of bf33_mutex2_1 (R1 to G1 under !R2, rising), which stands in signoff/pending with a second simulation in its place. The benches frozen_bump, frozen_hold, mutex_race, fgate_delay and dly_ratio have been run on the extracted netlists at both corners, and the macro's benches are not written yet. Where a test does not exist yet, the table gives the key under which signoff/pending lists it. The figures of the first review come from its schematic-level ngspice runs of sg13_hv devices without extraction. The cases of the second review were worked out from the controller equations and by arithmetic. Only case 1 was simulated, on a behavioural Icarus Verilog model of the controller equations that is not kept in the repository, because the cells it needs are not drawn yet.
 
 First review
 ------------

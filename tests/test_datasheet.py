@@ -577,13 +577,9 @@ def without_rise(text, cell):
     return text[:rise] + text[text.index("        rise_transition", rise):]
 
 
-def test_delay_element_without_its_rise_is_refused(tmp_path):
-    corners = edited(tmp_path, "no_dly_rise", lambda text: without_rise(text, "bf33_dly_1"))
-    with pytest.raises(DatasheetError, match="no rising delay of bf33_dly_1 over bf33_inv_1"):
-        datasheet.paper_rows("bf33_dly_1", corners)
-
-
-def test_inverter_without_its_rise_is_refused(tmp_path):
-    corners = edited(tmp_path, "no_inv_rise", lambda text: without_rise(text, "bf33_inv_1"))
+@pytest.mark.parametrize("cell", ["bf33_dly_1", "bf33_inv_1"])
+def test_cell_without_its_rise_is_refused(tmp_path, cell):
+    # the delay element's own rise, and the inverter's that it is divided by
+    corners = edited(tmp_path, f"no_rise_{cell}", lambda text: without_rise(text, cell))
     with pytest.raises(DatasheetError, match="no rising delay of bf33_dly_1 over bf33_inv_1"):
         datasheet.paper_rows("bf33_dly_1", corners)

@@ -162,7 +162,7 @@ A disable edge is measured apart, at the 7 input slews only, with the output hel
 
 A cell with no inputs, such as bf33_tie_1, has one state, no sequence and no disable edge. Its leakage deck takes one operating point with nothing steered, and the build stops if an output settles more than 10% of vdd from its fixed level. A static power below 1e-15 W (0.001 pW) is written as zero, because an operating point resolves nothing smaller. With the outputs of bf33_tie_1 held at their rails by sources, where every device current of the models is zero, ngspice printed -1.1e-18 W at typ_3p3V_25C and 3.9e-17 W at slow_3p0V_125C (tests/test_crosscheck.py, 2026-12-20), and the cell's own leakage decks gave -4.3e-18 W and 1.2e-17 W (make lib, 2026-12-20). A static power below -1e-15 W stops the build. No other cell lies near that bound, so its Liberty figures are unchanged.
 
-Each edge gets a window of the input ramp plus eight output time constants, estimated from the drive of the output devices in the schematic and the load. The maximum time step is a twentieth of that time constant. A measured ramp is also cut into twentieths by collinear corners of its PWL source, which ngspice takes as breakpoints, so the step is finer there while the input moves. Before this split, a fast ramp held a step of 1.55 ps over every edge of its sequence, and a point with 0.3 pF took over 70,000 time points. Characterising bf33_inv_1, bf33_fnand2_1 and bf33_c2_1 both ways on 2026-12-20 (4 workers, `python -m bide.characterise`) moved no delay or slew by more than 0.62% (or 2 ps), no energy by more than 1.25% and no capacitance by more than 0.04%, and took 2.04 core-minutes in place of the 4.46 to 10.67 of the runs below. An output has settled when it lies within 1% of vdd of its rail at the end of its window. A point that has not settled is run again with its windows doubled, and a point that still has not settled after 3 retries fails the build.
+Each edge gets a window of the input ramp plus the longer of eight output time constants and the sum of the inner nets' time constants. The output's time constant is estimated from the drive of the output devices in the schematic and the load, and an inner net's from the strongest path of its slower network and the gates on it. The inner nets decide the window of bf33_dly_1, whose estimate is 4.16 ns at typ_3p3V_25C (4.06 ns of it on the slow node X) against 0.49 ns of output settling at the smallest load, and of bf33_mutex2_1 at small loads (1.04 ns). With it no point of bf33_dly_1 is run again, and bf33_mutex2_1 takes 11 decks a corner in place of 17. Its tables moved by up to 1.55% (R2 to G2 falling under !R1 at slow_3p0V_125C, 0.0966 ns and 1 fF, 436.0 to 442.7 ps), and the cause of that shift with the window was not run down. The windows of every other cell are as before, and their tables did not move. The maximum time step is a twentieth of the output's time constant. A measured ramp is also cut into twentieths by collinear corners of its PWL source, which ngspice takes as breakpoints, so the step is finer there while the input moves. Before this split, a fast ramp held a step of 1.55 ps over every edge of its sequence, and a point with 0.3 pF took over 70,000 time points. Characterising bf33_inv_1, bf33_fnand2_1 and bf33_c2_1 both ways on 2026-12-20 (4 workers, `python -m bide.characterise`) moved no delay or slew by more than 0.62% (or 2 ps), no energy by more than 1.25% and no capacitance by more than 0.04%, and took 2.04 core-minutes in place of the 4.46 to 10.67 of the runs below. An output has settled when it lies within 1% of vdd of its rail at the end of its window. A point that has not settled is run again with its windows doubled, and a point that still has not settled after 3 retries fails the build.
 
 Energy is written for each input and side state whose edges move the output both ways. The two edges of one C-element input have different side states (B high for the rise of A, B low for its fall), so they form one group with no `when`. An F-Gate's enable edges carry no energy table, because the opposite edge of the same input only leaves the output floating.
 
@@ -170,7 +170,7 @@ The energy is split evenly because the PMOS gate returns its charge to VDD while
 
 The specify block of each Verilog model holds the cell_rise and cell_fall of the typical Liberty at an input slew of 0.174 ns and a load of 0.0234 pF (about four bf33_inv_1 inputs). doc/datasheet.rst gives the same point for both corners beside sg13g2_inv_1 at typ_1p20V_25C.
 
-The characterisation of the fourteen cells at both corners took 10.45 core-minutes in `.ci/run` on a clean clone on 2026-12-20 (commit 72302a3; 134 sequences, 168 measured edges, 91 s on 8 workers), against the plan's budget of 20 core-minutes for the whole library. bf33_mutex2_1 and bf33_c2r_1 take more than half of it. Each of the twelve sequences of bf33_mutex2_1 runs some of its 49 points again with doubled windows, because its first window is sized from the output inverter alone and the latch and filter add their own delay before it. No other cell needs a retry. The cells with no device (tap and fills) take no time, and bf33_tie_1 takes one operating point. Earlier, four cells took 4.46 core-minutes with the former time step (`.ci/run` on 2026-12-19), and eight cells took 11.39 core-minutes (`.ci/run` at commit aaf3e56). A one-off run on 2026-12-19 with a step ten times finer and reltol 1e-6, not kept in the repository, moved no delay of bf33_inv_1 by more than 0.07%, no slew by more than 0.7% and no energy by more than 1.4%. The tests compare each kind of figure that the signoff arcs check does not simulate with a second calculation at both corners (tests/test_crosscheck.py):
+The characterisation of the fifteen cells at both corners took 16.16 core-minutes in `.ci/run` on a clean clone on 2026-12-20 (commit 6b56fab; 136 sequences, 172 measured edges, 177 s on 8 workers held to six cores beside a second run), against the plan's budget of 20 core-minutes for the whole library. The same commit held to two cores (`taskset -c 0,1 bash .ci/run`) took 16.48 core-minutes in 508 s. bf33_dly_1 takes 0.39 of them, one sequence and one leakage deck a corner with no point run again. bf33_mutex2_1, bf33_c2r_1, bf33_faoi21_1 and bf33_c2_1 take more than three quarters. The C-elements still run points again (10 decks for the 4 sequences and leakage of bf33_c2_1, 17 for the 7 of bf33_c2r_1), and so does bf33_mutex2_1 (11 decks for 6 sequences). The cells with no device (tap and fills) take no time, and bf33_tie_1 takes one operating point. Before bf33_dly_1 the fourteen cells took 10.45, 11.49, 15.79 and 14.16 core-minutes in four `.ci/run` runs of commits 72302a3, e18bc26, bf1257d and bf1257d again (on 2026-12-20, on eight cores), so the spread between runs on one host is as large as the cost of a cell. Earlier, four cells took 4.46 core-minutes with the former time step (`.ci/run` on 2026-12-19), and eight cells took 11.39 core-minutes (`.ci/run` at commit aaf3e56). A one-off run on 2026-12-19 with a step ten times finer and reltol 1e-6, not kept in the repository, moved no delay of bf33_inv_1 by more than 0.07%, no slew by more than 0.7% and no energy by more than 1.4%. The tests compare each kind of figure that the signoff arcs check does not simulate with a second calculation at both corners (tests/test_crosscheck.py):
 
 | figure | compared with | bound |
 |---|---|---|
@@ -304,7 +304,7 @@ The netlist holds six copies of every cell with signal pins, in the order of the
 
 tapcell places the taps in a checkerboard. The end rows take a tap at every distance, and the rows between take one at every second distance, staggered against their neighbours. Its distance is therefore half of the row template's 30 um, which tapcell rounds down to whole sites, so the taps of a row lie at most 28.8 um apart.
 
-In `.ci/run` on a clean clone on 2026-12-20 (commit 72302a3) the block had seven rows of 195 sites in a die of 106.890 by 59.745 um (6386.1 um2), 426 instances (six of each of the eleven signal cells, 41 bf33_tap_1, 294 bf33_fill_2 and 25 bf33_fill_1) and 1393 um of signal wire with 396 vias, from the detailed router's last report. The flow took 6 s, and the routed check passed (the kit's DRC with no violation, LVS with 474 devices matching). Before this release's new cells, at commit aaf3e56, the block of five signal cells had five rows of 151 sites, 212 instances and 940 um of wire.
+In `.ci/run` on a clean clone on 2026-12-20 (commit 6b56fab, held to six cores beside a second run) the block had eight rows of 209 sites in a die of 113.400 by 63.000 um (7144.2 um2), 539 instances (six of each of the twelve signal cells, 48 bf33_tap_1, 389 bf33_fill_2 and 30 bf33_fill_1) and 1438 um of signal wire with 403 vias, from the detailed router's last report. The routed check passed (the kit's DRC with no violation, LVS with 537 devices matching). Before bf33_dly_1, at commit 72302a3, the block of eleven signal cells had seven rows of 195 sites, 426 instances and 1393 um of wire, and at commit aaf3e56 the block of five had five rows of 151 sites, 212 instances and 940 um of wire.
 
 ## Repository
 
