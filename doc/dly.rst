@@ -144,7 +144,7 @@ tests/test_dly_ratio.py runs the deck through bide/bench.py at both corners and 
      - 0.8 to 1.25
    * - delay_x
      - the same two sums over the rise of bf33_inv_1 that the typical and slow Liberty give at one bf33_inv_1 input
-     - 1.263 and 0.861 at typ, within the bound at slow
+     - 1.263 / 1.231 for the integral alone, 0.861 / 0.845 with RC/2
      - 0.8 to 1.25
    * - energy of bf33_dly_1
      - the sum of C V^2 over X, B and Y with its load, each C from gates, junctions, overlaps and wires, with the overlaps and wires to a net that moves the other way counted twice
@@ -155,4 +155,4 @@ tests/test_dly_ratio.py runs the deck through bide/bench.py at both corners and 
      - 1.084 / 0.926
      - 0.8 to 1.25
 
-The integral alone misses at both corners and stays in tests/misses. It leaves out the time for the chain's channel to fill, during which X gives charge to the channel instead of falling. A probe of the schematic showed A's rise push X to 3.6 V and n1 to 4.4 V before the discharge began. With the chain's RC/2 added, the rise lies inside the bound at both corners. The same module checks that delay_x taken with either falling delay in place of a rising one lies outside the bound, and it runs the deck on stand-ins with known delays and energies (tests/cases/dly_standin.spice) to test its measures, its last-crossing rule in both orders and each of its refusals.
+The integral alone misses the rise at both corners and delay_x at typ_3p3V_25C, and those three cases stay in tests/misses. It leaves out the time for the chain's channel to fill, during which X gives charge to the channel instead of falling. A probe of the schematic showed A's rise push X to 3.6 V and n1 to 4.4 V before the discharge began. With the chain's RC/2 added, the rise lies inside the bound at both corners. The same module checks that delay_x taken with either falling delay in place of a rising one lies outside the bound, and it runs the deck on stand-ins with known delays and energies (tests/cases/dly_standin.spice) to test its measures, its last-crossing rule in both orders and each of its refusals.
