@@ -155,4 +155,4 @@ tests/test_dly_ratio.py runs the deck through bide/bench.py at both corners and 
      - 1.084 / 0.926
      - 0.8 to 1.25
 
-The integral alone misses the rise at both corners and delay_x at typ_3p3V_25C, and those three cases stay in tests/misses. It leaves out the time for the chain's channel to fill, during which X gives charge to the channel instead of falling. A probe of the schematic showed A's rise push X to 3.6 V and n1 to 4.4 V before the discharge began. With the chain's RC/2 added, the rise lies inside the bound at both corners. The same module checks that delay_x taken with either falling delay in place of a rising one lies outside the bound, and it runs the deck on stand-ins with known delays and energies (tests/cases/dly_standin.spice) to test its measures, its last-crossing rule in both orders and each of its refusals.
+The integral alone misses the rise at both corners and delay_x at typ_3p3V_25C, and those three cases stay in tests/misses. It leaves out the time for the chain's channel to fill, during which X gives charge to the channel instead of falling. A probe of the schematic showed A's rise push X to 3.6 V and n1 to 4.4 V before the discharge began. With the chain's RC/2 added, the rise lies inside the bound at both corners. The rise of bf33_inv_1 in the bench is also held to the rise that the Liberty gives it at one bf33_inv_1 input (1.072 / 1.049), and its fall lies outside that bound (0.687 / 0.791). The sum with RC/2 alone could not tell the inverter's edges apart at slow_3p0V_125C, where they differ by a factor of 1.33. The same module checks that delay_x taken with either falling delay in place of a rising one lies outside the bound of the integral alone, and it runs the deck on stand-ins with known delays and energies (tests/cases/dly_standin.spice) to test its measures, its last-crossing rule in both orders and each of its refusals.

@@ -490,6 +490,18 @@ def test_delay_x_against_the_discharge_and_the_table(corner, printed, tmp_path):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
+def test_inverter_rise_against_the_table(corner, printed):
+    # the divisor of delay_x on its own, and its falling delay in its place
+    figures = printed(corner)
+    table = table_rise_inv_ps(CORNERS[corner])
+    rise, fall = figures["rise_inv_ps"] / table, figures["fall_inv_ps"] / table
+    print(f"{corner}: bf33_inv_1 rise {figures['rise_inv_ps']:.2f} ps and fall {figures['fall_inv_ps']:.2f} ps "
+          f"against the table's rise {table:.2f} ps, ratios {rise:.3f} and {fall:.3f}")
+    assert LOW < rise < HIGH
+    assert not LOW < fall < HIGH
+
+
+@pytest.mark.parametrize("corner", CORNERS)
 def test_swapped_edge_would_not_pass(corner, printed, tmp_path):
     figures = printed(corner)
     hand, _, _ = hand_delay_x(corner, figures, tmp_path)
