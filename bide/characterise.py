@@ -219,19 +219,22 @@ def inner_delay(cell, process):
     load. The long NMOS of bf33_dly_1 makes its slow node X hundreds of times slower than any
     output, so a window sized from the output alone would retry every point.
     """
+    if process not in DRIVE_KOHM_UM:
+        raise CharacteriseError(f"no drive estimate for process {process}")
     sub = schematic.load(cell)
     ports = set(sub.ports) | set(SUPPLIES)
     total = 0.0
     for net in dict.fromkeys(d.gate for d in sub.devices):
         if net in ports:
             continue
+
+        # a net held by one network alone takes that network
         resistances = []
         for rising in (True, False):
             try:
                 resistances.append(drive_resistance(cell, net, rising, process, strongest=True))
-            except CharacteriseError as error:
-                if process not in DRIVE_KOHM_UM:
-                    raise error
+            except CharacteriseError:
+                continue
         if not resistances:
             raise CharacteriseError(f"{cell}: inner net {net} has no path to either rail")
         gates_um2 = sum(d.w * d.l for d in sub.devices if d.gate == net) / 1e6

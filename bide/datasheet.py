@@ -36,7 +36,6 @@ NEAREST = {
 }
 
 
-
 class Paper(NamedTuple):
     reference: str
     ratios: tuple
@@ -491,9 +490,11 @@ def render(corners, kit, gds):
         text += [""]
         if name in PAPER:
             reference = PAPER[name].reference
+            given = dict(PAPER[name].ratios)
             text += textwrap.wrap(" ".join([
                 f"{name} is the delay element of \"{PAPER_TITLE}\" (section III-B, Fig. 4), whose authors",
-                "give its delay, power and area as about 16, 3 and 4 times those of a single inverter.",
+                f"give its delay, power and area as about {given['rising delay']:g}, {given['energy']:g} and",
+                f"{given['area']:g} times those of a single inverter.",
                 f"The table gives the same ratios over {reference} from the Liberty files at the datasheet's",
                 "point. The delays are both rising outputs, and the energies are internal energies, which",
                 "leave out the load's own CV^2. The bench dly_ratio measures the delay and energy ratios",
