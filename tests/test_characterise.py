@@ -1156,3 +1156,89 @@ def test_static_power_at_minus_the_resolution_fails():
 def test_tie_noise_is_written_as_zero():
     states = [{"state": {}, "held": {}, "supply_w": -4.3e-18, "total_w": -4.3e-18}]
     assert characterise.cell_figures("bf33_tie_1", [], states, 3.3)["leakage"] == [{"when": "", "value": 0.0}]
+
+
+# static power in the edge energy
+
+# Charge that the supply delivers on an edge beyond the load's, in C
+EXTRA_CHARGE = {True: 2e-15, False: 1e-15}
+
+# The static current changes over this time just before each edge, in s
+STEP_S = 1e-15
+
+
+def inverter_waveforms(run, point, scale, corner, leakage):
+    """time, Y, i(vvdd), A and i(vpin_a) of the inverter run, drawn with straight segments.
+
+    The supply draws the static power of the input state reached, from each edge's start on,
+    and a triangle of charge while Y moves.
+    """
+    vdd = corner.vdd
+    reached = logic.when(run.start)
+    supply = [(0.0, -leakage[reached] / vdd)]
+    output, voltage = [(0.0, vdd)], [(0.0, 0.0)]
+    for step, edge in characterise.edges(run, point, scale, corner.process):
+        before = leakage[reached] / vdd
+        reached = logic.when(step.after.inputs)
+        after = leakage[reached] / vdd
+        moving = edge.input_middle, (edge.input_middle + edge.stop) / 2
+        charge = EXTRA_CHARGE[edge.output_rising] + (point.load_f * vdd if edge.output_rising else 0.0)
+        peak = 2 * charge / (moving[1] - moving[0])
+        supply += [(edge.start - STEP_S, -before), (edge.start, -after), (moving[0], -after),
+                   (sum(moving) / 2, -after - peak), (moving[1], -after), (edge.stop, -after)]
+        voltage += [(edge.start, vdd * (not edge.input_rising)), (edge.start + edge.ramp, vdd * edge.input_rising)]
+        output += [(moving[0], vdd * (not edge.output_rising)), (moving[1], vdd * edge.output_rising)]
+
+    # sample every trace at the corners of them all
+    traces = [np.array(trace).T for trace in (output, supply, voltage)]
+    time = np.unique(np.concatenate([t for t, _ in traces]))
+    columns = [np.interp(time, t, v) for t, v in traces]
+    return np.array([time, columns[0], columns[1], columns[2], np.zeros_like(time)])
+
+
+def fake_inverter_decks(monkeypatch, corner, run, leakage):
+    plans = []
+
+    def sequence_deck(run, corner, netlist, ports, plan):
+        plans.append(list(plan))
+        return ""
+
+    def read_points(path, columns):
+        point, scale = plans[-1][int(Path(path).stem.removeprefix("point"))]
+        return inverter_waveforms(run, point, scale, corner, leakage)
+
+    monkeypatch.setattr(characterise, "sequence_deck", sequence_deck)
+    monkeypatch.setattr(characterise, "run_deck", lambda text, folder, name: ("", 0.1))
+    monkeypatch.setattr(characterise, "read_points", read_points)
+
+
+@pytest.mark.parametrize("high", ["A", "!A"])
+def test_edge_energy_takes_out_the_static_power_of_its_end_state(monkeypatch, tmp_path, high):
+    # one state leaks ten times the other, in either order
+    leakage = {"A": 1e-7, "!A": 1e-7, high: 1e-6}
+    corner = characterise.corners()[0]
+    run = inverter_run()
+    fake_inverter_decks(monkeypatch, corner, run, leakage)
+    outcome = characterise.characterise_run(run, corner, "x.spice", ("A", "Y", "VDD", "VSS"), tmp_path, leakage)
+
+    # the energy left is the extra charge alone at every point, to within the 1e-7 of it that
+    # the static current's 1 fs steps leave
+    for toggle in run.measured:
+        found = outcome.edge_results(toggle)
+        assert set(found) == set(characterise.grid())
+        energies = [figures.energy for figures in found.values()]
+        expected = corner.vdd * EXTRA_CHARGE[toggle.output_rising]
+        print(f"{toggle.name} ends in {logic.when(toggle.end().inputs)}: "
+              f"{min(energies):.6g} to {max(energies):.6g} J, expected {expected:.6g} J")
+        assert energies == pytest.approx([expected] * len(energies), rel=1e-5, abs=0)
+
+
+@pytest.mark.parametrize("missing", ["A", "!A"])
+def test_edge_into_a_state_without_leakage_fails(monkeypatch, tmp_path, missing):
+    leakage = {"A": 1e-7, "!A": 1e-6}
+    corner = characterise.corners()[0]
+    run = inverter_run()
+    fake_inverter_decks(monkeypatch, corner, run, leakage)
+    with pytest.raises(CharacteriseError, match=f"bf33_inv_1: no leakage of the state {missing}$"):
+        characterise.characterise_run(run, corner, "x.spice", ("A", "Y", "VDD", "VSS"), tmp_path,
+                                      {state: watts for state, watts in leakage.items() if state != missing})

@@ -207,8 +207,9 @@ def test_label_off_metal_is_refused(tmp_path):
         lef.write(path, "cells/bf33_inv_1.v", "cells/bf33_inv_1.spice")
 
 
-def shifted_inverter(path, dx, dy):
-    """An inverter outline with labelled rails and pins, moved by (dx, dy)."""
+def shifted_inverter(path, dx, dy, unlabelled=()):
+    """An inverter outline with labelled rails and pins, moved by (dx, dy), and unlabelled
+    (layer, rect) shapes."""
     library = gdstk.Library("bf33", unit=1e-6, precision=1e-9)
     cell = library.new_cell("bf33_inv_1")
     boundary, metal, text = (LAYERS[name] for name in ("prBoundary.boundary", "Metal1.drawing", "Metal1.text"))
@@ -221,6 +222,9 @@ def shifted_inverter(path, dx, dy):
     }.items():
         cell.add(gdstk.rectangle((dx + x0, dy + y0), (dx + x1, dy + y1), layer=metal[0], datatype=metal[1]))
         cell.add(gdstk.Label(net, (dx + (x0 + x1) / 2, dy + (y0 + y1) / 2), layer=text[0], texttype=text[1]))
+    for layer, (x0, y0, x1, y1) in unlabelled:
+        number, datatype = LAYERS[layer]
+        cell.add(gdstk.rectangle((dx + x0, dy + y0), (dx + x1, dy + y1), layer=number, datatype=datatype))
     library.write_gds(str(path))
 
 
@@ -239,4 +243,24 @@ def test_shifted_inverter_at_origin_is_written(tmp_path):
     shifted_inverter(path, 0, 0)
     size, pins, obstructions = read_lef(lef.write(path, "cells/bf33_inv_1.v", "cells/bf33_inv_1.spice"))
     assert size == (1440, 6300)
+    assert sorted(pins) == ["A", "VDD", "VSS", "Y"]
+
+
+def test_obstructions_sit_under_their_own_metal(tmp_path):
+    # two unlabelled shapes on each metal, none touching a pin
+    shapes = [
+        ("Metal1.drawing", (0.14, 3.5, 0.62, 4.0)),
+        ("Metal1.drawing", (0.82, 4.5, 1.30, 5.0)),
+        ("Metal2.drawing", (0.14, 1.0, 1.30, 1.4)),
+        ("Metal2.drawing", (0.30, 4.8, 1.10, 5.2)),
+    ]
+    path = tmp_path / "bf33_inv_1.gds"
+    shifted_inverter(path, 0, 0, shapes)
+    text = lef.write(path, "cells/bf33_inv_1.v", "cells/bf33_inv_1.spice")
+    print(text.split("  OBS\n", 1)[1].split("\n  END\n", 1)[0])
+
+    # every rectangle under the LAYER of its own metal, and none under the other
+    size, pins, obstructions = read_lef(text)
+    expected = [(layer.split(".")[0], tuple(nm(v) for v in rect)) for layer, rect in shapes]
+    assert sorted(obstructions) == sorted(expected)
     assert sorted(pins) == ["A", "VDD", "VSS", "Y"]
