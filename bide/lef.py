@@ -48,15 +48,24 @@ def directions(verilog_path):
     return found
 
 
-def read_cell(gds_path):
-    """The one top cell of a GDS file, with its layers by name."""
+def read_cell(gds_path, name=None):
+    """The cell of that name in a GDS file, or without a name its one top cell."""
     path = Path(gds_path)
-    if not path.exists():
-        raise LefError(f"{path}: no GDS file")
+    if not path.is_file():
+        raise LefError(f"{path}: no GDS file (make gds writes it)")
     try:
         library = gdstk.read_gds(str(path))
     except Exception as error:
         raise LefError(f"{path}: not a readable GDS file ({error})") from error
+
+    # pick by name
+    if name is not None:
+        found = [cell for cell in library.cells if cell.name == name]
+        if not found:
+            raise LefError(f"{path}: no cell {name}")
+        return found[0]
+
+    # take the one top cell otherwise
     tops = library.top_level()
     if len(tops) != 1:
         raise LefError(f"{path}: expected one top cell, found {len(tops)}")

@@ -1,10 +1,8 @@
 """Layout pictures of the cells."""
 
-from pathlib import Path
 from typing import NamedTuple
 
-import gdstk
-
+from bide.lef import LefError, read_cell
 from bide.tech import LAYERS
 
 
@@ -38,20 +36,6 @@ MARGIN_NM = 200
 STROKE_NM = 20
 
 
-def read_cell(gds_path, name):
-    path = Path(gds_path)
-    if not path.is_file():
-        raise PictureError(f"{path}: no GDS file of {name} (make gds writes it)")
-    try:
-        library = gdstk.read_gds(str(path))
-    except Exception as error:
-        raise PictureError(f"{path}: not a readable GDS file ({error})") from error
-    found = [cell for cell in library.cells if cell.name == name]
-    if not found:
-        raise PictureError(f"{path}: no cell {name}")
-    return found[0]
-
-
 def outline(polygon):
     """SVG path data of one polygon in nm, with y pointing down."""
     points = [(round(x * 1000), -round(y * 1000)) for x, y in polygon.points]
@@ -60,7 +44,10 @@ def outline(polygon):
 
 def svg(gds_path, name, command):
     """The picture of one cell's drawing layers as SVG text."""
-    cell = read_cell(gds_path, name)
+    try:
+        cell = read_cell(gds_path, name)
+    except LefError as error:
+        raise PictureError(str(error)) from error
 
     # collect the drawn shapes of each layer
     layers = []

@@ -404,7 +404,7 @@ def test_no_bf33_liberty_is_refused(kit):
 def test_cell_without_gds_is_refused(tmp_path, capsys):
     gds = stand_ins(tmp_path / "gds", ["bf33_inv_1", "bf33_tap_1"])
     error = refused(tmp_path, capsys, [TYP, SLOW], gds=gds)
-    assert f"{gds}/bf33_faoi21_1.gds: no GDS file of bf33_faoi21_1 (make gds writes it)" in error
+    assert f"{gds}/bf33_faoi21_1.gds: no GDS file (make gds writes it)" in error
 
 
 def test_garbled_gds_is_refused(tmp_path, capsys):

@@ -192,6 +192,17 @@ def test_garbled_gds_is_refused():
         lef.write(path, "cells/bf33_inv_1.v", "cells/bf33_inv_1.spice")
 
 
+@pytest.mark.parametrize("names", [[], ["bf33_inv_1", "bf33_tap_1"]], ids=["none", "two"])
+def test_gds_without_one_top_cell_is_refused(tmp_path, names):
+    library = gdstk.Library("bf33", unit=1e-6, precision=1e-9)
+    for name in names:
+        library.new_cell(name)
+    path = tmp_path / "bf33_inv_1.gds"
+    library.write_gds(str(path))
+    with pytest.raises(LefError, match=re.escape(f"{path}: expected one top cell, found {len(names)}")):
+        lef.write(path, "cells/bf33_inv_1.v", "cells/bf33_inv_1.spice")
+
+
 def test_label_off_metal_is_refused(tmp_path):
     # draw a rail and put the A label in the empty middle of the cell
     library = gdstk.Library("bf33", unit=1e-6, precision=1e-9)

@@ -17,13 +17,14 @@ INVERTER = "build/gds/bf33_inv_1.gds"
 SVG = "{http://www.w3.org/2000/svg}"
 
 
-def write_gds(path, name, shapes):
-    """A GDS file of one cell holding (layer name, x0, y0, x1, y1) rectangles."""
+def write_gds(path, name, shapes, others=()):
+    """A GDS file of one cell holding (layer name, x0, y0, x1, y1) rectangles, and of any other cells by name."""
     library = gdstk.Library("bf33", unit=1e-6, precision=1e-9)
-    cell = library.new_cell(name)
-    for layer, *box in shapes:
-        number, datatype = LAYERS[layer]
-        cell.add(gdstk.rectangle(box[:2], box[2:], layer=number, datatype=datatype))
+    for cell_name, cell_shapes in [(name, shapes), *others]:
+        cell = library.new_cell(cell_name)
+        for layer, *box in cell_shapes:
+            number, datatype = LAYERS[layer]
+            cell.add(gdstk.rectangle(box[:2], box[2:], layer=number, datatype=datatype))
     library.write_gds(path)
     return path
 
@@ -77,11 +78,20 @@ def test_layers_outside_the_drawing_are_left_out(tmp_path):
     assert 'viewBox="-200 -1200 1400 1400"' in text
 
 
+@pytest.mark.parametrize("name, layer", [("bf33_x", "Metal1.drawing"), ("bf33_y", "Activ.drawing")])
+def test_named_cell_is_drawn_from_a_gds_of_two(tmp_path, name, layer):
+    path = write_gds(tmp_path / "two.gds", "bf33_x", [("Metal1.drawing", 0, 0, 1, 1)],
+                     others=[("bf33_y", [("Activ.drawing", 0, 0, 1, 1)])])
+    text = picture.svg(path, name, "test")
+    print(re.findall(r"<title>([^<]*)</title>", text))
+    assert re.findall(r"<title>([^<]*)</title>", text) == [name, layer]
+
+
 # refusals
 
 def test_missing_gds_is_refused(tmp_path):
     path = tmp_path / "bf33_inv_1.gds"
-    with pytest.raises(PictureError, match=re.escape(f"{path}: no GDS file of bf33_inv_1 (make gds writes it)")):
+    with pytest.raises(PictureError, match=re.escape(f"{path}: no GDS file (make gds writes it)")):
         picture.svg(path, "bf33_inv_1", "test")
 
 
