@@ -9,7 +9,6 @@ SOURCES := $(wildcard bide/*.py) $(wildcard cells/*.spice) $(wildcard cells/*.v)
 LIBS := $(shell $(PYTHON) -c 'from bide.library import corner_libs; print(*corner_libs())')
 TYPICAL_LIB := $(firstword $(LIBS))
 KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 BLOCK := build/block
 BLOCK_STEPS := floorplan tapcell pdn place route fill
 
@@ -57,7 +56,7 @@ build/verilog/done: $(VENV)/done $(LIBS) $(wildcard cells/*.v) bide/specify.py b
 # routed block of every row cell, from the committed LEF and typical Liberty
 block: $(BLOCK)/6_final.gds
 
-$(BLOCK)/settings.tcl: $(VENV)/done signoff/bf33.toml $(wildcard bide/*.py) $(wildcard lef/*.lef) $(LIBS)
+$(BLOCK)/settings.tcl $(BLOCK)/lefs.txt &: $(VENV)/done signoff/bf33.toml $(wildcard bide/*.py) $(wildcard lef/*.lef) $(LIBS)
 	$(PY) -m bide.block --config signoff/bf33.toml --out $(BLOCK)
 
 $(BLOCK)/6_final.odb: $(BLOCK)/settings.tcl $(wildcard flow/*.tcl)
@@ -67,9 +66,10 @@ $(BLOCK)/6_final.odb: $(BLOCK)/settings.tcl $(wildcard flow/*.tcl)
 			|| { tail -20 $(BLOCK)/$$step.log; exit 1; }; \
 	done
 
-$(BLOCK)/6_final.gds: $(BLOCK)/6_final.odb $(GDS) flow/stream.py
+# stream with the LEF list that bide/block.py wrote for the flow
+$(BLOCK)/6_final.gds: $(BLOCK)/6_final.odb $(BLOCK)/lefs.txt $(GDS) flow/stream.py
 	klayout -zz -r flow/stream.py -rd def=$(BLOCK)/6_final.def -rd out=$@ \
-		-rd lefs="$(TECH_LEF) lef/bf33_site.lef $(CELLS:%=lef/%.lef)" -rd gds='build/gds/{cell}.gds'
+		-rd lefs=$(BLOCK)/lefs.txt -rd gds='build/gds/{cell}.gds'
 
 # datasheet from the committed Liberty, with a picture of each cell from its GDS in doc/layout
 datasheet: $(VENV)/done $(GDS)

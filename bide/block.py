@@ -1,6 +1,7 @@
 """Netlist and flow settings of the routed block."""
 
 import argparse
+import os
 import re
 import sys
 from dataclasses import dataclass
@@ -16,7 +17,8 @@ DESIGN = "bf33_block"
 COPIES = 6
 DATA_INPUTS = 4
 CONTROL = "C"
-TECH_LEF = "$::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+LEF_LIST = "lefs.txt"
 
 
 class BlockError(ValueError):
@@ -96,6 +98,14 @@ def lef_paths(config, cell):
     return own[0], site[0]
 
 
+def lefs(config, macros, pdk_root):
+    """Every LEF of the block in reading order: the kit's technology LEF, the site, then each cell."""
+    paths = [lef_paths(config, m.name) for m in macros]
+    if not paths:
+        raise BlockError("no row cell to read the LEF of")
+    return [f"{pdk_root}/{TECH_LEF}", paths[0][1], *(own for own, _ in paths)]
+
+
 def fgate(name):
     """An F-Gate: an output that floats while its control input is low."""
     return bool(logic.cell_logic(name).three_state)
@@ -173,12 +183,11 @@ def settings(config, macros, netlist_path, libs, template=ROW):
         raise BlockError("no row cell of class CORE SPACER to fill the rows with")
     if not libs:
         raise BlockError("the specification names no corner Liberty")
-    cell_lefs = [lef_paths(config, m.name)[0] for m in macros]
-    site_lef = lef_paths(config, macros[0].name)[1]
+    tech_lef, site_lef, *cell_lefs = lefs(config, macros, "$::env(PDK_ROOT)")
     values = [
         ("design", DESIGN),
         ("netlist", netlist_path),
-        ("tech_lef", TECH_LEF),
+        ("tech_lef", tech_lef),
         ("site_lef", site_lef),
         ("cell_lefs", cell_lefs),
         ("liberty", libs[0]),
@@ -213,13 +222,19 @@ def main(argv=None):
         verilog = out / f"{DESIGN}.v"
         text = netlist(macros, args.copies)
         flow = settings(config, macros, str(verilog), corner_libs(args.limits))
+
+        # name the kit's technology LEF in full, for the stream step outside OpenROAD
+        if not os.environ.get("PDK_ROOT"):
+            raise BlockError("PDK_ROOT is not set, so the kit's technology LEF has no path")
+        stream = lefs(config, macros, os.environ["PDK_ROOT"])
     except (BlockError, logic.LogicError, ValueError) as error:
         print(f"block: {error}", file=sys.stderr)
         return 1
     out.mkdir(parents=True, exist_ok=True)
     verilog.write_text(text)
     (out / "settings.tcl").write_text(flow)
-    print(f"block: {verilog} and {out / 'settings.tcl'}")
+    (out / LEF_LIST).write_text("\n".join(stream) + "\n")
+    print(f"block: {verilog}, {out / 'settings.tcl'} and {out / LEF_LIST}")
     return 0
 
 

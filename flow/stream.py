@@ -1,8 +1,9 @@
 # Stream the routed block to GDS
 #
-# klayout -zz -r flow/stream.py -rd def=DEF -rd lefs="TECH SITE CELL..." -rd gds=build/gds/{cell}.gds -rd out=GDS
+# klayout -zz -r flow/stream.py -rd def=DEF -rd lefs=build/block/lefs.txt -rd gds=build/gds/{cell}.gds -rd out=GDS
 # The DEF gives the wires, vias and pins through the kit's layer map. Each cell that the
-# LEF abstracts made is emptied and filled again from the cell's own GDS.
+# LEF abstracts made is emptied and filled again from the cell's own GDS. The LEF list is
+# the one that bide/block.py writes, one path a line.
 
 import os
 import sys
@@ -10,6 +11,22 @@ import sys
 import pya
 
 MAP = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map"
+
+
+def read_lefs(list_path):
+    """The LEF files of a list, each of which must exist."""
+    if not os.path.isfile(list_path):
+        raise RuntimeError(f"{list_path}: no LEF list (make block writes it)")
+    with open(list_path) as handle:
+        paths = [line.strip() for line in handle if line.strip()]
+    if not paths:
+        raise RuntimeError(f"{list_path}: names no LEF")
+
+    # check each file here, because KLayout passes over a LEF that it cannot open
+    missing = [path for path in paths if not os.path.isfile(path)]
+    if missing:
+        raise RuntimeError(f"{list_path}: no LEF at {', '.join(missing)}")
+    return paths
 
 
 def stream(def_path, lef_paths, gds_pattern, out_path):
@@ -53,7 +70,7 @@ if missing:
     print(f"stream: give {' '.join('-rd ' + name + '=...' for name in missing)}", file=sys.stderr)
     sys.exit(1)
 try:
-    stream(globals()["def"], lefs.split(), gds, out)  # noqa: F821
+    stream(globals()["def"], read_lefs(lefs), gds, out)  # noqa: F821
 except RuntimeError as error:
     print(f"stream: {error}", file=sys.stderr)
     sys.exit(1)

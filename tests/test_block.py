@@ -243,6 +243,16 @@ def test_lef_paths_from_the_library_patterns():
     assert block.lef_paths(config, "bf33_inv_1") == ("lef/bf33_inv_1.lef", "lef/bf33_site.lef")
 
 
+def test_lefs_run_from_the_technology_to_the_site_then_the_cells():
+    assert block.lefs(flow_config(), FLOW_MACROS, "/kit") == [
+        f"/kit{TECH_LEF}", "lef/bf33_site.lef", "lef/bf33_inv_1.lef", "lef/bf33_tap_1.lef"]
+
+
+def test_lefs_of_no_cell_are_refused():
+    with pytest.raises(BlockError, match="no row cell to read the LEF of"):
+        block.lefs(flow_config(), [], "/kit")
+
+
 @pytest.mark.parametrize("patterns", [
     ["lef/bf33_site.lef"],
     ["lef/{cell}.lef"],
@@ -277,6 +287,7 @@ def test_settings_name_the_typical_liberty_and_the_site_first():
     fills = [macro("bf33_fill_1", kind="SPACER", width=0.48)]
     text = block.settings(flow_config(), FLOW_MACROS + fills, "net.v", LIBS)
     assert "set liberty lib/bf33_typ_3p3V_25C.lib" in text
+    assert f"set tech_lef $::env(PDK_ROOT){TECH_LEF}" in text
     assert "set site_lef lef/bf33_site.lef" in text
     assert "set cell_lefs [list lef/bf33_inv_1.lef lef/bf33_tap_1.lef lef/bf33_fill_1.lef]" in text
     assert "set tap_distance 15" in text
@@ -339,6 +350,24 @@ def test_command_writes_the_netlist_and_settings_of_the_configured_block(tmp_pat
     libs = library.corner_libs("signoff/bf33.limits.toml")
     assert (out / "settings.tcl").read_text() == block.settings(config, macros, str(verilog), libs)
 
+    # the stream's LEF list, with the kit's path in full
+    lefs = (out / "lefs.txt").read_text().splitlines()
+    print(f"{len(lefs)} LEF files, first {lefs[0]}")
+    assert lefs == block.lefs(config, macros, os.environ["PDK_ROOT"])
+    assert all(Path(path).is_file() for path in lefs)
+
+
+@pytest.mark.parametrize("pdk_root", [None, ""], ids=["unset", "empty"])
+def test_command_refuses_no_kit_path_and_writes_nothing(tmp_path, capsys, monkeypatch, pdk_root):
+    if pdk_root is None:
+        monkeypatch.delenv("PDK_ROOT")
+    else:
+        monkeypatch.setenv("PDK_ROOT", pdk_root)
+    out = tmp_path / "block"
+    assert block.main(["--out", str(out)]) == 1
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
+    assert not out.exists()
+
 
 def test_module_run_exits_with_the_command_status(tmp_path):
     command = [sys.executable, "-m", "bide.block", "--config", str(tmp_path / "none.toml"),
@@ -355,9 +384,11 @@ TECH_LEF = "/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 
 
 def stream(tmp_path, gds="build/gds/{cell}.gds", def_path=CASES / "one_inverter.def", omit=(),
-           lefs=("lef/bf33_inv_1.lef",)):
-    values = {"def": str(def_path), "out": str(tmp_path / "out.gds"), "gds": gds,
-              "lefs": " ".join([f"{os.environ['PDK_ROOT']}{TECH_LEF}", "lef/bf33_site.lef", *lefs])}
+           lefs=("lef/bf33_inv_1.lef",), lef_list=None):
+    if lef_list is None:
+        lef_list = tmp_path / "lefs.txt"
+        lef_list.write_text("\n".join([f"{os.environ['PDK_ROOT']}{TECH_LEF}", "lef/bf33_site.lef", *lefs]) + "\n")
+    values = {"def": str(def_path), "out": str(tmp_path / "out.gds"), "gds": gds, "lefs": str(lef_list)}
     command = ["klayout", "-zz", "-r", "flow/stream.py"]
     for name, value in values.items():
         if name not in omit:
@@ -430,3 +461,27 @@ def test_stream_refuses_a_missing_def(tmp_path):
     run, out = stream(tmp_path, def_path=tmp_path / "none.def")
     assert run.returncode == 1
     assert "none.def" in run.stderr
+
+
+def test_stream_refuses_a_missing_lef_list(tmp_path):
+    run, out = stream(tmp_path, lef_list=tmp_path / "none.txt")
+    assert run.returncode == 1
+    assert f"{tmp_path / 'none.txt'}: no LEF list (make block writes it)" in run.stderr
+    assert not out.exists()
+
+
+def test_stream_refuses_a_lef_list_of_blank_lines(tmp_path):
+    lef_list = tmp_path / "blank.txt"
+    lef_list.write_text("\n  \n")
+    run, out = stream(tmp_path, lef_list=lef_list)
+    assert run.returncode == 1
+    assert f"{lef_list}: names no LEF" in run.stderr
+    assert not out.exists()
+
+
+def test_stream_refuses_a_listed_lef_that_is_missing(tmp_path):
+    # KLayout alone would pass over the missing file and stream a dummy macro
+    run, out = stream(tmp_path, lefs=("lef/bf33_inv_1.lef", "lef/bf33_missing_1.lef"))
+    assert run.returncode == 1
+    assert "no LEF at lef/bf33_missing_1.lef" in run.stderr
+    assert not out.exists()

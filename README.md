@@ -289,14 +289,14 @@ The signoff routed check needs a block that places and routes every row cell as 
 
 | step | file | what it does |
 |---|---|---|
-| netlist | bide/block.py | writes bf33_block.v and settings.tcl from the cell list of signoff/bf33.toml and the committed LEF |
+| netlist | bide/block.py | writes bf33_block.v, settings.tcl and the list of LEF files (lefs.txt) from the cell list of signoff/bf33.toml and the committed LEF |
 | floorplan | flow/floorplan.tcl | reads the kit's technology LEF, lef/bf33_site.lef, the cells' LEF, the typical Liberty and the netlist; rows of bf33_site at 40% utilisation; tracks on the 0.48 by 0.42 um grid |
 | taps | flow/tapcell.tcl | bf33_tap_1 as tap and end cap |
 | power grid | flow/pdn.tcl | Metal1 rails over the cells' own, joined at both ends to a Metal2 and Metal3 ring that carries the VDD and VSS pins |
 | placement | flow/place.tcl | pins on Metal2 and Metal3, global and detailed placement |
 | routing | flow/route.tcl | Metal1 to Metal4, global and detailed routing with seed 42 and at most 64 iterations |
 | fill | flow/fill.tcl | bf33_fill_2 and bf33_fill_1 in every gap, then the final odb and DEF, before any parasitic step |
-| stream | flow/stream.py | KLayout reads the DEF through the kit's layer map and puts each cell's own GDS from build/gds in place of its LEF abstract |
+| stream | flow/stream.py | KLayout reads the DEF with the LEF files of lefs.txt through the kit's layer map and puts each cell's own GDS from build/gds in place of its LEF abstract |
 
 The fixed settings of the flow are in flow/config.tcl. settings.tcl takes the site, the tap and fill cells, the track grid and the rail width from the library and the row template, so the flow follows the cell list. Read bf33_site.lef before any cell LEF, because tapcell in OpenROAD 26Q2 crashes when a cell's LEF comes before the site that it names.
 
