@@ -27,7 +27,7 @@ def test_figures_are_read_with_their_measure_suffixes():
 
 def test_figures_of_every_measure_kind_are_read():
     found = bench.figures(case("bench_trig_targ.log"), "case", ["delay", "top", "mean", "cross", "level", "area"])
-    assert found["delay"] == pytest.approx(7.344721e-10)
+    assert found["delay"] == pytest.approx(7.344721e-10, rel=1e-6, abs=0)
     assert found["top"] == pytest.approx(0.999922)
 
 

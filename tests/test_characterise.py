@@ -122,7 +122,7 @@ def test_buffer_inner_net_by_hand():
     # X: PMOS 1 um against NMOS 0.5 um, own load 3 fF and 1 fF/um of 1.5 um, gates of 3 um by 0.45 um
     resistance = max(12.0e3 / 1.0, 4.7e3 / 0.5)
     load = 3e-15 + 1.5e-15 + 4.5e-15 * 3.0 * 0.45
-    assert characterise.inner_delay("bf33_buf_1", "tt") == pytest.approx(resistance * load)
+    assert characterise.inner_delay("bf33_buf_1", "tt") == pytest.approx(resistance * load, rel=1e-6, abs=0)
 
 
 def test_delay_element_waits_on_its_long_chain():
@@ -132,7 +132,7 @@ def test_delay_element_waits_on_its_long_chain():
     b_load = 3e-15 + 0.9e-15 + 4.5e-15 * 0.5 * 0.45
     hand = chain * x_load + max(12.0e3 / 0.6, 4.7e3 / 0.3) * b_load
     print(f"bf33_dly_1 inner delay {characterise.inner_delay('bf33_dly_1', 'tt') * 1e12:.1f} ps, hand {hand * 1e12:.1f} ps")
-    assert characterise.inner_delay("bf33_dly_1", "tt") == pytest.approx(hand)
+    assert characterise.inner_delay("bf33_dly_1", "tt") == pytest.approx(hand, rel=1e-6, abs=0)
     assert characterise.inner_delay("bf33_dly_1", "ss") > characterise.inner_delay("bf33_dly_1", "tt")
 
 
@@ -178,7 +178,7 @@ def test_inner_net_with_one_network_takes_it(monkeypatch):
                device("XMP", "Y", "X", "VDD", "VDD", "sg13_hv_pmos", 2000, 450))
     fake_schematic(monkeypatch, devices)
     hand = 4.7e3 * (3e-15 + 1e-15 + 4.5e-15 * 2.0 * 0.45)
-    assert characterise.inner_delay.__wrapped__("test_pulled_down", "tt") == pytest.approx(hand)
+    assert characterise.inner_delay.__wrapped__("test_pulled_down", "tt") == pytest.approx(hand, rel=1e-6, abs=0)
 
 
 def test_inner_net_takes_its_strongest_path(monkeypatch):
@@ -191,7 +191,7 @@ def test_inner_net_takes_its_strongest_path(monkeypatch):
     fake_schematic(monkeypatch, devices)
     load = 3e-15 + 3.3e-15 + 4.5e-15 * 1.0 * 0.45
     hand = max(12.0e3 / 2.0, 4.7e3 / 1.0) * load
-    assert characterise.inner_delay.__wrapped__("test_keeper", "tt") == pytest.approx(hand)
+    assert characterise.inner_delay.__wrapped__("test_keeper", "tt") == pytest.approx(hand, rel=1e-6, abs=0)
 
 
 def test_inner_net_that_reaches_no_rail_fails(monkeypatch):
@@ -639,7 +639,8 @@ def test_c_element_energy_pairs_edges_of_different_side_states():
 def test_leakage_of_held_states_is_averaged_by_input_state():
     states = [{"state": {"A": 0, "B": 1}, "supply_w": 1e-12}, {"state": {"A": 0, "B": 1}, "supply_w": 3e-12},
               {"state": {"A": 1, "B": 1}, "supply_w": 5e-12}]
-    assert characterise.leakage_by_inputs(states) == {"!A&B": pytest.approx(2e-12), "A&B": pytest.approx(5e-12)}
+    assert characterise.leakage_by_inputs(states) == {"!A&B": pytest.approx(2e-12, rel=1e-6, abs=0),
+                                                   "A&B": pytest.approx(5e-12, rel=1e-6, abs=0)}
 
 
 def test_c_element_leakage_holds_each_reachable_level():
@@ -880,8 +881,8 @@ def test_capacitance_deck_ramps_the_floating_output(tmp_path):
     # every driver of Y is off with A and B high and C low
     assert "vpin_a a 0 3.3\n" in text and "vpin_b b 0 3.3\n" in text and "vpin_c c 0 0\n" in text
     ramp = Point(characterise.CAPACITANCE_POINT, 0).ramp
-    assert fall - rise == pytest.approx(ramp + characterise.CAPACITANCE_SETTLE_S)
-    assert stop - fall == pytest.approx(ramp + characterise.CAPACITANCE_SETTLE_S)
+    assert fall - rise == pytest.approx(ramp + characterise.CAPACITANCE_SETTLE_S, rel=1e-6, abs=0)
+    assert stop - fall == pytest.approx(ramp + characterise.CAPACITANCE_SETTLE_S, rel=1e-6, abs=0)
     assert "wrdata capacitance.txt v(y) i(vforce)" in text
 
 
@@ -927,7 +928,8 @@ def test_disable_edge_is_measured_at_every_slew_and_retried(monkeypatch, tmp_pat
     for slew in range(len(characterise.SLEWS_NS)):
         point = Point(slew, 0)
         assert first[point.ramp] == characterise.disable_edge(edge, point, 1)
-        assert first[point.ramp].stop - first[point.ramp].start == pytest.approx(characterise.disable_window(point, 1))
+        assert first[point.ramp].stop - first[point.ramp].start == pytest.approx(
+            characterise.disable_window(point, 1), rel=1e-6, abs=0)
     assert timed[-1] == characterise.disable_edge(edge, Point(6, 0), 2)
 
 
@@ -1138,7 +1140,7 @@ def test_whole_run_of_a_tie_takes_one_deck(monkeypatch, tmp_path, capsys):
 @pytest.mark.parametrize("scale, written", [(0.99, 0.0), (1.0, 1e-3), (1.01, 1.01e-3), (-0.99, 0.0)])
 def test_static_power_under_the_resolution_is_zero(scale, written):
     watts = scale * characterise.LEAKAGE_RESOLUTION_W
-    assert characterise.resolved_power("bf33_tie_1", (), watts) == pytest.approx(written)
+    assert characterise.resolved_power("bf33_tie_1", (), watts) == pytest.approx(written, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("cell, levels, state", [("bf33_tie_1", (), "of no inputs"), ("bf33_inv_1", (("A", 1),), "A")])

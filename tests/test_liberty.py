@@ -332,7 +332,7 @@ def test_table_of_two_slews_by_three_loads_is_read():
 @pytest.mark.parametrize("slew, load", [(0.0186, 0.001), (0.174, 0.0234), (0.3294, 0.039), (2.5074, 0.3)])
 def test_value_between_grid_points_is_the_grid_value(small, slew, load):
     table = liberty.table(inverter_arc(small, "bf33_inv_1"), "cell_rise")
-    assert liberty.value_between(table, slew, load) == pytest.approx(liberty.value_at(table, slew, load), rel=1e-12)
+    assert liberty.value_between(table, slew, load) == pytest.approx(liberty.value_at(table, slew, load), rel=1e-12, abs=0)
 
 
 def test_value_between_two_loads_is_on_their_chord():

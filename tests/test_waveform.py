@@ -188,7 +188,7 @@ def test_turn_off_delay_runs_from_the_input_middle():
     found = turn_off_case(0.0)
     print(found)
     # the current reaches a tenth 0.9 ns after the edge starts, and the input's middle is 0.1 ns in
-    assert found.delay == pytest.approx(0.8e-9, rel=1e-3)
+    assert found.delay == pytest.approx(0.8e-9, rel=1e-3, abs=0)
     assert found.slew == found.delay and found.settled
 
 
