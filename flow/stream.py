@@ -3,14 +3,17 @@
 # klayout -zz -r flow/stream.py -rd def=DEF -rd lefs=build/block/lefs.txt -rd gds=build/gds/{cell}.gds -rd out=GDS
 # The DEF gives the wires, vias and pins through the kit's layer map. Each cell that the
 # LEF abstracts made is emptied and filled again from the cell's own GDS. The LEF list is
-# the one that bide/block.py writes, one path a line.
+# the one that bide/block.py writes, one path a line, and every component of the DEF must
+# name a MACRO of one of those files.
 
 import os
+import re
 import sys
 
 import pya
 
 MAP = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map"
+QUOTED_OR_COMMENT = re.compile(r'"[^"]*"|#[^\n]*')
 
 
 def read_lefs(list_path):
@@ -29,12 +32,86 @@ def read_lefs(list_path):
     return paths
 
 
+def words(path):
+    """Text of a LEF or DEF file without its quoted strings and comments."""
+    with open(path) as handle:
+        return QUOTED_OR_COMMENT.sub(" ", handle.read())
+
+
+def closing(tokens, start, name, path, kind):
+    """Position of the END name that closes a LEF section opened at start."""
+    for position in range(start + 1, len(tokens) - 1):
+        if tokens[position] == "END" and tokens[position + 1] == name:
+            return position + 1
+    raise RuntimeError(f"{path}: {kind} {name} has no END {name}")
+
+
+def lef_macros(path):
+    """Names of the MACROs that a LEF file holds."""
+    tokens = words(path).split()
+    macros = set()
+    position = 0
+    while position < len(tokens):
+        # MACRO also opens a statement of PROPERTYDEFINITIONS, so step over that section
+        if tokens[position] == "PROPERTYDEFINITIONS":
+            position = closing(tokens, position, "PROPERTYDEFINITIONS", path, "section")
+        elif tokens[position] == "MACRO":
+            if position + 1 == len(tokens):
+                raise RuntimeError(f"{path}: MACRO with no name")
+            name = tokens[position + 1]
+            position = closing(tokens, position + 1, name, path, "MACRO")
+            macros.add(name)
+        position += 1
+    return macros
+
+
+def def_macros(path):
+    """Macro of each component of a DEF, by component name."""
+    if not os.path.isfile(path):
+        raise RuntimeError(f"{path}: no DEF")
+    text = words(path)
+
+    # exactly one section, with its count and its END
+    headers = re.findall(r"^\s*COMPONENTS\b", text, re.M)
+    if len(headers) != 1:
+        raise RuntimeError(f"{path}: {len(headers)} COMPONENTS sections, expected one")
+    section = re.search(r"^\s*COMPONENTS\s+(\d+)\s*;(.*?)^\s*END\s+COMPONENTS\b", text, re.M | re.S)
+    if not section:
+        raise RuntimeError(f"{path}: cannot read the COMPONENTS section (count, or END COMPONENTS)")
+
+    # one statement a component: - name macro, then its options
+    components = {}
+    for statement in section.group(2).split(";"):
+        fields = statement.split()
+        if not fields:
+            continue
+        if len(fields) < 3 or fields[0] != "-" or fields[2].startswith("+"):
+            raise RuntimeError(f"{path}: cannot read the component {' '.join(fields)!r}")
+        components[fields[1]] = fields[2]
+    if len(components) != int(section.group(1)):
+        raise RuntimeError(f"{path}: COMPONENTS {section.group(1)} but {len(components)} components")
+    return components
+
+
+def check_macros(def_path, lef_paths):
+    """Refuse a component whose macro no listed LEF holds."""
+    known = set()
+    for path in lef_paths:
+        known |= lef_macros(path)
+    missing = sorted(set(def_macros(def_path).values()) - known)
+    if missing:
+        raise RuntimeError(f"{def_path}: no listed LEF holds MACRO {', '.join(missing)}")
+
+
 def stream(def_path, lef_paths, gds_pattern, out_path):
     options = pya.LoadLayoutOptions()
     config = options.lefdef_config
     config.map_file = os.path.join(os.environ["PDK_ROOT"], MAP)
     config.lef_files = [os.path.abspath(path) for path in lef_paths]
     config.read_lef_with_def = False
+
+    # KLayout makes a zero-size dummy for a macro that no LEF holds and only warns, so check first
+    check_macros(def_path, lef_paths)
 
     # wires, vias and pins
     layout = pya.Layout()

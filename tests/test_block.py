@@ -485,3 +485,59 @@ def test_stream_refuses_a_listed_lef_that_is_missing(tmp_path):
     assert run.returncode == 1
     assert "no LEF at lef/bf33_missing_1.lef" in run.stderr
     assert not out.exists()
+
+
+# every component's macro from a listed LEF
+
+@pytest.mark.parametrize("lefs, def_path", [
+    (("lef/bf33_inv_1.lef", str(CASES / "macro_property.lef")), CASES / "one_inverter.def"),
+    (("lef/bf33_inv_1.lef",), CASES / "component_over_lines.def"),
+], ids=["macro property", "component over lines"])
+def test_stream_reads_macros_past_properties_and_line_breaks(tmp_path, lefs, def_path):
+    run, out = stream(tmp_path, def_path=def_path, lefs=lefs)
+    assert run.returncode == 0
+    assert "Macro not found" not in run.stdout + run.stderr
+    assert [cell.name for cell in gdstk.read_gds(str(out)).cells] == ["bf33_inv_1", def_path.stem]
+
+
+@pytest.mark.parametrize("def_path, lefs, missing", [
+    (CASES / "one_inverter.def", (), "bf33_inv_1"),
+    (CASES / "tap_and_inverter.def", ("lef/bf33_inv_1.lef",), "bf33_tap_1"),
+    (CASES / "tap_and_inverter.def", ("lef/bf33_tap_1.lef",), "bf33_inv_1"),
+    (CASES / "tap_and_inverter.def", (), "bf33_inv_1, bf33_tap_1"),
+    (CASES / "one_inverter.def", (str(CASES / "commented_macro.lef"),), "bf33_inv_1"),
+    (CASES / "one_inverter.def", (str(CASES / "quoted_macro.lef"),), "bf33_inv_1"),
+], ids=["no cell LEF", "no tap LEF", "no inverter LEF", "neither", "in a comment", "in a string"])
+def test_stream_refuses_a_macro_that_no_listed_lef_holds(tmp_path, def_path, lefs, missing):
+    # KLayout alone would warn and stream a dummy macro of no size
+    run, out = stream(tmp_path, def_path=def_path, lefs=lefs)
+    assert run.returncode == 1
+    assert f"stream: {def_path}: no listed LEF holds MACRO {missing}\n" in run.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_macro_end.lef", "MACRO bf33_inv_1 has no END bf33_inv_1"),
+    ("no_macro_name.lef", "MACRO with no name"),
+    ("no_property_end.lef", "section PROPERTYDEFINITIONS has no END PROPERTYDEFINITIONS"),
+])
+def test_stream_refuses_a_garbled_lef(tmp_path, case, message):
+    run, out = stream(tmp_path, lefs=("lef/bf33_inv_1.lef", str(CASES / case)))
+    assert run.returncode == 1
+    assert f"{CASES / case}: {message}" in run.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_components.def", "0 COMPONENTS sections, expected one"),
+    ("two_components.def", "2 COMPONENTS sections, expected one"),
+    ("no_components_count.def", "cannot read the COMPONENTS section"),
+    ("no_components_end.def", "cannot read the COMPONENTS section"),
+    ("component_without_macro.def", "cannot read the component '- u0 + PLACED ( 1920 0 ) N'"),
+    ("components_miscounted.def", "COMPONENTS 2 but 1 components"),
+])
+def test_stream_refuses_a_garbled_def(tmp_path, case, message):
+    run, out = stream(tmp_path, def_path=CASES / case, lefs=("lef/bf33_inv_1.lef", "lef/bf33_tap_1.lef"))
+    assert run.returncode == 1
+    assert f"{CASES / case}: {message}" in run.stderr
+    assert not out.exists()

@@ -1,0 +1,19 @@
+VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN component_without_macro ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 4800 12600 ) ;
+COMPONENTS 1 ;
+    - u0 + PLACED ( 1920 0 ) N ;
+END COMPONENTS
+PINS 1 ;
+    - a + NET a + DIRECTION INPUT + USE SIGNAL
+      + PORT
+        + LAYER Metal2 ( -100 0 ) ( 100 400 )
+        + PLACED ( 2640 0 ) N ;
+END PINS
+NETS 1 ;
+    - a ( PIN a ) ( u0 A ) + USE SIGNAL ;
+END NETS
+END DESIGN

@@ -1,0 +1,4 @@
+# MACRO with no name
+VERSION 5.8 ;
+
+MACRO

@@ -298,6 +298,8 @@ The signoff routed check needs a block that places and routes every row cell as 
 | fill | flow/fill.tcl | bf33_fill_2 and bf33_fill_1 in every gap, then the final odb and DEF, before any parasitic step |
 | stream | flow/stream.py | KLayout reads the DEF with the LEF files of lefs.txt through the kit's layer map and puts each cell's own GDS from build/gds in place of its LEF abstract |
 
+The stream refuses a DEF whose components name a macro that no LEF of lefs.txt holds, and a COMPONENTS section or LEF MACRO that it cannot read. KLayout alone only warns of such a macro and streams an empty dummy cell in its place.
+
 The fixed settings of the flow are in flow/config.tcl. settings.tcl takes the site, the tap and fill cells, the track grid and the rail width from the library and the row template, so the flow follows the cell list. Read bf33_site.lef before any cell LEF, because tapcell in OpenROAD 26Q2 crashes when a cell's LEF comes before the site that it names.
 
 The netlist holds six copies of every cell with signal pins, in the order of the cell list. Each input takes the oldest net that nothing reads yet, or else the nets in turn, and only nets made before it, so every input is driven and the instances form chains without loops. The C input of every F-Gate is the block input c, never a rail. Nets that are still unread at the end leave as block outputs. A tie's outputs are nets like any other, so each ties inputs of the cells after it, which is how a block uses a tie. A tie output that nothing reads is left open rather than made a block output, because a fixed level is there to tie inputs. In the configured block the tie follows bf33_nand2_1, and every one of its outputs ties an input. Cells without signal pins are placed by the flow: the tap by tapcell and every cell of class CORE SPACER by filler_placement.
