@@ -269,13 +269,18 @@ class Step:
 
 @dataclass(frozen=True)
 class Run:
-    """Steps from a start state; held gives the level that a floating output starts at."""
+    """Edges from a start state that the operating point holds.
+
+    held gives the level that a floating output starts at, and steered the nets that
+    .nodeset leads into the state that a state-holding cell keeps.
+    """
     cell: str
     name: str
     output: str
     steps: tuple
     start: tuple = ()
     held: tuple = ()
+    steered: tuple = ()
 
     @property
     def measured(self):
@@ -291,11 +296,21 @@ def toggle_key(edge):
     return (edge.related, edge.rising, edge.output, edge.kind, edge.side)
 
 
+def steered_levels(cell, state):
+    """Outputs and steer nets of a state-holding cell in a state, for .nodeset; none for a gate."""
+    cell_logic = logic.cell_logic(cell)
+    if not cell_logic.sequential:
+        return ()
+    found = [(pin, level) for pin, level in state.outputs if pin not in state.floating]
+    found += [(f"xdut.{net}", logic.Expression(text)(state.levels)) for net, text in cell_logic.steer.items()]
+    return tuple(found)
+
+
 def plan_runs(cell):
     """Transient runs for every enable and combinational edge, and the disable edges apart.
 
-    A run walks from power-up to the edge's start state, takes the edge, and takes the
-    same pin back where that moves the output too, so an inverter needs one run.
+    A run starts from the operating point of the edge's start state, takes the edge, and
+    takes the same pin back where that moves the output too, so an inverter needs one run.
     """
     runs, disables, covered = [], [], set()
     for edge in logic.toggles(cell):
@@ -305,19 +320,13 @@ def plan_runs(cell):
         if edge.kind == "three_state_disable":
             disables.append(edge)
             continue
-        # An enable edge starts from its inputs' levels with the floating output set to the other
-        # rail. Reached by its input sequence, the output would start coupled past that rail.
-        steps, held = [], ()
-        state = logic.power_up(cell)
+
+        # An enable edge starts with the floating output at the other rail
+        held = ()
         if edge.kind == "three_state_enable":
-            state = edge.start
             held = ((edge.output, edge.start.output(edge.output)),)
-        for pin in logic.setup_path(cell, edge.start) if not held else ():
-            after = logic.toggle(cell, state, pin)
-            steps.append(Step(pin, not dict(state.inputs)[pin], after))
-            state = after
         end = edge.end()
-        steps.append(Step(edge.related, edge.rising, end, edge))
+        steps = [Step(edge.related, edge.rising, end, edge)]
         back = logic.toggle(cell, end, edge.related)
         moved = logic.classify(end, back, edge.output)
         if moved and moved[0] != "three_state_disable":
@@ -325,28 +334,20 @@ def plan_runs(cell):
             if toggle_key(reverse) not in covered:
                 covered.add(toggle_key(reverse))
                 steps.append(Step(edge.related, not edge.rising, back, reverse))
-        start = logic.power_up(cell).inputs if not held else edge.start.inputs
-        runs.append(Run(cell, edge.name, edge.output, tuple(steps), start, held))
+        runs.append(Run(cell, edge.name, edge.output, tuple(steps), edge.start.inputs, held,
+                        steered_levels(cell, edge.start)))
     return runs, disables
 
 
 def edges(run, point, scale, process):
-    """Each step of a run at a point, as a waveform edge with its window.
-
-    Measured steps take the point's ramp; setup steps take the fastest ramp of
-    the grid. Every window is scaled by the retry's doubling.
-    """
-    setup_point = Point(0, point.load)
-    windows = {True: first_window(run.cell, run.output, point, process) * scale,
-               False: first_window(run.cell, run.output, setup_point, process) * scale}
+    """Each step of a run at a point, as a waveform edge with the point's ramp and a window
+    scaled by the retry's doubling."""
+    window = first_window(run.cell, run.output, point, process) * scale
     found = []
     start = EDGE_MARGIN_S
     for step in run.steps:
-        measured = step.toggle is not None
-        ramp = point.ramp if measured else setup_point.ramp
-        stop = _femto(start + windows[measured])
-        output_rising = step.toggle.output_rising if measured else bool(step.after.output(run.output))
-        found.append((step, waveform.Edge(start, ramp, stop, step.rising, output_rising)))
+        stop = _femto(start + window)
+        found.append((step, waveform.Edge(start, point.ramp, stop, step.rising, step.toggle.output_rising)))
         start = stop
     return found
 
@@ -410,6 +411,8 @@ def sequence_deck(run, corner, netlist, ports, plan):
     lines.append(f"cload {output} 0 1f")
     for pin, level in run.held:
         lines.append(f".ic v({pin.lower()})={_number(corner.vdd if level else 0.0)}")
+    for net, level in run.steered:
+        lines.append(f".nodeset v({net.lower()})={_number(corner.vdd if level else 0.0)}")
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for index, (point, scale) in enumerate(plan):
         timed = edges(run, point, scale, corner.process)
@@ -510,12 +513,15 @@ def shown_levels(cell, held=None):
     return list(cell_logic.outputs) if cell_logic.constant else []
 
 
-def check_levels(levels, printed, vdd, source):
+def check_level(pin, found, level, vdd, source):
     """Raise where an output's operating point lies more than HELD_TOLERANCE of vdd from its level."""
+    if abs(found - (vdd if level else 0.0)) > HELD_TOLERANCE * vdd:
+        raise CharacteriseError(f"{source}: {pin} settled at {found:.3g} V, not at the {level} it must hold")
+
+
+def check_levels(levels, printed, vdd, source):
     for pin, level in levels:
-        found = printed[f"level_{pin.lower()}"]
-        if abs(found - (vdd if level else 0.0)) > HELD_TOLERANCE * vdd:
-            raise CharacteriseError(f"{source}: {pin} settled at {found:.3g} V, not at the {level} it must hold")
+        check_level(pin, printed[f"level_{pin.lower()}"], level, vdd, source)
 
 
 def leakage_deck(cell, corner, netlist, ports, held=None):
@@ -531,11 +537,8 @@ def leakage_deck(cell, corner, netlist, ports, held=None):
     for pin in cell_logic.inputs:
         lines.append(f"vpin_{pin.lower()} {pin.lower()} 0 0")
     if held:
-        steered = list(held[1])
-        if cell_logic.steer:
-            state = next(s for s in logic.reachable(cell) if (s.inputs, s.outputs) == tuple(held))
-            steered += [(f"xdut.{net}", logic.Expression(text)(state.levels)) for net, text in cell_logic.steer.items()]
-        for pin, level in steered:
+        state = next(s for s in logic.reachable(cell) if (s.inputs, s.outputs) == tuple(held))
+        for pin, level in steered_levels(cell, state):
             lines.append(f".nodeset v({pin.lower()})={_number(corner.vdd if level else 0.0)}")
     lines += [".control"]
     for index, state in enumerate(chosen):
@@ -628,11 +631,10 @@ def read_printed(log_text, names, source):
 class PointResult:
     point: Point
     edges: tuple
-    setup_settled: bool = True
 
     @property
     def settled(self):
-        return self.setup_settled and all(figures.settled for edge, figures in self.edges)
+        return all(figures.settled for edge, figures in self.edges)
 
 
 def settle_points(plan, simulate, retries=RETRIES, source="deck"):
@@ -668,6 +670,9 @@ class RunResult:
     points: dict = field(default_factory=dict)
     cpu_seconds: float = 0.0
     decks: int = 0
+    retried: int = 0
+    simulated_s: float = 0.0
+    time_points: int = 0
 
     def attempt(self, deck, folder, number):
         """Run one attempt's deck, count it and its time, and return the deck's name."""
@@ -676,6 +681,12 @@ class RunResult:
         self.cpu_seconds += cpu
         self.decks += 1
         return name
+
+    def count(self, time, number):
+        """Add one simulated point: its stop time, its time points and whether it was a retry."""
+        self.simulated_s += float(time[-1])
+        self.time_points += len(time)
+        self.retried += number > 0
 
     def edge_results(self, toggle):
         """{point: figures} of one of the run's toggles."""
@@ -708,13 +719,14 @@ def characterise_run(run, corner, netlist, ports, folder, leakage):
         for index, (point, scale) in enumerate(todo):
             data = read_points(Path(folder) / f"point{index}.txt", columns - 1)
             time, output, supply = data[0], data[1], data[2]
-            measured, setup_ok = [], True
-            for step, edge in edges(run, point, scale, corner.process):
-                if step.toggle is None:
-                    if step.after.output(run.output) is not None and run.output not in step.after.floating:
-                        final = waveform.value_at(time, output, edge.stop)
-                        setup_ok &= waveform.settled(final, edge.output_rising, corner.vdd)
-                    continue
+            outcome.count(time, attempt)
+            timed = edges(run, point, scale, corner.process)
+
+            # The operating point of a bistable cell can land in the other state despite .nodeset
+            check_level(run.output, waveform.value_at(time, output, timed[0][1].start),
+                        timed[0][0].toggle.start.output(run.output), corner.vdd, f"{Path(folder) / name}.sp point {index}")
+            measured = []
+            for step, edge in timed:
                 column = pins.index(step.pin)
                 voltage, current = data[3 + column], data[3 + len(pins) + column]
                 try:
@@ -723,7 +735,7 @@ def characterise_run(run, corner, netlist, ports, folder, leakage):
                 except waveform.WaveformError as error:
                     raise CharacteriseError(f"{Path(folder) / name}.sp point {index}: {error}") from error
                 measured.append((edge, figures))
-            results.append(PointResult(point, tuple(measured), setup_ok))
+            results.append(PointResult(point, tuple(measured)))
         return results
 
     outcome.points = settle_points(plan, simulate, source=str(Path(folder) / f"{run.name}.sp"))
@@ -740,6 +752,7 @@ def characterise_disable(edge, corner, netlist, ports, folder):
         results = []
         for index, (point, scale) in enumerate(todo):
             time, voltage, forced, current, supply = read_points(Path(folder) / f"point{index}.txt", 4)
+            outcome.count(time, attempt)
             timed = disable_edge(edge, point, scale)
             try:
                 figures = waveform.turn_off(time, voltage, forced, current, supply, timed, corner.vdd, DISABLE_LEVEL)
@@ -1001,9 +1014,14 @@ def characterise(cells, corner_list, netlists, out, workers):
             entry["cpu_seconds"] = cpu
             entry["decks"] = (len(states) if logic.cell_logic(cell).sequential else 1) + len(outputs) + \
                 sum(r.decks for r in results + disabled)
+            entry["retried_points"] = sum(r.retried for r in results + disabled)
+            entry["simulated_ns"] = sum(r.simulated_s for r in results + disabled) * 1e9
+            entry["time_points"] = sum(r.time_points for r in results + disabled)
             report["cells"][cell] = entry
             print(f"characterise: {corner.name} {cell}: {len(results)} runs, {len(disabled)} disable edges, "
-                  f"{entry['decks']} decks, {cpu / 60:.2f} core-minutes")
+                  f"{entry['decks']} decks, {entry['retried_points']} retried points, "
+                  f"{entry['simulated_ns']:.0f} ns simulated in {entry['time_points']} time points, "
+                  f"{cpu / 60:.2f} core-minutes")
         out.mkdir(parents=True, exist_ok=True)
         (out / f"{corner.name}.json").write_text(json.dumps(report, indent=1) + "\n")
 
@@ -1018,7 +1036,7 @@ def main(argv=None):
     parser.add_argument("--spec", default="signoff/bf33.limits.toml")
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--out", default="build/char")
-    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
     try:

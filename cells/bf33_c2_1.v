@@ -16,7 +16,7 @@ module bf33_c2_1 (A, B, Y);
 
   specify
     (A => Y) = (0.257, 0.290);
-    (B => Y) = (0.231, 0.274);
+    (B => Y) = (0.232, 0.274);
   endspecify
 endmodule
 `endcelldefine

@@ -18,7 +18,7 @@ module bf33_c2r_1 (A, B, R, Y);
 
   specify
     (A => Y) = (0.378, 0.302);
-    (B => Y) = (0.350, 0.286);
+    (B => Y) = (0.351, 0.287);
     (R => Y) = (0.288, 0.146);
   endspecify
 endmodule

@@ -11,7 +11,7 @@ module bf33_nand2_1 (A, B, Y);
 
   specify
     (A => Y) = (0.175, 0.182);
-    (B => Y) = (0.183, 0.173);
+    (B => Y) = (0.183, 0.174);
   endspecify
 endmodule
 `endcelldefine

@@ -422,18 +422,13 @@ def test_run_deck_holds_the_ramp_and_the_load(tmp_path):
     assert tran.split()[2] == f"{second.stop:.12g}" and second.stop > first.stop
 
 
-def test_only_measured_ramps_hold_the_time_step():
-    # the C-element's last edge is measured, the three before it only walk to its start state
+def test_measured_ramp_alone_holds_the_time_step():
     run = next(r for r in characterise.plan_runs("bf33_c2_1")[0] if r.name == "Af_Y_B0")
     timed = characterise.edges(run, Point(0, 6), 1, "tt")
-    walk = characterise.pin_pwl("B", timed, 0, 3.3)
-    measured = characterise.pin_pwl("A", timed, 0, 3.3)
-    print(walk, measured, sep="\n")
-    assert [(step.pin, step.toggle is None) for step, _ in timed] == [("A", True), ("B", True), ("B", True),
-                                                                       ("A", False)]
-    # a start level, then two corners a walking edge and twenty-one a measured one, two numbers each
-    assert len(walk.split()) - 2 == 2 + 2 * 2 * 2
-    assert len(measured.split()) - 2 == 2 + 2 * 2 + 2 * (characterise.STEPS_PER_RAMP + 1)
+    measured = characterise.pin_pwl("A", timed, 1, 3.3)
+    print(measured)
+    # a start level, then twenty-one corners from the ramp's start to its end, two numbers each
+    assert len(measured.split()) - 2 == 2 + 2 * (characterise.STEPS_PER_RAMP + 1)
 
 
 def test_time_step_follows_the_output_not_the_ramp():
@@ -470,22 +465,36 @@ def test_enable_run_starts_at_its_state_with_the_output_at_the_other_rail(tmp_pa
     assert "vpin_a a 0 3\n" in deck and "vpin_b b 0 3\n" in deck
 
 
-def test_c_element_runs_walk_to_their_state():
+def test_c_element_runs_start_at_their_state():
     runs, disables = characterise.plan_runs("bf33_c2_1")
     assert disables == []
-    steps = {run.name: [(s.pin, s.rising, s.toggle is not None) for s in run.steps] for run in runs}
+    found = {run.name: run for run in runs}
+    steps = {name: [(s.pin, s.rising) for s in run.steps] for name, run in found.items()}
     print(steps)
-    assert steps["Af_Y_B0"] == [("A", True, False), ("B", True, False), ("B", False, False), ("A", False, True)]
-    assert steps["Ar_Y_B1"] == [("B", True, False), ("A", True, True)]
+    assert steps["Af_Y_B0"] == [("A", False)]
+    assert steps["Ar_Y_B1"] == [("A", True)]
+    assert dict(found["Af_Y_B0"].start) == {"A": 1, "B": 0} and found["Af_Y_B0"].steered == (("Y", 1),)
+    assert dict(found["Ar_Y_B1"].start) == {"A": 0, "B": 1} and found["Ar_Y_B1"].steered == (("Y", 0),)
 
 
-def test_setup_edges_take_the_fastest_ramp():
-    runs, _ = characterise.plan_runs("bf33_c2_1")
-    run = next(r for r in runs if r.name == "Ar_Y_B1")
-    (setup, setup_edge), (measured, edge) = characterise.edges(run, Point(6, 3), 1, "tt")
-    assert setup.toggle is None and setup_edge.ramp == Point(0, 3).ramp
-    assert measured.toggle is not None and edge.ramp == Point(6, 3).ramp
-    assert edge.start == setup_edge.stop
+def test_mutex_run_steers_its_latch_into_the_start_state(tmp_path):
+    run = next(r for r in characterise.plan_runs("bf33_mutex2_1")[0] if r.name == "R1f_G1_R21")
+    assert dict(run.start) == {"R1": 1, "R2": 1}
+    assert run.steered == (("G1", 1), ("G2", 0), ("xdut.o1", 0), ("xdut.o2", 1))
+    corner = characterise.corners()[0]
+    deck = characterise.sequence_deck(run, corner, tmp_path / "x.spice", ("R1", "R2", "G1", "G2", "VDD", "VSS"),
+                                      [(Point(0, 0), 1)])
+    print(deck)
+    for line in (".nodeset v(g1)=3.3", ".nodeset v(g2)=0", ".nodeset v(xdut.o1)=0", ".nodeset v(xdut.o2)=3.3"):
+        assert line + "\n" in deck
+
+
+def test_gate_run_has_no_nodeset(tmp_path):
+    run = inverter_run()
+    assert run.steered == () and run.held == ()
+    deck = characterise.sequence_deck(run, characterise.corners()[0], tmp_path / "x.spice", ("A", "Y", "VDD", "VSS"),
+                                      [(Point(0, 0), 1)])
+    assert ".nodeset" not in deck and ".ic" not in deck
 
 
 def test_disable_deck_holds_the_output_near_its_rail(tmp_path):
@@ -749,48 +758,62 @@ def test_run_counts_its_decks_and_time(monkeypatch, tmp_path):
     def measure(*arguments):
         return waveform.EdgeFigures(1e-10, 1e-10, 0.0, 0.0, len(decks) > 1, 0.0)
 
+    # Y starts high, as the inverter's run starts with A low, and each point stops at 2 ns in 3 time points
     monkeypatch.setattr(characterise, "run_deck", run_deck)
-    monkeypatch.setattr(characterise, "read_points", lambda path, columns: [[0.0, 1.0]] * 5)
+    monkeypatch.setattr(characterise, "read_points",
+                        lambda path, columns: [[0.0, 1e-9, 2e-9], [3.3, 3.3, 3.3]] + [[0.0, 0.0, 0.0]] * 3)
     monkeypatch.setattr(waveform, "measure", measure)
     corner = characterise.corners()[0]
     outcome = characterise.characterise_run(inverter_run(), corner, "x.spice", ("A", "Y", "VDD", "VSS"), tmp_path,
                                             {"!A": 0.0, "A": 0.0})
-    print(decks)
+    print(decks, outcome.retried, outcome.simulated_s, outcome.time_points)
     assert decks == ["Ar_Y", "Ar_Y_retry1"]
     assert outcome.decks == 2 and outcome.cpu_seconds == 1.0
     assert len(outcome.points) == len(characterise.grid())
+    points = len(characterise.grid())
+    assert outcome.retried == points
+    assert outcome.time_points == 2 * points * 3
+    assert outcome.simulated_s == pytest.approx(2 * points * 2e-9, rel=1e-9, abs=0)
 
 
-def test_unsettled_setup_edge_is_run_again(monkeypatch, tmp_path):
+@pytest.mark.parametrize("name, level, passes", [
+    ("Af_Y_B0", 3.3 * 0.9 + 0.01, True), ("Af_Y_B0", 3.3 * 0.9 - 0.01, False),
+    ("Ar_Y_B1", 3.3 * 0.1 - 0.01, True), ("Ar_Y_B1", 3.3 * 0.1 + 0.01, False)])
+def test_run_that_starts_in_the_other_state_fails(monkeypatch, tmp_path, name, level, passes):
     decks = []
 
-    def run_deck(text, folder, name):
-        decks.append(name)
+    def run_deck(text, folder, deck_name):
+        decks.append(deck_name)
         return "", 0.5
 
-    # the output stays at 1.65 V unless this is the retry
+    # the output sits at the given level until the edge, then reaches its rail
     def read_points(path, columns):
-        level = 0.0 if len(decks) > 1 else 1.65
-        return [[0.0, 1.0], [level, level], [0.0, 0.0], [0.0, 0.0], [0.0, 0.0]]
+        final = 0.0 if name == "Af_Y_B0" else 3.3
+        return [[0.0, 1e-11, 1e-6], [level, level, final]] + [[0.0, 0.0, 0.0]] * 3
 
     monkeypatch.setattr(characterise, "run_deck", run_deck)
     monkeypatch.setattr(characterise, "read_points", read_points)
     monkeypatch.setattr(waveform, "measure", lambda *a: waveform.EdgeFigures(1e-10, 1e-10, 0.0, 0.0, True, 0.0))
-    monkeypatch.setattr(waveform, "value_at", lambda time, trace, when: trace[0])
-    runs, _ = characterise.plan_runs("bf33_c2_1")
-    run = next(r for r in runs if r.name == "Ar_Y_B1")
+    run = next(r for r in characterise.plan_runs("bf33_c2_1")[0] if r.name == name)
     corner = characterise.corners()[0]
-    characterise.characterise_run(run, corner, "x.spice", ("A", "B", "Y", "VDD", "VSS"), tmp_path,
-                                  {"A&B": 0.0})
-    assert decks == ["Ar_Y_B1", "Ar_Y_B1_retry1"]
+    arguments = (run, corner, "x.spice", ("A", "B", "Y", "VDD", "VSS"), tmp_path, {"!A&B": 0.0, "A&!B": 0.0,
+                                                                                    "A&B": 0.0, "!A&!B": 0.0})
+    if passes:
+        characterise.characterise_run(*arguments)
+    else:
+        with pytest.raises(CharacteriseError, match=f"point 0: Y settled at .* not at the {1 - int(name == 'Ar_Y_B1')}"):
+            characterise.characterise_run(*arguments)
+    assert decks == [name]
 
 
-def test_whole_run_writes_one_file_for_each_corner(monkeypatch, tmp_path):
+def test_whole_run_writes_one_file_for_each_corner(monkeypatch, tmp_path, capsys):
     states = [{"state": {"A": 0}, "supply_w": 1e-12, "total_w": 1e-12},
               {"state": {"A": 1}, "supply_w": 2e-12, "total_w": 2e-12}]
 
     def characterise_run(run, corner, netlist, ports, folder, leakage):
-        return inverter_result(lambda p: point_result(p))
+        result = inverter_result(lambda p: point_result(p))
+        result.retried, result.simulated_s, result.time_points = 3, 2.5e-9, 1234
+        return result
 
     monkeypatch.setattr(characterise, "read_netlist", lambda cell, folder: ("x.spice", ("A", "Y", "VDD", "VSS")))
     monkeypatch.setattr(characterise, "characterise_leakage", lambda *arguments: (states, 1.0))
@@ -802,6 +825,12 @@ def test_whole_run_writes_one_file_for_each_corner(monkeypatch, tmp_path):
         assert text.endswith("}\n")
         entry = json.loads(text)["cells"]["bf33_inv_1"]
         assert entry["decks"] == 1 and entry["cpu_seconds"] == 1.0
+        assert entry["retried_points"] == 3 and entry["time_points"] == 1234
+        assert entry["simulated_ns"] == pytest.approx(2.5, rel=1e-9, abs=0)
+    printed = capsys.readouterr().out
+    print(printed)
+    assert printed.count("bf33_inv_1: 1 runs, 0 disable edges, 1 decks, 3 retried points, "
+                         "2 ns simulated in 1234 time points, 0.02 core-minutes") == len(corners)
 
 
 # leakage of held states
@@ -1008,24 +1037,14 @@ def test_point_with_one_unsettled_edge_has_not_settled(first, second):
     assert not result.settled
 
 
-def test_point_with_an_unsettled_setup_edge_has_not_settled():
-    result = point_result(Point(0, 0))
-    assert result.settled
-    assert not PointResult(result.point, result.edges, setup_settled=False).settled
-
-
 # a run that measures two pins
 
 def test_each_measured_pin_takes_its_own_probes(monkeypatch, tmp_path):
-    # C and A rise to set up, then B rises and A falls, both moving Y
+    # from A and C high, B rises and A falls, both moving Y
     found = {edge.name: edge for edge in logic.toggles("bf33_fnand2_1")}
-    state, steps = logic.power_up("bf33_fnand2_1"), []
-    for pin in ("C", "A", "B", "A"):
-        after = logic.toggle("bf33_fnand2_1", state, pin)
-        measured = {"B": found["Br_Y_A1_C1"], "A": found["Af_Y_B1_C1"]}.get(pin) if len(steps) > 1 else None
-        steps.append(characterise.Step(pin, not dict(state.inputs)[pin], after, measured))
-        state = after
-    run = characterise.Run("bf33_fnand2_1", "two_pins", "Y", tuple(steps), logic.power_up("bf33_fnand2_1").inputs)
+    rise, fall = found["Br_Y_A1_C1"], found["Af_Y_B1_C1"]
+    steps = (characterise.Step("B", True, rise.end(), rise), characterise.Step("A", False, fall.end(), fall))
+    run = characterise.Run("bf33_fnand2_1", "two_pins", "Y", steps, rise.start.inputs)
     assert run.pins == ["B", "A"]
     probes = characterise.probes(run)
     print(probes)
@@ -1035,7 +1054,7 @@ def test_each_measured_pin_takes_its_own_probes(monkeypatch, tmp_path):
         seen.append((edge.input_rising, probes[int(voltage[0]) - 1], probes[int(current[0]) - 1]))
         return waveform.EdgeFigures(1e-10, 1e-10, 0.0, 0.0, True, 0.0)
 
-    # each column holds its own number, and Y stays high through the setup edges
+    # each column holds its own number, and Y starts high
     def read_points(path, columns):
         data = [[0.0, 1.0]] + [[float(k), float(k)] for k in range(1, columns + 1)]
         data[1] = [3.3, 3.3]
@@ -1156,3 +1175,14 @@ def test_static_power_at_minus_the_resolution_fails():
 def test_tie_noise_is_written_as_zero():
     states = [{"state": {}, "held": {}, "supply_w": -4.3e-18, "total_w": -4.3e-18}]
     assert characterise.cell_figures("bf33_tie_1", [], states, 3.3)["leakage"] == [{"when": "", "value": 0.0}]
+
+
+# workers
+
+@pytest.mark.parametrize("cores", [{0, 1}, {0, 1, 2, 3, 4, 5}])
+def test_workers_follow_the_cores_the_process_may_run_on(monkeypatch, cores):
+    seen = []
+    monkeypatch.setattr(characterise.os, "sched_getaffinity", lambda pid: cores)
+    monkeypatch.setattr(characterise, "characterise", lambda cells, corners, netlists, out, workers: seen.append(workers))
+    assert characterise.main(["bf33_inv_1"]) == 0
+    assert seen == [len(cores)]

@@ -25,7 +25,7 @@ DLY = Path("build/extracted/bf33_dly_1.spice")
 INVERTER = Path("build/extracted/bf33_inv_1.spice")
 
 # at most four ngspice processes at once
-WORKERS = min(4, os.cpu_count() or 1)
+WORKERS = min(4, len(os.sched_getaffinity(0)))
 
 
 def deck_text():

@@ -156,7 +156,7 @@ The edges to measure come from the cell's logic in bide/logic.py: its functions,
 | enable | leaves Z for the level opposite the one it floated at | three_state_enable |
 | disable | stops being driven and floats at its level | three_state_disable |
 
-One ngspice process runs one input sequence at one corner and loops over the 49 grid points, with `set num_threads=1`. A sequence starts at power-up, walks the shortest path of input edges to the state that the measured edge needs, takes that edge, and takes the same input back where that also moves the output. The walking edges use the fastest ramp of the grid, and their output must settle like a measured one. An inverter therefore needs one sequence, and a C-element one for each of its four edges. An enable edge starts at its input levels with its floating output set to the opposite rail by `.ic`, because an output that floated through an input edge starts coupled past its rail (0.24 V below VSS after C fell, in a run on the schematic of bf33_fnand2_1 at typ_3p3V_25C on 2026-12-19). Each process has its own run folder under build/char, and a pool runs one process for each core. A run that exits with an error, prints an error or leaves a waveform that cannot be read stops the build with a message that names the deck.
+One ngspice process runs one input sequence at one corner and loops over the 49 grid points, with `set num_threads=1`. A sequence starts from the operating point of the state that the measured edge needs, with every input at its level, takes that edge, and takes the same input back where that also moves the output. An inverter therefore needs one sequence, and a C-element one for each of its four edges. The operating point of a state-holding cell is steered by `.nodeset` on its outputs and steer nets, as in its leakage decks, and the build stops if the output lies more than 10% of vdd from its level when the first edge starts. The signoff arcs decks of bf33_faoi21_1 (build/signoff/bf33/models) also start each edge from an operating point at its input levels, while those of bf33_c2_1 reach a held state through earlier input edges. An enable edge starts at its input levels with its floating output set to the opposite rail by `.ic`, because an output that floated through an input edge starts coupled past its rail (0.24 V below VSS after C fell, in a run on the schematic of bf33_fnand2_1 at typ_3p3V_25C on 2026-12-19). Each process has its own run folder under build/char, and a pool runs one process for each core that the build may run on (`os.sched_getaffinity`), so a run held to two cores starts two. A run that exits with an error, prints an error or leaves a waveform that cannot be read stops the build with a message that names the deck.
 
 A disable edge is measured apart, at the 7 input slews only, with the output held 10% of vdd off the rail that it was driven to. Its delay runs from the input's 50% point until the current into the output has fallen to 10% of its value before the edge. It does not depend on the load, so each row of its table repeats one value, and its transition table repeats the delay, as the kit's own three-state cells do. The capacitance of a three-state output is charge over swing while a ramp source moves it with every driver off. A state-holding cell gets one leakage operating point for each level that its output can hold in each input state, steered there by `.nodeset`. The outputs of bf33_mutex2_1 lie behind its filter and two inverters, so they do not steer its latch, and the cell's logic also names the latch nets o1 and o2 with their levels in each state (`steer` in bide/logic.py). The build stops if the output settles more than 10% of vdd from that level.
 
