@@ -8,7 +8,9 @@ from pathlib import Path
 from bide import characterise, library
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)(?:\s+(?:at|from|to|trig|targ)=\s*\S+)*$")
-FAILED = re.compile(r"\berror\b|\bfailed\b|out of interval|not available", re.IGNORECASE)
+# An aborted transient leaves the measures of the part that ran, so they must not be read as figures.
+FAILED = re.compile(r"\berror\b|\bfailed\b|out of interval|not available|simulation\(s\) aborted|timestep too small",
+                    re.IGNORECASE)
 
 
 class BenchError(RuntimeError):

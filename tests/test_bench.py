@@ -69,6 +69,8 @@ def test_failed_measure_fails():
     " meas tran leave when v(y)=5 rise=1 failed!",
     "measure  leave  when(WHEN) : out of interval",
     "Warning from checkvalid: vector leave is not available or has zero length.",
+    'doAnalyses: TRAN:  Timestep too small; time = 6.0031e-09, timestep = 1.25e-23: trouble with node "vvss#branch"',
+    "tran simulation(s) aborted",
 ])
 def test_each_failure_message_fails_alone(line):
     with pytest.raises(BenchError, match="ngspice reported"):
