@@ -1,10 +1,13 @@
 * bf33_mutex2_1 race between R1 and R2 at request skews of 1 to 20 ps
-.option reltol=1e-4 vntol=1e-6
+* KLU factors the one matrix of all 70 cases about three times faster than Sparse 1.3.
+.option reltol=1e-4 vntol=1e-6 klu
 
-* both requests rise, the later one by late1 or late2, and fall together at 11 ns
+* Both requests rise, the later one by late1 or late2, and fall together at 6 ns. The later request
+* of the slowest slew crosses 50% at 3.11 ns, so a grant inside the 2 ns limit is full by 5.11 ns,
+* before the sample at 5.9 ns.
 .subckt race r1 r2 g1 g2 vdd vss ramp=31p late1=0 late2=0
-v1 r1 vss pwl(0 0 {1n+late1} 0 {1n+late1+ramp} {vdd} 11n {vdd} {11n+ramp} 0)
-v2 r2 vss pwl(0 0 {1n+late2} 0 {1n+late2+ramp} {vdd} 11n {vdd} {11n+ramp} 0)
+v1 r1 vss pwl(0 0 {1n+late1} 0 {1n+late1+ramp} {vdd} 6n {vdd} {6n+ramp} 0)
+v2 r2 vss pwl(0 0 {1n+late2} 0 {1n+late2+ramp} {vdd} 6n {vdd} {6n+ramp} 0)
 xdut r1 r2 g1 g2 vdd vss bf33_mutex2_1
 xload1 g1 y1 vdd vss bf33_inv_1
 xload2 g2 y2 vdd vss bf33_inv_1
@@ -45,14 +48,14 @@ save v(x$k[0].r1$o$j) v(x$k[0].r2$o$j) v(x$k[0].g1$o$j) v(x$k[0].g2$o$j)
 end
 end
 end
-tran 10p 17n
+tran 10p 12n
 
 * levels, and the instant at which each case must have decided
 meas tran supply avg v(vdd)
 let half = 0.5 * supply
 let full = 0.9 * supply
 let refused = 0.1 * supply
-let sample = 10.9e-9
+let sample = 5.9e-9
 let runt = 0
 let resolve = 0
 let faults = 0

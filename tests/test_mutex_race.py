@@ -45,7 +45,7 @@ def in_parallel(run, jobs, folders):
 
     The folders are made by the caller, because mktemp is not safe across threads.
     """
-    with ThreadPoolExecutor(os.cpu_count()) as pool:
+    with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
         return list(pool.map(run, jobs, folders))
 
 
@@ -61,6 +61,36 @@ def test_deck_runs_at_the_liberty_slews():
     ramps = re.findall(r"ramp=\{([0-9.]+)n/0\.6\}", bench.deck_path("mutex_race").read_text())
     assert [float(r) for r in ramps] == list(characterise.SLEWS_NS)
     assert characterise.RAMP_PER_SLEW == pytest.approx(1 / 0.6)
+
+
+def deck_times():
+    """The requests' fall, the sample and the end of the run, in ns, as the deck spells them."""
+    text = bench.deck_path("mutex_race").read_text()
+    falls = set(re.findall(r"(\d+)n \{vdd\} \{\1n\+ramp\} 0\)", text))
+    samples = re.findall(r"^let sample = (\S+)$", text, re.M)
+    stops = re.findall(r"^tran 10p (\S+)n$", text, re.M)
+    assert (len(falls), len(samples), len(stops)) == (1, 1, 1), f"falls {falls}, samples {samples}, stops {stops}"
+    return float(falls.pop()), float(samples[0]) * 1e9, float(stops[0])
+
+
+def resolve_limit_ns():
+    rows = library.read_toml("signoff/bf33.limits.toml", "specification").get("spec", [])
+    limits = [row["max"] for row in rows if row.get("figure") == "mutex_race.resolve_ns"]
+    assert len(limits) == 1, f"{len(limits)} rows judge mutex_race.resolve_ns"
+    return limits[0]
+
+
+def test_every_case_inside_the_limit_is_full_before_the_sample():
+    # the later request of the slowest slew crosses 50% last, at 1 ns plus 20 ps plus half its ramp
+    fall, sample, stop = deck_times()
+    slowest = max(characterise.SLEWS_NS) * characterise.RAMP_PER_SLEW
+    later = 1 + max(SKEWS_PS) / 1000 + slowest / 2
+    limit = resolve_limit_ns()
+    print(f"later request at {later:.3f} ns, full by {later + limit:.3f} ns inside the limit, sample at {sample:.3f} ns, "
+          f"fall at {fall:.3f} ns, slowest fall over at {fall + slowest:.3f} ns, run ends at {stop:.3f} ns")
+    assert later + limit < sample
+    assert fall - sample == pytest.approx(0.1)
+    assert fall + slowest < stop
 
 
 def test_deck_sweeps_each_skew_in_both_orders():

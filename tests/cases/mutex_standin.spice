@@ -6,9 +6,12 @@
 * tau ns earlier for each factor e of skew. It ends at top times vdd. The other grant carries
 * a flat-topped pulse of runt_a or runt_b times vdd around that start and ends at rest times
 * vdd. Below a skew of swap_below ps the later request wins instead. Both grants fall as soon
-* as either request falls below 50%, or below 90% once it has been high for 5 ns: the skew is
-* worked out from ramps that rise, so it shrinks while the requests fall, and the grant must not
-* change hands then. With held=1, G1 sits at vdd throughout.
+* as either request falls below 50%, or as it falls from 95% to 90% once it has been high for
+* 2.3 ns: the skew is worked out from ramps that rise, so it shrinks while the requests fall, and
+* the grant must not change hands then. The slowest request of the bench has an integral of 1.9
+* at 95% of its rise and of 2.9 when the requests fall at 6 ns, so 2.3 tells a fall from a rise
+* at every slew. A grant that dropped in one step stopped a run with KLU on a time step too small,
+* so it falls over that 5% of the request's fall. With held=1, G1 sits at vdd throughout.
 .subckt bf33_mutex2_1 R1 R2 G1 G2 VDD VSS delay_a=0.6 delay_b=0.6 tau=0.05 edge=0.1 runt_a=0.01 runt_b=0.01 top=1 rest=0 swap_below=0 held=0
 
 * integral of each request's level, 1 V for each ns at vdd
@@ -38,7 +41,8 @@ bramp ramp VSS v = min(1, max(0, (v(later, VSS) - v(start, VSS)) / edge))
 bsize size VSS v = v(first, VSS) > 0.5 ? runt_a : runt_b
 bpulse pulse VSS v = v(size, VSS) * min(1, max(0, (0.15 - abs(v(later, VSS) - v(start, VSS))) / 0.05))
 bboth both VSS v = (v(R1, VSS) > 0.5 * v(VDD, VSS)) * (v(R2, VSS) > 0.5 * v(VDD, VSS))
-+ * (1 - (v(i1, VSS) > 5) * (v(u1, VSS) < 0.9)) * (1 - (v(i2, VSS) > 5) * (v(u2, VSS) < 0.9))
++ * (1 - (v(i1, VSS) > 2.3) * min(1, max(0, (0.95 - v(u1, VSS)) / 0.05)))
++ * (1 - (v(i2, VSS) > 2.3) * min(1, max(0, (0.95 - v(u2, VSS)) / 0.05)))
 bgiven given VSS v = top * v(ramp, VSS)
 brefused refused VSS v = max(v(pulse, VSS), rest * v(ramp, VSS))
 

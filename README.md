@@ -242,7 +242,7 @@ The same module runs the deck on stand-ins for the three cells (tests/cases/fgat
 
 ## Arbitration race
 
-The bench mutex_race (benches/mutex_race.sp) races R1 against R2 of bf33_mutex2_1 and gives the rows mutex_runt and mutex_resolve their figures. Each grant drives one bf33_inv_1 input. Both requests rise as straight ramps at each of the 7 input slews of the Liberty grid, the later one by 1, 2, 5, 10 or 20 ps, once with R1 first and once with R2 first. The 70 cases run in one transient, and in each the requests stay high until 11 ns and then fall together.
+The bench mutex_race (benches/mutex_race.sp) races R1 against R2 of bf33_mutex2_1 and gives the rows mutex_runt and mutex_resolve their figures. Each grant drives one bf33_inv_1 input. Both requests rise as straight ramps at each of the 7 input slews of the Liberty grid, the later one by 1, 2, 5, 10 or 20 ps, once with R1 first and once with R2 first. The 70 cases run in one transient, and in each the requests stay high until 6 ns and then fall together. The later request of the slowest slew crosses 50% at 3.11 ns, so a grant inside the 2 ns limit is full by 5.11 ns, before the cases are judged at 5.9 ns. The run ends at 12 ns, 1.8 ns after the slowest requests have fallen.
 
 | figure | definition |
 |---|---|
@@ -257,6 +257,15 @@ The later request is the one whose 50% point comes second in the waveform, which
 | slow_3p0V_125C | 0.0772 | 1.330 | R2 first by 2 ps at a slew of 0.0186 ns | R2 first by 2 ps at a slew of 0.0186 ns |
 
 These figures are from `signoff run signoff/bf33.toml` on the extracted netlists on 2026-12-20, and both rows pass at both corners (at most 10% of vdd and 2 ns). In the slowest cases R2 led by 2 ps and R1 was granted, so the latch sat near its balance point longest. On the schematic netlist (`signoff sim signoff/bf33.toml mutex_race --corner CORNER --schematic`, 2026-12-20) the figures were 0.0708% and 0.713 ns at typ_3p3V_25C and 0.0722% and 1.186 ns at slow_3p0V_125C.
+
+Until 2026-12-20 the requests fell at 11 ns and the run ended at 17 ns. Most of the run's time goes into evaluating the devices of all 70 cases at every time point, and the 10 ps step sets a time point every 10 ps whether or not a case moves. The last case decides by 4.34 ns (slow_3p0V_125C), so the time before a fall at 11 ns held nothing but steps. Moving the fall to 6 ns leaves every time point before it as it was, and the deck now has ngspice factor its matrix with KLU in place of Sparse 1.3. Run side by side on 2026-12-20, `signoff sim signoff/bf33.toml mutex_race --corner CORNER` gave the same runt_pct and resolve_ns with both decks at both corners, to every digit that ngspice printed:
+
+| corner | fall at 11 ns, Sparse 1.3: wall, CPU | fall at 6 ns, KLU: wall, CPU |
+|---|---|---|
+| typ_3p3V_25C | 106.9 s, 107.0 s | 66.3 s, 66.4 s |
+| slow_3p0V_125C | 118.9 s, 119.3 s | 73.5 s, 73.8 s |
+
+The runts of six cases at typ_3p3V_25C, none of them the largest, moved in their seventh digit, which is rounding in the other solver. The cases stay in one transient, because each takes its time steps from all of them. One deck for each slew, run the same day with ngspice alone, gave resolve_ns of 0.91814 ns at typ_3p3V_25C and 1.32937 ns at slow_3p0V_125C in place of 0.918605 and 1.329611 ns, and the slew of the slowest typical case (0.6408 ns), run alone with a 1 ps step, gave 0.91869 ns.
 
 tests/test_mutex_race.py runs the deck on stand-ins for the cell (tests/cases/mutex_standin.spice), whose grants have known timing and runts, to test its measures and refusals. The first stand-in run takes the whole deck, and the others take a copy that keeps the fastest slew alone. The tests compare two figures on the extracted netlist with a second calculation at both corners, on that copy of the deck, because the time constant is fitted at the fastest slew and that slew gave the largest runt at both corners in the signoff runs:
 
