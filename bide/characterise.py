@@ -69,7 +69,15 @@ MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 SUPPLIES = ("VDD", "VSS")
 OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-6 chgtol=1e-17 gmin=1e-15"
-LOG_ERRORS = re.compile(r"error|timestep too small|singular matrix|aborted|fatal|cannot|can't|not found",
+
+# The sequences take reltol 1e-3, which cut their CPU time by about a fifth and moved no delay or slew
+# by more than a quarter of 5% or 2 ps. The other decks keep 1e-4, because a disable delay is read where
+# the current into the held output falls to a tenth, and 1e-3 moved that by up to 2.1 ps of 15.5 ps.
+SEQUENCE_OPTIONS = OPTIONS.replace("reltol=1e-4", "reltol=1e-3")
+
+# ngspice goes on after a control command that it refuses, such as an alter of a PWL longer
+# than about 900 numbers, so that message counts as an error too
+LOG_ERRORS = re.compile(r"error|timestep too small|singular matrix|aborted|fatal|cannot|can't|not found|too many args",
                         re.IGNORECASE)
 
 
@@ -358,13 +366,13 @@ def _number(value):
     return f"{value:.12g}"
 
 
-def header(title, corner, netlist):
+def header(title, corner, netlist, options=OPTIONS):
     return [
         f"* {title}",
         f".lib {os.path.expandvars(MODELS)} mos_{corner.process}",
         f".include {Path(netlist).resolve()}",
         f".temp {_number(corner.temp)}",
-        OPTIONS,
+        options,
         "vvdd vdd 0 " + _number(corner.vdd),
         "vvss vss 0 0",
     ]
@@ -404,7 +412,7 @@ def sequence_deck(run, corner, netlist, ports, plan):
     cell_logic = logic.cell_logic(run.cell)
     start = dict(run.start)
     output = run.output.lower()
-    lines = header(f"{run.cell} {run.name} at {corner.name}", corner, netlist)
+    lines = header(f"{run.cell} {run.name} at {corner.name}", corner, netlist, SEQUENCE_OPTIONS)
     lines.append(instance(run.cell, ports))
     moved = {step.pin for step in run.steps}
     lines += input_sources(run.cell, start, corner, moved)

@@ -17,7 +17,7 @@ module bf33_c2r_1 (A, B, R, Y);
   buf (Y, state);
 
   specify
-    (A => Y) = (0.378, 0.302);
+    (A => Y) = (0.377, 0.303);
     (B => Y) = (0.351, 0.287);
     (R => Y) = (0.288, 0.146);
   endspecify

@@ -382,6 +382,13 @@ def test_deck_that_reports_an_error_but_exits_zero_fails(tmp_path):
         characterise.run_deck(deck, tmp_path, "quiet")
 
 
+def test_deck_whose_alter_is_refused_fails(tmp_path):
+    corners = " ".join(f"{k}e-12 0" for k in range(500))
+    deck = f"* long pwl\nv1 a 0 pwl(0 0 1 0)\nr1 a 0 1k\n.control\nalter @v1[pwl] = [ {corners} ]\nop\nquit\n.endc\n.end\n"
+    with pytest.raises(CharacteriseError, match="long.sp: ngspice reported 'alter: too many args.'"):
+        characterise.run_deck(deck, tmp_path, "long")
+
+
 def test_clean_deck_runs_and_counts_its_time(tmp_path):
     deck = "* clean\nvdd vdd 0 3.3\nr1 vdd 0 1k\n.control\nop\nprint i(vdd)\nquit\n.endc\n.end\n"
     log, cpu = characterise.run_deck(deck, tmp_path, "clean")
@@ -1274,3 +1281,16 @@ def test_workers_follow_the_cores_the_process_may_run_on(monkeypatch, cores):
     monkeypatch.setattr(characterise, "characterise", lambda cells, corners, netlists, out, workers: seen.append(workers))
     assert characterise.main(["bf33_inv_1"]) == 0
     assert seen == [len(cores)]
+
+
+# simulator options
+
+def test_sequences_take_the_looser_reltol_and_disable_edges_the_tighter(tmp_path):
+    corner = characterise.corners()[0]
+    sequence = characterise.sequence_deck(inverter_run(), corner, tmp_path / "x.spice", ("A", "Y", "VDD", "VSS"),
+                                          [(Point(0, 0), 1)])
+    _, disables = characterise.plan_runs("bf33_fnand2_1")
+    disable = characterise.disable_deck(disables[0], corner, tmp_path / "x.spice", ("A", "B", "C", "Y", "VDD", "VSS"),
+                                        [(Point(0, 0), 1)])
+    assert " reltol=1e-3 " in sequence and "reltol=1e-4" not in sequence
+    assert " reltol=1e-4 " in disable and "reltol=1e-3" not in disable
