@@ -75,7 +75,7 @@ First review
      - Plain 40 ns transients at 49 grid points for 28 arcs at 2 corners cost about 80 core-minutes, and every fault ran whole checks again.
      - high
      - Characterisation gets a budget of 20 core-minutes, with each transient sized from its own arc. Faults run only the item they name, the macro benches run a fixed number of cycles, and the budget has a column for 2 cores.
-     - Step times in the CI log, and the core-minutes that ``make lib`` prints. The characteriser sizes each transient from its arc and took 0.12 core-minutes for bf33_inv_1 and bf33_tap_1 at both corners in ``.ci/run`` on a clean clone on 2026-12-19, which projects to 3.4 core-minutes for about 28 arcs at two corners. The three-state and statetable arcs and the block are built since. A fast input ramp held a step of 1.55 ps over every edge of its sequence, so the step now follows the output's time constant and is held to a twentieth of the ramp only along a measured ramp. The characterisation of bf33_inv_1, bf33_fnand2_1, bf33_c2_1, bf33_c2r_1, bf33_mutex2_1, the tap and the fills at both corners then took 11.39 core-minutes in ``.ci/run`` on a clean clone on 2026-12-20 (commit aaf3e56, 64 edges, 111 s on 8 workers), where the two new cells alone had taken 23.9 core-minutes with the old step on their schematics in a run on 3 workers the same day. With bf33_buf_1, bf33_buf_4, bf33_nand2_1, bf33_tie_1, bf33_fnor2_1 and bf33_faoi21_1 added, the whole library took 10.45 core-minutes in ``.ci/run`` on a clean clone on 2026-12-20 (commit 72302a3). The macro is not built yet (brief:macro:bf33_frz16). The budget counts two corners and must be worked out again when brief:corner:fast is added. The frozen run of frz16_timing grows from 64 to 240 cycles (second review, case 2), and the macro step must still fit.
+     - Step times in the CI log, and the core-minutes that ``make lib`` prints. The characteriser sizes each transient from its arc and took 0.12 core-minutes for bf33_inv_1 and bf33_tap_1 at both corners in ``.ci/run`` on a clean clone on 2026-12-19, which projects to 3.4 core-minutes for about 28 arcs at two corners. The three-state and statetable arcs and the block are built since. A fast input ramp held a step of 1.55 ps over every edge of its sequence, so the step now follows the output's time constant and is held to a twentieth of the ramp only along a measured ramp. The characterisation of bf33_inv_1, bf33_fnand2_1, bf33_c2_1, bf33_c2r_1, bf33_mutex2_1, the tap and the fills at both corners then took 11.39 core-minutes in ``.ci/run`` on a clean clone on 2026-12-20 (commit aaf3e56, 64 edges, 111 s on 8 workers), where the two new cells alone had taken 23.9 core-minutes with the old step on their schematics in a run on 3 workers the same day. With bf33_buf_1, bf33_buf_4, bf33_nand2_1, bf33_tie_1, bf33_fnor2_1 and bf33_faoi21_1 added, the whole library took 10.45 core-minutes in ``.ci/run`` on a clean clone on 2026-12-20 (commit 72302a3). Each sequence now starts from the operating point of its state in place of a walk from power-up, and the sequences run at reltol 1e-3, so the fifteen cells took 8.38 core-minutes on 8 workers on a quiet host (``make views`` at commit 5ca8b7f on 2026-12-20) against 13.57 for commit 7ad886f on the same host just before. The make log gives each cell's retried points, simulated time and time points beside its core-minutes, and the pool takes one worker for each core that the build may run on. The macro is not built yet (brief:macro:bf33_frz16). The budget counts two corners and must be worked out again when brief:corner:fast is added. The frozen run of frz16_timing grows from 64 to 240 cycles (second review, case 2), and the macro step must still fit.
    * - 11
      - freeze_margin and release_margin measured the sender, not the macro.
      - With the delay started from fack, a sender that launched 1.2 ns late saw C released in the middle of a glitch, and one that launched at once had only 28 to 44 ps of freeze margin.

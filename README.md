@@ -170,7 +170,27 @@ The energy is split evenly because the PMOS gate returns its charge to VDD while
 
 The specify block of each Verilog model holds the cell_rise and cell_fall of the typical Liberty at an input slew of 0.174 ns and a load of 0.0234 pF (about four bf33_inv_1 inputs). doc/datasheet.rst gives the same point for both corners beside sg13g2_inv_1 at typ_1p20V_25C.
 
-The characterisation of the fifteen cells at both corners took 16.16 core-minutes in `.ci/run` on a clean clone on 2026-12-20 (commit 6b56fab; 136 sequences, 172 measured edges, 177 s on 8 workers held to six cores beside a second run), against the plan's budget of 20 core-minutes for the whole library. The same commit held to two cores (`taskset -c 0,1 bash .ci/run`) took 16.48 core-minutes in 508 s. bf33_dly_1 takes 0.39 of them, one sequence and one leakage deck a corner with no point run again. bf33_mutex2_1, bf33_c2r_1, bf33_faoi21_1 and bf33_c2_1 take more than three quarters. The C-elements still run points again (10 decks for the 4 sequences and leakage of bf33_c2_1, 17 for the 7 of bf33_c2r_1), and so does bf33_mutex2_1 (11 decks for 6 sequences). The cells with no device (tap and fills) take no time, and bf33_tie_1 takes one operating point. Before bf33_dly_1 the fourteen cells took 10.45, 11.49, 15.79 and 14.16 core-minutes in four `.ci/run` runs of commits 72302a3, e18bc26, bf1257d and bf1257d again (on 2026-12-20, on eight cores), so the spread between runs on one host is as large as the cost of a cell. Earlier, four cells took 4.46 core-minutes with the former time step (`.ci/run` on 2026-12-19), and eight cells took 11.39 core-minutes (`.ci/run` at commit aaf3e56). A one-off run on 2026-12-19 with a step ten times finer and reltol 1e-6, not kept in the repository, moved no delay of bf33_inv_1 by more than 0.07%, no slew by more than 0.7% and no energy by more than 1.4%. The tests compare each kind of figure that the signoff arcs check does not simulate with a second calculation at both corners (tests/test_crosscheck.py):
+The characterisation of the fifteen cells at both corners took 8.38 core-minutes in `make views` on 8 workers on a quiet host on 2026-12-20 (commit 5ca8b7f; 136 sequences, 172 measured edges, 208 decks, no point run again), against the plan's budget of 20 core-minutes for the whole library. Commit 7ad886f, which walked every sequence from power-up and ran it at reltol 1e-4, took 13.57 core-minutes on the same host just before, run as `python -m bide.characterise` on 8 workers. It ran no point again either, because each of its cells took one deck for each sequence and leakage state. `make lib` prints each cell's decks, retried points, simulated time and time points beside its core-minutes, and build/char/CORNER.json holds the same figures.
+
+| cell | core-minutes, 7ad886f | core-minutes, 5ca8b7f | decks | time points, 5ca8b7f |
+|---|---|---|---|---|
+| bf33_inv_1 | 0.07 | 0.07 | 4 | 70149 |
+| bf33_buf_1 | 0.09 | 0.11 | 4 | 70859 |
+| bf33_buf_4 | 0.28 | 0.36 | 4 | 98224 |
+| bf33_nand2_1 | 0.20 | 0.22 | 6 | 122122 |
+| bf33_fnand2_1 | 0.51 | 0.46 | 20 | 217732 |
+| bf33_fnor2_1 | 0.57 | 0.62 | 28 | 279878 |
+| bf33_faoi21_1 | 1.92 | 1.78 | 54 | 621039 |
+| bf33_c2_1 | 1.31 | 0.72 | 20 | 144613 |
+| bf33_c2r_1 | 3.38 | 1.29 | 34 | 245323 |
+| bf33_mutex2_1 | 4.84 | 2.41 | 22 | 338019 |
+| bf33_dly_1 | 0.39 | 0.34 | 4 | 104722 |
+| bf33_tie_1, bf33_tap_1, bf33_fill_1, bf33_fill_2 | 0.00 | 0.00 | 8 | 0 |
+| all | 13.57 | 8.38 | 208 | 2312680 |
+
+The walk from power-up took 40 to 65% of the time points of the state-holding cells and of bf33_faoi21_1 (one sequence of each at typ_3p3V_25C, 2026-12-20), and starting from the operating point took the whole library from 13.57 to 9.84 core-minutes. It moved a few tables of the cells with series stacks, whose inner nodes now start at their operating point in place of where the walk left them. The largest moves beyond 2 ps were bf33_faoi21_1 from B falling at 0.3294 ns and 1 fF (29.1 to 31.8 ps at typ_3p3V_25C) and bf33_c2_1 from A rising at the fastest slew and 1 fF (128.5 to 125.3 ps). Running the sequences at reltol 1e-3 then took the library to 8.38 core-minutes and moved no delay or slew by more than a quarter of 5% or 2 ps and no energy by more than 1.1 fJ. The disable, capacitance and leakage decks keep reltol 1e-4, because 1e-3 moved the disable delay of bf33_fnor2_1 from C at the fastest slew from 15.5 to 17.6 ps. In the signoff arcs check, whose decks for the gates also start from an operating point, the items of the gates moved closer to ngspice. bf33_fnor2_1 from B falling at typ_3p3V_25C went from 16.59 ps against ngspice's 17.77 ps to 17.78 ps. With both changes, no item moved further from ngspice by more than 0.15 of its allowance of 5% or 2 ps (the fall slew of bf33_c2r_1 from A, 212.2 to 213.8 ps against 211.9 ps at slow_3p0V_125C).
+
+Core-minutes move from run to run on one host by as much as the cost of a cell. The fourteen cells before bf33_dly_1 took 10.45, 11.49, 15.79 and 14.16 core-minutes in four `.ci/run` runs of earlier commits, and the figure also depends on how many processes share the host. The operating-point start before the reltol change took 8.61 core-minutes on 4 workers beside two other ngspice runs, and 9.84 on 8 workers alone (both on 2026-12-20). A one-off run on 2026-12-19 with a step ten times finer and reltol 1e-6, not kept in the repository, moved no delay of bf33_inv_1 by more than 0.07%, no slew by more than 0.7% and no energy by more than 1.4%. The tests compare each kind of figure that the signoff arcs check does not simulate with a second calculation at both corners (tests/test_crosscheck.py):
 
 | figure | compared with | bound |
 |---|---|---|
