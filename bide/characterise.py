@@ -264,14 +264,13 @@ def max_step(cell, output, point, process):
     return time_constant(cell, output, point, process) / STEPS_PER_RAMP
 
 
-# runs: input sequences from power-up that end in measured edges
+# runs: measured edges from an operating point
 
 @dataclass(frozen=True)
 class Step:
-    """One input edge of a run, measured when it carries its toggle."""
+    """One input edge, with the toggle that it measures; a disable edge's ramp carries none."""
     pin: str
     rising: bool
-    after: logic.CellState
     toggle: logic.Toggle = None
 
 
@@ -292,12 +291,12 @@ class Run:
 
     @property
     def measured(self):
-        return [step.toggle for step in self.steps if step.toggle]
+        return [step.toggle for step in self.steps]
 
     @property
     def pins(self):
         """Pins whose edges are measured, in order of first use."""
-        return list(dict.fromkeys(step.pin for step in self.steps if step.toggle))
+        return list(dict.fromkeys(step.pin for step in self.steps))
 
 
 def toggle_key(edge):
@@ -334,14 +333,14 @@ def plan_runs(cell):
         if edge.kind == "three_state_enable":
             held = ((edge.output, edge.start.output(edge.output)),)
         end = edge.end()
-        steps = [Step(edge.related, edge.rising, end, edge)]
+        steps = [Step(edge.related, edge.rising, edge)]
         back = logic.toggle(cell, end, edge.related)
         moved = logic.classify(end, back, edge.output)
         if moved and moved[0] != "three_state_disable":
             reverse = logic.Toggle(cell, edge.related, not edge.rising, edge.output, moved[0], moved[1], end)
             if toggle_key(reverse) not in covered:
                 covered.add(toggle_key(reverse))
-                steps.append(Step(edge.related, not edge.rising, back, reverse))
+                steps.append(Step(edge.related, not edge.rising, reverse))
         runs.append(Run(cell, edge.name, edge.output, tuple(steps), edge.start.inputs, held,
                         steered_levels(cell, edge.start)))
     return runs, disables
@@ -478,7 +477,7 @@ def disable_deck(edge, corner, netlist, ports, plan):
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for index, (point, scale) in enumerate(plan):
         timed = disable_edge(edge, point, scale)
-        ramp = pin_pwl(edge.related, [(Step(edge.related, edge.rising, None), timed)], not edge.rising, corner.vdd)
+        ramp = pin_pwl(edge.related, [(Step(edge.related, edge.rising), timed)], not edge.rising, corner.vdd)
         lines.append(f"alter @vpin_{related}[pwl] = {ramp}")
         lines += transient(timed.ramp / STEPS_PER_RAMP, timed.stop, index,
                            [f"v({related})", "i(vforce)", f"i(vpin_{related})", "i(vvdd)"])

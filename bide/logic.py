@@ -351,14 +351,6 @@ def toggles(cell):
     return list(found.values())
 
 
-def setup_path(cell, state):
-    """Pins to toggle, in order, from power-up to the state."""
-    paths = reachable(cell)
-    if state not in paths:
-        raise LogicError(f"{cell}: state {state} cannot be reached")
-    return paths[state]
-
-
 def timing_sense(edges):
     """One sense for the edges of a timing group, non_unate where they disagree."""
     senses = {edge.sense for edge in edges}

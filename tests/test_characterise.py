@@ -1052,7 +1052,7 @@ def test_each_measured_pin_takes_its_own_probes(monkeypatch, tmp_path):
     # from A and C high, B rises and A falls, both moving Y
     found = {edge.name: edge for edge in logic.toggles("bf33_fnand2_1")}
     rise, fall = found["Br_Y_A1_C1"], found["Af_Y_B1_C1"]
-    steps = (characterise.Step("B", True, rise.end(), rise), characterise.Step("A", False, fall.end(), fall))
+    steps = (characterise.Step("B", True, rise), characterise.Step("A", False, fall))
     run = characterise.Run("bf33_fnand2_1", "two_pins", "Y", steps, rise.start.inputs)
     assert run.pins == ["B", "A"]
     probes = characterise.probes(run)
@@ -1207,7 +1207,7 @@ def inverter_waveforms(run, point, scale, corner, leakage):
     output, voltage = [(0.0, vdd)], [(0.0, 0.0)]
     for step, edge in characterise.edges(run, point, scale, corner.process):
         before = leakage[reached] / vdd
-        reached = logic.when(step.after.inputs)
+        reached = logic.when(step.toggle.end().inputs)
         after = leakage[reached] / vdd
         moving = edge.input_middle, (edge.input_middle + edge.stop) / 2
         charge = EXTRA_CHARGE[edge.output_rising] + (point.load_f * vdd if edge.output_rising else 0.0)

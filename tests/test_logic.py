@@ -231,7 +231,6 @@ def test_floating_output_keeps_its_level():
     for pin in ("A", "B"):
         state = logic.toggle("bf33_fnand2_1", state, pin)
     assert state.floating == {"Y"} and state.output("Y") == 1
-    assert logic.setup_path("bf33_fnand2_1", state) == ("A", "B")
 
 
 # C-element: each edge from the state that the other input sets
@@ -315,12 +314,6 @@ def test_racing_nodes_have_no_next_state():
 def test_steered_net_must_follow_internal_nodes():
     with pytest.raises(LogicError, match="the level of o1 names R1, which are not internal nodes"):
         CellLogic(inputs=("R1",), outputs={"G1": "IQ1"}, state={"IQ1": "R1"}, steer={"o1": "!R1"})
-
-
-def test_unreachable_state_fails():
-    state = logic.CellState((("A", 1),), (), (("Y", 1),))
-    with pytest.raises(LogicError, match="cannot be reached"):
-        logic.setup_path("bf33_inv_1", state)
 
 
 def test_states_count_up():
