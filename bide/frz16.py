@@ -5,6 +5,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import networkx as nx
+
 NAME = "bf33_frz16"
 CONTROL = "c"
 TIE_HIGH = "tie_hi"
@@ -101,6 +103,24 @@ TIE = (gate("tie", "bf33_tie_1", HI=TIE_HIGH, LO="tie_lo"),)
 
 def macro():
     return Macro(NAME, PORTS, NETWORK + CONTROLLER + TIE)
+
+
+# input changes
+
+def data_levels(value):
+    """Levels of a[0], a[1], b[0], b[1] for a value 0 to 15, with a = value % 4 and b = value // 4."""
+    return {bit: (value >> index) & 1 for index, bit in enumerate(DATA)}
+
+
+def transition_chain(start=0):
+    """Values that walk every one of the 240 changes of a and b once, from start and back to it.
+
+    Every value is entered and left 15 times, so the complete directed graph on the 16 values has an
+    Euler circuit, and its changes can be run as one chain of cycles.
+    """
+    graph = nx.complete_graph(16, create_using=nx.DiGraph)
+    values = [start] + [after for _, after in nx.eulerian_circuit(graph, source=start)]
+    return values
 
 
 # structural Verilog
