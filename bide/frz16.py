@@ -65,19 +65,21 @@ def gate(name, cell, **pins):
     return Instance(name, cell, tuple(pins.items()))
 
 
-# multiplier: front F-Gates with C tied high, then the frozen last level on the C net
+# multiplier chosen by python -m bide.decompose: front F-Gates with C tied high, then the frozen
+# last level on the C net, each followed by its restoring inverter
 NETWORK = (
-    gate("front0", "bf33_fnand2_1", A="a[1]", B="b[0]", C=TIE_HIGH, Y="p10_n"),
-    gate("front1", "bf33_fnand2_1", A="a[0]", B="b[1]", C=TIE_HIGH, Y="p01_n"),
-    gate("front2", "bf33_faoi21_1", A1="a[0]", A2="b[1]", B="p10_n", C=TIE_HIGH, Y="p10_only"),
-    gate("front3", "bf33_faoi21_1", A1="a[1]", A2="b[0]", B="p01_n", C=TIE_HIGH, Y="p01_only"),
-    gate("front4", "bf33_fnand2_1", A="a[1]", B="b[1]", C=TIE_HIGH, Y="p11_n"),
-    gate("front5", "bf33_faoi21_1", A1="a[0]", A2="b[0]", B="p11_n", C=TIE_HIGH, Y="carry"),
-    gate("front6", "bf33_faoi21_1", A1="a[0]", A2="p10_n", B="p01_n", C=TIE_HIGH, Y="all"),
-    gate("last0", "bf33_faoi21_1", A1="a[0]", A2="b[0]", B="all", C=CONTROL, Y="y0_n"),
-    gate("last1", "bf33_fnor2_1", A="p10_only", B="p01_only", C=CONTROL, Y="y1_n"),
-    gate("last2", "bf33_fnand2_1", A="a[1]", B="carry", C=CONTROL, Y="y2_n"),
-    gate("last3", "bf33_fnand2_1", A="a[0]", B="all", C=CONTROL, Y="y3_n"),
+    gate("front0", "bf33_faoi21_1", A1="a[0]", A2="b[1]", B="a[1]", C=TIE_HIGH, Y="f0"),
+    gate("front1", "bf33_fnand2_1", A="a[0]", B="b[1]", C=TIE_HIGH, Y="f1"),
+    gate("front2", "bf33_fnand2_1", A="a[1]", B="b[1]", C=TIE_HIGH, Y="f2"),
+    gate("front3", "bf33_fnor2_1", A="a[0]", B="f0", C=TIE_HIGH, Y="f3"),
+    gate("front4", "bf33_fnor2_1", A="b[0]", B="f2", C=TIE_HIGH, Y="f4"),
+    gate("front5", "bf33_fnor2_1", A="f1", B="f2", C=TIE_HIGH, Y="f5"),
+    gate("front6", "bf33_faoi21_1", A1="a[0]", A2="b[1]", B="f0", C=TIE_HIGH, Y="f6"),
+    gate("front7", "bf33_faoi21_1", A1="a[1]", A2="b[0]", B="f1", C=TIE_HIGH, Y="f7"),
+    gate("last0", "bf33_fnand2_1", A="a[0]", B="b[0]", C=CONTROL, Y="y0_n"),
+    gate("last1", "bf33_faoi21_1", A1="f6", A2="b[0]", B="f7", C=CONTROL, Y="y1_n"),
+    gate("last2", "bf33_faoi21_1", A1="f3", A2="b[1]", B="f4", C=CONTROL, Y="y2_n"),
+    gate("last3", "bf33_fnand2_1", A="f5", B="b[0]", C=CONTROL, Y="y3_n"),
     gate("restore0", "bf33_inv_1", A="y0_n", Y="y[0]"),
     gate("restore1", "bf33_inv_1", A="y1_n", Y="y[1]"),
     gate("restore2", "bf33_inv_1", A="y2_n", Y="y[2]"),
