@@ -5,6 +5,7 @@ import collections
 import itertools
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -385,27 +386,41 @@ def run():
 def table(entries, rows):
     """An RST list-table of the best rows, with the share of every candidate."""
     lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - Rank", "     - Cells (fnand2, fnor2, faoi21)", "     - Last level, removed",
+             "   * - Rank", "     - Cells (fnand2, fnor2, faoi21)", "     - Last level (y[0] to y[3])",
+             "     - Last level, removed",
              "     - Last level, passed", "     - Share removed", "     - Front gates, extra"]
     for rank, (result, gates) in enumerate(entries[:rows], 1):
         cells = collections.Counter(gate.cell for gate in gates)
+        last = [gate.cell.removeprefix("bf33_f").removesuffix("_1") for gate in gates if gate.name.startswith("last")]
         lines += [f"   * - {rank}", f"     - {', '.join(str(cells[cell]) for cell in FGATES)}",
-                  f"     - {result.removed}", f"     - {result.passed}", f"     - {100 * result.share:.1f}%",
+                  f"     - {', '.join(last)}", f"     - {result.removed}", f"     - {result.passed}", f"     - {100 * result.share:.1f}%",
                   f"     - {result.front}"]
     return "\n".join(lines) + "\n"
+
+
+def report(entries, rows, generator):
+    """The candidates page: a table of the best rows and the shares of all of them."""
+    shares = collections.Counter(round(100 * result.share) for result, _ in entries)
+    spread = ", ".join(f"{count} at {share}%" for share, count in sorted(shares.items(), reverse=True))
+    best, _ = entries[0]
+    lines = [f".. Written by {generator}, do not edit.", "",
+             f"The search found {len(entries)} networks. The {min(rows, len(entries))} with the largest share "
+             "of removed transitions at the last level are listed here, best first.", "",
+             table(entries, rows),
+             f"Shares over all {len(entries)} networks: {spread}.", ""]
+    return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rows", type=int, default=12)
+    parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args(argv)
     entries = run()
-    shares = collections.Counter(round(100 * result.share) for result, _ in entries)
-    print(f"decompose: shares removed over all candidates (percent: count) "
-          f"{', '.join(f'{share}: {count}' for share, count in sorted(shares.items(), reverse=True))}")
-    print(table(entries, args.rows))
+    args.out.write_text(report(entries, args.rows, "python -m bide.decompose"))
     best, gates = entries[0]
-    print(f"decompose: best share {100 * best.share:.1f}% ({best.removed} removed, {best.passed} passed)")
+    print(f"decompose: wrote {args.out}, best share {100 * best.share:.1f}% "
+          f"({best.removed} removed, {best.passed} passed)")
     for gate in gates:
         print(f"  {gate.name} {gate.cell} {' '.join(f'{pin}={net}' for pin, net in gate.pins)}")
     return 0
