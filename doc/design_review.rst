@@ -1,7 +1,7 @@
 Design review
 =============
 
-The tables below hold every finding raised against the plan of the bf33 library and its macro bf33_frz16: the case that fails, its severity, the fix or the reason for none, and the test or run that will check it. Every cell of the first release is built: bf33_inv_1, bf33_buf_1, bf33_buf_4, bf33_nand2_1, bf33_tie_1, bf33_fnand2_1, bf33_fnor2_1, bf33_faoi21_1, bf33_c2_1, bf33_c2r_1, bf33_mutex2_1, bf33_dly_1, bf33_tap_1, bf33_fill_1 and bf33_fill_2. They pass the signoff drc, abutment, lvs, pex, lef, original, logic, liberty, rebuilt and faults checks at both corners, and the routed check on a block of all fifteen (`.ci/run` on a clean clone, 2026-12-20, commit 6b56fab). The arcs check passes for every table but one of bf33_mutex2_1 (R1 to G1 under !R2, rising), which stands in signoff/pending with a second simulation in its place. The benches frozen_bump, frozen_hold, mutex_race, fgate_delay and dly_ratio have been run on the extracted netlists at both corners, and the macro's benches are not written yet. Where a test does not exist yet, the table gives the key under which signoff/pending lists it. The figures of the first review come from its schematic-level ngspice runs of sg13_hv devices without extraction. The cases of the second review were worked out from the controller equations and by arithmetic. Only case 1 was simulated, on a behavioural Icarus Verilog model of the controller equations that is not kept in the repository, because the cells it needs are not drawn yet.
+The tables below hold the findings of three reviews of the plan of the bf33 library and its macro bf33_frz16: the case that fails, its severity, the fix or the reason for none, and the test or run that will check it. Every cell of the first release is built: bf33_inv_1, bf33_buf_1, bf33_buf_4, bf33_nand2_1, bf33_tie_1, bf33_fnand2_1, bf33_fnor2_1, bf33_faoi21_1, bf33_c2_1, bf33_c2r_1, bf33_mutex2_1, bf33_dly_1, bf33_tap_1, bf33_fill_1 and bf33_fill_2. They pass the signoff drc, abutment, lvs, pex, lef, original, logic, liberty, rebuilt and faults checks at both corners, and the routed check on a block of all fifteen (`.ci/run` on a clean clone, 2026-12-20, commit 6b56fab). The arcs check passes for every table but one of bf33_mutex2_1 (R1 to G1 under !R2, rising), which stands in signoff/pending with a second simulation in its place. The benches frozen_bump, frozen_hold, mutex_race, fgate_delay and dly_ratio have been run on the extracted netlists at both corners, and the macro's benches are not written yet. Where a test does not exist yet, the table gives the key under which signoff/pending lists it. The figures of the first review come from its schematic-level ngspice runs of sg13_hv devices without extraction. The cases of the second review were worked out from the controller equations and by arithmetic. Only case 1 was simulated, on a behavioural Icarus Verilog model of the controller equations that is not kept in the repository, because the cells it needs are not drawn yet. The third review covered the macro's function, its fack output, its channels and the cost of its benches, and its first case was worked by mapping the function with Yosys and ABC and the others by ngspice and Icarus Verilog runs that are not kept in the repository.
 
 First review
 ------------
@@ -92,7 +92,7 @@ First review
      - Smaller points.
      - Five outputs had four restoring inverters, the load of the delay element was not named, and done rose before C was released.
      - low
-     - Five bf33_inv_1 restore the outputs, and every ratio is taken at one bf33_inv_1 input. done_n stays internal, and the sender samples only after fack falls. Its buffered copy rdy is now a port that starts the next cycle (second review, case 1).
+     - Five bf33_inv_1 restore the outputs, and every ratio is taken at one bf33_inv_1 input. done_n stays internal, and the sender samples only after fack falls. Its buffered copy rdy is now a port that starts the next cycle (second review, case 1). The parity output was dropped in the third review (finding 17), so four bf33_inv_1 now restore y[3:0].
      - signoff logic on bf33_frz16, not built yet and listed in signoff/pending as brief:macro:bf33_frz16, and the dly_ratio bench, whose ratios are taken at one bf33_inv_1 input.
 
 One point of the first review is left as it is. peak_current_ratio may sit near 100%, because the launch spike of the front gates is the same in the frozen and the held run. It stays a stretch row, and the figure is reported as measured.
@@ -128,3 +128,55 @@ Second review
      - medium
      - C is timed at 10% of vdd on both edges. For freeze_margin an input is timed when it first leaves its old rail by 10% of vdd, and for release_margin when it last comes within 10% of vdd of its final rail.
      - frz16_timing bench. Not built yet, listed in signoff/pending as brief:review2:3 and brief:bench:frz16_timing.
+
+Third review
+------------
+
+The cases of the third review are numbered on from the sixteen findings before them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 24 7 25 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 17
+     - The multiplier with a parity output did not fit in the 16 gates of the cluster.
+     - Yosys and ABC map the 2-bit by 2-bit multiplier and the parity of its product onto NAND2, NOR2 and AOI21 in 13 gates and 2 inverters. Five restoring inverters would leave only 11 of the 16 places for F-Gates.
+     - high
+     - The parity output is dropped. The macro computes y[3:0] = a * b with twelve F-Gates and four restoring bf33_inv_1.
+     - The macro's netlist, with twelve F-Gates and four bf33_inv_1, whose gate counts are tested in tests/test_frz16_hazard.py. The Icarus Verilog handshake testbench tests/test_frz16_handshake.py checks y = a * b after every one of the 240 changes of a and b. Both tests are run by ``make test``.
+   * - 18
+     - freeze_margin depended on the load on fack.
+     - A single bf33_inv_1 that makes fack from C switches near 50% of vdd, and at slow_3p0V_125C C takes another 93 to 97 ps to fall from 50% to 10% of vdd. With 1, 5, 10 and 23 fF on fack, freeze_margin came out at -33, 6, 43 and 130 ps.
+     - high
+     - fack is made from C at the far end of its net through three inverting stages (far_inv, a bf33_inv_1, and fack_buf, a bf33_buf_1). They are sized for fack to cross 50% of vdd at least 50 ps after C reaches 10% of vdd with no load on fack. More load only adds to the margin, so frz16_timing runs with fack unloaded.
+     - frz16_timing bench with no load on fack. Not built yet, listed in signoff/pending as brief:review3:18.
+   * - 19
+     - Icarus Verilog could not count the glitches of a frozen run.
+     - Icarus Verilog on this machine refuses trireg nets, so a frozen F-Gate output is z and its restoring inverter gives x. A bf33_fnand2_1 frozen with its output low and then pulsed low on A gave 1, x, 0, x, 1 on the inverter's output, where the circuit's output falls once and stays low until the release. A one-off run with the cells' Verilog models, not kept in the repository, gave the same sequence.
+     - medium
+     - The macro's Verilog keeps the z and the x, its vectors mark the frozen steps as not judged, and every testbench samples y after fack falls. The glitch count of a frozen run is cross-checked against a model in which a frozen gate may rise but otherwise holds its level, and that model is tested on the pulse case above.
+     - tests/test_frz16_handshake.py samples y after fack falls and is run by ``make test``. The cross-check of the frozen glitch count with that model, and its test on the pulse case, are not built yet, listed in signoff/pending as brief:review3:19.
+   * - 20
+     - Nothing limited how long the outputs could float.
+     - A sender that stalls after raising frz keeps C low for as long as it stalls, and hold waits in the mutex behind the freeze. At slow_3p0V_125C a floating-low output leaked to 10% of vdd in 17 us with no load and in 42 us with one bf33_inv_1 input.
+     - medium
+     - Lowering frz without raising req aborts the freeze and releases C. frz may stay high without a launch for at most hold_time. The page "bf33_frz16 freezable cluster" states that hold cannot end a freeze.
+     - The abort case and rst raised while frz is high are run in Icarus Verilog by tests/test_frz16_handshake.py, which ``make test`` runs. The abort case of frz16_timing on the extracted macro is not built yet, listed in signoff/pending as brief:review3:20.
+   * - 21
+     - A channel of one trunk shorted VDD to VSS.
+     - Each rail reaches 0.22 um into the channel, so a 0.42 um channel between a VDD and a VSS rail overlaps them by 0.02 um. Facing rails of different nets need a channel of 0.62 um.
+     - medium
+     - The rows alternate in orientation, so the rails that face each other across a channel carry the same net. A channel either merges the facing rails and NWells or keeps them apart by M1.b and NW.b.
+     - Router tests, and signoff drc and lvs on the macro. Not built yet, listed in signoff/pending as brief:review3:21.
+   * - 22
+     - The 2-core CI budget had no line for the macro benches.
+     - A stand-in macro of 144 devices took 0.65 to 2.1 s of one core for each cycle at slow_3p0V_125C, so the 240 cycles of one chain cost 2.6 to 8.5 core-minutes for each corner, before extraction.
+     - medium
+     - The budget gets a line for the macro benches, with slack in its 2-core column. frz16_timing runs its chains from reset in parallel as a command bench, and the schematic cross-check runs only the transitions that set each margin.
+     - The step times in the CI log, once frz16_timing exists. Not built yet, listed in signoff/pending as brief:review3:22.

@@ -1,13 +1,15 @@
 bf33_frz16 freezable cluster
 ============================
 
-bf33_frz16 is not built yet, and this page describes the macro as it will be built.
+bide/frz16.py describes the netlist of bf33_frz16 and writes its structural Verilog (``python -m bide.frz16 --verilog``). Its multiplier network is not chosen yet, and its layout, placer, channel router and benches are not built yet.
 
-bf33_frz16 is a macro of 16 bf33 gates that computes the product of two 2-bit numbers and the parity of that product. A 2-bit by 2-bit multiplier is the building block of c6288, the most glitch-prone benchmark of "Glitch Power Minimization by Selective Gate Freezing" (section V, Table I). Eleven of the gates are F-Gates, with bf33_fnand2_1, bf33_fnor2_1 and bf33_faoi21_1 each used at least three times, and five bf33_inv_1 restore the outputs.
+bf33_frz16 is a macro whose cluster of 16 bf33 gates computes the product of two 2-bit numbers, y[3:0] = a * b. A 2-bit by 2-bit multiplier is the building block of c6288, the most glitch-prone benchmark of "Glitch Power Minimization by Selective Gate Freezing" (section V, Table I). Twelve of the gates are F-Gates, with bf33_fnand2_1, bf33_fnor2_1 and bf33_faoi21_1 each used at least three times, and four bf33_inv_1 restore the outputs.
 
-The F-Gates at the front of the network have their C input tied high by bf33_tie_1, so they switch freely and glitch. The F-Gates of the last level share one C net and are frozen while their inputs settle. A frozen F-Gate cannot pull its output low, but it still passes a rising glitch (same paper, section III-A). The polarity of each last-level gate is therefore chosen from a unit-delay hazard analysis of the network, so that most hazards reaching the frozen outputs are ones that would pull an output low and back.
+The F-Gates at the front of the network have their C input tied high by bf33_tie_1, so they switch freely and glitch. The four F-Gates of the last level share the control net c and are frozen while their inputs settle, and each drives one restoring inverter. A last-level gate takes only primary inputs and front-gate outputs, never another frozen output, because two frozen gates in series would release into a glitch.
 
-The paper derives C from a delayed clock (section III-B). In bf33_frz16, C is released by a self-timed controller instead, and its delay element bf33_dly_1 is the low-overhead delay element of the same section (Fig. 4).
+A frozen F-Gate cannot pull its output low, but it still passes a rising glitch (same paper, section III-A). It therefore removes only the hazards that would pull its output low and back, and a last-level gate computes the complement of its port. The network, and with it the polarity of each last-level gate, is therefore chosen to bring as many hazards of that kind as it can to the frozen outputs (see Network).
+
+The paper derives C from a delayed clock (section III-B). In bf33_frz16, c is released by a self-timed controller instead, and its delay element bf33_dly_1 is the low-overhead delay element of the same section (Fig. 4).
 
 Ports
 -----
@@ -34,12 +36,12 @@ Ports
    * - rst
      - input
      - Puts the controller in its released state, active high
-   * - y[3:0], par
+   * - y[3:0]
      - output
-     - Restored outputs
+     - Restored outputs, y = a * b
    * - fack
      - output
-     - High while C is low at the far end of its net
+     - High while c is low at the far end of its net
    * - rdy
      - output
      - High once the controller is ready for the next freeze
@@ -50,55 +52,75 @@ Ports
      - supply
      -
 
+Network
+-------
+
+The network is chosen by a unit-delay hazard analysis over all 240 changes of a and b. Among the decompositions of the multiplier that fit the 16 gates, the one whose frozen outputs see the largest share of falling-then-rising hazards is taken. The chosen network and the table of its candidates are not in this page yet and will follow here.
+
 Controller
 ----------
 
-The controller contains nine cells.
+The controller contains ten cells. The signals below carry the net names of the macro's netlist.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 22 60
+   :widths: 16 14 18 52
 
    * - Signal
+     - Instance
      - Cell
      - Function
-   * - G1, G2
+   * - grant, hgnt
+     - mutex
      - bf33_mutex2_1
-     - Grants either frz (G1) or hold (G2, brought out as hgnt)
+     - Grants either frz (G1, net grant) or hold (G2, brought out as hgnt)
    * - req_d
+     - delay
      - bf33_dly_1
      - req with its rising edge delayed and its falling edge fast
-   * - !G1, !req_d
+   * - grant_n, req_d_n
+     - grant_inv, req_inv
      - two bf33_inv_1
      - Inputs of the C-element
    * - done_n
+     - done
      - bf33_c2r_1
-     - Muller C-element of !G1 and !req_d, cleared by rst
-   * - C
+     - Muller C-element of grant_n and req_d_n, cleared by rst
+   * - c_drive
+     - control
      - bf33_nand2_1
-     - Control of the frozen gates
-   * - C net
+     - NAND of grant and done_n
+   * - c
+     - driver
      - bf33_buf_4
-     - Drives C to the last-level F-Gates
-   * - fack
+     - Drives the C inputs of the four last-level F-Gates
+   * - far_n
+     - far_inv
      - bf33_inv_1
-     - Placed at the far end of the C net
+     - First inverting stage of fack, placed at the far end of the c net
+   * - fack
+     - fack_buf
+     - bf33_buf_1
+     - Second and third inverting stages of fack
    * - rdy
+     - rdy_buf
      - bf33_buf_1
      - Buffered copy of done_n
 
-The controller follows these equations, where C(x, y) rises when x and y are both high, falls when both are low and holds otherwise:
+The controller follows these equations, where muller(x, y) rises when x and y are both high, falls when both are low and holds otherwise:
 
 .. code-block:: text
 
-   G1, G2  = mutex(frz, hold)        hgnt = G2
-   req_d   = dly(req)
-   done_n  = C(!G1, !req_d)          done_n = 0 while rst = 1
-   C       = !(G1 & done_n)
-   fack    = !C                      at the far end of the C net
-   rdy     = done_n
+   grant, hgnt = mutex(frz, hold)
+   req_d       = dly(req)
+   done_n      = muller(!grant, !req_d)     done_n = 0 while rst = 1
+   c           = !(grant & done_n)
+   fack        = !c                         at the far end of the c net
+   rdy         = done_n
 
-rdy is buffered so that the load on the port does not slow done_n, which also drives the NAND that makes C.
+rdy is buffered so that the load on the port does not slow done_n, which also drives the NAND that makes c.
+
+fack is made from c at the far end of its net through three inverting stages, a bf33_inv_1 and a bf33_buf_1. A single inverter would switch near 50% of vdd, while c at slow_3p0V_125C still takes 93 to 97 ps to fall from 50% to 10% of vdd, the level at which the footers are off. freeze_margin would then be set by the load that your sender hangs on fack. The third review of the plan found -33 ps with 1 fF on fack and 130 ps with 23 fF ("Design review", section Third review). The three stages must make fack cross 50% of vdd at least 50 ps after c reaches 10% of vdd at the farthest footer, with no load on fack and at both corners. More load on fack only delays its rise, which adds to the margin.
 
 Operation
 ---------
@@ -114,38 +136,50 @@ Your sender drives frz, req and the data in a four-phase handshake.
      - Macro
    * - Idle
      - frz = 0, req = 0
-     - G1 = 0, done_n = 1, C = 1, fack = 0, rdy = 1
+     - grant = 0, done_n = 1, c = 1, fack = 0, rdy = 1
    * - Freeze
      - Raises frz while rdy is high
-     - G1 rises, C falls, fack rises
+     - grant rises, c falls, fack rises
    * - Launch
      - Once fack is high, changes a and b and raises req
      - The front gates glitch, and the frozen gates cannot fall
    * - Release
      - Waits for fack to fall
-     - req_d rises, done_n and rdy fall, C rises, the frozen gates evaluate once, fack falls
+     - req_d rises, done_n and rdy fall, c rises, the frozen gates evaluate once, fack falls
    * - Sample
-     - Reads y and par once the output valid time after the fall of fack has passed
+     - Reads y[3:0] once the output valid time after the fall of fack has passed
      -
    * - Return
      - Lowers frz and req, in either order
-     - G1 and req_d fall, done_n and rdy rise, C stays high
+     - grant and req_d fall, done_n and rdy rise, c stays high
 
-C cannot fall again while the handshake returns to zero, because G1 enters both the C-element and the NAND that makes C. In normal operation a freeze lasts from the rise of fack to the release, a few nanoseconds.
+The control net c cannot fall again while the handshake returns to zero, because grant enters both the C-element and the NAND that makes c. In normal operation a freeze lasts from the rise of fack to the release, a few nanoseconds.
 
-rdy falls at the release together with done_n, slightly ahead of the rise of C. Use fack, not rdy, to know when the cluster is released.
+rdy falls at the release together with done_n, slightly ahead of the rise of c. Use fack, not rdy, to know when the cluster is released.
 
 Raising frz again
 ~~~~~~~~~~~~~~~~~
 
-You must wait for rdy to be high before you raise frz again. If frz rises before the fall of req has passed through bf33_dly_1, its inverter and the C-element, the C-element sees !G1 = 0 and !req_d = 1 and keeps done_n low. C then stays high and fack never rises, so the handshake deadlocks. A frz that rises slightly later can catch done_n while it switches and put a runt pulse on C. fack is low from the release on and shows nothing about the return, and no minimum low time of frz is specified. done_n rises only after the falls of both frz and req have passed through the controller, so rdy high is the condition to use.
+You must wait for rdy to be high before you raise frz again. If frz rises before the fall of req has passed through bf33_dly_1, req_inv and the C-element, the C-element sees grant_n = 0 and req_d_n = 1 and keeps done_n low. The net c then stays high and fack never rises, so the handshake deadlocks. A frz that rises slightly later can catch done_n while it switches and put a runt pulse on c. fack is low from the release on and shows nothing about the return, and no minimum low time of frz is specified. done_n rises only after the falls of both frz and req have passed through the controller, so rdy high is the condition to use.
+
+Aborting a freeze
+~~~~~~~~~~~~~~~~~
+
+If your sender stalls after raising frz, it must lower frz without raising req. grant then falls while done_n stays high, so c rises at once and rdy stays high. frz must not stay high without a launch for longer than hold_time (10 us), because a frozen output that floats low leaks toward VDD ("Frozen outputs of bf33_fnand2_1", section Floating low).
 
 Reset and hold
 ~~~~~~~~~~~~~~
 
-While rst is high, done_n is 0, so C is high whatever the mutex grants and no output floats. rdy is low during reset. frz and req must be low when rst falls. done_n then rises, and rdy shows that the controller is ready.
+While rst is high, done_n is 0, so c is high whatever the mutex grants and no output floats. rst raised during a freeze therefore releases the cluster. rdy is low during reset. frz and req must be low when rst falls. done_n then rises, and rdy shows that the controller is ready.
 
-hold and frz are arbitrated by bf33_mutex2_1. A hold that arrives during a freeze waits until frz falls, and a freeze that arrives during a hold waits until hold falls. C therefore never carries a runt pulse from a change of mode. While hold is granted, G1 is low and C stays high, so the cluster works as plain static gates.
+hold and frz are arbitrated by bf33_mutex2_1. A hold that arrives during a freeze waits until frz falls, and a freeze that arrives during a hold waits until hold falls. The net c therefore never carries a runt pulse from a change of mode. hold cannot end a freeze, so only the release, an abort or rst ends one. While hold is granted, grant is low and c stays high, so the cluster works as plain static gates.
+
+Verilog model
+-------------
+
+In the macro's structural Verilog a frozen F-Gate drives z, and its restoring inverter drives x on its bit of y until the release. A trireg net would hold the last level, but Icarus Verilog on this machine does not support trireg nets, so the Verilog keeps the x. Sample y only after fack falls, as every testbench of the macro must. The vectors of the signoff logic check on the macro will mark the frozen steps as not judged.
+
+The Verilog therefore cannot count the glitches of a frozen run. In Icarus with the cells' models, a bf33_fnand2_1 frozen with its output low and then pulsed low on A gives 1, x, 0, x, 1 on the output of its restoring inverter, where the circuit's output falls once and stays low until the release. Glitch counts of a frozen run come from a separate model in which a frozen gate may rise but otherwise holds its level.
 
 Timing
 ------
@@ -161,32 +195,34 @@ Three relative-timing conditions are measured on the extracted macro rather than
      - Measurement
    * - freeze_margin
      - at least 50 ps
-     - From C at a frozen gate falling through 10% of vdd to the first of that gate's inputs leaving its old rail by 10% of vdd. The sender changes a and b and raises req as fack rises through 50%.
+     - From c at a frozen gate falling through 10% of vdd to the first of that gate's inputs leaving its old rail by 10% of vdd. The sender changes a and b and raises req as fack rises through 50%.
    * - release_margin
      - at least 50 ps
-     - From the last input of a frozen gate coming within 10% of vdd of its final rail to C at that gate rising through 10% of vdd. The release is timed from req through bf33_dly_1.
+     - From the last input of a frozen gate coming within 10% of vdd of its final rail to c at that gate rising through 10% of vdd. The release is timed from req through bf33_dly_1.
    * - Output valid time
      - datasheet figure
-     - From fack falling through 50% to the last of y[3:0] and par coming within 10% of vdd of its final rail
+     - From fack falling through 50% to the last of y[3:0] coming within 10% of vdd of its final rail
 
-Each figure is the worst case over every frozen gate and every transition of the frozen run of frz16_timing. C is timed at 10% of vdd on both edges because the footer can still conduct well below 50% of vdd. At slow_3p0V_125C, for example, a C edge falling at 12 mV/ps is still at 0.9 V 50 ps after it crosses 1.5 V.
+Each figure is the worst case over every frozen gate and every transition of the frozen run of frz16_timing. The net c is timed at 10% of vdd on both edges because the footer can still conduct well below 50% of vdd. At slow_3p0V_125C, for example, a c edge falling at 12 mV/ps is still at 0.9 V 50 ps after it crosses 1.5 V.
 
 Testbenches
 -----------
 
 The four data inputs take 16 values, which give 256 ordered transitions. 240 of these change at least one input.
 
-frz16_timing runs the frozen handshake over all 240 transitions that change an input, and freeze_margin, release_margin and the output valid time are taken from them. Every value is entered and left 15 times, so the 240 transitions can be run as one chain of cycles. The testbench sender raises frz as soon as rdy rises, which is the earliest time the handshake allows. The bench also raises rst while frz is high and requires C high and fack low.
+frz16_timing runs the frozen handshake over all 240 transitions that change an input, and freeze_margin, release_margin and the output valid time are taken from them. Every value is entered and left 15 times, so the 240 transitions form one closed chain of cycles. The bench splits it into shorter chains that each start from reset and runs them in parallel as a command bench. fack has no load, the worst case for freeze_margin. The testbench sender raises frz as soon as rdy rises, which is the earliest time the handshake allows. The bench also has a reset case, which raises rst while frz is high and requires c high and fack low, and an abort case, which lowers frz without raising req and requires c to rise and rdy to stay high.
 
 frz16_current runs 64 transitions, drawn once with a fixed seed from all 256, once frozen and once with hold asserted. It counts the output transitions beyond the first of each cycle for glitches_removed (at least 50%) and compares the peak supply current of the two runs for peak_current_ratio (at most 80%, a stretch row).
 
-The margins are checked once against the same bench on the schematic, and the glitch counts against Icarus Verilog on the same vectors.
+The margins are checked once against the same bench on the schematic, run only on the transitions that set each margin. The glitch counts are checked against the model in which a frozen gate may rise but otherwise holds, on the same vectors.
 
 Layout
 ------
 
-The macro is tiled in rows of bf33 cells on bf33_site, with a routing channel between every two rows. Every row has its own rails and starts and ends with bf33_tap_1. Cells keep Metal2 free, so a net can reach either channel of its row, and a net that spans rows crosses a row on a Metal2 feedthrough track over the cells. A global step assigns every net to channels and feedthrough tracks. Each channel is then routed by the left-edge algorithm with a vertical constraint graph, and constraint cycles are broken with doglegs. Branches are Metal2 on the 0.48 um grid and trunks are Metal3 on the 0.42 um grid.
+The macro is tiled in rows of bf33 cells on bf33_site, with a routing channel between every two rows. Every row has its own rails and starts and ends with bf33_tap_1. The rows alternate in orientation, so the two rails that face each other across a channel carry the same net and the wells that face each other are of the same kind. Each rail reaches 0.22 um into the channel, so a channel either lets the facing rails and NWells merge or keeps them apart by M1.b and NW.b. Channel heights between the two are not used.
+
+Cells keep Metal2 free, so a net can reach either channel of its row, and a net that spans rows crosses a row on a Metal2 feedthrough track over the cells. A global step assigns every net to channels and feedthrough tracks. Each channel is then routed by the left-edge algorithm with a vertical constraint graph, and constraint cycles are broken with doglegs. Branches are Metal2 on the 0.48 um grid and trunks are Metal3 on the 0.42 um grid.
 
 ThickGateOx covers the whole macro, channels included, because a channel narrower than 0.86 um would otherwise break TGO.e between the rows. Metal2 straps join the rails at both macro edges and carry the VDD and VSS pins. Signal pins are on Metal2 or Metal3 at the macro boundary.
 
-``make macro`` writes the GDS, the LEF (CLASS BLOCK) and the schematic. The schematic is generated from the macro's structural Verilog, never from the layout. The LEF and the schematic are committed.
+The macro's GDS, its LEF (CLASS BLOCK) and its schematic will be written by the build together with the Verilog. The schematic is generated from the macro's structural Verilog, never from the layout. The LEF and the schematic will be committed.
