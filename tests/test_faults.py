@@ -39,9 +39,22 @@ def test_every_patch_applies_to_the_tree(path):
     assert "offset" not in run.stdout and "fuzz" not in run.stdout
 
 
+def applied_by_tests():
+    """The files of tests/faults that a test module other than this one names."""
+    sources = [path.read_text() for path in Path("tests").glob("test_*.py") if path.name != Path(__file__).name]
+    return {path for path in FAULTS.iterdir() if any(f'"{path.name}"' in source for source in sources)}
+
+
 def test_every_fault_file_is_used():
-    used = {path for entry in entries() for path in named_files(entry)}
+    used = {path for entry in entries() for path in named_files(entry)} | applied_by_tests()
     assert used == set(FAULTS.iterdir())
+
+
+def test_fault_named_by_a_test_module_counts_as_used():
+    applied = applied_by_tests()
+    print(sorted(applied))
+    assert FAULTS / "frz16_y_swapped.patch" in applied
+    assert FAULTS / "c_swapped_schematic.patch" not in applied
 
 
 @pytest.mark.parametrize("entry", entries(), ids=lambda e: e["name"])
