@@ -13,7 +13,7 @@ On a fresh machine with the IHP SG13G2 PDK under `$PDK_ROOT`, two commands do al
 
 The venv is made by Debian's Python at /usr/bin/python3 (3.13, from the apt packages python3 and python3-venv), not by whichever python3 comes first on your PATH. You can choose another interpreter with `make PYTHON=/path/to/python3`.
 
-The project needs the sign-off command `signoff` on the PATH, with KLayout, Magic, Netgen and ngspice, which it drives, and OpenROAD for the routed block. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every figure not yet met and every part of the plan not yet built. CI (`.ci/run`) runs both commands and prints that list. On 2026-12-20, `.ci/run` on a clean clone of commit 26d0dd6 held to two cores (`taskset -c 0,1 bash .ci/run`) took 772 s: install 13 s, GDS, LEF and extraction 14 s, routed block 11 s, characterisation 236 s (7.52 core-minutes on 2 workers), sign-off 291 s and tests 207 s. In the sign-off step, mutex_race took 82 s at typ_3p3V_25C and 84 s at slow_3p0V_125C, the two corners running side by side. Commit 6b56fab, before the characteriser started each sequence from its operating point and mutex_race ended at 12 ns, took 1061 s on two cores beside a second run on the other six, 510 s of it in characterisation.
+The project needs the sign-off command `signoff` on the PATH, with KLayout, Magic, Netgen and ngspice, which it drives, and OpenROAD for the routed block. The tests also run Icarus Verilog (`iverilog` and `vvp`, version 12 or 13), which simulates the handshake of bf33_frz16. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every figure not yet met and every part of the plan not yet built. CI (`.ci/run`) runs both commands and prints that list. On 2026-12-20, `.ci/run` on a clean clone of commit 26d0dd6 held to two cores (`taskset -c 0,1 bash .ci/run`) took 772 s: install 13 s, GDS, LEF and extraction 14 s, routed block 11 s, characterisation 236 s (7.52 core-minutes on 2 workers), sign-off 291 s and tests 207 s. In the sign-off step, mutex_race took 82 s at typ_3p3V_25C and 84 s at slow_3p0V_125C, the two corners running side by side. Commit 6b56fab, before the characteriser started each sequence from its operating point and mutex_race ended at 12 ns, took 1061 s on two cores beside a second run on the other six, 510 s of it in characterisation.
 
 Other targets: `make gds`, `make lef`, `make extract`, `make lib`, `make verilog` and `make block` build those views alone. `make views` copies the built LEF and Liberty over the committed files in lef/ and lib/, then writes the specify blocks of cells/*.v and doc/datasheet.rst from the committed Liberty (`make datasheet` writes the datasheet alone, with a picture of each cell's layout drawn from build/gds in doc/layout).
 
@@ -311,6 +311,23 @@ The bench dly_ratio (benches/dly_ratio.sp) gives the rows dly_delay_ratio and dl
 | slow_3p0V_125C | 25.58 | 2.532 | 2877.1 | 112.48 |
 
 These figures are from `signoff run signoff/bf33.toml` on the extracted netlists on 2026-12-20. Both stretch rows are met at both corners, beside the paper's 16 inverter delays and 3 inverter energies. The input charge comes from the driver and is not in energy_x. The deck prints it too, 62.15 fC against 19.65 fC at typ_3p3V_25C. tests/test_dly_ratio.py compares the rise with the discharge of X from a DC sweep of the long chain, and the energy with the sum of C V^2 over the switched nodes, at both corners. The discharge alone falls short of the bench's rise by factors of 1.35 and 1.29, because the chain's channel must fill before X falls, and those two cases stand in tests/misses. With the chain's RC/2 added the ratios are 0.922 and 0.886. doc/dly.rst gives every cross-check.
+
+## Handshake testbench
+
+bf33_frz16 is the freezable 2-bit by 2-bit multiplier, y = a * b, with its self-timed freeze controller. Its structural Verilog, cells/bf33_frz16.v, is written from bide/frz16.py by `python -m bide.frz16 --verilog cells/bf33_frz16.v`. tests/frz16_handshake.v drives it as a sender of the four-phase handshake, with the cells' Verilog models and their specify delays (`iverilog -g2012 -gspecify`). tests/test_frz16_handshake.py compiles and runs it and reads every line that it prints. The testbench knows the macro by its ports alone, and the C net is read by the name that bide/frz16.py gives it.
+
+In each cycle the sender waits for rdy, raises frz, waits for fack, changes a and b and raises req together, and waits for fack to fall. 0.5 ns later it compares y with a * b, and y must then keep that value until the next launch. It then lowers frz and req and raises frz again as soon as rdy rises. In the Verilog models a frozen gate whose output would fall drives z, and its restoring inverter gives x, so a bit of y may read x while C is low but never while C is high.
+
+| case | sender | required |
+|---|---|---|
+| reset | rst high for 10 ns with frz, req and hold low | C high and fack low from 5 ns on, rdy low at 5 ns, then rdy high after rst falls |
+| chain | 240 cycles, one for each change of a and b, in the order of `bide.frz16.transition_chain()` | y = a * b after every release |
+| hold during a freeze | hold rises once fack is high, and the cycle goes on | hgnt low until frz falls, then high, with C high and y following a and b |
+| freeze during a hold | frz rises while hgnt is high, and hold falls 5 ns later | C high and fack low until hold falls, then a normal cycle |
+| abort | frz rises and falls 2 ns after fack without req | C rises, fack falls, rdy high throughout, y unchanged |
+| reset during a freeze | rst rises while fack is high, frz falls during reset | C high and fack low from 2 ns after rst rises until it falls, then a normal cycle |
+
+Every wait counts 1 ps steps and gives up after 20000, so a deadlock ends the run with a STALL line that names the wait, never by a time-out. The run prints one FAIL line for each failure and ends with a summary of cycles, checks, failures and stalls, and the test fails on any failure, on an unknown line, on a missing summary and on any count other than 243 cycles (240 of the chain) and 498 checks. The macro passes in 1548 ns of simulated time, and the module takes about 8 s. Eight patches in tests/faults/ plant faults in copies of cells/bf33_frz16.v, and each must be reported by the case that it names: y[1] and y[2] exchanged, the frozen gate of y[0] released by the mutex grant, the controller's NAND fed from frz or from req_d_n, rdy driven from the grant, hgnt taken past the mutex, and two deadlocks in which done_n cannot fall (the C-element's req_d_n input or its reset tied high). The patches carry the line numbers of the present cells/bf33_frz16.v, and three of them lines of its multiplier network, so they must be written again when the network changes.
 
 ## Routed block
 
