@@ -87,13 +87,13 @@ First review
      - A frozen gate removes only the hazards that pull its output low and back. A 0-1-0 hazard passes through, only delayed.
      - medium
      - The polarity of each last-level gate is chosen from a unit-delay hazard analysis of the network. frz16_current runs 64 transitions drawn once with a fixed seed.
-     - Hazard analysis test and frz16_current bench. Not built yet, listed in signoff/pending as brief:macro:bf33_frz16 and brief:bench:frz16_current.
+     - The unit-delay hazard analysis of bide/hazard.py chose the network among the 400 that fit the cluster, and freezing removes 71 of the 80 transitions beyond the first at its last level (88.8%) over the 240 changes. tests/test_frz16_hazard.py runs the search again in ``make test`` and tests the analysis on hand-worked changes, and tests/test_frz16_hazard_icarus.py repeats the counts gate by gate in Icarus Verilog. The frz16_current bench, which counts glitches with real delays on the extracted macro, is not built yet, listed in signoff/pending as brief:bench:frz16_current.
    * - 13
      - Smaller points.
      - Five outputs had four restoring inverters, the load of the delay element was not named, and done rose before C was released.
      - low
      - Five bf33_inv_1 restore the outputs, and every ratio is taken at one bf33_inv_1 input. done_n stays internal, and the sender samples only after fack falls. Its buffered copy rdy is now a port that starts the next cycle (second review, case 1). The parity output was dropped in the third review (finding 17), so four bf33_inv_1 now restore y[3:0].
-     - signoff logic on bf33_frz16, not built yet and listed in signoff/pending as brief:macro:bf33_frz16, and the dly_ratio bench, whose ratios are taken at one bf33_inv_1 input.
+     - The dly_ratio bench, whose ratios are taken at one bf33_inv_1 input. tests/test_frz16_handshake.py samples y only after fack falls and raises frz again as soon as rdy rises, in Icarus Verilog. signoff logic on bf33_frz16 is not built yet, listed in signoff/pending as brief:macro:bf33_frz16.
 
 One point of the first review is left as it is. peak_current_ratio may sit near 100%, because the launch spike of the front gates is the same in the frozen and the held run. It stays a stretch row, and the figure is reported as measured.
 
@@ -115,7 +115,7 @@ Second review
      - After a release, G1 = 1, req_d = 1 and done_n = 0. If the sender lowers frz and req and raises frz again before the fall of req has passed through bf33_dly_1, the inverter and the C-element, the C-element sees !G1 = 0 and !req_d = 1 and holds done_n = 0. C stays high, fack never rises, and the sender waits for ever. A slightly later frz can catch done_n mid-switch and put a runt on C. fack has been low since the release, so it cannot show that the return is complete. A behavioural Icarus Verilog model of the controller equations (ideal mutex, 1 ns rising and 0.3 ns falling delay in bf33_dly_1, 50 to 60 ps gate delays) was run once with frz raised again 30 ps after the release returned. done_n stayed low, C high and fack low to the end of the run. The model is not kept, because it tests no built part.
      - high
      - A new output rdy, buffered from done_n, is high once the controller is ready for the next freeze. The sender raises frz only while rdy is high.
-     - frz16_timing raises frz as soon as rdy rises. Not built yet, listed in signoff/pending as brief:review2:1, brief:bench:frz16_timing and brief:cell:bf33_buf_1.
+     - rdy is a port of the macro's netlist, and tests/test_frz16_handshake.py raises frz as soon as rdy rises in all 240 cycles of its Icarus Verilog run, with no deadlock. frz16_timing, which does the same on the extracted macro, is not built yet, listed in signoff/pending as brief:review2:1 and brief:bench:frz16_timing.
    * - 2
      - release_margin was taken on 64 of the 256 transitions, so the slowest arrival can be missed.
      - If four transitions excite the slowest path, a draw of 64 from 256 misses all four with a probability of (192 x 191 x 190 x 189) / (256 x 255 x 254 x 253), about 31%. The fixed seed repeats the omission on every run.

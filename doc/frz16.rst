@@ -1,7 +1,7 @@
 bf33_frz16 freezable cluster
 ============================
 
-bide/frz16.py describes the netlist of bf33_frz16 and writes its structural Verilog (``python -m bide.frz16 --verilog``). Its multiplier network is not chosen yet, and its layout, placer, channel router and benches are not built yet.
+bide/frz16.py describes the netlist of bf33_frz16, and ``make macro`` writes its structural Verilog (cells/bf33_frz16.v) and its schematic (cells/bf33_frz16.spice). Its layout, placer, channel router and benches are not built yet.
 
 bf33_frz16 is a macro whose cluster of 16 bf33 gates computes the product of two 2-bit numbers, y[3:0] = a * b. A 2-bit by 2-bit multiplier is the building block of c6288, the most glitch-prone benchmark of "Glitch Power Minimization by Selective Gate Freezing" (section V, Table I). Twelve of the gates are F-Gates, with bf33_fnand2_1, bf33_fnor2_1 and bf33_faoi21_1 each used at least three times, and four bf33_inv_1 restore the outputs.
 
@@ -55,7 +55,77 @@ Ports
 Network
 -------
 
-The network is chosen by a unit-delay hazard analysis over all 240 changes of a and b. Among the decompositions of the multiplier that fit the 16 gates, the one whose frozen outputs see the largest share of falling-then-rising hazards is taken. The chosen network and the table of its candidates are not in this page yet and will follow here.
+The network was chosen by a unit-delay hazard analysis (bide/hazard.py). Every gate takes the value of its cell function one unit after its inputs, and each of the 240 changes of a and b starts from the network at rest. For every gate output the analysis counts the transitions beyond the first. At each frozen gate it runs the change again with c held low until the network is at rest, so that the gate may rise but otherwise holds, and then raises c. The transitions beyond the first that are left in that run are passed by freezing (an output that rises and falls back, whose fall waits for the release), and the others are removed (an output pulled low and back). The cell functions come from the same cell logic that the Liberty and the signoff logic check use.
+
+bide/decompose.py searched the networks that fit the cluster:
+
+- eight front F-Gates with C tied high and four last-level F-Gates on c, bf33_fnand2_1, bf33_fnor2_1 and bf33_faoi21_1 each used at least three times
+- front gates of one level over a and b, or of two levels where the second takes at least one gate of the first
+- last-level gates that take only a, b and front gates, and give the complement of their bit of y
+- no gate input that could be tied to 0 or 1 without changing that gate's function, no front gate that repeats the function of an input or of another front gate, and every front gate read
+
+400 networks fit, and the search took 44 s of one core. The network with the largest share of removed transitions at the last level was taken, with ties broken by the count removed, then by the fewest extra transitions at the front gates, then by the order of the netlists' text. The two best networks are mirror images under the exchange of a and b.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 36 32
+
+   * - Gate
+     - Cell
+     - Inputs
+     - Output
+   * - front0
+     - bf33_faoi21_1
+     - A1 = a[0], A2 = b[1], B = a[1]
+     - f0
+   * - front1
+     - bf33_fnand2_1
+     - a[0], b[1]
+     - f1 = !(a[0] & b[1])
+   * - front2
+     - bf33_fnand2_1
+     - a[1], b[1]
+     - f2 = !(a[1] & b[1])
+   * - front3
+     - bf33_fnor2_1
+     - a[0], f0
+     - f3
+   * - front4
+     - bf33_fnor2_1
+     - b[0], f2
+     - f4
+   * - front5
+     - bf33_fnor2_1
+     - f1, f2
+     - f5
+   * - front6
+     - bf33_faoi21_1
+     - A1 = a[0], A2 = b[1], B = f0
+     - f6
+   * - front7
+     - bf33_faoi21_1
+     - A1 = a[1], A2 = b[0], B = f1
+     - f7
+   * - last0
+     - bf33_fnand2_1
+     - a[0], b[0]
+     - y0_n, restored to y[0]
+   * - last1
+     - bf33_faoi21_1
+     - A1 = f6, A2 = b[0], B = f7
+     - y1_n, restored to y[1]
+   * - last2
+     - bf33_faoi21_1
+     - A1 = f3, A2 = b[1], B = f4
+     - y2_n, restored to y[2]
+   * - last3
+     - bf33_fnand2_1
+     - f5, b[0]
+     - y3_n, restored to y[3]
+
+Over the 240 changes the last level of this network makes 80 transitions beyond the first. Freezing removes 71 of them (88.8%) and passes 9, all at last1. last0 sees none, last2 37, all removed, and last3 7, all removed. The front gates make 69. These counts come from ``python -m bide.decompose --out doc/frz16_candidates.rst`` at commit c21404e on 2026-12-20, and ``make test`` runs the search again and requires the same page (tests/test_frz16_hazard.py). A second simulation in Icarus Verilog, with the cells' own models and a transport delay of one unit on every gate, gives the same counts gate by gate (tests/test_frz16_hazard_icarus.py).
+
+.. include:: frz16_candidates.rst
 
 Controller
 ----------
