@@ -236,3 +236,32 @@ def test_every_candidate_fits_the_plan(searched):
         cells = collections.Counter(g.cell for g in gates)
         assert all(cells[cell] >= 3 for cell in decompose.FGATES)
         assert sum(cells[cell] for cell in decompose.FGATES) == 12
+
+
+def test_long_chain_comes_to_rest_when_frozen():
+    # ten inverters in series before the frozen gate: the walk needs about as many steps as gates
+    chain = [gate(f"inv{index}", "bf33_inv_1", A="x" if index == 0 else f"n{index - 1}", Y=f"n{index}")
+             for index in range(10)]
+    net = network(*chain, gate("last", "bf33_fnand2_1", A="n9", B="y", C=CONTROL, Y="out"))
+    change = [({"x": 0, "y": 1}, {"x": 1, "y": 1})]
+    held = net.walk(change, frozen=True)["out"][:, 0]
+    assert held[0] == 1 and held[-1] == 0
+    assert len(held) == 13
+
+
+def test_gate_with_two_outputs_is_refused(monkeypatch):
+    from bide import logic
+    monkeypatch.setitem(logic.CELLS, "nokit_split_1",
+                        logic.CellLogic(inputs=("A",), outputs={"Y": "A", "Z": "!A"}))
+    with pytest.raises(hazard.HazardError, match="more than one output"):
+        network(gate("split", "nokit_split_1", A="x", Y="n", Z="m"))
+
+
+def test_last_inputs_scan_where_most_minterms_are_free():
+    # with the head high on 2 of 16 levels, 14 levels of the last input are free
+    nand = decompose.kind_of("bf33_fnand2_1")
+    x, y, z, w = (decompose.input_table(bit) for bit in range(4))
+    head = x & y & z
+    target = decompose.FULL ^ (head & w)
+    found = decompose.last_inputs(nand, target, sorted({head, w, x}))
+    assert found == [tuple(sorted((head, w)))]
