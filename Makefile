@@ -5,14 +5,16 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := $(shell $(PYTHON) -c 'from bide.library import configured_cells; print(*configured_cells())')
 GDS := $(CELLS:%=build/gds/%.gds)
-SOURCES := $(wildcard bide/*.py) $(wildcard cells/*.spice) $(wildcard cells/*.v)
+MACRO := bf33_frz16
+MACRO_FILES := cells/$(MACRO).v cells/$(MACRO).spice
+SOURCES := $(wildcard bide/*.py) $(filter-out $(MACRO_FILES),$(wildcard cells/*.spice) $(wildcard cells/*.v))
 LIBS := $(shell $(PYTHON) -c 'from bide.library import corner_libs; print(*corner_libs())')
 TYPICAL_LIB := $(firstword $(LIBS))
 KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 BLOCK := build/block
 BLOCK_STEPS := floorplan tapcell pdn place route fill
 
-.PHONY: all gds lef extract lib verilog block datasheet views signoff test clean
+.PHONY: all gds lef extract lib verilog macro block datasheet views signoff test clean
 
 all: gds lef extract lib verilog block signoff
 
@@ -46,12 +48,25 @@ build/lib/done: build/extracted/done build/lef/done $(SOURCES) signoff/bf33.limi
 	$(PY) -m bide.liberty_writer --results build/char --lef build/lef --out build/lib $(CELLS)
 	touch $@
 
-# specify delays from the committed typical Liberty
-verilog: build/verilog/done
+# specify delays from the committed typical Liberty, and the macro's Verilog from its description
+verilog: build/verilog/done build/verilog/$(MACRO).v
 
-build/verilog/done: $(VENV)/done $(LIBS) $(wildcard cells/*.v) bide/specify.py bide/liberty.py
+build/verilog/done: $(VENV)/done $(LIBS) $(CELLS:%=cells/%.v) bide/specify.py bide/liberty.py
 	$(PY) -m bide.specify --lib $(TYPICAL_LIB) --models cells --out build/verilog $(CELLS)
 	touch $@
+
+build/verilog/$(MACRO).v: $(VENV)/done bide/frz16.py
+	mkdir -p $(@D)
+	$(PY) -m bide.frz16 --verilog $@
+
+# committed Verilog of the macro, then its schematic read from that Verilog
+macro: $(MACRO_FILES)
+
+cells/$(MACRO).v: bide/frz16.py | $(VENV)/done
+	$(PY) -m bide.frz16 --verilog $@
+
+cells/$(MACRO).spice: cells/$(MACRO).v $(CELLS:%=cells/%.spice) bide/netlist.py bide/schematic.py | $(VENV)/done
+	$(PY) -m bide.netlist --verilog $< --spice $@
 
 # routed block of every row cell, from the committed LEF and typical Liberty
 block: $(BLOCK)/6_final.gds

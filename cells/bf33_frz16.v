@@ -1,0 +1,63 @@
+// bf33_frz16: written by make macro (python -m bide.frz16) from bide/frz16.py, do not edit
+`timescale 1ns/1ps
+module bf33_frz16 (a, b, frz, req, hold, rst, y, fack, rdy, hgnt);
+  input [1:0] a;
+  input [1:0] b;
+  input frz;
+  input req;
+  input hold;
+  input rst;
+  output [3:0] y;
+  output fack;
+  output rdy;
+  output hgnt;
+
+  wire tie_hi;
+  wire p10_n;
+  wire p01_n;
+  wire p10_only;
+  wire p01_only;
+  wire p11_n;
+  wire carry;
+  wire all;
+  wire c;
+  wire y0_n;
+  wire y1_n;
+  wire y2_n;
+  wire y3_n;
+  wire grant;
+  wire req_d;
+  wire grant_n;
+  wire req_d_n;
+  wire done_n;
+  wire c_drive;
+  wire far_n;
+  wire tie_lo;
+
+  bf33_fnand2_1 front0 (.A(a[1]), .B(b[0]), .C(tie_hi), .Y(p10_n));
+  bf33_fnand2_1 front1 (.A(a[0]), .B(b[1]), .C(tie_hi), .Y(p01_n));
+  bf33_faoi21_1 front2 (.A1(a[0]), .A2(b[1]), .B(p10_n), .C(tie_hi), .Y(p10_only));
+  bf33_faoi21_1 front3 (.A1(a[1]), .A2(b[0]), .B(p01_n), .C(tie_hi), .Y(p01_only));
+  bf33_fnand2_1 front4 (.A(a[1]), .B(b[1]), .C(tie_hi), .Y(p11_n));
+  bf33_faoi21_1 front5 (.A1(a[0]), .A2(b[0]), .B(p11_n), .C(tie_hi), .Y(carry));
+  bf33_faoi21_1 front6 (.A1(a[0]), .A2(p10_n), .B(p01_n), .C(tie_hi), .Y(all));
+  bf33_faoi21_1 last0 (.A1(a[0]), .A2(b[0]), .B(all), .C(c), .Y(y0_n));
+  bf33_fnor2_1 last1 (.A(p10_only), .B(p01_only), .C(c), .Y(y1_n));
+  bf33_fnand2_1 last2 (.A(a[1]), .B(carry), .C(c), .Y(y2_n));
+  bf33_fnand2_1 last3 (.A(a[0]), .B(all), .C(c), .Y(y3_n));
+  bf33_inv_1 restore0 (.A(y0_n), .Y(y[0]));
+  bf33_inv_1 restore1 (.A(y1_n), .Y(y[1]));
+  bf33_inv_1 restore2 (.A(y2_n), .Y(y[2]));
+  bf33_inv_1 restore3 (.A(y3_n), .Y(y[3]));
+  bf33_mutex2_1 mutex (.R1(frz), .R2(hold), .G1(grant), .G2(hgnt));
+  bf33_dly_1 delay (.A(req), .Y(req_d));
+  bf33_inv_1 grant_inv (.A(grant), .Y(grant_n));
+  bf33_inv_1 req_inv (.A(req_d), .Y(req_d_n));
+  bf33_c2r_1 done (.A(grant_n), .B(req_d_n), .R(rst), .Y(done_n));
+  bf33_nand2_1 control (.A(grant), .B(done_n), .Y(c_drive));
+  bf33_buf_4 driver (.A(c_drive), .Y(c));
+  bf33_inv_1 far_inv (.A(c), .Y(far_n));
+  bf33_buf_1 fack_buf (.A(far_n), .Y(fack));
+  bf33_buf_1 rdy_buf (.A(done_n), .Y(rdy));
+  bf33_tie_1 tie (.HI(tie_hi), .LO(tie_lo));
+endmodule

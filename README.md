@@ -15,7 +15,7 @@ The venv is made by Debian's Python at /usr/bin/python3 (3.13, from the apt pack
 
 The project needs the sign-off command `signoff` on the PATH, with KLayout, Magic, Netgen and ngspice, which it drives, and OpenROAD for the routed block. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every figure not yet met and every part of the plan not yet built. CI (`.ci/run`) runs both commands and prints that list. On 2026-12-20, `.ci/run` on a clean clone of commit 26d0dd6 held to two cores (`taskset -c 0,1 bash .ci/run`) took 772 s: install 13 s, GDS, LEF and extraction 14 s, routed block 11 s, characterisation 236 s (7.52 core-minutes on 2 workers), sign-off 291 s and tests 207 s. In the sign-off step, mutex_race took 82 s at typ_3p3V_25C and 84 s at slow_3p0V_125C, the two corners running side by side. Commit 6b56fab, before the characteriser started each sequence from its operating point and mutex_race ended at 12 ns, took 1061 s on two cores beside a second run on the other six, 510 s of it in characterisation.
 
-Other targets: `make gds`, `make lef`, `make extract`, `make lib`, `make verilog` and `make block` build those views alone. `make views` copies the built LEF and Liberty over the committed files in lef/ and lib/, then writes the specify blocks of cells/*.v and doc/datasheet.rst from the committed Liberty (`make datasheet` writes the datasheet alone, with a picture of each cell's layout drawn from build/gds in doc/layout).
+Other targets: `make gds`, `make lef`, `make extract`, `make lib`, `make verilog` and `make block` build those views alone. `make views` copies the built LEF and Liberty over the committed files in lef/ and lib/, then writes the specify blocks of cells/*.v and doc/datasheet.rst from the committed Liberty (`make datasheet` writes the datasheet alone, with a picture of each cell's layout drawn from build/gds in doc/layout). `make macro` writes the structural Verilog of bf33_frz16 (cells/bf33_frz16.v) from bide/frz16.py and then its SPICE schematic (cells/bf33_frz16.spice) from that Verilog file, and `make verilog` writes a fresh copy of the Verilog into build/verilog for the sign-off rebuilt check.
 
 ## Cells
 
