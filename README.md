@@ -312,9 +312,13 @@ The bench dly_ratio (benches/dly_ratio.sp) gives the rows dly_delay_ratio and dl
 
 These figures are from `signoff run signoff/bf33.toml` on the extracted netlists on 2026-12-20. Both stretch rows are met at both corners, beside the paper's 16 inverter delays and 3 inverter energies. The input charge comes from the driver and is not in energy_x. The deck prints it too, 62.15 fC against 19.65 fC at typ_3p3V_25C. tests/test_dly_ratio.py compares the rise with the discharge of X from a DC sweep of the long chain, and the energy with the sum of C V^2 over the switched nodes, at both corners. The discharge alone falls short of the bench's rise by factors of 1.35 and 1.29, because the chain's channel must fill before X falls, and those two cases stand in tests/misses. With the chain's RC/2 added the ratios are 0.922 and 0.886. doc/dly.rst gives every cross-check.
 
+## Multiplier network
+
+The twelve F-Gates of bf33_frz16 were chosen by `python -m bide.decompose --out doc/frz16_candidates.rst`, which searches the networks of eight front gates and four frozen last-level gates that compute y = a * b with each F-Gate used at least three times, and ranks them by a unit-delay hazard analysis (bide/hazard.py) over the 240 changes of a and b. Of 400 networks, the chosen one has 80 transitions beyond the first at its last level, of which freezing removes 71 (88.8%). doc/frz16.rst gives the network, the rules of the search and the table of the best candidates. The search takes about 45 s of one core, and tests/test_frz16_hazard.py runs it again in `make test` and requires the committed network and table.
+
 ## Handshake testbench
 
-bf33_frz16 is the freezable 2-bit by 2-bit multiplier, y = a * b, with its self-timed freeze controller. Its structural Verilog, cells/bf33_frz16.v, is written from bide/frz16.py by `python -m bide.frz16 --verilog cells/bf33_frz16.v`. tests/frz16_handshake.v drives it as a sender of the four-phase handshake, with the cells' Verilog models and their specify delays (`iverilog -g2012 -gspecify`). tests/test_frz16_handshake.py compiles and runs it and reads every line that it prints. The testbench knows the macro by its ports alone, and the C net is read by the name that bide/frz16.py gives it.
+bf33_frz16 is the freezable 2-bit by 2-bit multiplier, y = a * b, with its self-timed freeze controller. Its structural Verilog, cells/bf33_frz16.v, is written from bide/frz16.py by `make macro`. tests/frz16_handshake.v drives it as a sender of the four-phase handshake, with the cells' Verilog models and their specify delays (`iverilog -g2012 -gspecify`). tests/test_frz16_handshake.py compiles and runs it and reads every line that it prints. The testbench knows the macro by its ports alone, and the C net is read by the name that bide/frz16.py gives it.
 
 In each cycle the sender waits for rdy, raises frz, waits for fack, changes a and b and raises req together, and waits for fack to fall. 0.5 ns later it compares y with a * b, and y must then keep that value until the next launch. It then lowers frz and req and raises frz again as soon as rdy rises. In the Verilog models a frozen gate whose output would fall drives z, and its restoring inverter gives x, so a bit of y may read x while C is low but never while C is high.
 
@@ -327,7 +331,7 @@ In each cycle the sender waits for rdy, raises frz, waits for fack, changes a an
 | abort | frz rises and falls 2 ns after fack without req | C rises, fack falls, rdy high throughout, y unchanged |
 | reset during a freeze | rst rises while fack is high, frz falls during reset | C high and fack low from 2 ns after rst rises until it falls, then a normal cycle |
 
-Every wait counts 1 ps steps and gives up after 20000, so a deadlock ends the run with a STALL line that names the wait, never by a time-out. The run prints one FAIL line for each failure and ends with a summary of cycles, checks, failures and stalls, and the test fails on any failure, on an unknown line, on a missing summary and on any count other than 243 cycles (240 of the chain) and 498 checks. The macro passes in 1548 ns of simulated time, and the module takes about 8 s. Eight patches in tests/faults/ plant faults in copies of cells/bf33_frz16.v, and each must be reported by the case that it names: y[1] and y[2] exchanged, the frozen gate of y[0] released by the mutex grant, the controller's NAND fed from frz or from req_d_n, rdy driven from the grant, hgnt taken past the mutex, and two deadlocks in which done_n cannot fall (the C-element's req_d_n input or its reset tied high). The patches carry the line numbers of the present cells/bf33_frz16.v, and three of them lines of its multiplier network, so they must be written again when the network changes.
+Every wait counts 1 ps steps and gives up after 20000, so a deadlock ends the run with a STALL line that names the wait, never by a time-out. The run prints one FAIL line for each failure and ends with a summary of cycles, checks, failures and stalls, and the test fails on any failure, on an unknown line, on a missing summary and on any count other than 243 cycles (240 of the chain) and 498 checks. With the chosen network the macro passed in 1548 ns of simulated time (`make test` at commit e9ffd37 on 2026-12-20), and the module takes about 8 s. Eight patches in tests/faults/ plant faults in copies of cells/bf33_frz16.v, and each must be reported by the case that it names: y[1] and y[2] exchanged, the frozen gate of y[0] released by the mutex grant, the controller's NAND fed from frz or from req_d_n, rdy driven from the grant, hgnt taken past the mutex, and two deadlocks in which done_n cannot fall (the C-element's req_d_n input or its reset tied high). The patches carry the line numbers of the present cells/bf33_frz16.v, and three of them lines of its multiplier network, so they must be written again when the network changes.
 
 ## Routed block
 
