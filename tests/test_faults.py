@@ -39,9 +39,25 @@ def test_every_patch_applies_to_the_tree(path):
     assert "offset" not in run.stdout and "fuzz" not in run.stdout
 
 
+def applied_by_tests():
+    """The files of tests/faults that a test file other than this one names."""
+    texts = [path.read_text() for path in Path("tests").glob("test_*.py") if path.name != Path(__file__).name]
+    return {path for path in FAULTS.iterdir() if any(str(path) in text for text in texts)}
+
+
 def test_every_fault_file_is_used():
-    used = {path for entry in entries() for path in named_files(entry)}
+    used = {path for entry in entries() for path in named_files(entry)} | applied_by_tests()
     assert used == set(FAULTS.iterdir())
+
+
+def test_fault_file_named_by_no_one_is_found(tmp_path, monkeypatch):
+    folder = tmp_path / "tests" / "faults"
+    folder.mkdir(parents=True)
+    (folder / "named.patch").write_text("# deliberate test bug\n")
+    (folder / "unnamed.patch").write_text("# deliberate test bug\n")
+    (tmp_path / "tests" / "test_user.py").write_text('PATCH = "tests/faults/named.patch"\n')
+    monkeypatch.chdir(tmp_path)
+    assert applied_by_tests() == {FAULTS / "named.patch"}
 
 
 @pytest.mark.parametrize("entry", entries(), ids=lambda e: e["name"])
