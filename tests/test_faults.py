@@ -40,9 +40,10 @@ def test_every_patch_applies_to_the_tree(path):
 
 
 def applied_by_tests():
-    """The files of tests/faults that a test module other than this one names."""
-    sources = [path.read_text() for path in Path("tests").glob("test_*.py") if path.name != Path(__file__).name]
-    return {path for path in FAULTS.iterdir() if any(f'"{path.name}"' in source for source in sources)}
+    """The files of tests/faults that a test module other than this one names, by path or by quoted name."""
+    texts = [path.read_text() for path in Path("tests").glob("test_*.py") if path.name != Path(__file__).name]
+    return {path for path in FAULTS.iterdir()
+            if any(str(path) in text or f'"{path.name}"' in text for text in texts)}
 
 
 def test_every_fault_file_is_used():
@@ -55,6 +56,16 @@ def test_fault_named_by_a_test_module_counts_as_used():
     print(sorted(applied))
     assert FAULTS / "frz16_y_swapped.patch" in applied
     assert FAULTS / "c_swapped_schematic.patch" not in applied
+
+
+def test_fault_file_named_by_no_one_is_found(tmp_path, monkeypatch):
+    folder = tmp_path / "tests" / "faults"
+    folder.mkdir(parents=True)
+    (folder / "named.patch").write_text("# deliberate test bug\n")
+    (folder / "unnamed.patch").write_text("# deliberate test bug\n")
+    (tmp_path / "tests" / "test_user.py").write_text('PATCH = "tests/faults/named.patch"\n')
+    monkeypatch.chdir(tmp_path)
+    assert applied_by_tests() == {FAULTS / "named.patch"}
 
 
 @pytest.mark.parametrize("entry", entries(), ids=lambda e: e["name"])
