@@ -295,4 +295,4 @@ Cells keep Metal2 free, so a net can reach either channel of its row, and a net 
 
 ThickGateOx covers the whole macro, channels included, because a channel narrower than 0.86 um would otherwise break TGO.e between the rows. Metal2 straps join the rails at both macro edges and carry the VDD and VSS pins. Signal pins are on Metal2 or Metal3 at the macro boundary.
 
-The macro's GDS, its LEF (CLASS BLOCK) and its schematic will be written by the build together with the Verilog. The schematic is generated from the macro's structural Verilog, never from the layout. The LEF and the schematic will be committed.
+``make macro`` writes the structural Verilog from bide/frz16.py and then the schematic, cells/bf33_frz16.spice, from that Verilog file with the cells' own subcircuits, never from the layout. Both are committed. The GDS and the LEF (CLASS BLOCK) are not built yet.
