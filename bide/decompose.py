@@ -120,34 +120,33 @@ def front_gates(kinds, primaries):
     """Front gates of one and two levels, each irredundant, with the tables that no primary input or
     first-level gate already gives. A second-level gate takes at least one first-level gate."""
     seen = {signal.table for signal in primaries} | {0, FULL}
-    first = []
-    for kind in kinds:
-        for chosen in itertools.permutations(primaries, len(kind.pins)):
-            if canonical(kind, [s.name for s in chosen]) != tuple(s.name for s in chosen):
-                continue
-            functions = [s.table for s in chosen]
-            table = kind.apply(functions)
-            if table in seen or not irredundant(kind, functions):
-                continue
-            first.append(Signal(f"g{len(first)}", table, kind.cell, tuple(s.name for s in chosen), 1))
-    if len({signal.table for signal in first}) != len(first):
-        raise SearchError("two first-level gates give one table")
+    first = _level(kinds, primaries, seen, 1)
     seen |= {signal.table for signal in first}
+    second = _level(kinds, list(primaries) + first, seen, 2)
+    return first, second
 
-    second = []
-    sources = list(primaries) + first
+
+def _level(kinds, sources, seen, level):
+    """Gates over the sources that take at least one gate of the level below, where there is one.
+
+    On the first level a table is given by its first gate alone, so that each table there has one gate.
+    """
+    gates = []
     for kind in kinds:
         for chosen in itertools.permutations(sources, len(kind.pins)):
-            if all(signal.level == 0 for signal in chosen):
+            names = tuple(signal.name for signal in chosen)
+            if level > 1 and all(signal.level == 0 for signal in chosen):
                 continue
-            if canonical(kind, [s.name for s in chosen]) != tuple(s.name for s in chosen):
+            if canonical(kind, names) != names:
                 continue
-            functions = [s.table for s in chosen]
+            functions = [signal.table for signal in chosen]
             table = kind.apply(functions)
             if table in seen or not irredundant(kind, functions):
                 continue
-            second.append(Signal(f"h{len(second)}", table, kind.cell, tuple(s.name for s in chosen), 2))
-    return first, second
+            if level == 1:
+                seen = seen | {table}
+            gates.append(Signal(f"{'gh'[level - 1]}{len(gates)}", table, kind.cell, names, level))
+    return gates
 
 
 def last_inputs(kind, target, tables):

@@ -265,3 +265,11 @@ def test_last_inputs_scan_where_most_minterms_are_free():
     target = decompose.FULL ^ (head & w)
     found = decompose.last_inputs(nand, target, sorted({head, w, x}))
     assert found == [tuple(sorted((head, w)))]
+
+
+def test_first_level_gives_each_table_once():
+    nand = decompose.kind_of("bf33_fnand2_1")
+    primaries = [decompose.Signal(name, decompose.input_table(bit)) for bit, name in enumerate(frz16.DATA)]
+    first, second = decompose.front_gates([nand, nand], primaries)
+    assert len(first) == 6 and len({signal.table for signal in first}) == 6
+    assert all(signal.level == 2 and any(name.startswith("g") for name in signal.inputs) for signal in second)
