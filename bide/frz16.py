@@ -127,10 +127,6 @@ def transition_chain(start=0):
 
 # structural Verilog
 
-def _connection(net):
-    return net
-
-
 def write_verilog(design, generator="make macro (python -m bide.frz16)"):
     lines = [f"// {design.name}: written by {generator} from bide/frz16.py, do not edit",
              "`timescale 1ns/1ps",
@@ -151,7 +147,7 @@ def write_verilog(design, generator="make macro (python -m bide.frz16)"):
 
     lines.append("")
     for instance in design.instances:
-        pins = ", ".join(f".{pin}({_connection(net)})" for pin, net in instance.pins)
+        pins = ", ".join(f".{pin}({net})" for pin, net in instance.pins)
         lines.append(f"  {instance.cell} {instance.name} ({pins});")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
