@@ -207,15 +207,11 @@ class Candidate:
     front: tuple
     last: tuple
 
-    def cells(self):
-        return collections.Counter([signal.cell for signal in self.front] + [cell for cell, _ in self.last])
-
 
 def search(kinds=None, front=FRONT, least=LEAST_OF_EACH):
     """Every network of exactly front gates in front of the four last-level gates, with each F-Gate
     used at least least times over all of them."""
     kinds = kinds or [kind_of(cell) for cell in FGATES]
-    by_cell = {kind.cell: kind for kind in kinds}
     primaries = [Signal(name, input_table(bit)) for bit, name in enumerate(frz16.DATA)]
     first, second = front_gates(kinds, primaries)
     primary_tables = {signal.table: signal for signal in primaries}
@@ -291,7 +287,7 @@ def search(kinds=None, front=FRONT, least=LEAST_OF_EACH):
                 walk(level + 1, grown, last + [(cell, sources)])
 
     walk(0, {}, [])
-    return found, by_cell
+    return found
 
 
 def _source(table, assigned, ids, primary_tables):
@@ -371,7 +367,7 @@ def ranked(scored):
 
 def run():
     kinds = [kind_of(cell) for cell in FGATES]
-    candidates, _ = search(kinds)
+    candidates = search(kinds)
     print(f"decompose: {len(candidates)} networks of {FRONT} front gates", flush=True)
     scored = []
     for candidate in candidates:

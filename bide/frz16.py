@@ -43,9 +43,6 @@ class Macro:
     ports: tuple
     instances: tuple
 
-    def port_bits(self, direction):
-        return [bit for port in self.ports if port.direction == direction for bit in port.bits]
-
 
 PORTS = (
     Port("a", "input", 2),

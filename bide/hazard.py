@@ -128,7 +128,13 @@ class Network:
         """
         columns = len(pairs)
         nets = {net: np.full(columns, level, dtype=np.int64) for net, level in self.constants.items()}
-        rest = [self.settle(before) for before, _ in pairs]
+        # settle each starting level once, since 240 changes start from 16 of them
+        settled = {}
+        for before, _ in pairs:
+            key = tuple(sorted(before.items()))
+            if key not in settled:
+                settled[key] = self.settle(before)
+        rest = [settled[tuple(sorted(before.items()))] for before, _ in pairs]
         for gate in self.gates:
             nets[gate.net] = np.array([levels[gate.net] for levels in rest], dtype=np.int64)
         for net in self.inputs:
