@@ -87,7 +87,7 @@ First review
      - A frozen gate removes only the hazards that pull its output low and back. A 0-1-0 hazard passes through, only delayed.
      - medium
      - The polarity of each last-level gate is chosen from a unit-delay hazard analysis of the network. frz16_current runs 64 transitions drawn once with a fixed seed.
-     - The unit-delay hazard analysis of bide/hazard.py chose the network among the 400 that fit the cluster, and freezing removes 71 of the 80 transitions beyond the first at its last level (88.8%) over the 240 changes. tests/test_frz16_hazard.py runs the search again in ``make test`` and tests the analysis on hand-worked changes, and tests/test_frz16_hazard_icarus.py repeats the counts gate by gate in Icarus Verilog. The frz16_current bench, which counts glitches with real delays on the extracted macro, is not built yet, listed in signoff/pending as brief:bench:frz16_current.
+     - The unit-delay hazard analysis of bide/hazard.py chose the network among the 400 that fit the cluster, and in that analysis freezing removes 71 of the 80 transitions beyond the first at its last level (88.8%) over the 240 changes. With real delays glitches_removed fails on this network (page "bf33_frz16 freezable cluster", section Network). tests/test_frz16_hazard.py runs the search again in ``make test`` and tests the analysis on hand-worked changes, and tests/test_frz16_hazard_icarus.py repeats the counts gate by gate in Icarus Verilog. The frz16_current bench, which counts glitches with real delays on the extracted macro, is not built yet, listed in signoff/pending as brief:bench:frz16_current.
    * - 13
      - Smaller points.
      - Five outputs had four restoring inverters, the load of the delay element was not named, and done rose before C was released.

@@ -123,7 +123,7 @@ bide/decompose.py searched the networks that fit the cluster:
      - f5, b[0]
      - y3_n, restored to y[3]
 
-Over the 240 changes the last level of this network makes 80 transitions beyond the first. Freezing removes 71 of them (88.8%) and passes 9, all at last1. last0 sees none, last2 37, all removed, and last3 7, all removed. The front gates make 69. These counts come from ``python -m bide.decompose --out doc/frz16_candidates.rst`` at commit c21404e on 2026-12-20, and ``make test`` runs the search again and requires the same page (tests/test_frz16_hazard.py). A second simulation in Icarus Verilog, with the cells' own models and a transport delay of one unit on every gate, gives the same counts gate by gate (tests/test_frz16_hazard_icarus.py).
+In the unit-delay analysis of bide/hazard.py, the last level of this network makes 80 transitions beyond the first over the 240 changes. Freezing removes 71 of them (88.8%) and passes 9, all at last1. last0 sees none, last2 37, all removed, and last3 7, all removed. The front gates make 69. These counts come from ``python -m bide.decompose --out doc/frz16_candidates.rst`` at commit c21404e on 2026-12-20, and ``make test`` runs the search again and requires the same page (tests/test_frz16_hazard.py). A second simulation in Icarus Verilog, with the cells' own models and a transport delay of one unit on every gate, gives the same counts gate by gate (tests/test_frz16_hazard_icarus.py). With real delays the hazards that a released last1 passes are runts of y1_n that its restoring inverter filters, while a frozen last1 holds y1_n high until the release and y[1] makes a full pulse, so glitches_removed fails on this network.
 
 .. include:: frz16_candidates.rst
 

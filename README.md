@@ -314,7 +314,7 @@ These figures are from `signoff run signoff/bf33.toml` on the extracted netlists
 
 ## Multiplier network
 
-The twelve F-Gates of bf33_frz16 were chosen by `python -m bide.decompose --out doc/frz16_candidates.rst`, which searches the networks of eight front gates and four frozen last-level gates that compute y = a * b with each F-Gate used at least three times, and ranks them by a unit-delay hazard analysis (bide/hazard.py) over the 240 changes of a and b. Of 400 networks, the chosen one has 80 transitions beyond the first at its last level, of which freezing removes 71 (88.8%). doc/frz16.rst gives the network, the rules of the search and the table of the best candidates. The search takes about 45 s of one core, and tests/test_frz16_hazard.py runs it again in `make test` and requires the committed network and table.
+The twelve F-Gates of bf33_frz16 were chosen by `python -m bide.decompose --out doc/frz16_candidates.rst`, which searches the networks of eight front gates and four frozen last-level gates that compute y = a * b with each F-Gate used at least three times, and ranks them by a unit-delay hazard analysis (bide/hazard.py) over the 240 changes of a and b. Of 400 networks, the chosen one has 80 transitions beyond the first at its last level, of which freezing removes 71 (88.8%) in that unit-delay analysis. The section Network of the page "bf33_frz16 freezable cluster" (doc/frz16.rst) gives the network, the rules of the search, the table of the best candidates and the result with real delays. The search takes about 45 s of one core, and tests/test_frz16_hazard.py runs it again in `make test` and requires the committed network and table.
 
 ## Handshake testbench
 
